@@ -1,0 +1,51 @@
+DESIGN := designs/rectifier3.toml
+CELL := rectifier3
+BUILD := build
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+HOST_PYTHON ?= python3.11
+
+VIEWS := $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef $(BUILD)/spice/$(CELL).spice
+
+.PHONY: all views test klayout-lvs check-benches check-parasitics bench update-views clean
+
+all: views
+
+# The environment is made once. Delete .venv to reinstall after requirements.txt changes.
+$(VENV)/installed:
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	printf '#!/bin/sh\nexec "%s" -m alevolt "$$@"\n' "$(CURDIR)/$(PYTHON)" > $(VENV)/bin/alevolt
+	chmod +x $(VENV)/bin/alevolt
+	touch $@
+
+views: $(VENV)/installed
+	$(PYTHON) -m alevolt.views $(DESIGN) $(BUILD)
+
+# The committed netlist and LEF are refreshed only on request, so that signoff's rebuilt check can catch a stale one.
+update-views: views
+	cp $(BUILD)/spice/$(CELL).spice netlist/$(CELL).spice
+	cp $(BUILD)/lef/$(CELL).lef lef/$(CELL).lef
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -q tests
+
+klayout-lvs: views
+	$(PYTHON) scripts/klayout_lvs.py --layout $(BUILD)/gds/$(CELL).gds --netlist $(BUILD)/spice/$(CELL).spice \
+		--cell $(CELL) --run-dir $(BUILD)/klayout_lvs
+
+# in-loop estimate against Magic, net by net and in the dc bench at tt
+check-parasitics: views
+	$(PYTHON) -m alevolt check-parasitics --effect $(DESIGN)
+
+# time of one template evaluation with its estimate, a figure to read and not a gate
+bench: $(VENV)/installed
+	$(PYTHON) scripts/bench_template.py
+
+# second simulations of PCE, t90 and idis, which read the figures of the last signoff run
+check-benches: $(VENV)/installed
+	$(PYTHON) -m alevolt.benchcheck
+	$(PYTHON) -m pytest -q -m slow tests
+
+clean:
+	rm -rf $(BUILD)

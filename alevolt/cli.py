@@ -1,0 +1,94 @@
+"""The alevolt command."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import design as design_module
+from . import extract, parasitics, spice, template, views
+from .design import DesignError
+from .parasitics import ParasiticError
+from .pdk import KitError
+from .spice import SimulationError
+
+EFFECT_VOUT = 0.020
+EFFECT_PCE = 2.0
+
+
+def draw(arguments: argparse.Namespace) -> int:
+    views.write(arguments.design, arguments.build)
+    if arguments.estimate:
+        point = design_module.load(arguments.design)
+        cell = template.build(point)
+        path = Path(arguments.build) / "spice" / f"{point.cell}_estimate.spice"
+        path.write_text(extract.simulation_netlist(cell, extract.estimate(cell)))
+        print(f"wrote {path}")
+    return 0
+
+
+def effect(design_path: str, work: Path) -> list[tuple[str, float, float, float, bool]]:
+    """The dc bench at tt on the estimated netlist and on Magic's."""
+    point = design_module.load(design_path)
+    cell = template.build(point)
+    estimated = work / f"{point.cell}_estimate.spice"
+    estimated.parent.mkdir(parents=True, exist_ok=True)
+    estimated.write_text(extract.simulation_netlist(cell, extract.estimate(cell)))
+    deck = spice.ROOT / "benches" / "dc.sp"
+    with ThreadPoolExecutor(2) as pool:
+        on_estimate = pool.submit(spice.run, deck, "tt", work / "dc_estimate", None, estimated)
+        on_magic = pool.submit(spice.run, deck, "tt", work / "dc_extracted", None, parasitics.EXTRACTED)
+        first, second = on_estimate.result(), on_magic.result()
+    vout = abs(first["vout"] - second["vout"])
+    pce = abs(first["pce"] - second["pce"])
+    return [("dc.vout (V)", first["vout"], second["vout"], vout, vout <= EFFECT_VOUT),
+            ("dc.pce (%)", first["pce"], second["pce"], pce, pce <= EFFECT_PCE)]
+
+
+def check_parasitics(arguments: argparse.Namespace) -> int:
+    try:
+        rows = parasitics.check(Path(arguments.design), run_extraction=not arguments.no_extract)
+        print(parasitics.table(rows))
+        row = parasitics.worst(rows)
+        print(f"worst net {row.net}: {row.error * 1e15:+.2f} fF against a bound of {row.bound * 1e15:.2f} fF")
+        passed = all(row.passed for row in rows)
+        if arguments.effect:
+            print(f"\n{'figure':12} {'estimate':>10} {'Magic':>10} {'difference':>11}  verdict")
+            for name, estimated, magic, difference, good in effect(arguments.design, Path(arguments.work)):
+                print(f"{name:12} {estimated:10.4f} {magic:10.4f} {difference:11.4f}  {'pass' if good else 'MISS'}")
+                passed = passed and good
+    except (ParasiticError, SimulationError, DesignError, KitError, ValueError) as error:
+        print(f"check-parasitics: {error}", file=sys.stderr)
+        return 2
+    return 0 if passed else 1
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="alevolt")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    drawing = commands.add_parser("draw", help="write the views of a design point")
+    drawing.add_argument("design", nargs="?", default="designs/rectifier3.toml")
+    drawing.add_argument("build", nargs="?", default="build")
+    drawing.add_argument("--estimate", action="store_true", help="also write the netlist with the in-loop estimate")
+    drawing.set_defaults(run=draw)
+
+    checking = commands.add_parser("check-parasitics", help="compare the in-loop estimate with Magic")
+    checking.add_argument("design", nargs="?", default="designs/rectifier3.toml")
+    checking.add_argument("--no-extract", action="store_true", help="use build/extracted as it stands")
+    checking.add_argument("--effect", action="store_true", help="also compare the dc bench at tt on both netlists")
+    checking.add_argument("--work", default="build/check_parasitics")
+    checking.set_defaults(run=check_parasitics)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except DesignError as error:
+        print(f"alevolt: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

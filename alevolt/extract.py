@@ -1,0 +1,180 @@
+"""In-loop parasitic estimate from the template's shapes, with Magic's own coefficients.
+
+The 2.5-D model follows Magic's extraction rules in simplified form. Each net's area on a layer couples to
+the nearest conductor of another net below it, or to the substrate or its n-well, and its edges add the
+layer's fringe to the substrate. Facing edges of two nets on one layer couple with the layer's sidewall
+value over their separation. Diffusion and the gates over it are the devices' own, so they carry none.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as db
+
+from .pdk import KitError, kit_tech
+from .template import Template
+
+# Magic's type groups and our layers, from the substrate up
+LAYERS = (("allpoly", "GatPoly"), ("allm1", "Metal1"), ("allm2", "Metal2"), ("allm3", "Metal3"),
+          ("allm4", "Metal4"), ("allm5", "Metal5"), ("allm6", "TopMetal1"))
+SIDEWALL_HALO = 1000
+SUBSTRATE = "vss"
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    """Nominal values in aF/um2, aF/um and um, and the gate's sheet and contact resistances in ohm."""
+    area: dict[str, float]
+    perimeter: dict[str, float]
+    sidewall: dict[str, tuple[float, float]]
+    overlap: dict[tuple[str, str], float]
+    poly_sheet: float
+    poly_contact: float
+
+
+@lru_cache(maxsize=1)
+def coefficients() -> Coefficients:
+    try:
+        text = (kit_tech() / "magic" / "ihp-sg13g2-extract.tech").read_text()
+        corners = (kit_tech() / "ngspice" / "models" / "cornerRES.lib").read_text()
+    except OSError as error:
+        raise KitError(f"cannot read the kit's {Path(error.filename).name}") from None
+    section = re.search(r"^variants \(\)\s*$(.*?)^variants ", text, re.M | re.S)
+    if section is None:
+        raise ValueError("Magic's extraction file has no nominal capacitance section")
+    nominal = section.group(1)
+    groups = dict(LAYERS)
+    area, perimeter, sidewall, overlap = {}, {}, {}, {}
+    for line in nominal.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[0].startswith("#"):
+            continue
+        kind, types = fields[0], fields[1].split(",")[0]
+        if types not in groups:
+            continue
+        layer = groups[types]
+        if kind == "defaultareacap":
+            area[layer] = float(fields[3])
+        elif kind == "defaultperimeter":
+            perimeter[layer] = float(fields[3])
+        elif kind == "defaultsidewall":
+            sidewall[layer] = (float(fields[3]), float(fields[4]))
+        elif kind == "defaultoverlap" and fields[3] in groups:
+            overlap[(layer, groups[fields[3]])] = float(fields[5])
+    missing = [layer for _, layer in LAYERS if layer not in area or layer not in perimeter or layer not in sidewall]
+    if missing:
+        raise ValueError(f"Magic's extraction file gives no capacitance for {', '.join(missing)}")
+
+    contact = re.search(r"^\s*contact\s+pc\s+(\d+)", text, re.M)
+    sheet = re.search(r"\.param\s+rsh_rsil\s*=\s*([\d.]+)", corners)
+    if contact is None or sheet is None:
+        raise ValueError("the kit's files give no poly sheet or poly contact resistance")
+    # Magic gives contact resistance in milliohm
+    return Coefficients(area, perimeter, sidewall, overlap, float(sheet.group(1)), int(contact.group(1)) / 1000)
+
+
+@dataclass
+class Estimate:
+    devices: dict[str, dict[str, float]] = field(default_factory=dict)
+    capacitance: dict[tuple[str, str], float] = field(default_factory=dict)
+
+    def add(self, one: str, other: str, farad: float) -> None:
+        if one == other or farad <= 0:
+            return
+        key = tuple(sorted((one, other)))
+        self.capacitance[key] = self.capacitance.get(key, 0.0) + farad
+
+    def net_total(self, net: str) -> float:
+        return sum(value for pair, value in self.capacitance.items() if net in pair)
+
+
+def regions(template: Template) -> dict[str, dict[str, db.Region]]:
+    """Merged shapes of each net on each conductor layer, and the n-wells by net."""
+    wanted = {layer for _, layer in LAYERS} | {"NWell", "MIM"}
+    result: dict[str, dict[str, db.Region]] = {layer: {} for layer in wanted}
+    for layer, box, net in template.shapes:
+        if layer in wanted:
+            result[layer].setdefault(net or "", db.Region()).insert(db.Box(*box))
+    for nets in result.values():
+        for region in nets.values():
+            region.merge()
+    return result
+
+
+def estimate(template: Template) -> Estimate:
+    values = coefficients()
+    shapes = regions(template)
+    result = Estimate()
+    layers = [layer for _, layer in LAYERS]
+    mim = db.Region()
+    for region in shapes["MIM"].values():
+        mim += region
+
+    for level, layer in enumerate(layers):
+        for net, region in shapes[layer].items():
+            # Over a MIM the top plate is the capacitor itself.
+            exposed = region - mim if layer == "TopMetal1" else region.dup()
+
+            # area to the nearest conductor below, else to the well or substrate
+            for lower in reversed(layers[:level]):
+                covered = db.Region()
+                for other, below in shapes[lower].items():
+                    overlap = exposed & below
+                    if not overlap.is_empty():
+                        result.add(net, other, overlap.area() * 1e-6 * values.overlap.get((layer, lower), 0.0) * 1e-18)
+                        covered += overlap
+                exposed -= covered
+            for well, body in shapes["NWell"].items():
+                inside = exposed & body
+                result.add(net, well, inside.area() * 1e-6 * values.area[layer] * 1e-18)
+                exposed -= inside
+            result.add(net, SUBSTRATE, exposed.area() * 1e-6 * values.area[layer] * 1e-18)
+
+            # fringe of the net's edges
+            result.add(net, SUBSTRATE, region.perimeter() * 1e-3 * values.perimeter[layer] * 1e-18)
+
+        # sidewall between facing edges of two nets
+        names = sorted(shapes[layer])
+        value, offset = values.sidewall[layer]
+        for index, one in enumerate(names):
+            for other in names[index + 1:]:
+                pairs = shapes[layer][one].separation_check(shapes[layer][other], SIDEWALL_HALO, False,
+                                                            db.Metrics.Projection)
+                total = 0.0
+                for pair in pairs.each():
+                    length = min(pair.first.length(), pair.second.length()) * 1e-3
+                    total += value * length / (pair.distance() * 1e-3 + offset)
+                result.add(one, other, total * 1e-18)
+
+    for device, (source_area, drain_area, source_perimeter, drain_perimeter) in template.diffusion.items():
+        fingers = template.fingers[device]
+        per_finger = [values.poly_sheet * (height / 3 + stub) / length for height, length, stub in fingers]
+        gate = 1 / sum(1 / resistance for resistance in per_finger)
+        gate += values.poly_contact / template.gate_contacts[device]
+        result.devices[device] = {"as": source_area * 1e-18, "ad": drain_area * 1e-18,
+                                  "ps": source_perimeter * 1e-9, "pd": drain_perimeter * 1e-9, "rgate": gate}
+    return result
+
+
+def simulation_netlist(template: Template, estimate: Estimate) -> str:
+    """Devices and nets from the Design, with the estimated diffusion and wiring capacitance."""
+    design = template.design
+    lines = [f"* {design.cell} with the in-loop parasitic estimate",
+             "* Generated by alevolt.extract from the design point and its layout template. Do not edit.",
+             f".subckt {design.cell} {' '.join(design.ports)}"]
+    for device in design.devices:
+        nodes = " ".join(device.terminals)
+        if device.kind == "mim":
+            lines.append(f"X{device.name} {nodes} cap_cmim w={device.w:g}u l={device.l:g}u")
+            continue
+        geometry = estimate.devices[device.name]
+        lines.append(f"X{device.name} {nodes} {device.model} w={device.w:g}u l={device.l:g}u ng={device.ng} "
+                     f"as={geometry['as']:.4g} ad={geometry['ad']:.4g} ps={geometry['ps']:.4g} pd={geometry['pd']:.4g}")
+    for index, ((one, other), farad) in enumerate(sorted(estimate.capacitance.items())):
+        lines.append(f"Cw{index} {one} {other} {farad:.4g}")
+    lines.append(f".ends {design.cell}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,111 @@
+"""Comparison of the in-loop wiring capacitance with Magic's extraction, net by net."""
+
+from __future__ import annotations
+
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import design as design_module
+from . import extract, template
+from .spice import EXTRACTED, ROOT
+RELATIVE_BOUND = 0.20
+ABSOLUTE_BOUND = 2e-15
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnua]?)f?$", re.I)
+
+
+class ParasiticError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    net: str
+    magic: float
+    estimate: float
+
+    @property
+    def error(self) -> float:
+        return self.estimate - self.magic
+
+    @property
+    def bound(self) -> float:
+        return max(RELATIVE_BOUND * self.magic, ABSOLUTE_BOUND)
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error) <= self.bound
+
+
+def compared_nets(design: design_module.Design) -> list[str]:
+    stages = [net for stage in range(1, design_module.STAGES + 1) for net in (f"a{stage}", f"b{stage}")]
+    return [*stages, "o1", "o2", "out", "rfp", "rfn"]
+
+
+def value(text: str, line: str) -> float:
+    match = NUMBER.match(text)
+    if match is None:
+        raise ParasiticError(f"unreadable capacitance in: {line.strip()}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2).lower(), 1.0)
+
+
+def extracted_totals(path: Path) -> dict[str, float]:
+    """Sum of the extracted capacitance on each net, from every capacitor that is not a MIM device."""
+    if not path.is_file():
+        raise ParasiticError(f"no extracted netlist at {path}")
+    totals: dict[str, float] = {}
+    capacitors = 0
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith(("*", "+", ".")):
+            continue
+        fields = line.split()
+        if fields[0][0] in "Cc":
+            if len(fields) < 4:
+                raise ParasiticError(f"unreadable capacitor line: {line.strip()}")
+            farad = value(fields[3], line)
+            for net in fields[1:3]:
+                totals[net] = totals.get(net, 0.0) + farad
+            capacitors += 1
+        elif fields[0][0] not in "XxMmRr":
+            raise ParasiticError(f"unexpected line in the extracted netlist: {line.strip()}")
+    if capacitors == 0:
+        raise ParasiticError(f"{path} holds no wiring capacitance")
+    return totals
+
+
+def compare(estimate: dict[str, float], magic: dict[str, float], nets: list[str]) -> list[Row]:
+    rows = []
+    for net in nets:
+        if net not in magic:
+            raise ParasiticError(f"net {net} is not in the extracted netlist")
+        if net not in estimate:
+            raise ParasiticError(f"net {net} is not in the estimate")
+        rows.append(Row(net, magic[net], estimate[net]))
+    return rows
+
+
+def worst(rows: list[Row]) -> Row:
+    return max(rows, key=lambda row: abs(row.error) / row.bound)
+
+
+def table(rows: list[Row]) -> str:
+    lines = [f"{'net':6} {'Magic fF':>9} {'estimate fF':>12} {'error fF':>9} {'error %':>8} {'bound fF':>9}  verdict"]
+    for row in rows:
+        lines.append(f"{row.net:6} {row.magic * 1e15:9.2f} {row.estimate * 1e15:12.2f} {row.error * 1e15:9.2f} "
+                     f"{100 * row.error / row.magic:8.1f} {row.bound * 1e15:9.2f}  {'pass' if row.passed else 'MISS'}")
+    return "\n".join(lines)
+
+
+def check(design_path: Path, config: str = "signoff/rectifier.toml", extracted: Path = EXTRACTED,
+          run_extraction: bool = True) -> list[Row]:
+    point = design_module.load(design_path)
+    if run_extraction:
+        done = subprocess.run(["signoff", "extract", config, point.cell], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise ParasiticError(f"signoff extract failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    result = extract.estimate(template.build(point))
+    nets = compared_nets(point)
+    estimate = {net: result.net_total(net) for net in nets}
+    return compare(estimate, extracted_totals(extracted), nets)

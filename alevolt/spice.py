@@ -1,0 +1,142 @@
+"""Batch ngspice runs of our benches on the extracted cell, for the checks we make beside signoff."""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .pdk import KitError, kit_tech
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "rectifier.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted" / "rectifier3.spice"
+FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
+PARAMETER = re.compile(r"^\.param (\w+) = .*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    cap: str
+
+
+def corners(limits: Path = LIMITS) -> dict[str, Corner]:
+    data = tomllib.loads(limits.read_text())
+    return {entry["name"]: Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
+                                  entry.get("cap", "typ"))
+            for entry in data["corner"]}
+
+
+def header(corner: Corner, netlist: Path) -> str:
+    models = kit_tech() / "ngspice" / "models"
+    return "\n".join([
+        f"* {corner.name}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f".temp {corner.temp}",
+        f".param vdd = {corner.vdd}",
+        f".include {netlist}",
+        "",
+    ])
+
+
+def with_parameters(deck: str, parameters: dict[str, str]) -> str:
+    """The deck with some of its top .param lines given new values."""
+    present = set(PARAMETER.findall(deck))
+    for name, value in parameters.items():
+        if name not in present:
+            raise SimulationError(f"the deck has no parameter '{name}'")
+        deck = re.sub(rf"^\.param {name} = .*$", f".param {name} = {value}", deck, count=1, flags=re.M)
+    return deck
+
+
+def figures(output: str) -> dict[str, float]:
+    result = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            result[match.group(1)] = float(match.group(2))
+    return result
+
+
+def run(deck: Path, corner: str, folder: Path, parameters: dict[str, str] | None = None,
+        netlist: Path = EXTRACTED) -> dict[str, float]:
+    """Run one deck at one corner in its own folder and return the figures it printed."""
+    if not netlist.is_file():
+        raise SimulationError(f"no extracted netlist at {netlist}; run signoff extract first")
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    try:
+        kit_tech()
+    except KitError as error:
+        raise SimulationError(str(error)) from None
+    text = deck.read_text()
+    title, body = text.split("\n", 1)
+    body = with_parameters(body, parameters or {})
+
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_tech() / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(f"{title}\n{header(corners()[corner], netlist.resolve())}{body}")
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with code {done.returncode} in {folder}")
+    for line in (done.stdout + done.stderr).splitlines():
+        if line.startswith("Error") or "simulation(s) aborted" in line or "Simulation interrupted" in line:
+            raise SimulationError(f"ngspice error in {folder}: {line.strip()}")
+    return figures(done.stdout)
+
+
+def read_raw(path: Path) -> dict[str, np.ndarray]:
+    """Vectors of an ngspice raw file written in ASCII."""
+    if not path.is_file():
+        raise SimulationError(f"no raw file at {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path} is not an ASCII raw file") from None
+
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError:
+            raise SimulationError(f"{path}: unreadable value line '{line.strip()}'") from None
+    if len(numbers) != count * points:
+        raise SimulationError(f"{path}: {len(numbers)} values where {count} x {points} were announced")
+    table = np.array(numbers).reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    """Time average over [start, stop] by the trapezoid rule on the simulator's own points."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise SimulationError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.trapezoid(samples, points) / (stop - start))

@@ -1,0 +1,94 @@
+rectifier3 at full drive into 100 kOhm
+
+* drive, load, precharge and windows
+.param amplitude = 0.3
+.param frequency = 900e6
+.param rload = 100k
+.param precharge = 0.8
+.param precharge_ns = 2
+.param step = 50p
+.param cycles = 990
+.param window = 60
+.param hold = 0
+.param hold_on = 0
+.param raw = 0
+.csparam frequency = {frequency}
+.csparam rload = {rload}
+.csparam step = {step}
+.csparam cycles = {cycles}
+.csparam window = {window}
+.csparam amplitude = {amplitude}
+.csparam raw = {raw}
+
+Xdut rfp rfn out vss rectifier3
+Vss vss 0 0
+Vp rfp vss sin(0 {amplitude} {frequency} 0 0 0)
+Vn rfn vss sin(0 {amplitude} {frequency} 0 0 180)
+Rload out vss {rload}
+
+* fixed precharge, released after precharge_ns
+Vcharge charge 0 pwl(0 1 {precharge_ns*1n} 1 {precharge_ns*1n+10p} 0)
+Vout_pre out_pre 0 {precharge}
+Vo2_pre o2_pre 0 {precharge*2/3}
+Vo1_pre o1_pre 0 {precharge/3}
+Sout out out_pre charge 0 precharge_switch
+So2 xdut.o2 o2_pre charge 0 precharge_switch
+So1 xdut.o1 o1_pre charge 0 precharge_switch
+.model precharge_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+
+* output held at a fixed voltage for the load line, off unless hold_on = 1
+Vhold_on hold_switch 0 {hold_on}
+Vhold held 0 {hold}
+Shold out held hold_switch 0 precharge_switch
+
+.control
+set num_threads = 1
+let period = 1/frequency
+let stop = cycles*period
+save all @rload[i]
+tran $&step $&stop 0 $&step
+
+* waveform for the checks beside signoff, off in sign-off runs
+if raw > 0
+  set filetype = ascii
+  write dc.raw v(out) v(rfp) v(rfn) i(vp) i(vn) @rload[i]
+end
+
+* windows of whole cycles at the end of the run
+let t3 = stop
+let t2 = stop - window*period
+let t1 = stop - 2*window*period
+let pload = v(out)*v(out)/rload
+let psource = -v(rfp)*i(vp) - v(rfn)*i(vn)
+meas tran vout_last avg v(out) from=$&t2 to=$&t3
+meas tran vout_before avg v(out) from=$&t1 to=$&t2
+meas tran pload_last avg pload from=$&t2 to=$&t3
+meas tran pload_before avg pload from=$&t1 to=$&t2
+meas tran psource_last avg psource from=$&t2 to=$&t3
+meas tran psource_before avg psource from=$&t1 to=$&t2
+meas tran o1_last avg v(xdut.o1) from=$&t2 to=$&t3
+meas tran o2_last avg v(xdut.o2) from=$&t2 to=$&t3
+meas tran ihold_last avg i(vhold) from=$&t2 to=$&t3
+
+* fundamental of the differential drive current
+let omega = 2*pi*frequency
+let idrive = (i(vn) - i(vp))/2
+let in_phase = idrive*sin(omega*time)
+let quadrature = idrive*cos(omega*time)
+meas tran conductance_part avg in_phase from=$&t2 to=$&t3
+meas tran susceptance_part avg quadrature from=$&t2 to=$&t3
+
+let vout = vout_last
+let pce = 100*pload_last/psource_last
+let pin = 1e6*psource_last
+let rin = 1e-3*2*amplitude/(2*conductance_part)
+let cin = 1e15*2*susceptance_part/(2*amplitude*omega)
+let gain1 = o1_last
+let gain2 = o2_last - o1_last
+let gain3 = vout_last - o2_last
+let iout = 1e6*(ihold_last + vout_last/rload)
+let vout_change = 1000*abs(vout_last - vout_before)
+let pce_change = abs(pce - 100*pload_before/psource_before)
+print vout pce pin rin cin gain1 gain2 gain3 iout vout_change pce_change
+.endc
+.end

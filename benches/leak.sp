@@ -1,0 +1,123 @@
+rectifier3 discharge current with the drive switched off and out held at vdd
+
+* drive, precharge, switch-off and the window that reads the latch direction
+.param amplitude = 0.3
+.param frequency = 900e6
+.param rload = 100k
+.param precharge = 0.8
+.param precharge_ns = 2
+.param step = 50p
+.param drive_cycles = 450
+.param wait_ns = 1000
+.param window_ns = 100
+.csparam frequency = {frequency}
+.csparam step = {step}
+.csparam drive_cycles = {drive_cycles}
+.csparam wait_ns = {wait_ns}
+.csparam window_ns = {window_ns}
+.csparam supply = {vdd}
+
+* set by the control section for the final operating point
+.param op_mode = 0
+.param start_o1 = 0
+.param start_o2 = 0
+.param start_a1 = 0
+.param start_b1 = 0
+.param start_a2 = 0
+.param start_b2 = 0
+.param start_a3 = 0
+.param start_b3 = 0
+
+Xdut rfp rfn out vss rectifier3
+Vss vss 0 0
+
+* The drive stops after a whole count of cycles, where the sinusoid is at zero.
+Bp rfp vss v = {amplitude}*sin(2*pi*{frequency}*time)*(time < {drive_cycles/frequency} ? 1 : 0)
+Bn rfn vss v = -{amplitude}*sin(2*pi*{frequency}*time)*(time < {drive_cycles/frequency} ? 1 : 0)
+
+* load while running, out held at vdd once the drive is off
+Voff_time off_time 0 pwl(0 0 {drive_cycles/frequency} 0 {drive_cycles/frequency+10p} 1)
+Boff off 0 v = {op_mode} > 0 ? 1 : v(off_time)
+Brun run 0 v = 1 - v(off)
+Rload out loaded {rload}
+Sload loaded vss run 0 bench_switch
+Vheld held vss {vdd}
+Shold out held off 0 bench_switch
+
+* fixed precharge, released after precharge_ns
+Vcharge_time charge_time 0 pwl(0 1 {precharge_ns*1n} 1 {precharge_ns*1n+10p} 0)
+Bcharge charge 0 v = {op_mode} > 0 ? 0 : v(charge_time)
+Vout_pre out_pre 0 {precharge}
+Vo2_pre o2_pre 0 {precharge*2/3}
+Vo1_pre o1_pre 0 {precharge/3}
+Sout out out_pre charge 0 bench_switch
+So2 xdut.o2 o2_pre charge 0 bench_switch
+So1 xdut.o1 o1_pre charge 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+
+* the latched state that the running rectifier fell into, for the final operating point
+.nodeset v(xdut.o1)={start_o1} v(xdut.o2)={start_o2} v(xdut.a1)={start_a1} v(xdut.b1)={start_b1}
++ v(xdut.a2)={start_a2} v(xdut.b2)={start_b2} v(xdut.a3)={start_a3} v(xdut.b3)={start_b3}
+
+.control
+set num_threads = 1
+let t_off = drive_cycles/frequency
+let t2 = t_off + wait_ns*1n
+let t1 = t2 - window_ns*1n
+
+* running rectifier, then the drive switched off
+tran $&step $&t2 0 $&step
+meas tran held_current avg i(vheld) from=$&t1 to=$&t2
+let difference1 = v(xdut.a1) - v(xdut.b1)
+let difference2 = v(xdut.a2) - v(xdut.b2)
+let difference3 = v(xdut.a3) - v(xdut.b3)
+meas tran ab1 avg difference1 from=$&t1 to=$&t2
+meas tran ab2 avg difference2 from=$&t1 to=$&t2
+meas tran ab3 avg difference3 from=$&t1 to=$&t2
+meas tran o1_end avg v(xdut.o1) from=$&t1 to=$&t2
+meas tran o2_end avg v(xdut.o2) from=$&t1 to=$&t2
+compose ab values $&ab1 $&ab2 $&ab3
+let ab_min = vecmin(abs(ab))
+let ab_max = vecmax(abs(ab))
+let idis_at_wait = -1e9*held_current
+print idis_at_wait ab_min ab_max
+
+* Each stage's latch direction is the sign of a - b at the end of the transient. The
+* latched state is finished by an operating point, since the stages regenerate over
+* microseconds with a current peak that the 50 ps step cannot follow to its end.
+let low1 = 0
+let high1 = o1_end
+let low2 = o1_end
+let high2 = o2_end
+let low3 = o2_end
+let high3 = supply
+alterparam op_mode = 1
+alterparam start_o1 = $&o1_end
+alterparam start_o2 = $&o2_end
+if ab1 > 0
+  alterparam start_a1 = $&high1
+  alterparam start_b1 = $&low1
+else
+  alterparam start_a1 = $&low1
+  alterparam start_b1 = $&high1
+end
+if ab2 > 0
+  alterparam start_a2 = $&high2
+  alterparam start_b2 = $&low2
+else
+  alterparam start_a2 = $&low2
+  alterparam start_b2 = $&high2
+end
+if ab3 > 0
+  alterparam start_a3 = $&high3
+  alterparam start_b3 = $&low3
+else
+  alterparam start_a3 = $&low3
+  alterparam start_b3 = $&high3
+end
+reset
+op
+let idis = -1e9*i(vheld)
+print idis
+.endc
+.end

@@ -1,0 +1,138 @@
+Benches
+=======
+
+The benches are plain ngspice decks in ``benches/``, one for each bench of the
+specification. signoff runs them on the extracted rectifier3 at tt, ss_cold and
+ff_hot, and runs dc over the 8 mismatch samples at tt. The sizing loop will run
+the same decks, so drive, load, precharge and windows are parameters at the top
+of each deck.
+
+Full drive is two ideal 900 MHz sinusoids in antiphase on rfp and rfn, each
+300 mV peak against vss. Half drive is the same with 150 mV peak each. The load
+is 100 kOhm from out to vss. Every transient fixes its maximum step at 50 ps,
+because ngspice's own step choice of about 12 points a cycle read PCE 9 points
+high in a run of the design review. Windows are counted in whole RF cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - deck
+     - rows
+     - figures it prints
+   * - dc.sp
+     - dc_output, pce, dc_output_mismatch
+     - vout (V), pce (%), pin (uW), rin (kOhm) and cin (fF) at 900 MHz,
+       gain1 to gain3 (V), iout (uA), vout_change (mV), pce_change (points)
+   * - half.sp
+     - pce_half (stretch)
+     - vout, pce, pin, vout_change, pce_change
+   * - leak.sp
+     - discharge
+     - idis (nA), idis_at_wait (nA), ab_min and ab_max (V)
+   * - rise.sp
+     - rise
+     - level (V), level_change (mV), t90 (us)
+
+dc
+--
+
+The dc deck starts from a fixed precharge below the 1.0 V limit, with out at
+0.8 V and o1 and o2 at a third and two thirds of it. Switches hold these
+voltages for the first 2 ns and then open. The precharge never comes from a
+predicted output. Started from below, a run that has not quite settled can only
+read low.
+
+The run lasts 630 cycles. vout and PCE come from the last window of 60 cycles,
+and vout_change and pce_change are their moves since the window before. Goals
+in signoff/rectifier.toml hold them under 2 mV and 0.5 points at every corner.
+PCE is the mean power into the load over the mean power that both sources
+deliver in the same window.
+
+The input impedance is that of the differential port. We take the in-phase and
+quadrature parts of the fundamental of the differential drive current over the
+last window and give them as a parallel R and C. gain1 to gain3 are the mean
+voltages that each stage adds.
+
+With ``hold_on = 1`` a switch holds out at ``hold`` volts and iout is the
+current that the cell delivers there. The second simulation of t90 uses this
+to draw the load line. With ``raw = 1`` the deck writes its waveform for the
+PCE check.
+
+half
+----
+
+The half deck is the dc deck at 150 mV peak. Its ideal unloaded ceiling is
+0.9 V and its loaded output lies well below the 0.8 V precharge of dc, so it
+starts instead from all nodes at 0 V and can only read low. At half drive the switches see at most
+0.3 V between gate and source, so the output climbs very slowly. In the signoff
+run of doc/results.rst the tt run ends at 32 mV and still rising, and the
+stretch row reads low.
+
+leak
+----
+
+The leak deck runs the rectifier at full drive from the dc precharge for 450
+cycles and stops the drive where the sinusoid crosses zero. A switch then
+removes the load and another holds out at vdd. One microsecond later, the deck
+reads the current from the holding source (idis_at_wait) and the difference
+between a and b of each stage.
+
+With the drive off, each stage is a latch supplied by its own stage voltage,
+and its symmetric point leaks one to two orders of magnitude more than the
+latched state. After the drive stops, a and b of every stage sit near that
+point and regenerate over several microseconds, while the current from out
+rises to 214 nA after 6 us at tt (scripts/leak_hold.py in doc/results.rst),
+far above the latched operating point's 1.49 nA. A transient at 50 ps cannot
+follow this to its end. So the deck takes each stage's direction from the sign
+of a - b at the end of the transient, and finds the latched state with an
+operating point that starts from that direction, with the drive off and out at
+vdd. Its current is idis. ab_min tells how clearly the weakest stage had
+chosen its direction.
+
+rise
+----
+
+The rise deck runs two transients at the same corner and sample. The first,
+the level run, has no 100 pF and finds the steady output. It starts above any
+steady output the cell can reach, with out at 1.8 V and o1 and o2 in
+proportion, so that an unsettled level reads high and t90 long. If the level
+moves by more than 2 mV between its last two windows of 60 cycles, the deck
+prints no t90 and the row fails.
+
+After a ``reset`` the deck switches in 100 pF in parallel with the 100 kOhm,
+starts from all nodes at 0 V and stops at 90 % of the level or at 60 us. A run
+that never crosses prints no t90.
+
+Second simulations
+------------------
+
+``make check-benches`` compares the figures whose arithmetic is ours with an
+independent calculation, after ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - figure
+     - second simulation
+     - bound
+   * - dc.pce, dc.vout
+     - the dc deck at tt, 240 cycles, at a 10 ps maximum step
+     - 1 point, 2 mV
+   * - dc.pce
+     - PCE from the raw waveform of the same run, with the load power from
+       v(out) and the resistor's own current
+     - 1 point
+   * - rise.t90
+     - quasi-static integration of C dV/dt = I(V) - V/R at ss_cold, with
+       I(V) from the dc deck at three held outputs
+     - 10 %
+   * - leak.idis
+     - an operating point at tt with every stage latched, a high
+     - a factor of 2
+
+Each check has planted copies of the benches in tests/faults, which the slow
+tests in tests/test_bench_faults.py apply to a copy. The step check cannot see
+a wrong sign of the source power, because both of its runs share it. That case
+stays in as an expected failure.

@@ -1,0 +1,250 @@
+Design review
+=============
+
+rectifier3 is a three-stage cross-coupled differential-drive (CCDD) rectifier
+on IHP SG13G2, drawn by our procedural template. Before any of it was built,
+the plan went through a design review, recorded as "Design review of the
+rectifier3 plan". This page lists each finding of that review in our own words,
+with our answer and the test or run that covers it. No limit of the
+specification was changed by the review. The figures in the failing cases are
+those of the review's own runs.
+
+The first layout, its views, the three faults and the KLayout LVS step exist,
+and the tests named for them in the last column are in ``make test``. Where the
+covering test belongs to later work, the cell says "not yet" and names what
+will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - LVS netlist from the template
+     - Both the GDS and the LVS netlist were to come from the template. A
+       patch that drew an NMOS with fewer strips would change both alike, so
+       LVS would still match and the undersized_switch fault would go unseen.
+     - high
+     - The LVS netlist is written from the Design object alone. The
+       simulation netlist takes devices and nets from the Design and only as,
+       ad, ps, pd and wiring capacitance from the template.
+     - tests/test_views.py checks that the LVS netlist stays byte-identical
+       when the template is patched on a copy. ``signoff run`` shows every
+       fault caught.
+   * - Precharge to the prediction
+     - Short runs were to start from the model's predicted output, so an
+       optimistic model would pull the check towards itself. At ss_cold with
+       a 75 um smoothing MIM, 2 us from 1.2 V read 0.869 V and 56.1 % where
+       the settled run gives 0.862 V and 54 %.
+     - high
+     - Short runs start from a fixed precharge below the limit, with out at
+       0.8 V. Each dc and half run prints how far vout and PCE moved over its
+       last two windows, and a goal bounds that change for dc.
+     - The settling goals of signoff/rectifier.toml at every corner and
+       sample. At ss_cold the dc run from below and the rise deck's level
+       run from above bracket the output within 1 mV (doc/results.rst).
+   * - Rise threshold unknown
+     - The rise run was to stop at 90 % of a level it had no way to know.
+       With the level 5 % low it stops at 85.5 %, and a true t90 of 58 us
+       reads 49 us and passes.
+     - high
+     - The rise deck first finds the steady output at the same corner and
+       sample, then resets, rises from 0 V with 100 pF and stops at 90 % of
+       that level or at 60 us. A run that never crosses prints no figure.
+       The second review below changes where the level run starts.
+     - ``make check-benches`` compares t90 at ss_cold with a quasi-static
+       integration of the load line within 10 %, and a planted copy with a
+       10 kOhm load must fail it (tests/test_bench_faults.py).
+   * - Sizing loop over budget
+     - Of 400 evaluations only 100 are simulated, scipy's default population
+       for 7 parameters is already 105, and a simulated rise at three corners
+       costs at least 160 core-seconds a candidate. Model and simulated costs
+       were mixed, so the loop could return a point that was never simulated.
+     - high
+     - Every cost is tagged with its source. On each return to simulation the
+       incumbent and the best few are simulated first, and only a simulated
+       point is ever returned. In the loop t90 comes from the DC load line,
+       rise and mismatch run for the incumbent only, the population size is
+       set explicitly and budgets are counted in runs.
+     - Not yet. With the sizing loop, a unit test with a stub model that is
+       optimistic at one point checks that this point is simulated again and
+       never returned, and ``alevolt size`` logs its run counts per deck.
+   * - Step chosen by ngspice
+     - With ngspice choosing its own step, about 12 points a cycle, PCE read
+       81.7 % against 72.6 % at a 2 ps step, and the rise at 2 us read 14 %
+       low. PCE recomputed in Python from the same waveform repeats the
+       error.
+     - medium
+     - Every transient fixes its maximum step at 50 ps.
+     - ``make check-benches`` repeats a dc point at tt at a 10 ps step,
+       within 1 point of PCE and 2 mV of vout. It cannot see an error in the
+       PCE arithmetic itself, which the waveform check covers.
+   * - Leakage from the metastable state
+     - Started with a and b at mid-stage, sizings that reach 1.0 V at ss_cold
+       leaked 539 nA or more at ff, 27 C, so the discharge row looked out of
+       reach. That point is the metastable state of each stage's latch.
+       Switched off from a running rectifier, the same sizing latched and
+       leaked 3.9 nA.
+     - high as a bench fault
+     - The leak deck switches off a running rectifier and takes each stage's
+       latch direction from it after a fixed time. Because the stages then
+       regenerate for microseconds, it finishes the latched state with an
+       operating point started in that direction. It prints the smallest and
+       largest difference between a and b. The row and its limit stand.
+     - ``make check-benches`` compares idis at tt with an operating point
+       started with every stage latched, within a factor of 2. The same
+       operating point started symmetric is kept as a case that must read
+       more than ten times higher (tests/test_bench_faults.py).
+   * - NMOS bulk on vss
+     - With the NMOS bulks on vss, stage 3 adds only 0.14 V of the 0.86 V at
+       ss_cold. The plan set the isolated p-well aside for a wrong reason,
+       since such a device is still an sg13_lv_nmos to Magic and to the
+       KLayout deck, and it gave 1.03 V in the same case.
+     - medium
+     - The reasoning is corrected. The NMOS bulks stay on vss in this first
+       layout, and the sizing can win the gain back with larger devices. The
+       isolated p-well is deferred until a test cell of it passes DRC and
+       both LVS runs.
+     - tests/test_views.py checks that every NMOS bulk is on vss in the
+       LVS netlist, and ``signoff run`` matches the layout to it. The dc
+       bench prints the gain of each stage. The isolated-well test cell is
+       not built yet.
+   * - No KLayout LVS
+     - The statement of work asks for a clean KLayout LVS, but the sign-off
+       LVS is Magic and Netgen, and the plan had no KLayout LVS step.
+     - medium
+     - ``make klayout-lvs`` runs the kit's KLayout LVS in deep mode on the
+       built GDS against our LVS netlist, in CI, and fails on a mismatch or a
+       missing report. The swapped_cross_couple fault gets a second entry
+       against this step.
+     - tests/test_klayout_lvs.py. The CI log shows the KLayout match, and the
+       second swapped_cross_couple entry fails on its patched copy.
+   * - Faults depend on the size
+     - Two faults only worked at some design points. A quarter of 1 to 3
+       strips rounds to nothing or to no change, and a tighter contact pitch
+       changes nothing below a 0.64 um finger.
+     - medium
+     - The faults are drawn at every size the sizing can choose.
+       undersized_switch halves the finger width of every strip of one NMOS,
+       and cut_spacing puts two contacts of a substrate-tie row 0.17 um
+       apart.
+     - tests/test_template.py builds the cell at the smallest and largest
+       value of every parameter and checks that each patched copy differs
+       from the clean GDS. ``signoff run`` catches each fault at the starting
+       size, and scripts/study_extremes.py runs signoff's drc, lvs and faults
+       at each range end and at all lows and all highs at once (doc/results.rst).
+   * - Crossings that cross nothing
+     - The crossings did not set passives against transistors. ss with low
+       MIM is already the CI corner, and tt with either MIM corner crosses
+       nothing.
+     - low
+     - The crossings are ss at -40 C with high MIM, ff at 85 C with low MIM,
+       sf and fs at both ends of the range, and ff at 85 C with vdd 10 % low.
+     - Not yet. Once the crossings have been run outside CI, this page gets a
+       crossing table with every row's figure at each crossing.
+   * - Budget stated for 8 cores
+     - The sign-off budget assumed 8 cores. On a 2-core machine its
+       25 minutes can become 100, past the 60 minutes allowed for CI.
+     - low
+     - Budgets are stated for 2 cores, with 40 minutes for ``signoff run``
+       and 60 minutes for CI, together with the count of runs.
+     - One ``.ci/run`` timed with our own processes limited to 2 cores took
+       31 min 8 s with the benches (doc/results.rst).
+
+Second review of the plan
+-------------------------
+
+A second review read the plan without running anything and found three cases
+where a bench could read on the passing side or where the output is left
+unbounded. Each rule is now part of the benches (doc/benches.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 10 20
+
+   * - Case
+     - What we do
+     - Status
+     - Run or row that shows it
+   * - The rise deck takes its level from a short run that starts at 0.8 V.
+       An unsettled level run reads low, which lowers the 90 % threshold and
+       makes t90 read short, so the rise row can pass falsely.
+     - The level run starts at 1.8 V, above any steady output the cell can
+       reach, with o1 and o2 in proportion. If it moves more than 2 mV over
+       its last window, the deck prints no t90.
+     - fixed
+     - At ss_cold a 630-cycle level run moves 9.07 mV and prints no t90.
+       With 1350 cycles it reads 0.9764 V from above, against 0.9748 V from
+       the dc run below (scripts/settling.py in doc/results.rst).
+   * - Nothing limits the output, which can approach 6 x 0.3 V = 1.8 V at
+       light load on the 1.2 V domain it feeds.
+     - We leave the clamp to the user. The README's port table says so, with
+       the unloaded output at ff_hot and the current that a clamp at 1.2 V
+       must take there. The datasheet is not built yet.
+     - fixed in the port table
+     - scripts/output_clamp.py (doc/results.rst), and the row alevolt:views
+       for the datasheet
+   * - The half-drive run starts at 0.8 V, above its steady output. The ideal
+       unloaded ceiling is 0.9 V and the loaded output lies well below
+       0.8 V, so an unsettled run reads PCE high.
+     - The half deck starts from all nodes at 0 V, below its steady output,
+       so an unsettled run reads low.
+     - fixed
+     - The half runs in doc/results.rst. They end unsettled and low, and the
+       stretch row misses.
+
+Review of the leak bench
+------------------------
+
+The leak deck takes idis from an operating point rather than from the held
+current at a fixed time, which the plan asked for. One fresh reviewer read
+only the requirement, the plan of the deck and the simulated figures above it,
+and found the following. None of these is settled yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Case
+     - Severity
+     - Reviewer's fix
+     - Our answer
+   * - The operating point lets o1 and o2 drain to about 0.1 and 0.2 V, so
+       idis describes a long-term state, while the held current one
+       microsecond after the drive stops is 198 nA at ff_hot, above the
+       limit, and is never compared with it.
+     - high
+     - Take idis from the held current at a fixed time and keep the operating
+       point as the cross-check.
+     - Still open. The held current is a charge pulse while the stages
+       regenerate, and it was still rising after 6 us at tt, so a fixed time
+       within the budget reads an arbitrary point of it. We print it as
+       idis_at_wait and record it in doc/results.rst. Whether the row means
+       that pulse or the settled leakage is a question for the
+       specification.
+   * - One microsecond is too short for the stages to latch, and the weakest
+       stage's direction is read from a 3.4 mV mean at tt, which noise could
+       set.
+     - high
+     - Hold until every stage has passed a set fraction of its stage voltage,
+       and fail the run otherwise.
+     - Still open. ab_min is printed so the margin is visible. A longer hold
+       at 50 ps costs about 33 s of one core a microsecond, and the
+       direction read after 2 us gave 0.64 nA where 1, 4 and 6 us gave
+       1.45 to 1.49 nA (scripts/leak_hold.py in doc/results.rst).
+   * - The second simulation starts from a latched state that the operating
+       point relaxes to the same result, so it cannot disagree with the
+       bench.
+     - high
+     - Compare with an operating point in the direction the transient found,
+       with o1 and o2 held at their end values.
+     - Still open. The check does catch a wrong sign of the current
+       (tests/test_bench_faults.py).
+   * - The 50 ps step and the corners of the hold run were not stated.
+     - low
+     - State them.
+     - Already handled. The leak transient uses the 50 ps step and signoff
+       runs it at all three corners at 27 C.

@@ -1,0 +1,509 @@
+Results
+=======
+
+This page holds the figures of the first rectifier3 layout at its starting
+size (designs/rectifier3.toml). Each table names the run that made it.
+
+Specification
+-------------
+
+Run: ``signoff run signoff/rectifier.toml`` at commit 121910a on 2026-12-24, on
+the extracted cell, which took 10 min 13 s on 8 cores (36 min 47 s of CPU).
+The dc_output_mismatch row gives the least of the 8 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - dc_output (V)
+     - at least 1.0
+     - 1.325
+     - 0.975
+     - 1.344
+     - missed at ss_cold, pending
+   * - pce (%)
+     - at least 30
+     - 76.1
+     - 59.6
+     - 61.0
+     - met
+   * - discharge (nA), at 27 C
+     - at most 100
+     - 1.45
+     - 0.097
+     - 4.41
+     - met
+   * - rise (us)
+     - at most 50
+     - 4.23
+     - 8.70
+     - 2.19
+     - met
+   * - area (um2)
+     - at most 40000
+     - 19818
+     -
+     -
+     - met
+   * - dc_output_mismatch (V)
+     - at least 1.0
+     - 1.323 to 1.327
+     -
+     -
+     - met
+   * - pce_half (%), stretch
+     - at least 30
+     - 2.4
+     - 0.19
+     - 29.3
+     - missed
+
+The other figures of the same run follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dc.pin (uW)
+     - 23.1
+     - 16.0
+     - 29.6
+   * - dc.rin (kOhm, differential)
+     - 7.80
+     - 11.28
+     - 6.08
+   * - dc.cin (fF, differential)
+     - 256
+     - 240
+     - 279
+   * - dc.gain1, gain2, gain3 (V)
+     - 0.450, 0.447, 0.429
+     - 0.424, 0.382, 0.168
+     - 0.446, 0.449, 0.449
+   * - dc.vout_change (mV), goal 2
+     - 0.006
+     - 0.387
+     - 0.000
+   * - dc.pce_change (points), goal 0.5
+     - 0.105
+     - 0.222
+     - 0.051
+   * - half.vout (V)
+     - 0.032
+     - 0.0003
+     - 0.293
+   * - half.vout_change (mV)
+     - 0.32
+     - 0.0004
+     - 3.95
+   * - leak.idis_at_wait (nA)
+     - 7.3
+     - 73.4
+     - 197.6
+   * - leak.ab_min, ab_max (V)
+     - 0.003, 0.230
+     - 0.004, 0.007
+     - 0.071, 0.458
+   * - rise.level (V)
+     - 1.3252
+     - 0.9764
+     - 1.3441
+
+Stage 3 adds only 0.168 V at ss_cold, against 0.42 V for stage 1, because
+its NMOS bulks sit on vss about 0.8 V below their sources. This body effect is
+the likely cause of the 25 mV shortfall of dc_output at ss_cold, and the
+isolated p-well of the design review would test it. The dc run at ss_cold from below reads
+0.9748 V and the rise deck's level run from above reads 0.9764 V, so the
+output there is known within 2 mV.
+
+At half drive the switches see at most 0.3 V between gate and source and the
+output climbs from 0 V very slowly. At tt and ss_cold the run ends far from
+settled but still inside the 2 mV settling bound, so a small move between
+windows does not prove a settled run here. Both start from below and read low.
+
+The held current at the end of the leak transient, one microsecond after the
+drive stops, is higher than idis at every corner, and at ff_hot it is above
+the 100 nA limit. The stages are still regenerating then. doc/benches.rst
+explains why idis comes from the latched operating point, and the leak hold
+study below follows the held current for longer.
+
+Sign-off at the starting size
+-----------------------------
+
+Run: ``.ci/run`` on a fresh clone of commit 6402457, with an empty HOME and
+``taskset -c 0,1``, on 2026-12-24. The whole run took 1 min 24 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - drc (kit deck and sg13g2_maximal, no density, no antenna)
+     - pass
+   * - lvs (Magic and Netgen)
+     - pass
+   * - pex
+     - pass
+   * - lef
+     - pass
+   * - rebuilt (netlist and LEF)
+     - pass
+   * - faults (undersized_switch, swapped_cross_couple twice, cut_spacing)
+     - all four caught
+   * - spec
+     - open, no bench yet
+   * - ``make klayout-lvs``
+     - match, 21 devices, 12 nets and 4 ports paired
+
+signoff gives rectifier3.area_um2 = 19818, below the 40000 um2 of the area row.
+
+We checked that figure by hand from the template's dimensions. The PMOS row is
+the wider one, with a half width of 0.19 + 20 x 0.30 + 19 x 0.38 + 0.34 =
+13.75 um. Beyond it come 8.0 um to the coupling MIM's Metal5 plate, 0.6 um of
+plate, the 40 um MIM and 0.6 um of plate again, so the cell is
+2 x 62.95 = 125.90 um wide. It runs from the bottom plate edge of the stage 1
+coupling MIM at -18.145 um to the top plate edge of the smoothing MIMs at
+139.265 um, which is 157.41 um. The product is 19818 um2, as signoff reports.
+
+Whole CI run
+------------
+
+Run: ``HOME=$(mktemp -d) taskset -c 0,1 ./.ci/run`` on a fresh clone of commit
+85ea838 on 2026-12-24, which ended green in 31 min 8 s (48 min 6 s of CPU).
+signoff's spec check took 1035 s of it and ``make check-benches`` about
+14 minutes, run one simulation at a time. That commit had no
+``make check-parasitics`` yet, which adds two dc runs in parallel. The budget
+is 60 minutes on 2 cores.
+
+Bench times
+-----------
+
+Run: ``.venv/bin/python scripts/bench_times.py --corner ss_cold --workers 4``
+at commit 121910a on 2026-12-24, one ngspice thread a run, with at most seven
+simulations on the 8 cores at once. ss_cold is the slowest corner. This script
+runs leak at the corner's own -40 C, where signoff runs it at 27 C, so only its
+time stands here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - wall time at ss_cold
+     - budget
+   * - dc (990 cycles)
+     - 80.5 s
+     - 60 s, over
+   * - half (990 cycles)
+     - 81.2 s
+     - 60 s, over
+   * - leak (450 cycles and 1 us)
+     - 83.3 s
+     -
+   * - rise (1350-cycle level run, t90 8.70 us)
+     - 583.8 s
+     - 8 min, over
+
+The overruns are listed in signoff/pending under alevolt:sizing, since the
+sizing loop is what the budgets are for. The run lengths come from the
+settling study below.
+
+Settling at ss_cold
+-------------------
+
+Run: ``.venv/bin/python scripts/settling.py`` at commit e3e71ce on
+2026-12-24. The rise deck's level run starts from 1.8 V and the dc run from
+0.8 V, so the two bracket the steady output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - output
+     - move over the last 60 cycles
+   * - dc, 630 cycles
+     - 0.9691 V
+     - 2.35 mV and 0.80 points, past both goals
+   * - dc, 990 cycles
+     - 0.9748 V
+     - 0.39 mV and 0.22 points
+   * - rise level run, 630 cycles
+     - 0.9989 V
+     - 9.07 mV, so the deck prints no t90
+   * - rise level run, 1350 cycles
+     - 0.9764 V
+     - 0.19 mV
+
+Leak hold at tt
+---------------
+
+Run: ``.venv/bin/python scripts/leak_hold.py`` at commit e3e71ce on
+2026-12-24. Each run is the leak deck at tt with a longer hold after the drive
+stops. The held current is the mean over the last 100 ns of the hold, and idis
+is the deck's operating point in the directions read at that time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hold
+     - held current
+     - a - b, smallest to largest
+     - idis
+     - run time
+   * - 1 us
+     - 7.28 nA
+     - 0.0034 to 0.230 V
+     - 1.454 nA
+     - 74 s
+   * - 2 us
+     - 32.8 nA
+     - 0.020 to 0.451 V
+     - 0.644 nA
+     - 114 s
+   * - 4 us
+     - 66.8 nA
+     - 0.073 to 0.452 V
+     - 1.490 nA
+     - 183 s
+   * - 6 us
+     - 214 nA
+     - 0.208 to 0.452 V
+     - 1.490 nA
+     - 240 s
+
+The held current keeps rising while the stages regenerate, and the latch
+directions read after 2 us give a different operating point. Both are open
+findings of the review of the leak bench in doc/design_review.rst.
+
+Second simulations
+------------------
+
+Run: ``make check-benches`` at commit 121910a on 2026-12-24, after the signoff
+run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - bench
+     - second
+     - error
+     - bound
+   * - dc.pce at a 10 ps step, tt, 240 cycles
+     - 59.83 %
+     - 60.00 %
+     - 0.18 points
+     - 1 point
+   * - dc.vout at a 10 ps step, tt, 240 cycles
+     - 1282.0 mV
+     - 1282.1 mV
+     - 0.08 mV
+     - 2 mV
+   * - dc.pce from the raw waveform, tt, 240 cycles
+     - 59.83 %
+     - 60.00 %
+     - 0.17 points
+     - 1 point
+   * - rise.t90 against the quasi-static load line, ss_cold
+     - 8.70 us
+     - 8.87 us
+     - 2.0 %
+     - 10 %
+   * - leak.idis against the latched operating point, tt
+     - 1.454 nA
+     - 1.491 nA
+     - factor 1.03
+     - factor 2
+
+The same operating point started with every stage symmetric reads 100.7 nA at
+tt, 68 times the latched figure (tests/test_bench_faults.py keeps that case).
+
+Parasitic estimate against Magic
+--------------------------------
+
+Run: ``.venv/bin/alevolt check-parasitics --no-extract --effect`` at commit
+fe2f7d4 on 2026-12-24, on the extraction that signoff made of the starting
+size. The bound on each net is 20 % or 2 fF, whichever is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - Magic (fF)
+     - estimate (fF)
+     - error
+   * - a1, b1
+     - 53.13, 54.44
+     - 58.10, 58.18
+     - +9.4 %, +6.9 %
+   * - a2, b2
+     - 54.82, 55.70
+     - 58.37, 57.91
+     - +6.5 %, +4.0 %
+   * - a3, b3
+     - 54.44, 53.25
+     - 59.68, 56.60
+     - +9.6 %, +6.3 %
+   * - o1, o2
+     - 51.71, 50.63
+     - 53.07, 52.75
+     - +2.6 %, +4.2 %
+   * - out
+     - 42.50
+     - 42.70
+     - +0.5 %
+   * - rfp, rfn
+     - 56.94, 56.93
+     - 49.18, 49.18
+     - -13.6 %, -13.6 %
+
+The dc bench at tt on the netlist with the estimate reads 1.3168 V and
+76.11 %, against 1.3252 V and 76.08 % on Magic's netlist, within the 20 mV and
+2 points of the check. Both runs used the dc deck of that commit.
+
+We checked the estimate's arithmetic by hand in tests/test_parasitics.py. A
+lone Metal5 plate gives Magic's area and fringe values, a Metal2 plate over
+Metal1 couples at the overlap value, the drain diffusion of MN1_1 is
+5 x 0.38 um2, and its gate resistance is ten fingers of
+7 ohm x (1.0/3 + 0.36)/0.30 in parallel with 12 poly contacts of 15 ohm.
+
+``make bench`` (scripts/bench_template.py) at the same commit gave a median of
+53.9 ms for one template evaluation with its estimate over 100 runs, against
+the plan's 10 ms. About 14 ms of that is the template and 39 ms the estimate's
+region operations. The overrun is listed under alevolt:sizing.
+
+Range ends of the template
+--------------------------
+
+Run: ``.venv/bin/python scripts/study_extremes.py --workers 3`` at commit
+45e4f1a on 2026-12-24, which took 2 min 25 s on 3 workers. Each point changes
+one parameter of the starting size to the end of its range, except all_low and
+all_high, which set every parameter to that end. The design points are in
+tests/cases/extremes/. Each point ran signoff's drc, lvs and faults with the
+three fault patches, and the area comes from the template at the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - width x height (um)
+     - area (um2)
+     - drc
+     - lvs
+     - faults caught
+   * - starting size
+     - 125.90 x 157.41
+     - 19818
+     - pass
+     - pass
+     - 3 of 3
+   * - finger_width 0.6
+     - 125.90 x 157.41
+     - 19818
+     - pass
+     - pass
+     - 3 of 3
+   * - finger_width 5.0
+     - 125.90 x 157.41
+     - 19818
+     - pass
+     - pass
+     - 3 of 3
+   * - fingers 1
+     - 113.66 x 157.41
+     - 17891
+     - pass
+     - pass
+     - 3 of 3
+   * - fingers 40
+     - 166.70 x 157.41
+     - 26240
+     - pass
+     - pass
+     - 3 of 3
+   * - pmos_offset 0
+     - 112.30 x 157.41
+     - 17677
+     - pass
+     - pass
+     - 3 of 3
+   * - pmos_offset 40
+     - 166.70 x 157.41
+     - 26240
+     - pass
+     - pass
+     - 3 of 3
+   * - length 0.13
+     - 119.10 x 157.41
+     - 18748
+     - pass
+     - pass
+     - 3 of 3
+   * - length 1.0
+     - 153.90 x 157.41
+     - 24225
+     - pass
+     - pass
+     - 3 of 3
+   * - length_ratio 1.0
+     - 125.90 x 157.41
+     - 19818
+     - pass
+     - pass
+     - 3 of 3
+   * - length_ratio 3.0
+     - 149.90 x 157.41
+     - 23596
+     - pass
+     - pass
+     - 3 of 3
+   * - coupling_side 10
+     - 93.70 x 70.94
+     - 6647
+     - pass
+     - pass
+     - 3 of 3
+   * - coupling_side 75
+     - 195.90 x 262.41
+     - 51406
+     - pass
+     - pass
+     - 3 of 3
+   * - smoothing_side 5
+     - 125.90 x 137.41
+     - 17300
+     - pass
+     - pass
+     - 3 of 3
+   * - smoothing_side 75
+     - 231.40 x 207.41
+     - 47995
+     - pass
+     - pass
+     - 3 of 3
+   * - all_low
+     - 39.72 x 48.54
+     - 1928
+     - pass
+     - pass
+     - 3 of 3
+   * - all_high
+     - 709.50 x 312.41
+     - 221655
+     - pass
+     - pass
+     - 3 of 3
+
+The height stays at 157.41 um for every transistor parameter, because the
+40 um coupling MIM sets the stage pitch until the transistor rows grow past it.
+The three smoothing MIMs sit in one row above stage 3, so a large
+smoothing_side widens the cell quickly. The sizing loop will see that in the
+area term. The drawn rules were run at these 16 points only, not over the
+whole range.

@@ -1,0 +1,72 @@
+"""Planted copies of the benches that each second simulation must catch."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from alevolt import benchcheck, spice
+from alevolt.spice import SimulationError
+
+from project import ROOT
+
+pytestmark = pytest.mark.slow
+
+
+def planted(tmp_path: Path, fault: str) -> Path:
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "benches", copy / "benches")
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    subprocess.run(["patch", "-p1", "--quiet", "-d", str(copy), "-i", str(patch)], check=True)
+    return copy / "benches"
+
+
+def caught(check) -> bool:
+    try:
+        comparisons = check()
+    except SimulationError:
+        return True
+    if isinstance(comparisons, benchcheck.Comparison):
+        comparisons = [comparisons]
+    return not all(comparison.passed for comparison in comparisons)
+
+
+@pytest.fixture(scope="module")
+def quasi_static(tmp_path_factory) -> float:
+    vout = benchcheck.row_value(benchcheck.VALUES, "dc_output", "ss_cold")
+    return benchcheck.quasi_static_rise(tmp_path_factory.mktemp("held"), vout)
+
+
+def test_waveform_check_catches_the_source_sign(tmp_path: Path):
+    benches = planted(tmp_path, "dc_source_sign")
+    assert caught(lambda: benchcheck.check_waveform(tmp_path / "work", benches / "dc.sp"))
+
+
+def test_waveform_check_catches_the_load_resistance(tmp_path: Path):
+    benches = planted(tmp_path, "dc_load_resistance")
+    assert caught(lambda: benchcheck.check_waveform(tmp_path / "work", benches / "dc.sp"))
+
+
+@pytest.mark.xfail(strict=True, reason="both steps run the same wrong arithmetic, so a finer step cannot see it")
+def test_step_check_catches_the_source_sign(tmp_path: Path):
+    benches = planted(tmp_path, "dc_source_sign")
+    assert caught(lambda: benchcheck.check_step(tmp_path / "work", benches / "dc.sp"))
+
+
+def test_t90_check_catches_the_load_resistance(tmp_path: Path, quasi_static: float):
+    benches = planted(tmp_path, "rise_load_resistance")
+    printed = spice.run(benches / "rise.sp", "ss_cold", tmp_path / "rise")
+    assert caught(lambda: benchcheck.check_t90(printed["t90"], quasi_static))
+
+
+def test_idis_check_catches_the_current_sign(tmp_path: Path):
+    benches = planted(tmp_path, "leak_current_sign")
+    printed = spice.run(benches / "leak.sp", "tt", tmp_path / "leak")
+    assert caught(lambda: benchcheck.check_idis(tmp_path / "work", printed["idis"]))
+
+
+def test_symmetric_start_reads_the_higher_discharge(tmp_path: Path):
+    latched = spice.run(ROOT / "benches" / "checks" / "leak_op.sp", "tt", tmp_path / "latched", {"state": "1"})
+    symmetric = spice.run(ROOT / "benches" / "checks" / "leak_op.sp", "tt", tmp_path / "symmetric", {"state": "0"})
+    assert symmetric["idis"] > 10 * latched["idis"]

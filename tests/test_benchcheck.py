@@ -1,0 +1,169 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alevolt import benchcheck, spice
+from alevolt.spice import SimulationError
+
+
+def waveform(load_current_scale: float = 1.0) -> dict[str, np.ndarray]:
+    time = np.linspace(0, 10e-9, 2001)
+    drive = 0.3 * np.sin(2 * np.pi * 900e6 * time)
+    out = np.full_like(time, 1.2)
+    return {
+        "time": time,
+        "v(out)": out,
+        "v(rfp)": drive,
+        "v(rfn)": -drive,
+        # each source delivers 0.3 V x 40 uA peak in phase, 6 uW on average
+        "i(vp)": -40e-6 * np.sin(2 * np.pi * 900e6 * time),
+        "i(vn)": 40e-6 * np.sin(2 * np.pi * 900e6 * time),
+        "i(@rload[i])": load_current_scale * out / 100e3,
+    }
+
+
+def test_pce_from_waveform_matches_the_hand_figure():
+    period = 1 / 900e6
+    # 14.4 uW into the load over 12 uW from the sources
+    assert benchcheck.pce_from_waveform(waveform(), 0, 9 * period) == pytest.approx(120.0, rel=1e-4)
+
+
+def test_pce_from_waveform_follows_the_resistor_current():
+    period = 1 / 900e6
+    assert benchcheck.pce_from_waveform(waveform(0.5), 0, 9 * period) == pytest.approx(60.0, rel=1e-4)
+
+
+def test_pce_from_waveform_needs_every_vector():
+    vectors = waveform()
+    del vectors["i(@rload[i])"]
+    with pytest.raises(SimulationError, match="lacks"):
+        benchcheck.pce_from_waveform(vectors, 0, 1e-9)
+
+
+def test_pce_from_waveform_rejects_reversed_sources():
+    vectors = waveform()
+    vectors["i(vp)"] = -vectors["i(vp)"]
+    vectors["i(vn)"] = -vectors["i(vn)"]
+    with pytest.raises(SimulationError, match="no power"):
+        benchcheck.pce_from_waveform(vectors, 0, 9 / 900e6)
+
+
+def test_window_outside_the_run_fails():
+    vectors = waveform()
+    with pytest.raises(SimulationError, match="outside"):
+        spice.window_mean(vectors["time"], vectors["v(out)"], 0, 20e-9)
+
+
+@pytest.mark.parametrize("bench, second, passed", [(50.0, 50.99, True), (50.0, 51.01, False), (51.01, 50.0, False)])
+def test_absolute_bound(bench, second, passed):
+    assert benchcheck.absolute("pce", bench, second, 1.0, "points").passed is passed
+
+
+@pytest.mark.parametrize("bench, second, passed", [(10.99, 10.0, True), (11.01, 10.0, False), (8.99, 10.0, False)])
+def test_relative_bound(bench, second, passed):
+    assert benchcheck.relative("t90", bench, second, 0.10).passed is passed
+
+
+@pytest.mark.parametrize("bench, second, passed", [(3.9, 2.0, True), (4.1, 2.0, False), (2.0, 4.1, False)])
+def test_factor_bound_in_both_orders(bench, second, passed):
+    assert benchcheck.factor("idis", bench, second, 2.0).passed is passed
+
+
+def test_factor_needs_positive_currents():
+    with pytest.raises(SimulationError):
+        benchcheck.factor("idis", -1.0, 2.0, 2.0)
+
+
+def test_quasi_static_t90_of_a_linear_source():
+    # I(V) = (Voc - V)/Rs charges C with a time constant C (Rs || R) towards Voc R/(Rs + R)
+    voc, rs, r, c = 1.8, 30e3, 100e3, 100e-12
+    voltages = [0.1, 0.7, 1.3]
+    currents = [(voc - v) / rs for v in voltages]
+    level = voc * r / (rs + r)
+    tau = c * rs * r / (rs + r)
+    assert benchcheck.quasi_static_t90(voltages, currents, c, r, level) == pytest.approx(tau * np.log(10), rel=1e-3)
+
+
+def test_quasi_static_t90_needs_three_points():
+    with pytest.raises(SimulationError, match="three"):
+        benchcheck.quasi_static_t90([0.1, 0.5], [1e-5, 5e-6], 100e-12, 100e3, 1.0)
+
+
+def test_quasi_static_t90_fails_when_out_cannot_reach_the_threshold():
+    with pytest.raises(SimulationError, match="does not charge"):
+        benchcheck.quasi_static_t90([0.1, 0.5, 0.9], [1e-6, 1e-6, 1e-6], 100e-12, 100e3, 1.0)
+
+
+def ascii_raw(values: str, points: int = 2) -> str:
+    return ("Title: test\nDate: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+            f"No. Points: {points}\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nValues:\n{values}")
+
+
+def test_raw_reader(tmp_path: Path):
+    path = tmp_path / "dc.raw"
+    path.write_text(ascii_raw(" 0\t0.0\n\t1.0\n 1\t1e-9\n\t1.1\n"))
+    vectors = spice.read_raw(path)
+    assert list(vectors["v(out)"]) == [1.0, 1.1]
+
+
+@pytest.mark.parametrize("text", ["", "garbage\n", ascii_raw(" 0\t0.0\n\t1.0\n 1\t1e-9\n"),
+                                  ascii_raw(" 0\t0.0\n\t1.0\n 1\t1e-9\n\tnot-a-number\n")])
+def test_raw_reader_rejects_broken_files(tmp_path: Path, text: str):
+    path = tmp_path / "dc.raw"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        spice.read_raw(path)
+
+
+def test_raw_reader_rejects_a_missing_file(tmp_path: Path):
+    with pytest.raises(SimulationError, match="no raw file"):
+        spice.read_raw(tmp_path / "absent.raw")
+
+
+def test_parameters_must_exist_in_the_deck():
+    with pytest.raises(SimulationError, match="no parameter 'cycle'"):
+        spice.with_parameters(".param cycles = 630\n", {"cycle": "10"})
+
+
+def test_figures_parse_only_name_equals_number():
+    assert spice.figures("vout = 1.2e+00\nnote: vout = high\npce = 75.5\n") == {"vout": 1.2, "pce": 75.5}
+
+
+def test_steady_level_of_a_linear_source():
+    voltages = [0.1, 0.7, 1.3]
+    currents = [(1.8 - v) / 30e3 for v in voltages]
+    assert benchcheck.steady_level(voltages, currents, 100e3) == pytest.approx(1.8 * 100 / 130, rel=1e-6)
+
+
+def test_steady_level_needs_a_crossing():
+    with pytest.raises(SimulationError, match="meets the load 0 times"):
+        benchcheck.steady_level([0.1, 0.5, 0.9], [-1e-6, -1e-6, -1e-6], 100e3)
+
+
+def values_file(tmp_path: Path, text: str) -> Path:
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_row_value(tmp_path: Path):
+    path = values_file(tmp_path, "row,where,value,unit,netlist\nrise,tt,4.1,us,layout\nrise,ss_cold,7.5,us,layout\n")
+    assert benchcheck.row_value(path, "rise", "ss_cold") == 7.5
+    assert benchcheck.row_value(path, "rise", "tt") == 4.1
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no row, where and value"),
+    ("row,where,value\nrise,tt,4.1\n", "0 values"),
+    ("row,where,value\nrise,ss_cold,4.1\nrise,ss_cold,4.2\n", "2 values"),
+    ("row,where,value\nrise,ss_cold,fast\n", "not a number"),
+])
+def test_row_value_rejects_broken_values(tmp_path: Path, text: str, message: str):
+    with pytest.raises(SimulationError, match=message):
+        benchcheck.row_value(values_file(tmp_path, text), "rise", "ss_cold")
+
+
+def test_row_value_rejects_a_missing_file(tmp_path: Path):
+    with pytest.raises(SimulationError, match="no signoff values"):
+        benchcheck.row_value(tmp_path / "values.csv", "rise", "ss_cold")

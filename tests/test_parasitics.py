@@ -1,0 +1,127 @@
+from pathlib import Path
+
+import pytest
+
+from alevolt import design, extract, parasitics, template
+from alevolt.parasitics import ParasiticError, Row
+from alevolt.pdk import KitError, kit_tech
+
+from project import DESIGN
+
+
+def test_relative_bound_just_inside_and_just_past():
+    assert Row("a1", 50e-15, 59.9e-15).passed
+    assert not Row("a1", 50e-15, 60.1e-15).passed
+    assert not Row("a1", 50e-15, 39.9e-15).passed
+
+
+def test_absolute_bound_for_small_nets():
+    assert Row("o1", 5e-15, 6.9e-15).passed
+    assert not Row("o1", 5e-15, 7.1e-15).passed
+
+
+@pytest.mark.parametrize("order", [("a1", "b1"), ("b1", "a1")])
+def test_worst_net_whichever_order(order):
+    rows = {"a1": Row("a1", 50e-15, 51e-15), "b1": Row("b1", 50e-15, 58e-15)}
+    assert parasitics.worst([rows[name] for name in order]).net == "b1"
+
+
+def netlist(tmp_path: Path, text: str) -> Path:
+    path = tmp_path / "rectifier3.spice"
+    path.write_text(text)
+    return path
+
+
+def test_extracted_totals(tmp_path: Path):
+    path = netlist(tmp_path, ".subckt rectifier3 rfp rfn out vss\nX0 a1 b1 vss vss sg13_lv_nmos w=1u l=0.3u\n"
+                             "Cw0 a1 b1 2e-15\nCw1 a1 vss 3f\nX1 a1 rfp cap_cmim l=40u w=40u\n.ends\n")
+    totals = parasitics.extracted_totals(path)
+    assert totals["a1"] == pytest.approx(5e-15)
+    assert totals["b1"] == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no wiring capacitance"),
+    (".subckt rectifier3 a\nCw0 a1 b1 two\n.ends\n", "unreadable capacitance"),
+    (".subckt rectifier3 a\nCw0 a1\n.ends\n", "unreadable capacitor line"),
+    (".subckt rectifier3 a\n%%garbage\n.ends\n", "unexpected line"),
+])
+def test_broken_extraction_fails(tmp_path: Path, text: str, message: str):
+    with pytest.raises(ParasiticError, match=message):
+        parasitics.extracted_totals(netlist(tmp_path, text))
+
+
+def test_missing_extraction_fails(tmp_path: Path):
+    with pytest.raises(ParasiticError, match="no extracted netlist"):
+        parasitics.extracted_totals(tmp_path / "absent.spice")
+
+
+def test_missing_net_fails():
+    with pytest.raises(ParasiticError, match="net o2 is not in the extracted netlist"):
+        parasitics.compare({"o1": 1e-15, "o2": 1e-15}, {"o1": 1e-15}, ["o1", "o2"])
+
+
+def test_plate_to_substrate_by_hand():
+    # a lone 10 x 20 um Metal5 plate: 200 um2 at 7.136 aF/um2 and 60 um of edge at 27.527 aF/um
+    cell = template.Template(design.load(DESIGN))
+    cell.add("Metal5", 0, 0, 10_000, 20_000, "rfp")
+    result = extract.estimate(cell)
+    assert result.capacitance[("rfp", "vss")] == pytest.approx((200 * 7.136 + 60 * 27.527) * 1e-18, rel=1e-6)
+
+
+def test_overlap_goes_to_the_net_below():
+    # Metal2 over Metal1 of another net couples at 67.225 aF/um2 and not to the substrate
+    cell = template.Template(design.load(DESIGN))
+    cell.add("Metal1", 0, 0, 10_000, 10_000, "a1")
+    cell.add("Metal2", 0, 0, 10_000, 10_000, "b1")
+    result = extract.estimate(cell)
+    assert result.capacitance[("a1", "b1")] == pytest.approx(100 * 67.225e-18, rel=1e-6)
+    assert result.capacitance[("b1", "vss")] == pytest.approx(40 * 34.798e-18, rel=1e-6)
+
+
+def test_drain_diffusion_by_hand():
+    # each NMOS of the starting size has 5 drain strips of 0.38 x 1.0 um
+    result = extract.estimate(template.build(design.load(DESIGN)))
+    assert result.devices["MN1_1"]["ad"] == pytest.approx(5 * 0.38e-12, rel=1e-6)
+    assert result.devices["MN1_1"]["pd"] == pytest.approx(5 * 2 * 0.38e-6, rel=1e-6)
+
+
+def test_missing_coefficients_fail(tmp_path: Path, monkeypatch: pytest.MonkeyPatch):
+    magic = tmp_path / "ihp-sg13g2" / "libs.tech" / "magic"
+    magic.mkdir(parents=True)
+    (magic / "ihp-sg13g2-extract.tech").write_text("extract\nvariants ()\n defaultareacap allm1 metal1 35\nvariants *\nend\n")
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "cornerRES.lib").write_text(".param rsh_rsil = 7.0\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    extract.coefficients.cache_clear()
+    try:
+        with pytest.raises(ValueError, match="no capacitance"):
+            extract.coefficients()
+    finally:
+        extract.coefficients.cache_clear()
+
+
+def test_gate_resistance_by_hand():
+    # ten fingers of 1.0 um at 0.30 um with 0.36 um of poly to their bar, 7 ohm per square,
+    # in parallel with 12 poly contacts of 15 ohm
+    result = extract.estimate(template.build(design.load(DESIGN)))
+    finger = 7.0 * (1.0 / 3 + 0.36) / 0.30
+    assert result.devices["MN1_1"]["rgate"] == pytest.approx(finger / 10 + 15.0 / 12, rel=1e-6)
+
+
+def test_missing_kit_file_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch):
+    (tmp_path / "ihp-sg13g2" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    extract.coefficients.cache_clear()
+    try:
+        with pytest.raises(KitError, match="cannot read"):
+            extract.coefficients()
+    finally:
+        extract.coefficients.cache_clear()
+
+
+def test_unset_kit_fails(monkeypatch: pytest.MonkeyPatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        kit_tech()
