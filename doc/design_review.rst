@@ -152,7 +152,7 @@ will cover it.
      - Budgets are stated for 2 cores, with 40 minutes for ``signoff run``
        and 60 minutes for CI, together with the count of runs.
      - One ``.ci/run`` timed with our own processes limited to 2 cores took
-       31 min 8 s with the benches (doc/results.rst).
+       35 min 33 s with the benches (doc/results.rst).
 
 Second review of the plan
 -------------------------
@@ -232,7 +232,7 @@ and found the following. None of these is settled yet.
      - Hold until every stage has passed a set fraction of its stage voltage,
        and fail the run otherwise.
      - Still open. ab_min is printed so the margin is visible. A longer hold
-       at 50 ps costs about 33 s of one core a microsecond, and the
+       at 50 ps costs about 37 s of one core a microsecond, and the
        direction read after 2 us gave 0.64 nA where 1, 4 and 6 us gave
        1.45 to 1.49 nA (scripts/leak_hold.py in doc/results.rst).
    * - The second simulation starts from a latched state that the operating

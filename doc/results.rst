@@ -7,8 +7,9 @@ size (designs/rectifier3.toml). Each table names the run that made it.
 Specification
 -------------
 
-Run: ``signoff run signoff/rectifier.toml`` at commit 121910a on 2026-12-24, on
-the extracted cell, which took 10 min 13 s on 8 cores (36 min 47 s of CPU).
+Run: ``signoff run signoff/rectifier.toml`` inside the whole CI run below, at
+commit 9c8b898 on 2026-12-25, on the extracted cell. Its spec check took
+1079 s on 2 cores.
 The dc_output_mismatch row gives the least of the 8 samples at tt.
 
 .. list-table::
@@ -138,8 +139,7 @@ study below follows the held current for longer.
 Sign-off at the starting size
 -----------------------------
 
-Run: ``.ci/run`` on a fresh clone of commit 6402457, with an empty HOME and
-``taskset -c 0,1``, on 2026-12-24. The whole run took 1 min 24 s.
+Run: the whole CI run below, at commit 9c8b898 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,9 @@ Run: ``.ci/run`` on a fresh clone of commit 6402457, with an empty HOME and
    * - faults (undersized_switch, swapped_cross_couple twice, cut_spacing)
      - all four caught
    * - spec
-     - open, no bench yet
+     - open, dc_output at ss_cold only
+   * - goals (settling of the dc run)
+     - pass
    * - ``make klayout-lvs``
      - match, 21 devices, 12 nets and 4 ports paired
 
@@ -176,19 +178,18 @@ coupling MIM at -18.145 um to the top plate edge of the smoothing MIMs at
 Whole CI run
 ------------
 
-Run: ``HOME=$(mktemp -d) taskset -c 0,1 ./.ci/run`` on a fresh clone of commit
-85ea838 on 2026-12-24, which ended green in 31 min 8 s (48 min 6 s of CPU).
-signoff's spec check took 1035 s of it and ``make check-benches`` about
-14 minutes, run one simulation at a time. That commit had no
-``make check-parasitics`` yet, which adds two dc runs in parallel. The budget
-is 60 minutes on 2 cores.
+Run: ``taskset -c 0,1 .ci/run`` on a fresh clone of commit 9c8b898, with an
+empty HOME, on 2026-12-25. It ended green in 35 min 33 s (53 min 34 s of CPU).
+signoff's spec check took 1079 s of it and the slow tests of
+``make check-benches`` 595 s. The budget is 60 minutes on 2 cores.
 
 Bench times
 -----------
 
-Run: ``.venv/bin/python scripts/bench_times.py --corner ss_cold --workers 4``
-at commit 121910a on 2026-12-24, one ngspice thread a run, with at most seven
-simulations on the 8 cores at once. ss_cold is the slowest corner. This script
+Run: ``taskset -c 2-5 .venv/bin/python scripts/bench_times.py --corner ss_cold
+--workers 4`` at commit 9c8b898 on 2026-12-25, one ngspice thread a run and one
+core each, while the settling study ran on two other cores and the CI run on
+two more. ss_cold is the slowest corner. This script
 runs leak at the corner's own -40 C, where signoff runs it at 27 C, so only its
 time stands here.
 
@@ -199,27 +200,29 @@ time stands here.
      - wall time at ss_cold
      - budget
    * - dc (990 cycles)
-     - 80.5 s
-     - 60 s, over
+     - 53.2 s
+     - 60 s, met
    * - half (990 cycles)
-     - 81.2 s
-     - 60 s, over
+     - 50.6 s
+     - 60 s, met
    * - leak (450 cycles and 1 us)
-     - 83.3 s
+     - 58.9 s
      -
    * - rise (1350-cycle level run, t90 8.70 us)
-     - 583.8 s
+     - 534.7 s
      - 8 min, over
 
-The overruns are listed in signoff/pending under alevolt:sizing, since the
-sizing loop is what the budgets are for. The run lengths come from the
+The dc and half runs meet their budget with less than 10 s to spare, so a
+slower machine can take them past it. The rise overrun is listed in
+signoff/pending under alevolt:sizing, since the sizing loop is what the
+budgets are for. The run lengths come from the
 settling study below.
 
 Settling at ss_cold
 -------------------
 
-Run: ``.venv/bin/python scripts/settling.py`` at commit e3e71ce on
-2026-12-24. The rise deck's level run starts from 1.8 V and the dc run from
+Run: ``.venv/bin/python scripts/settling.py`` at commit 9c8b898 on
+2026-12-25, on two cores. The rise deck's level run starts from 1.8 V and the dc run from
 0.8 V, so the two bracket the steady output.
 
 .. list-table::
@@ -244,8 +247,8 @@ Run: ``.venv/bin/python scripts/settling.py`` at commit e3e71ce on
 Leak hold at tt
 ---------------
 
-Run: ``.venv/bin/python scripts/leak_hold.py`` at commit e3e71ce on
-2026-12-24. Each run is the leak deck at tt with a longer hold after the drive
+Run: ``.venv/bin/python scripts/leak_hold.py`` at commit 9c8b898 on
+2026-12-25, one core a run. Each run is the leak deck at tt with a longer hold after the drive
 stops. The held current is the mean over the last 100 ns of the hold, and idis
 is the deck's operating point in the directions read at that time.
 
@@ -261,22 +264,22 @@ is the deck's operating point in the directions read at that time.
      - 7.28 nA
      - 0.0034 to 0.230 V
      - 1.454 nA
-     - 74 s
+     - 88 s
    * - 2 us
      - 32.8 nA
      - 0.020 to 0.451 V
      - 0.644 nA
-     - 114 s
+     - 118 s
    * - 4 us
      - 66.8 nA
      - 0.073 to 0.452 V
      - 1.490 nA
-     - 183 s
+     - 212 s
    * - 6 us
      - 214 nA
      - 0.208 to 0.452 V
      - 1.490 nA
-     - 240 s
+     - 272 s
 
 The held current keeps rising while the stages regenerate, and the latch
 directions read after 2 us give a different operating point. Both are open
@@ -285,8 +288,8 @@ findings of the review of the leak bench in doc/design_review.rst.
 Second simulations
 ------------------
 
-Run: ``make check-benches`` at commit 121910a on 2026-12-24, after the signoff
-run above.
+Run: ``make check-benches`` inside the whole CI run below, at commit 9c8b898
+on 2026-12-25, after its signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -328,8 +331,8 @@ tt, 68 times the latched figure (tests/test_bench_faults.py keeps that case).
 Parasitic estimate against Magic
 --------------------------------
 
-Run: ``.venv/bin/alevolt check-parasitics --no-extract --effect`` at commit
-fe2f7d4 on 2026-12-24, on the extraction that signoff made of the starting
+Run: ``make check-parasitics`` inside the whole CI run below, at commit
+9c8b898 on 2026-12-25, on the extraction that signoff made of the starting
 size. The bound on each net is 20 % or 2 fF, whichever is larger.
 
 .. list-table::
@@ -374,20 +377,23 @@ Metal1 couples at the overlap value, the drain diffusion of MN1_1 is
 5 x 0.38 um2, and its gate resistance is ten fingers of
 7 ohm x (1.0/3 + 0.36)/0.30 in parallel with 12 poly contacts of 15 ohm.
 
-``make bench`` (scripts/bench_template.py) at the same commit gave a median of
-53.9 ms for one template evaluation with its estimate over 100 runs, against
-the plan's 10 ms. About 14 ms of that is the template and 39 ms the estimate's
-region operations. The overrun is listed under alevolt:sizing.
+``taskset -c 5 make bench`` (scripts/bench_template.py), run three times at the
+same commit and date while the CI run used two other cores, gave medians of
+52.6 to 57.3 ms for one template evaluation with its estimate over 100 runs,
+against the plan's 10 ms. Earlier the same day, with six other cores busy, it
+read 87 to 95 ms. Timed apart in one run, the template took 16 ms and the
+estimate's region operations 43 ms. The overrun is listed under alevolt:sizing.
 
 Range ends of the template
 --------------------------
 
-Run: ``.venv/bin/python scripts/study_extremes.py --workers 3`` at commit
-45e4f1a on 2026-12-24, which took 2 min 25 s on 3 workers. Each point changes
+Run: ``.venv/bin/python scripts/study_extremes.py --workers 2`` at commit
+9c8b898 on 2026-12-25, which took 5 min 49 s on 2 cores. Each point changes
 one parameter of the starting size to the end of its range, except all_low and
 all_high, which set every parameter to that end. The design points are in
 tests/cases/extremes/. Each point ran signoff's drc, lvs and faults with the
 three fault patches, and the area comes from the template at the same commit.
+The starting size is the CI run's signoff run, where four fault entries ran.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ n-well. Smoothing MIM capacitors hold o1, o2 and out.
 
 Nothing in the cell limits out, so the user has to clamp it. At ff_hot with the full drive, out rises to
 1.447 V with no load, and a clamp that holds it at 1.2 V has to take 30.4 uA. These figures come from
-`scripts/output_clamp.py` at commit 121910a on 2026-12-24.
+`scripts/output_clamp.py` at commit 9c8b898 on 2026-12-25.
 
 ## Getting started
 
