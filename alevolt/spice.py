@@ -64,6 +64,17 @@ def with_parameters(deck: str, parameters: dict[str, str]) -> str:
     return deck
 
 
+def parameter(deck: str, name: str) -> float:
+    """The value of one top .param line of a deck, which must be a plain number."""
+    match = re.search(rf"^\.param {name} = (\S+)\s*$", deck, re.M)
+    if match is None:
+        raise SimulationError(f"the deck has no parameter '{name}'")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise SimulationError(f"the deck's parameter '{name}' reads '{match.group(1)}', not a number") from None
+
+
 def figures(output: str) -> dict[str, float]:
     result = {}
     for line in output.splitlines():

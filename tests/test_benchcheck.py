@@ -126,6 +126,16 @@ def test_parameters_must_exist_in_the_deck():
         spice.with_parameters(".param cycles = 630\n", {"cycle": "10"})
 
 
+def test_parameter_reads_the_deck_value():
+    assert spice.parameter(".param cycles = 630\n.param frequency = 900e6\n", "frequency") == 900e6
+
+
+@pytest.mark.parametrize("deck", [".param cycles = 630\n", ".param frequency = {rate}\n", ""])
+def test_parameter_fails_when_missing_or_not_a_number(deck: str):
+    with pytest.raises(spice.SimulationError, match="frequency"):
+        spice.parameter(deck, "frequency")
+
+
 def test_figures_parse_only_name_equals_number():
     assert spice.figures("vout = 1.2e+00\nnote: vout = high\npce = 75.5\n") == {"vout": 1.2, "pce": 75.5}
 
