@@ -82,42 +82,78 @@ let ab_max = vecmax(abs(ab))
 let idis_at_wait = -1e9*held_current
 print idis_at_wait ab_min ab_max
 
-* Each stage's latch direction is the sign of a - b at the end of the transient. The
-* latched state is finished by an operating point, since the stages regenerate over
-* microseconds with a current peak that the 50 ps step cannot follow to its end.
-let low1 = 0
-let high1 = o1_end
-let low2 = o1_end
-let high2 = o2_end
-let low3 = o2_end
-let high3 = supply
+* The stages regenerate over microseconds with a current peak that the 50 ps step
+* cannot follow to its end, so operating points finish the latched state. The
+* direction of a weak stage is read from a few millivolts, and the operating point
+* depends on where o1 and o2 start, so idis is the largest current over all eight
+* directions, from o1 and o2 at their end values (start 1) and at thirds of vdd
+* (start 2).
+set o1_found = "$&o1_end"
+set o2_found = "$&o2_end"
+set sign1 = "$&ab1"
+set sign2 = "$&ab2"
+set sign3 = "$&ab3"
+set idis_value = -1e30
+set idis_least_value = 1e30
+set idis_found_value = 0
 alterparam op_mode = 1
-alterparam start_o1 = $&o1_end
-alterparam start_o2 = $&o2_end
-if ab1 > 0
-  alterparam start_a1 = $&high1
-  alterparam start_b1 = $&low1
-else
-  alterparam start_a1 = $&low1
-  alterparam start_b1 = $&high1
+foreach start 1 2
+  if $start = 1
+    set o1_value = $o1_found
+    set o2_value = $o2_found
+  else
+    let third = supply/3
+    let two_thirds = 2*supply/3
+    set o1_value = "$&third"
+    set o2_value = "$&two_thirds"
+  end
+  alterparam start_o1 = $o1_value
+  alterparam start_o2 = $o2_value
+  foreach d1 1 -1
+    foreach d2 1 -1
+      foreach d3 1 -1
+        if $d1 > 0
+          alterparam start_a1 = $o1_value
+          alterparam start_b1 = 0
+        else
+          alterparam start_a1 = 0
+          alterparam start_b1 = $o1_value
+        end
+        if $d2 > 0
+          alterparam start_a2 = $o2_value
+          alterparam start_b2 = $o1_value
+        else
+          alterparam start_a2 = $o1_value
+          alterparam start_b2 = $o2_value
+        end
+        if $d3 > 0
+          alterparam start_a3 = $&supply
+          alterparam start_b3 = $o2_value
+        else
+          alterparam start_a3 = $o2_value
+          alterparam start_b3 = $&supply
+        end
+        reset
+        op
+        let current = -1e9*i(vheld)
+        if current > $idis_value
+          set idis_value = "$&current"
+        end
+        if current < $idis_least_value
+          set idis_least_value = "$&current"
+        end
+        if $start = 1
+          if ($d1*($sign1) > 0) & ($d2*($sign2) > 0) & ($d3*($sign3) > 0)
+            set idis_found_value = "$&current"
+          end
+        end
+      end
+    end
+  end
 end
-if ab2 > 0
-  alterparam start_a2 = $&high2
-  alterparam start_b2 = $&low2
-else
-  alterparam start_a2 = $&low2
-  alterparam start_b2 = $&high2
-end
-if ab3 > 0
-  alterparam start_a3 = $&high3
-  alterparam start_b3 = $&low3
-else
-  alterparam start_a3 = $&low3
-  alterparam start_b3 = $&high3
-end
-reset
-op
-let idis = -1e9*i(vheld)
-print idis
+let idis = $idis_value
+let idis_least = $idis_least_value
+let idis_found = $idis_found_value
+print idis idis_least idis_found
 .endc
 .end

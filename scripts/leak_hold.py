@@ -19,7 +19,7 @@ def one(wait: int) -> str:
     seconds = time.monotonic() - start
     return (f"hold {wait / 1000:.0f} us  held current {printed['idis_at_wait']:8.2f} nA  "
             f"a - b from {printed['ab_min']:.4f} to {printed['ab_max']:.4f} V  idis {printed['idis']:.3f} nA  "
-            f"{seconds:.0f} s")
+            f"in the directions found {printed['idis_found']:.3f} nA  {seconds:.0f} s")
 
 
 def main() -> int:
