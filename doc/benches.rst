@@ -29,7 +29,8 @@ high in a run of the design review. Windows are counted in whole RF cycles.
      - vout, pce, pin, vout_change, pce_change
    * - leak.sp
      - discharge
-     - idis (nA), idis_at_wait (nA), ab_min and ab_max (V)
+     - idis, idis_least and idis_found (nA), idis_at_wait (nA), ab_min and
+       ab_max (V)
    * - rise.sp
      - rise
      - level (V), level_change (mV), t90 (us)
@@ -43,7 +44,7 @@ voltages for the first 2 ns and then open. The precharge never comes from a
 predicted output. Started from below, a run that has not quite settled can only
 read low.
 
-The run lasts 630 cycles. vout and PCE come from the last window of 60 cycles,
+The run lasts 990 cycles. vout and PCE come from the last window of 60 cycles,
 and vout_change and pce_change are their moves since the window before. Goals
 in signoff/rectifier.toml hold them under 2 mV and 0.5 points at every corner.
 PCE is the mean power into the load over the mean power that both sources
@@ -84,11 +85,17 @@ latched state. After the drive stops, a and b of every stage sit near that
 point and regenerate over several microseconds, while the current from out
 rises to 214 nA after 6 us at tt (scripts/leak_hold.py in doc/results.rst),
 far above the latched operating point's 1.49 nA. A transient at 50 ps cannot
-follow this to its end. So the deck takes each stage's direction from the sign
-of a - b at the end of the transient, and finds the latched state with an
-operating point that starts from that direction, with the drive off and out at
-vdd. Its current is idis. ab_min tells how clearly the weakest stage had
-chosen its direction.
+follow this to its end, so the deck finishes the latched state with operating
+points, with the drive off and out at vdd.
+
+The direction of the weakest stage is read from a few millivolts, and the
+operating point also depends on where o1 and o2 start. So the deck runs an
+operating point from each of the eight latch directions, once with o1 and o2
+at their values at the end of the transient and once at a third and two
+thirds of vdd. idis is the largest of these 16 currents and idis_least the
+smallest. idis_found is the one from the directions and the o1 and o2 that the
+transient found, which is how the deck read idis before. ab_min tells how
+clearly the weakest stage had chosen its direction.
 
 rise
 ----
@@ -129,7 +136,8 @@ independent calculation, after ``signoff run``.
        I(V) from the dc deck at three held outputs
      - 10 %
    * - leak.idis
-     - an operating point at tt with every stage latched, a high
+     - an operating point at tt with every stage latched, a high, in a deck
+       of its own
      - a factor of 2
 
 Each check has planted copies of the benches in tests/faults, which the slow

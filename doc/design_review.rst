@@ -89,11 +89,12 @@ will cover it.
        Switched off from a running rectifier, the same sizing latched and
        leaked 3.9 nA.
      - high as a bench fault
-     - The leak deck switches off a running rectifier and takes each stage's
-       latch direction from it after a fixed time. Because the stages then
-       regenerate for microseconds, it finishes the latched state with an
-       operating point started in that direction. It prints the smallest and
-       largest difference between a and b. The row and its limit stand.
+     - The leak deck switches off a running rectifier and holds out at vdd.
+       Because the stages then regenerate for microseconds, it finishes the
+       latched state with operating points started from every latch
+       direction, and idis is the largest of their currents. It prints the
+       smallest and largest difference between a and b at the end of the
+       transient. The row and its limit stand.
      - ``make check-benches`` compares idis at tt with an operating point
        started with every stage latched, within a factor of 2. The same
        operating point started symmetric is kept as a case that must read
@@ -191,8 +192,11 @@ unbounded. Each rule is now part of the benches (doc/benches.rst).
        unloaded ceiling is 0.9 V and the loaded output lies well below
        0.8 V, so an unsettled run reads PCE high.
      - The half deck starts from all nodes at 0 V, below its steady output,
-       so an unsettled run reads low.
-     - fixed
+       so an unsettled run reads low. The heavier loads of the in-loop rise
+       estimate belong to the sizing loop, which is not built. Its runs will
+       start from all nodes at 0 V as well, and the case stands under
+       alevolt:sizing in signoff/pending.
+     - fixed for half, not built for the sizing loop
      - The half runs in doc/results.rst. They end unsettled and low, and the
        stretch row misses.
 
@@ -202,7 +206,7 @@ Review of the leak bench
 The leak deck takes idis from an operating point rather than from the held
 current at a fixed time, which the plan asked for. One fresh reviewer read
 only the requirement, the plan of the deck and the simulated figures above it,
-and found the following. None of these is settled yet.
+and found the following. One of the three high findings is settled.
 
 .. list-table::
    :header-rows: 1
@@ -231,18 +235,23 @@ and found the following. None of these is settled yet.
      - high
      - Hold until every stage has passed a set fraction of its stage voltage,
        and fail the run otherwise.
-     - Still open. ab_min is printed so the margin is visible. A longer hold
-       at 50 ps costs about 37 s of one core a microsecond, and the
-       direction read after 2 us gave 0.64 nA where 1, 4 and 6 us gave
-       1.45 to 1.49 nA (scripts/leak_hold.py in doc/results.rst).
+     - Fixed in another way. A longer hold at 50 ps costs about 37 s of
+       one core a microsecond, and the direction read after 2 us gave
+       0.64 nA where 1, 4 and 6 us gave 1.45 to 1.49 nA
+       (scripts/leak_hold.py in doc/results.rst). So idis no longer rests on
+       the directions read. It is the largest current over all eight
+       directions, with o1 and o2 started both where the transient left them
+       and at thirds of vdd. The transient's own directions give idis_found,
+       which is printed beside it.
    * - The second simulation starts from a latched state that the operating
        point relaxes to the same result, so it cannot disagree with the
        bench.
      - high
      - Compare with an operating point in the direction the transient found,
        with o1 and o2 held at their end values.
-     - Still open. The check does catch a wrong sign of the current
-       (tests/test_bench_faults.py).
+     - Still open. The check is an operating point like those of the
+       bench, so it catches a wrong sign of the current
+       (tests/test_bench_faults.py) but cannot judge the method.
    * - The 50 ps step and the corners of the hold run were not stated.
      - low
      - State them.

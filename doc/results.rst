@@ -7,9 +7,10 @@ size (designs/rectifier3.toml). Each table names the run that made it.
 Specification
 -------------
 
-Run: ``signoff run signoff/rectifier.toml`` inside the whole CI run below, at
-commit 9c8b898 on 2026-12-25, on the extracted cell. Its spec check took
-1079 s on 2 cores.
+Run: ``taskset -c 2-7 signoff run signoff/rectifier.toml --only spec`` at
+commit a6ebe00 on 2026-12-25, on the extracted cell, which took 618 s on 6
+cores. The CI run at 9c8b898 below gave the same figures for every row but
+discharge, which the leak deck of a6ebe00 takes in a new way.
 The dc_output_mismatch row gives the least of the 8 samples at tt.
 
 .. list-table::
@@ -35,9 +36,9 @@ The dc_output_mismatch row gives the least of the 8 samples at tt.
      - met
    * - discharge (nA), at 27 C
      - at most 100
-     - 1.45
+     - 1.49
      - 0.097
-     - 4.41
+     - 8.70
      - met
    * - rise (us)
      - at most 50
@@ -113,6 +114,10 @@ The other figures of the same run follow.
      - 0.003, 0.230
      - 0.004, 0.007
      - 0.071, 0.458
+   * - leak.idis_least, idis_found (nA)
+     - 1.454, 1.454
+     - 0.097, 0.097
+     - 4.41, 4.41
    * - rise.level (V)
      - 1.3252
      - 0.9764
@@ -133,8 +138,13 @@ windows does not prove a settled run here. Both start from below and read low.
 The held current at the end of the leak transient, one microsecond after the
 drive stops, is higher than idis at every corner, and at ff_hot it is above
 the 100 nA limit. The stages are still regenerating then. doc/benches.rst
-explains why idis comes from the latched operating point, and the leak hold
+explains why idis comes from latched operating points, and the leak hold
 study below follows the held current for longer.
+
+idis is the largest of 16 latched operating points, from every latch direction
+with two starts of o1 and o2. At ff_hot the largest, 8.70 nA, is twice the
+4.41 nA of the state that the transient found (idis_found), which was the
+deck's idis before commit a6ebe00.
 
 Sign-off at the starting size
 -----------------------------
@@ -288,8 +298,8 @@ findings of the review of the leak bench in doc/design_review.rst.
 Second simulations
 ------------------
 
-Run: ``make check-benches`` inside the whole CI run below, at commit 9c8b898
-on 2026-12-25, after its signoff run.
+Run: ``taskset -c 2-7 make check-benches`` at commit a6ebe00 on 2026-12-25,
+after the spec run above.
 
 .. list-table::
    :header-rows: 1
@@ -320,13 +330,15 @@ on 2026-12-25, after its signoff run.
      - 2.0 %
      - 10 %
    * - leak.idis against the latched operating point, tt
-     - 1.454 nA
      - 1.491 nA
-     - factor 1.03
+     - 1.491 nA
+     - factor 1.00
      - factor 2
 
-The same operating point started with every stage symmetric reads 100.7 nA at
-tt, 68 times the latched figure (tests/test_bench_faults.py keeps that case).
+The same operating point started with every stage symmetric, that is
+benches/checks/leak_op.sp with ``state = 0`` run through ``alevolt.spice.run`` at
+commit a6ebe00 on 2026-12-25, reads 100.7 nA at tt, 68 times the latched
+figure. tests/test_bench_faults.py keeps that case.
 
 Parasitic estimate against Magic
 --------------------------------
