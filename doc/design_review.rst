@@ -153,7 +153,7 @@ will cover it.
      - Budgets are stated for 2 cores, with 40 minutes for ``signoff run``
        and 60 minutes for CI, together with the count of runs.
      - One ``.ci/run`` timed with our own processes limited to 2 cores took
-       35 min 33 s with the benches (doc/results.rst).
+       35 min 48 s with the benches (doc/results.rst).
 
 Second review of the plan
 -------------------------

@@ -7,10 +7,11 @@ size (designs/rectifier3.toml). Each table names the run that made it.
 Specification
 -------------
 
-Run: ``taskset -c 2-7 signoff run signoff/rectifier.toml --only spec`` at
-commit a6ebe00 on 2026-12-25, on the extracted cell, which took 618 s on 6
-cores. The CI run at 9c8b898 below gave the same figures for every row but
-discharge, which the leak deck of a6ebe00 takes in a new way.
+Run: ``signoff run signoff/rectifier.toml`` inside the whole CI run below, at
+commit d71cc76 on 2026-12-25, on the extracted cell. Its spec check took
+1141 s on 2 cores. ``signoff run --only spec`` at a6ebe00 gave the same figures.
+A CI run at 9c8b898 gave them too, except for discharge, which the leak deck
+of a6ebe00 takes in a new way.
 The dc_output_mismatch row gives the least of the 8 samples at tt.
 
 .. list-table::
@@ -149,7 +150,7 @@ deck's idis before commit a6ebe00.
 Sign-off at the starting size
 -----------------------------
 
-Run: the whole CI run below, at commit 9c8b898 on 2026-12-25.
+Run: the whole CI run below, at commit d71cc76 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -188,45 +189,51 @@ coupling MIM at -18.145 um to the top plate edge of the smoothing MIMs at
 Whole CI run
 ------------
 
-Run: ``taskset -c 0,1 .ci/run`` on a fresh clone of commit 9c8b898, with an
-empty HOME, on 2026-12-25. It ended green in 35 min 33 s (53 min 34 s of CPU).
-signoff's spec check took 1079 s of it and the slow tests of
-``make check-benches`` 595 s. The budget is 60 minutes on 2 cores.
+Run: ``taskset -c 0,1 .ci/run`` on a fresh clone of commit d71cc76, with an
+empty HOME, on 2026-12-25. It ended green in 35 min 48 s (54 min 36 s of CPU).
+signoff's spec check took 1141 s of it and the slow tests of
+``make check-benches`` 571 s. A run at 9c8b898 earlier the same day took
+35 min 33 s. The budget is 60 minutes on 2 cores.
 
 Bench times
 -----------
 
 Run: ``taskset -c 2-5 .venv/bin/python scripts/bench_times.py --corner ss_cold
---workers 4`` at commit 9c8b898 on 2026-12-25, one ngspice thread a run and one
-core each, while the settling study ran on two other cores and the CI run on
-two more. ss_cold is the slowest corner. This script
-runs leak at the corner's own -40 C, where signoff runs it at 27 C, so only its
-time stands here.
+--workers 4``, one ngspice thread a run and one core each, twice on
+2026-12-25. The first run was at commit 9c8b898, while the settling study ran
+on two other cores and a CI run on two more. The second was at commit d71cc76,
+whose leak deck adds 16 operating points, while a CI run used two other cores.
+ss_cold is the slowest corner. This script runs leak at the corner's own
+-40 C, where signoff runs it at 27 C, so only its time stands here.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - wall time at ss_cold
+     - first run
+     - second run
      - budget
    * - dc (990 cycles)
      - 53.2 s
-     - 60 s, met
+     - 70.4 s
+     - 60 s, over in the second run
    * - half (990 cycles)
      - 50.6 s
-     - 60 s, met
+     - 69.7 s
+     - 60 s, over in the second run
    * - leak (450 cycles and 1 us)
      - 58.9 s
+     - 95.7 s
      -
    * - rise (1350-cycle level run, t90 8.70 us)
      - 534.7 s
+     - 573.9 s
      - 8 min, over
 
-The dc and half runs meet their budget with less than 10 s to spare, so a
-slower machine can take them past it. The rise overrun is listed in
-signoff/pending under alevolt:sizing, since the sizing loop is what the
-budgets are for. The run lengths come from the
-settling study below.
+The dc and half runs took a third longer in the second run, with only the leak
+deck changed between them, so they do not meet their budget reliably. The overruns are
+listed in signoff/pending under alevolt:sizing, since the sizing loop is what
+the budgets are for. The run lengths come from the settling study below.
 
 Settling at ss_cold
 -------------------
@@ -257,10 +264,12 @@ Run: ``.venv/bin/python scripts/settling.py`` at commit 9c8b898 on
 Leak hold at tt
 ---------------
 
-Run: ``.venv/bin/python scripts/leak_hold.py`` at commit 9c8b898 on
-2026-12-25, one core a run. Each run is the leak deck at tt with a longer hold after the drive
-stops. The held current is the mean over the last 100 ns of the hold, and idis
-is the deck's operating point in the directions read at that time.
+Run: ``taskset -c 2-5 .venv/bin/python scripts/leak_hold.py`` at commit
+d71cc76 on 2026-12-25, one core a run. Each run is the leak deck at tt with a
+longer hold after the drive stops. The held current is the mean over the last
+100 ns of the hold. idis_found is the operating point in the directions and
+from the o1 and o2 read at that time, and idis the largest over all latch
+directions.
 
 .. list-table::
    :header-rows: 1
@@ -269,31 +278,37 @@ is the deck's operating point in the directions read at that time.
      - held current
      - a - b, smallest to largest
      - idis
+     - idis_found
      - run time
    * - 1 us
      - 7.28 nA
      - 0.0034 to 0.230 V
+     - 1.491 nA
      - 1.454 nA
-     - 88 s
+     - 73 s
    * - 2 us
      - 32.8 nA
      - 0.020 to 0.451 V
+     - 1.491 nA
      - 0.644 nA
-     - 118 s
+     - 107 s
    * - 4 us
      - 66.8 nA
      - 0.073 to 0.452 V
+     - 1.491 nA
      - 1.490 nA
-     - 212 s
+     - 183 s
    * - 6 us
      - 214 nA
      - 0.208 to 0.452 V
+     - 1.491 nA
      - 1.490 nA
-     - 272 s
+     - 260 s
 
-The held current keeps rising while the stages regenerate, and the latch
-directions read after 2 us give a different operating point. Both are open
-findings of the review of the leak bench in doc/design_review.rst.
+The held current keeps rising while the stages regenerate, which is an open
+finding of the review of the leak bench in doc/design_review.rst. The state
+found after 2 us leaks less than the others, and idis, the largest over every
+latch state, does not move with the hold.
 
 Second simulations
 ------------------
@@ -343,8 +358,8 @@ figure. tests/test_bench_faults.py keeps that case.
 Parasitic estimate against Magic
 --------------------------------
 
-Run: ``make check-parasitics`` inside the whole CI run below, at commit
-9c8b898 on 2026-12-25, on the extraction that signoff made of the starting
+Run: ``make check-parasitics`` inside the whole CI run above, at commit
+d71cc76 on 2026-12-25, on the extraction that signoff made of the starting
 size. The bound on each net is 20 % or 2 fF, whichever is larger.
 
 .. list-table::
