@@ -87,23 +87,26 @@ print idis_at_wait ab_min ab_max
 * direction of a weak stage is read from a few millivolts, and the operating point
 * depends on where o1 and o2 start, so idis is the largest current over all eight
 * directions, from o1 and o2 at their end values (start 1) and at thirds of vdd
-* (start 2).
+* (start 2). Each operating point starts with no plot left, so one that fails leaves
+* no current behind, and idis is printed only when all 16 have given one.
 set o1_found = "$&o1_end"
 set o2_found = "$&o2_end"
 set sign1 = "$&ab1"
 set sign2 = "$&ab2"
 set sign3 = "$&ab3"
+set supply_value = "$&supply"
 set idis_value = -1e30
 set idis_least_value = 1e30
-set idis_found_value = 0
+set idis_found_value = -1e30
+set points = 0
 alterparam op_mode = 1
 foreach start 1 2
   if $start = 1
     set o1_value = $o1_found
     set o2_value = $o2_found
   else
-    let third = supply/3
-    let two_thirds = 2*supply/3
+    let third = $supply_value/3
+    let two_thirds = 2*$supply_value/3
     set o1_value = "$&third"
     set o2_value = "$&two_thirds"
   end
@@ -127,15 +130,18 @@ foreach start 1 2
           alterparam start_b2 = $o2_value
         end
         if $d3 > 0
-          alterparam start_a3 = $&supply
+          alterparam start_a3 = $supply_value
           alterparam start_b3 = $o2_value
         else
           alterparam start_a3 = $o2_value
-          alterparam start_b3 = $&supply
+          alterparam start_b3 = $supply_value
         end
+        destroy all
         reset
         op
         let current = -1e9*i(vheld)
+        let counted = $points + 1 + 0*current
+        set points = "$&counted"
         if current > $idis_value
           set idis_value = "$&current"
         end
@@ -151,9 +157,14 @@ foreach start 1 2
     end
   end
 end
-let idis = $idis_value
-let idis_least = $idis_least_value
-let idis_found = $idis_found_value
-print idis idis_least idis_found
+if $points = 16
+  let idis = $idis_value
+  let idis_least = $idis_least_value
+  print idis idis_least
+end
+if $idis_found_value > -1e29
+  let idis_found = $idis_found_value
+  print idis_found
+end
 .endc
 .end

@@ -95,7 +95,9 @@ at their values at the end of the transient and once at a third and two
 thirds of vdd. idis is the largest of these 16 currents and idis_least the
 smallest. idis_found is the one from the directions and the o1 and o2 that the
 transient found, which is how the deck read idis before. ab_min tells how
-clearly the weakest stage had chosen its direction.
+clearly the weakest stage had chosen its direction. Each operating point starts
+with no earlier plot left, so one that fails leaves no current behind. If any of
+the 16 gives none, the deck prints no idis and the row fails.
 
 rise
 ----
@@ -143,4 +145,5 @@ independent calculation, after ``signoff run``.
 Each check has planted copies of the benches in tests/faults, which the slow
 tests in tests/test_bench_faults.py apply to a copy. The step check cannot see
 a wrong sign of the source power, because both of its runs share it. That case
-stays in as an expected failure.
+stays in as an expected failure. One more planted copy skips the leak deck's
+operating points, and the deck must then print no idis.

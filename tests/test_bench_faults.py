@@ -1,4 +1,4 @@
-"""Planted copies of the benches that each second simulation must catch."""
+"""Planted copies of the benches that a second simulation, or the deck itself, must catch."""
 
 import shutil
 import subprocess
@@ -64,6 +64,15 @@ def test_idis_check_catches_the_current_sign(tmp_path: Path):
     benches = planted(tmp_path, "leak_current_sign")
     printed = spice.run(benches / "leak.sp", "tt", tmp_path / "leak")
     assert caught(lambda: benchcheck.check_idis(tmp_path / "work", printed["idis"]))
+
+
+def test_leak_prints_no_idis_when_an_operating_point_fails(tmp_path: Path):
+    benches = planted(tmp_path, "leak_operating_point_skipped")
+    with pytest.raises(SimulationError):
+        spice.run(benches / "leak.sp", "tt", tmp_path / "leak", {"drive_cycles": "45", "wait_ns": "200"})
+    printed = spice.figures((tmp_path / "leak" / "run.log").read_text())
+    assert "ab_min" in printed
+    assert "idis" not in printed
 
 
 def test_symmetric_start_reads_the_higher_discharge(tmp_path: Path):
