@@ -203,7 +203,7 @@ unbounded. Each rule is now part of the benches (doc/benches.rst).
 Review of the leak bench
 ------------------------
 
-The leak deck takes idis from an operating point rather than from the held
+The leak deck takes idis from operating points rather than from the held
 current at a fixed time, which the plan asked for. One fresh reviewer read
 only the requirement, the plan of the deck and the simulated figures above it,
 and found the following. One of the three high findings is settled.
