@@ -404,8 +404,8 @@ Metal1 couples at the overlap value, the drain diffusion of MN1_1 is
 5 x 0.38 um2, and its gate resistance is ten fingers of
 7 ohm x (1.0/3 + 0.36)/0.30 in parallel with 12 poly contacts of 15 ohm.
 
-``taskset -c 5 make bench`` (scripts/bench_template.py), run three times at the
-same commit and date while the CI run used two other cores, gave medians of
+``taskset -c 5 make bench`` (scripts/bench_template.py), run three times at
+commit 9c8b898 on 2026-12-25 while a CI run used two other cores, gave medians of
 52.6 to 57.3 ms for one template evaluation with its estimate over 100 runs,
 against the plan's 10 ms. Earlier the same day, with six other cores busy, it
 read 87 to 95 ms. Timed apart in one run, the template took 16 ms and the
