@@ -8,13 +8,16 @@ from __future__ import annotations
 
 import argparse
 import csv
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import provenance, spice
+from .cli import ERRORS, fail
+from .pdk import kit_tech
 from .spice import SimulationError
 
 ROOT = spice.ROOT
@@ -159,22 +162,39 @@ def check_idis(work: Path, idis: float, deck: Path = BENCHES / "checks" / "leak_
     return factor("leak.idis latched", idis, printed["idis"], IDIS_FACTOR)
 
 
+def inputs(design: Path, values: Path) -> dict[str, float]:
+    """Every input of the checks, read before any simulation: tools, the signoff run and its figures."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    kit_tech()
+    provenance.require_signoff_run(design)
+    if not spice.SIGNOFF_NETLIST.is_file():
+        raise SimulationError(f"no extracted netlist at {spice.SIGNOFF_NETLIST}; run signoff run first")
+    for deck in (BENCHES / "dc.sp", BENCHES / "checks" / "leak_op.sp"):
+        if not deck.is_file():
+            raise SimulationError(f"no deck at {deck}")
+    return {"t90": row_value(values, "rise", "ss_cold"),
+            "vout": row_value(values, "dc_output", "ss_cold"),
+            "idis": row_value(values, "discharge", "tt temp=27")}
+
+
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m alevolt.benchcheck")
-    parser.add_argument("--values", type=Path, default=VALUES)
-    parser.add_argument("--work", type=Path, default=WORK)
+    parser = argparse.ArgumentParser(prog="python -m alevolt.benchcheck",
+                                     description="Compare PCE, t90 and idis of the last signoff run with second "
+                                                 "simulations on the same extracted cell.")
+    parser.add_argument("--design", type=Path, default=ROOT / "designs" / "rectifier3.toml",
+                        help="design point that the signoff run must have judged")
+    parser.add_argument("--values", type=Path, default=VALUES, help="values.csv of the signoff run")
+    parser.add_argument("--work", type=Path, default=WORK, help="folder for the runs")
     arguments = parser.parse_args(argv)
     try:
+        figures = inputs(arguments.design, arguments.values)
         comparisons = check_step(arguments.work)
         comparisons.append(check_waveform(arguments.work))
-        t90 = row_value(arguments.values, "rise", "ss_cold")
-        vout = row_value(arguments.values, "dc_output", "ss_cold")
-        comparisons.append(check_t90(t90, quasi_static_rise(arguments.work, vout)))
-        idis = row_value(arguments.values, "discharge", "tt temp=27")
-        comparisons.append(check_idis(arguments.work, idis))
-    except SimulationError as error:
-        print(f"benchcheck: {error}", file=sys.stderr)
-        return 2
+        comparisons.append(check_t90(figures["t90"], quasi_static_rise(arguments.work, figures["vout"])))
+        comparisons.append(check_idis(arguments.work, figures["idis"]))
+    except ERRORS as error:
+        return fail(error)
     print(f"{'check':28} {'bench':>12} {'second':>12} {'error':>10} {'bound':>8} {'unit':8} verdict")
     for comparison in comparisons:
         print(comparison.line())

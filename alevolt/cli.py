@@ -12,19 +12,23 @@ from . import extract, parasitics, spice, template, views
 from .design import DesignError
 from .parasitics import ParasiticError
 from .pdk import KitError
+from .provenance import StaleBuild
 from .spice import SimulationError
 
 EFFECT_VOUT = 0.020
 EFFECT_PCE = 2.0
 
+# Every command reports these in one line and exits with 2, the code for a run that could not be judged.
+ERRORS = (DesignError, KitError, ParasiticError, SimulationError, StaleBuild, OSError)
+
+
+def fail(error: Exception, stream=sys.stderr) -> int:
+    print(f"alevolt: {error}", file=stream)
+    return 2
+
 
 def draw(arguments: argparse.Namespace) -> int:
-    views.write(arguments.design, arguments.build)
-    if arguments.estimate:
-        point = design_module.load(arguments.design)
-        cell = template.build(point)
-        path = Path(arguments.build) / "spice" / f"{point.cell}_estimate.spice"
-        path.write_text(extract.simulation_netlist(cell, extract.estimate(cell)))
+    for path in views.write(arguments.design, arguments.build, estimate=arguments.estimate):
         print(f"wrote {path}")
     return 0
 
@@ -48,20 +52,16 @@ def effect(design_path: str, work: Path) -> list[tuple[str, float, float, float,
 
 
 def check_parasitics(arguments: argparse.Namespace) -> int:
-    try:
-        rows = parasitics.check(Path(arguments.design), run_extraction=not arguments.no_extract)
-        print(parasitics.table(rows))
-        row = parasitics.worst(rows)
-        print(f"worst net {row.net}: {row.error * 1e15:+.2f} fF against a bound of {row.bound * 1e15:.2f} fF")
-        passed = all(row.passed for row in rows)
-        if arguments.effect:
-            print(f"\n{'figure':12} {'estimate':>10} {'Magic':>10} {'difference':>11}  verdict")
-            for name, estimated, magic, difference, good in effect(arguments.design, Path(arguments.work)):
-                print(f"{name:12} {estimated:10.4f} {magic:10.4f} {difference:11.4f}  {'pass' if good else 'MISS'}")
-                passed = passed and good
-    except (ParasiticError, SimulationError, DesignError, KitError, ValueError) as error:
-        print(f"check-parasitics: {error}", file=sys.stderr)
-        return 2
+    rows = parasitics.check(Path(arguments.design))
+    print(parasitics.table(rows))
+    row = parasitics.worst(rows)
+    print(f"worst net {row.net}: {row.error * 1e15:+.2f} fF against a bound of {row.bound * 1e15:.2f} fF")
+    passed = all(row.passed for row in rows)
+    if arguments.effect:
+        print(f"\n{'figure':12} {'estimate':>10} {'Magic':>10} {'difference':>11}  verdict")
+        for name, estimated, magic, difference, good in effect(arguments.design, Path(arguments.work)):
+            print(f"{name:12} {estimated:10.4f} {magic:10.4f} {difference:11.4f}  {'pass' if good else 'MISS'}")
+            passed = passed and good
     return 0 if passed else 1
 
 
@@ -69,25 +69,29 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="alevolt")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    drawing = commands.add_parser("draw", help="write the views of a design point")
-    drawing.add_argument("design", nargs="?", default="designs/rectifier3.toml")
-    drawing.add_argument("build", nargs="?", default="build")
-    drawing.add_argument("--estimate", action="store_true", help="also write the netlist with the in-loop estimate")
+    drawing = commands.add_parser("draw", help="write the GDS, LEF and LVS netlist of a design point",
+                                  description="Write the views of a design point into BUILD, replacing those there.")
+    drawing.add_argument("design", nargs="?", default="designs/rectifier3.toml",
+                         help="design point (default designs/rectifier3.toml)")
+    drawing.add_argument("build", nargs="?", default="build", help="folder for gds/, lef/ and spice/ (default build)")
+    drawing.add_argument("--estimate", action="store_true",
+                         help="also write spice/CELL_estimate.spice, the netlist with the in-loop estimate")
     drawing.set_defaults(run=draw)
 
-    checking = commands.add_parser("check-parasitics", help="compare the in-loop estimate with Magic")
-    checking.add_argument("design", nargs="?", default="designs/rectifier3.toml")
-    checking.add_argument("--no-extract", action="store_true", help="use build/extracted as it stands")
+    checking = commands.add_parser("check-parasitics", help="compare the in-loop estimate with Magic",
+                                   description="Extract the views in build/ with signoff extract and compare each "
+                                               "net's capacitance with the in-loop estimate of the same design point.")
+    checking.add_argument("design", nargs="?", default="designs/rectifier3.toml",
+                          help="design point, which must be the one drawn in build/ (default designs/rectifier3.toml)")
     checking.add_argument("--effect", action="store_true", help="also compare the dc bench at tt on both netlists")
-    checking.add_argument("--work", default="build/check_parasitics")
+    checking.add_argument("--work", default="build/check_parasitics", help="folder for the dc runs of --effect")
     checking.set_defaults(run=check_parasitics)
 
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except DesignError as error:
-        print(f"alevolt: {error}", file=sys.stderr)
-        return 2
+    except ERRORS as error:
+        return fail(error)
 
 
 if __name__ == "__main__":

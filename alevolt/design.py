@@ -31,14 +31,18 @@ class Parameter:
                 raise DesignError(f"parameter '{self.name}' must be a whole number, got {value!r}")
             value = int(value)
         if not self.low <= value <= self.high:
-            raise DesignError(
-                f"parameter '{self.name}' is {value} {self.unit}, outside its range {self.low} to {self.high} {self.unit}")
+            raise DesignError(f"parameter '{self.name}' is {self.quantity(value)}, "
+                              f"outside its range {self.low:g} to {self.quantity(self.high)}")
         if self.step is not None:
             steps = Decimal(str(value)) / Decimal(str(self.step))
             if steps != steps.to_integral_value():
-                raise DesignError(f"parameter '{self.name}' is {value} {self.unit}, not on the {self.step} {self.unit} grid")
+                raise DesignError(f"parameter '{self.name}' is {self.quantity(value)}, "
+                                  f"not on the {self.quantity(self.step)} grid")
             value = float(value)
         return value
+
+    def quantity(self, value: float | int) -> str:
+        return f"{value:g} {self.unit}" if self.unit else f"{value:g}"
 
 
 # The narrowest finger is 0.6 um so that a half-width strip still holds one contact.
@@ -143,9 +147,11 @@ def from_mapping(data: dict, source: str = "design") -> Design:
 def load(path: str | Path) -> Design:
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise DesignError(f"{path}: cannot read the design file ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise DesignError(f"{path}: not UTF-8 text (byte {error.start})") from None
     if not text.strip():
         raise DesignError(f"{path}: the design file is empty")
     try:

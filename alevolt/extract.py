@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .pdk import KitError, kit_tech
+from .pdk import KIT, KitError, kit_tech
 from .template import Template
 
 # Magic's type groups and our layers, from the substrate up
@@ -42,10 +42,10 @@ def coefficients() -> Coefficients:
         text = (kit_tech() / "magic" / "ihp-sg13g2-extract.tech").read_text()
         corners = (kit_tech() / "ngspice" / "models" / "cornerRES.lib").read_text()
     except OSError as error:
-        raise KitError(f"cannot read the kit's {Path(error.filename).name}") from None
+        raise KitError(f"cannot read the {KIT} kit's {Path(error.filename).name}") from None
     section = re.search(r"^variants \(\)\s*$(.*?)^variants ", text, re.M | re.S)
     if section is None:
-        raise ValueError("Magic's extraction file has no nominal capacitance section")
+        raise KitError("Magic's extraction file has no nominal capacitance section")
     nominal = section.group(1)
     groups = dict(LAYERS)
     area, perimeter, sidewall, overlap = {}, {}, {}, {}
@@ -67,12 +67,12 @@ def coefficients() -> Coefficients:
             overlap[(layer, groups[fields[3]])] = float(fields[5])
     missing = [layer for _, layer in LAYERS if layer not in area or layer not in perimeter or layer not in sidewall]
     if missing:
-        raise ValueError(f"Magic's extraction file gives no capacitance for {', '.join(missing)}")
+        raise KitError(f"Magic's extraction file gives no capacitance for {', '.join(missing)}")
 
     contact = re.search(r"^\s*contact\s+pc\s+(\d+)", text, re.M)
     sheet = re.search(r"\.param\s+rsh_rsil\s*=\s*([\d.]+)", corners)
     if contact is None or sheet is None:
-        raise ValueError("the kit's files give no poly sheet or poly contact resistance")
+        raise KitError(f"the {KIT} kit's files give no poly sheet or poly contact resistance")
     # Magic gives contact resistance in milliohm
     return Coefficients(area, perimeter, sidewall, overlap, float(sheet.group(1)), int(contact.group(1)) / 1000)
 

@@ -8,8 +8,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_module
-from . import extract, template
-from .spice import EXTRACTED, ROOT
+from . import extract, provenance, template
+from .pdk import kit_environment, kit_tech
+from .spice import ROOT
+
+EXTRACTED = ROOT / "build" / "extracted" / "rectifier3.spice"
+LAYOUT = "gds/rectifier3.gds"
 RELATIVE_BOUND = 0.20
 ABSOLUTE_BOUND = 2e-15
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
@@ -98,14 +102,25 @@ def table(rows: list[Row]) -> str:
     return "\n".join(lines)
 
 
-def check(design_path: Path, config: str = "signoff/rectifier.toml", extracted: Path = EXTRACTED,
-          run_extraction: bool = True) -> list[Row]:
+def extraction(design_path: Path, config: str = "signoff/rectifier.toml", build: Path = provenance.BUILD) -> Path:
+    """Magic's extraction of the views in build/, which must be those of the named design point."""
+    kit_tech()
+    record = provenance.require_views(design_path, build)
     point = design_module.load(design_path)
-    if run_extraction:
-        done = subprocess.run(["signoff", "extract", config, point.cell], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise ParasiticError(f"signoff extract failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
-    result = extract.estimate(template.build(point))
-    nets = compared_nets(point)
+    EXTRACTED.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", config, point.cell], cwd=ROOT, capture_output=True, text=True,
+                          env=kit_environment())
+    if done.returncode != 0:
+        lines = (done.stdout + done.stderr).strip().splitlines()
+        raise ParasiticError(f"signoff extract failed: {lines[-1] if lines else f'exit code {done.returncode}'}")
+    if provenance.file_hash(build / LAYOUT) != record.views[LAYOUT]:
+        raise ParasiticError(f"{build / LAYOUT} changed while it was extracted; run the check again")
+    return EXTRACTED
+
+
+def check(design_path: Path, config: str = "signoff/rectifier.toml") -> list[Row]:
+    extracted = extraction(design_path, config)
+    result = extract.estimate(template.build(design_module.load(design_path)))
+    nets = compared_nets(design_module.load(design_path))
     estimate = {net: result.net_total(net) for net in nets}
     return compare(estimate, extracted_totals(extracted), nets)

@@ -8,6 +8,9 @@ import os
 from pathlib import Path
 
 
+KIT = "ihp-sg13g2"
+
+
 class KitError(RuntimeError):
     pass
 
@@ -16,11 +19,16 @@ def kit_tech() -> Path:
     """libs.tech of the kit under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech"
+        raise KitError(f"PDK_ROOT is not set, so the {KIT} kit cannot be found")
+    folder = Path(root) / KIT / "libs.tech"
     if not folder.is_dir():
-        raise KitError(f"no ihp-sg13g2 kit under {root}")
+        raise KitError(f"no {KIT} kit under PDK_ROOT ({root})")
     return folder
+
+
+def kit_environment() -> dict[str, str]:
+    """The environment for ngspice and the kit's decks, whose start-up files find the kit through PDK."""
+    return dict(os.environ, PDK=KIT)
 
 
 LAYERS = {

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -12,11 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .pdk import KitError, kit_tech
+from .pdk import KitError, kit_environment, kit_tech
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rectifier.limits.toml"
-EXTRACTED = ROOT / "build" / "extracted" / "rectifier3.spice"
+SIGNOFF_NETLIST = ROOT / "build" / "signoff" / "rectifier" / "netlists" / "rectifier3.spice"
 FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 PARAMETER = re.compile(r"^\.param (\w+) = .*$", re.M)
 
@@ -85,10 +84,10 @@ def figures(output: str) -> dict[str, float]:
 
 
 def run(deck: Path, corner: str, folder: Path, parameters: dict[str, str] | None = None,
-        netlist: Path = EXTRACTED) -> dict[str, float]:
+        netlist: Path = SIGNOFF_NETLIST) -> dict[str, float]:
     """Run one deck at one corner in its own folder and return the figures it printed."""
     if not netlist.is_file():
-        raise SimulationError(f"no extracted netlist at {netlist}; run signoff extract first")
+        raise SimulationError(f"no extracted netlist at {netlist}; run signoff run first")
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     try:
@@ -103,7 +102,7 @@ def run(deck: Path, corner: str, folder: Path, parameters: dict[str, str] | None
     shutil.copy(kit_tech() / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "run.sp").write_text(f"{title}\n{header(corners()[corner], netlist.resolve())}{body}")
 
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = dict(kit_environment(), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

@@ -12,9 +12,11 @@ from dataclasses import dataclass, field
 from .design import STAGES, Design
 from .pdk import (ACTIV_OVER_CONT, CONT, CONT_SPACE, CONT_TO_GATE, GATE_END_CAP, GRID, METAL1_END_OVER_CONT,
                   METAL5_OVER_MIM, METAL5_OVER_TOPVIA1, NWELL_OVER_NTIE, NWELL_OVER_PACTIV, PSD_OVER_PACTIV_IN_PWELL,
-                  PSD_OVER_PFET_GATE, TOPMETAL1_WIDTH, TOPVIA1, VIA, VMIM_SPACE)
+                  PSD_OVER_PFET_GATE, TOPMETAL1_WIDTH, TOPVIA1, VIA, VIA_END_ENCLOSURE, VMIM_SPACE)
 
 Box = tuple[int, int, int, int]
+
+NANOMETRES_PER_MICRON = 1000
 
 # strips and bars
 INNER_STRIP = CONT + 2 * CONT_TO_GATE
@@ -23,6 +25,8 @@ METAL1_STRIP = 210
 BAR_LOW = 360
 BAR_HIGH = 660
 PAD = 300
+END_PAD_OFFSET = 370
+STRAP_HALF = 145
 
 # tracks between the rows, in row coordinates (inner Activ edge at 0, the row grows to negative y)
 TRACK_A = (955, 1755)
@@ -33,9 +37,16 @@ PMOS_EDGE = 2 * TRACK_B_CENTRE
 
 # outward from the Activ edge of a row
 BUS = (955, 1755)
+BUS_HALF = (BUS[1] - BUS[0]) // 2
 TIE = (2100, 2400)
+TIE_METAL1_HALF = 130
 STAGE_GAP = 1000
 COUPLING_GAP = 2000
+
+# Via1 row of the well tie, inward from the row ends
+WELL_VIA_START = 500
+WELL_VIA_STOP = 300
+WELL_VIA_PITCH = 1000
 
 # columns outward from the row end
 LINE_INNER = 900
@@ -44,12 +55,17 @@ LINE_WIDTH = 290
 SPINE_INNER = 3000
 SPINE_OUTER = 4800
 SPINE_WIDTH = 1200
+SPINE_BELOW_TIE = 400
 TOP_STACK = 6500
 COUPLING_PLATE = 8000
 
 # smoothing capacitors
 SMOOTHING_GAP = 2600
 SMOOTHING_STACK_DROP = 3000
+SMOOTHING_TO_TOP_STACK = 1000
+JOIN_GAP = 1200
+JOIN_WIDTH = 1500
+VSS_STRAP_DROP = 300
 WIRE4 = 600
 RF_STRAP = 10_000
 
@@ -60,9 +76,13 @@ TOPMETAL1_PLATE_INSET = 180
 # Vmim stays 0.6 um inside the MIM, more than MIM.c asks, so that the TopMetal1 plate encloses it by 0.42 um
 VMIM_INSET = 600
 
+# pins
+PIN = 600
+PIN_INSET = 600
+
 
 def nm(value: float) -> int:
-    return int(round(value * 1000 / GRID)) * GRID
+    return int(round(value * NANOMETRES_PER_MICRON / GRID)) * GRID
 
 
 def strip_width(design: Design, device: str) -> int:
@@ -158,7 +178,7 @@ class Row:
         """Half row on one side of the axis; the left half swaps the two devices."""
         design = self.design
         roles = self.roles()
-        device = {role: self.devices[role if side > 0 else 3 - role] for role in (1, 2)}
+        device = self.devices if side > 0 else {1: self.devices[2], 2: self.devices[1]}
         drain_net = {1: self.nets["a"] if side > 0 else self.nets["b"],
                      2: self.nets["b"] if side > 0 else self.nets["a"]}
         gate_net = {1: drain_net[2], 2: drain_net[1]}
@@ -227,19 +247,19 @@ class Row:
             high = tops[-1] + CONT + METAL1_END_OVER_CONT
             if kind == "source":
                 net = self.source
-                low = source_y - VIA // 2 - 50
+                low = source_y - VIA // 2 - VIA_END_ENCLOSURE
                 self.template.square("Via1", x(centre), self.y(source_y), VIA)
                 if centre:
                     inner_pads.append(centre)
             else:
                 net = drain_net[strip[3]]
-                high = drain_y[net] + VIA // 2 + 50
+                high = drain_y[net] + VIA // 2 + VIA_END_ENCLOSURE
                 self.template.square("Via1", x(centre), self.y(drain_y[net]), VIA)
                 outer_pads.append(centre)
             self.add("Metal1", x(centre - METAL1_STRIP // 2), low, x(centre + METAL1_STRIP // 2), high, net)
 
         # gate bars with their straps
-        end_pad = self.end + 370
+        end_pad = self.end + END_PAD_OFFSET
         for bar, pads, role in (("inner", inner_pads, 1), ("outer", outer_pads, 2)):
             if not any(gate[2] == role for gate in gates):
                 continue
@@ -254,11 +274,11 @@ class Row:
                 self.add("Cont", x(pad - CONT // 2), centre_y - CONT // 2, x(pad + CONT // 2), centre_y + CONT // 2)
                 self.add("Metal1", x(pad - PAD // 2), centre_y - PAD // 2, x(pad + PAD // 2), centre_y + PAD // 2, net)
                 self.template.square("Via1", x(pad), self.y(centre_y), VIA)
-            strap_left = min([*pads, end_pad]) - 145
-            self.add("Metal2", x(strap_left), centre_y - 145, x(line + 145), centre_y + 145, net)
+            strap_left = min([*pads, end_pad]) - STRAP_HALF
+            self.add("Metal2", x(strap_left), centre_y - STRAP_HALF, x(line + STRAP_HALF), centre_y + STRAP_HALF, net)
             self.template.square("Via2", x(line), self.y(centre_y), VIA)
 
-        self.add("Metal2", x(0), source_y - 400, x(self.end), source_y + 400, self.source)
+        self.add("Metal2", x(0), source_y - BUS_HALF, x(self.end), source_y + BUS_HALF, self.source)
 
 
 def draw_stage(template: Template, stage: int, base: int, width: int) -> None:
@@ -287,11 +307,12 @@ def draw_stage(template: Template, stage: int, base: int, width: int) -> None:
 
     # drain tracks
     outer = width + TOP_STACK
-    template.add("Metal2", -outer - 200, base + TRACK_A[0], width + LINE_OUTER + 145, base + TRACK_A[1], nets["a"])
-    template.add("Metal2", -width - LINE_OUTER - 145, base + PMOS_EDGE - TRACK_A[1],
-                 width + LINE_OUTER + 145, base + PMOS_EDGE - TRACK_A[0], nets["a"])
-    template.add("Metal2", -width - LINE_OUTER - 145, base + TRACK_B_CENTRE - TRACK_B_HALF,
-                 outer + 200, base + TRACK_B_CENTRE + TRACK_B_HALF, nets["b"])
+    line_edge = width + LINE_OUTER + LINE_WIDTH // 2
+    template.add("Metal2", -outer - VIA_PAD // 2, base + TRACK_A[0], line_edge, base + TRACK_A[1], nets["a"])
+    template.add("Metal2", -line_edge, base + PMOS_EDGE - TRACK_A[1], line_edge, base + PMOS_EDGE - TRACK_A[0],
+                 nets["a"])
+    template.add("Metal2", -line_edge, base + TRACK_B_CENTRE - TRACK_B_HALF,
+                 outer + VIA_PAD // 2, base + TRACK_B_CENTRE + TRACK_B_HALF, nets["b"])
 
     # sources to their spines
     spines = spine_positions(width)
@@ -299,8 +320,9 @@ def draw_stage(template: Template, stage: int, base: int, width: int) -> None:
         source_y = (BUS[0] + BUS[1]) // 2 + height
         y = base - source_y if low_side else base + PMOS_EDGE + source_y
         x = spines[row.source]
-        reach = max(abs(x) + 200, row.end)
-        template.add("Metal2", -reach if x < 0 else -row.end, y - 400, reach if x > 0 else row.end, y + 400, row.source)
+        reach = max(abs(x) + VIA_PAD // 2, row.end)
+        template.add("Metal2", -reach if x < 0 else -row.end, y - BUS_HALF, reach if x > 0 else row.end, y + BUS_HALF,
+                     row.source)
         template.stack("Metal2", "Metal4", x, y, row.source)
 
     # substrate ties beside the NMOS
@@ -313,7 +335,7 @@ def draw_stage(template: Template, stage: int, base: int, width: int) -> None:
     for left in tie_contacts(-nmos.end + ACTIV_OVER_CONT, nmos.end - ACTIV_OVER_CONT):
         template.add("Cont", left, tie_y - CONT // 2, left + CONT, tie_y + CONT // 2)
     vss_x = spines["vss"]
-    template.add("Metal1", vss_x - 200, tie_y - 130, nmos.end, tie_y + 130, "vss")
+    template.add("Metal1", vss_x - VIA_PAD // 2, tie_y - TIE_METAL1_HALF, nmos.end, tie_y + TIE_METAL1_HALF, "vss")
     template.stack("Metal1", "Metal4", vss_x, tie_y, "vss")
 
     # well ties in the stage's own n-well
@@ -323,9 +345,9 @@ def draw_stage(template: Template, stage: int, base: int, width: int) -> None:
     template.add("Activ", -pmos.end, well_low, pmos.end, well_high)
     for left in contact_row(-pmos.end + ACTIV_OVER_CONT, pmos.end - ACTIV_OVER_CONT):
         template.add("Cont", left, well_y - CONT // 2, left + CONT, well_y + CONT // 2)
-    template.add("Metal1", -pmos.end, well_y - 130, pmos.end, well_y + 130, nets["out"])
+    template.add("Metal1", -pmos.end, well_y - TIE_METAL1_HALF, pmos.end, well_y + TIE_METAL1_HALF, nets["out"])
     template.add("Metal2", -pmos.end, base + PMOS_EDGE + height + BUS[0], pmos.end, well_high, nets["out"])
-    for x in range(-pmos.end + 500, pmos.end - 300, 1000):
+    for x in range(-pmos.end + WELL_VIA_START, pmos.end - WELL_VIA_STOP, WELL_VIA_PITCH):
         template.square("Via1", x, well_y, VIA)
     template.add("NWell", -pmos.end - NWELL_OVER_PACTIV, base + PMOS_EDGE - NWELL_OVER_PACTIV,
                  pmos.end + NWELL_OVER_PACTIV, well_high + NWELL_OVER_NTIE, nets["out"])
@@ -408,10 +430,10 @@ def build(design: Design) -> Template:
     # smoothing MIMs above stage 3, bottom plates on vss
     stage_top = bases[-1] + centre + max(transistors // 2, coupling // 2 + METAL5_OVER_MIM)
     stack_y = stage_top + SMOOTHING_STACK_DROP
-    join_low = stack_y + TOPVIA1_PAD // 2 + 1200
-    join_high = join_low + 1500
+    join_low = stack_y + TOPVIA1_PAD // 2 + JOIN_GAP
+    join_high = join_low + JOIN_WIDTH
     mim_y = join_high + METAL5_OVER_MIM
-    offset = max(smoothing + SMOOTHING_GAP, width + TOP_STACK + 1000 + smoothing // 2)
+    offset = max(smoothing + SMOOTHING_GAP, width + TOP_STACK + SMOOTHING_TO_TOP_STACK + smoothing // 2)
     centres = {"o1": -offset, "o2": 0, "out": offset}
     for net, x in centres.items():
         x1 = x - smoothing // 2
@@ -423,20 +445,21 @@ def build(design: Design) -> Template:
         template.add("Metal4", min(x, spine), stack_y - WIRE4 // 2, max(x, spine), stack_y + WIRE4 // 2, net)
     template.add("Metal5", -offset, join_low, offset, join_high, "vss")
     vss_x = spines["vss"]
-    template.add("Metal5", vss_x - SPINE_WIDTH // 2, stack_y - 300, vss_x + SPINE_WIDTH // 2, join_high, "vss")
+    template.add("Metal5", vss_x - SPINE_WIDTH // 2, stack_y - VSS_STRAP_DROP, vss_x + SPINE_WIDTH // 2, join_high,
+                 "vss")
     template.square("Via4", vss_x, stack_y, VIA)
 
     # spines
-    bottom = -height - TIE[1] - 400
+    bottom = -height - TIE[1] - SPINE_BELOW_TIE
     for net, x in spines.items():
         template.add("Metal4", x - SPINE_WIDTH // 2, bottom, x + SPINE_WIDTH // 2, stack_y + WIRE4 // 2, net)
 
     # pins
-    for net, layer, x, y in (("vss", "Metal4", spines["vss"], bottom + 600),
-                             ("out", "Metal4", spines["out"], bottom + 600),
-                             ("rfp", "Metal5", -outer_plate + strap // 2, low + 600),
-                             ("rfn", "Metal5", outer_plate - strap // 2, low + 600)):
-        template.square(f"{layer}.pin", x, y, 600)
+    for net, layer, x, y in (("vss", "Metal4", spines["vss"], bottom + PIN_INSET),
+                             ("out", "Metal4", spines["out"], bottom + PIN_INSET),
+                             ("rfp", "Metal5", -outer_plate + strap // 2, low + PIN_INSET),
+                             ("rfn", "Metal5", outer_plate - strap // 2, low + PIN_INSET)):
+        template.square(f"{layer}.pin", x, y, PIN)
         template.labels.append((f"{layer}.text", x, y, net))
 
     # outline, with its lower left corner moved to the origin

@@ -2,15 +2,17 @@
 
 from __future__ import annotations
 
-import argparse
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from . import design as design_module
+from . import extract, provenance
 from . import template as template_module
-from .design import Design, DesignError
+from .design import Design
 from .pdk import LAYERS
 from .template import Template
 
@@ -96,31 +98,45 @@ def lef(template: Template, source: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(design_path: str, build: str) -> None:
-    design = design_module.load(design_path)
-    template = template_module.build(design)
+def write(design_path: str, build: str, estimate: bool = False) -> list[Path]:
+    """Write the views into a staging folder and move them into `build` only when all are written.
+
+    The views and the record of an older design point go first, so that a build that fails leaves none behind.
+    """
     root = Path(build)
-    for folder in ("gds", "lef", "spice"):
-        (root / folder).mkdir(parents=True, exist_ok=True)
+    provenance.clear(root)
+    design = design_module.load(design_path)
+    if estimate:
+        extract.coefficients()
+    template = template_module.build(design)
+
+    root.mkdir(parents=True, exist_ok=True)
     source = Path(design_path).name
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout(template).write(str(root / "gds" / f"{design.cell}.gds"), options)
-    (root / "lef" / f"{design.cell}.lef").write_text(lef(template, source))
-    (root / "spice" / f"{design.cell}.spice").write_text(netlist(design, source))
+    names = [f"gds/{design.cell}.gds", f"lef/{design.cell}.lef", f"spice/{design.cell}.spice"]
+    if estimate:
+        names.append(f"spice/{design.cell}_estimate.spice")
+    with tempfile.TemporaryDirectory(dir=root, prefix=".staging-") as folder:
+        staging = Path(folder)
+        for name in ("gds", "lef", "spice"):
+            (staging / name).mkdir()
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout(template).write(str(staging / names[0]), options)
+        (staging / names[1]).write_text(lef(template, source))
+        (staging / names[2]).write_text(netlist(design, source))
+        if estimate:
+            (staging / names[3]).write_text(extract.simulation_netlist(template, extract.estimate(template)))
+        for name in names:
+            (root / name).parent.mkdir(parents=True, exist_ok=True)
+            os.replace(staging / name, root / name)
+    provenance.write_record(root, str(design_path), design, names)
+    return [root / name for name in names]
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m alevolt.views", description="Write the views of a design point.")
-    parser.add_argument("design", help="design point, such as designs/rectifier3.toml")
-    parser.add_argument("build", help="folder for gds/, lef/ and spice/")
-    arguments = parser.parse_args(argv)
-    try:
-        write(arguments.design, arguments.build)
-    except DesignError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    from .cli import main as alevolt
+
+    return alevolt(["draw", *(sys.argv[1:] if argv is None else argv)])
 
 
 if __name__ == "__main__":

@@ -182,10 +182,11 @@ unbounded. Each rule is now part of the benches (doc/benches.rst).
        the dc run below (scripts/settling.py in doc/results.rst).
    * - Nothing limits the output, which can approach 6 x 0.3 V = 1.8 V at
        light load on the 1.2 V domain it feeds.
-     - We leave the clamp to the user. The README's port table says so, with
-       the unloaded output at ff_hot and the current that a clamp at 1.2 V
-       must take there. The datasheet is not built yet.
-     - fixed in the port table
+     - We leave the clamp to the user. The README says so in the paragraph
+       below its port table, with the unloaded output at ff_hot and the
+       current that a clamp at 1.2 V must take there. The datasheet is not
+       built yet.
+     - fixed in the README
      - scripts/output_clamp.py (doc/results.rst), and the row alevolt:views
        for the datasheet
    * - The half-drive run starts at 0.8 V, above its steady output. The ideal

@@ -407,7 +407,7 @@ Metal1 couples at the overlap value, the drain diffusion of MN1_1 is
 ``taskset -c 5 make bench`` (scripts/bench_template.py), run three times at
 commit 9c8b898 on 2026-12-25 while a CI run used two other cores, gave medians of
 52.6 to 57.3 ms for one template evaluation with its estimate over 100 runs,
-against the plan's 10 ms. Earlier the same day, with six other cores busy, it
+against the budget of 10 ms for one template evaluation. Earlier the same day, with six other cores busy, it
 read 87 to 95 ms. Timed apart in one run, the template took 16 ms and the
 estimate's region operations 43 ms. The overrun is listed under alevolt:sizing.
 

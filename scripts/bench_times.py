@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from alevolt import spice  # noqa: E402
+from alevolt import provenance, spice  # noqa: E402
+from alevolt.cli import ERRORS, fail  # noqa: E402
 
 BENCHES = ("dc", "half", "leak", "rise")
 
@@ -25,11 +26,11 @@ def main() -> int:
     parser.add_argument("--workers", type=int, default=1)
     arguments = parser.parse_args()
     try:
+        provenance.require_signoff_run(spice.ROOT / "designs" / "rectifier3.toml")
         with ThreadPoolExecutor(arguments.workers) as pool:
             results = list(pool.map(lambda bench: timed(bench, arguments.corner), BENCHES))
-    except spice.SimulationError as error:
-        print(f"bench_times: {error}", file=sys.stderr)
-        return 2
+    except ERRORS as error:
+        return fail(error)
     for bench, seconds, printed in results:
         shown = ", ".join(f"{name} = {value:.4g}" for name, value in printed.items())
         print(f"{bench:5} {arguments.corner:8} {seconds:7.1f} s   {shown}")

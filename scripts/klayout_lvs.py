@@ -10,7 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-RUN_LVS = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
+KIT = "ihp-sg13g2"
+RUN_LVS = Path(KIT) / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 TIMEOUT_SECONDS = 1800
 MATCH_LINE = "Congratulations! Netlists match."
 MISMATCH_LINE = "Netlists don't match"
@@ -161,7 +162,7 @@ def run_lvs(layout: Path, netlist: Path, cell: str, run_dir: Path, python: str, 
     if not python:
         raise LvsError("no Python for the kit deck, set PYTHON_EXE or pass --python")
     if not pdk_root:
-        raise LvsError("no kit root, set PDK_ROOT or pass --pdk-root")
+        raise LvsError(f"PDK_ROOT is not set, so the {KIT} kit cannot be found; set it or pass --pdk-root")
     python_path = shutil.which(python)
     if python_path is None:
         raise LvsError(f"Python for the kit deck not found: {python}")
@@ -204,7 +205,8 @@ def run_lvs(layout: Path, netlist: Path, cell: str, run_dir: Path, python: str, 
     with output.open("w") as sink:
         # Start run_lvs.py in its own process group and kill the whole group on time-out,
         # because the klayout it starts through a shell would otherwise keep running.
-        process = subprocess.Popen(command, stdout=sink, stderr=subprocess.STDOUT, start_new_session=True)
+        process = subprocess.Popen(command, stdout=sink, stderr=subprocess.STDOUT, start_new_session=True,
+                                   env=dict(os.environ, PDK=KIT, PDK_ROOT=pdk_root))
         try:
             code = process.wait(timeout=TIMEOUT_SECONDS)
         except subprocess.TimeoutExpired:
@@ -236,7 +238,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         comparison = run_lvs(args.layout, args.netlist, args.cell, args.run_dir, args.python, args.pdk_root)
     except LvsError as error:
-        print(f"klayout_lvs: {error}", file=sys.stderr)
+        print(f"alevolt: {error}", file=sys.stderr)
         return error.exit_code
 
     ambiguous = f" ({comparison.ambiguous_nets} ambiguous)" if comparison.ambiguous_nets else ""

@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from alevolt import spice  # noqa: E402
+from alevolt import provenance, spice  # noqa: E402
+from alevolt.cli import ERRORS, fail  # noqa: E402
 
 WORK = spice.ROOT / "build" / "leak_hold"
 WAITS_NS = (1000, 2000, 4000, 6000)
@@ -24,11 +25,11 @@ def one(wait: int) -> str:
 
 def main() -> int:
     try:
+        provenance.require_signoff_run(spice.ROOT / "designs" / "rectifier3.toml")
         with ThreadPoolExecutor(len(WAITS_NS)) as pool:
             lines = list(pool.map(one, WAITS_NS))
-    except spice.SimulationError as error:
-        print(f"leak_hold: {error}", file=sys.stderr)
-        return 2
+    except ERRORS as error:
+        return fail(error)
     print("\n".join(lines))
     return 0
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from alevolt import spice  # noqa: E402
+from alevolt import provenance, spice  # noqa: E402
+from alevolt.cli import ERRORS, fail  # noqa: E402
 
 DECK = spice.ROOT / "benches" / "dc.sp"
 WORK = spice.ROOT / "build" / "output_clamp"
@@ -14,11 +15,11 @@ WORK = spice.ROOT / "build" / "output_clamp"
 def main() -> int:
     vdd = spice.corners()["ff_hot"].vdd
     try:
+        provenance.require_signoff_run(spice.ROOT / "designs" / "rectifier3.toml")
         unloaded = spice.run(DECK, "ff_hot", WORK / "unloaded", {"rload": "1G"})
         clamped = spice.run(DECK, "ff_hot", WORK / "clamped", {"hold": str(vdd), "hold_on": "1"})
-    except spice.SimulationError as error:
-        print(f"output_clamp: {error}", file=sys.stderr)
-        return 2
+    except ERRORS as error:
+        return fail(error)
     print(f"unloaded vout at ff_hot    {unloaded['vout']:.4f} V (moved {unloaded['vout_change']:.3f} mV in the last window)")
     print(f"current into {vdd} V at ff_hot {clamped['iout']:.2f} uA")
     return 0

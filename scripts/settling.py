@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from alevolt import spice  # noqa: E402
+from alevolt import provenance, spice  # noqa: E402
+from alevolt.cli import ERRORS, fail  # noqa: E402
 
 WORK = spice.ROOT / "build" / "settling"
 BENCHES = spice.ROOT / "benches"
@@ -32,11 +33,11 @@ def one(bench: str, parameter: str, value: str) -> str:
 
 def main() -> int:
     try:
+        provenance.require_signoff_run(spice.ROOT / "designs" / "rectifier3.toml")
         with ThreadPoolExecutor(len(RUNS)) as pool:
             lines = list(pool.map(lambda run: one(*run), RUNS))
-    except spice.SimulationError as error:
-        print(f"settling: {error}", file=sys.stderr)
-        return 2
+    except ERRORS as error:
+        return fail(error)
     print("\n".join(lines))
     return 0
 

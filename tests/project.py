@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -9,10 +10,10 @@ DESIGN = ROOT / "designs" / "rectifier3.toml"
 FAULTS = ("undersized_switch", "swapped_cross_couple", "cut_spacing")
 
 
-def project_copy(folder: Path, fault: str | None = None) -> Path:
-    """The package and design points in `folder`, with a fault patch applied when one is named."""
-    shutil.copytree(ROOT / "alevolt", folder / "alevolt", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "designs", folder / "designs")
+def project_copy(folder: Path, fault: str | None = None, parts: tuple[str, ...] = ("alevolt", "designs")) -> Path:
+    """Some folders of the project in `folder`, with a fault patch applied when one is named."""
+    for part in parts:
+        shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
     if fault:
         patch = ROOT / "tests" / "faults" / f"{fault}.patch"
         subprocess.run(["patch", "-p1", "--quiet", "-d", str(folder), "-i", str(patch)], check=True)
@@ -40,3 +41,31 @@ print(json.dumps(result))
     done = subprocess.run([sys.executable, "-c", code], cwd=folder, input=json.dumps(points),
                           capture_output=True, text=True, check=True)
     return json.loads(done.stdout)
+
+
+def fake_tool(folder: Path, name: str, body: str) -> Path:
+    """A shell script called `name` in `folder`, which a test puts first on PATH in place of a real tool."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text(f"#!/bin/sh\n{body}\n")
+    path.chmod(0o755)
+    return path
+
+
+def command(arguments: list[str], cwd: Path = ROOT, tools: Path | None = None, unset: tuple[str, ...] = (),
+            **variables: str) -> subprocess.CompletedProcess[str]:
+    """One of our commands in a subprocess, with fake tools first on PATH and some variables changed."""
+    environment = {name: value for name, value in os.environ.items() if name not in unset}
+    environment.update(variables)
+    if tools is not None:
+        environment["PATH"] = f"{tools}{os.pathsep}{environment['PATH']}"
+    return subprocess.run(arguments, cwd=cwd, env=environment, capture_output=True, text=True, timeout=600)
+
+
+def one_line_failure(done: subprocess.CompletedProcess[str], text: str, code: int = 2) -> str:
+    """The single stderr line of a command that failed with `code`, after checking that it holds `text`."""
+    lines = done.stderr.strip().splitlines()
+    assert done.returncode == code, f"exit code {done.returncode}\n{done.stdout}{done.stderr}"
+    assert len(lines) == 1, done.stderr
+    assert lines[0].startswith("alevolt: ") and text in lines[0], lines[0]
+    return lines[0]

@@ -6,12 +6,23 @@ from pathlib import Path
 
 import pytest
 
-from alevolt import benchcheck, spice
+from alevolt import benchcheck, provenance, spice
+from alevolt.design import DesignError
+from alevolt.provenance import StaleBuild
 from alevolt.spice import SimulationError
 
-from project import ROOT
+from project import DESIGN, ROOT
 
-pytestmark = pytest.mark.slow
+pytestmark = [pytest.mark.slow, pytest.mark.usefixtures("kit", "signed_off")]
+
+
+@pytest.fixture
+def signed_off() -> None:
+    """These tests read the figures and the netlist of the last signoff run, which must be of our views."""
+    try:
+        provenance.require_signoff_run(DESIGN)
+    except (StaleBuild, DesignError) as error:
+        pytest.fail(f"alevolt: {error}", pytrace=False)
 
 
 def planted(tmp_path: Path, fault: str) -> Path:
@@ -32,10 +43,9 @@ def caught(check) -> bool:
     return not all(comparison.passed for comparison in comparisons)
 
 
-@pytest.fixture(scope="module")
-def quasi_static(tmp_path_factory) -> float:
+def quasi_static(folder: Path) -> float:
     vout = benchcheck.row_value(benchcheck.VALUES, "dc_output", "ss_cold")
-    return benchcheck.quasi_static_rise(tmp_path_factory.mktemp("held"), vout)
+    return benchcheck.quasi_static_rise(folder, vout)
 
 
 def test_waveform_check_catches_the_source_sign(tmp_path: Path):
@@ -54,10 +64,10 @@ def test_step_check_catches_the_source_sign(tmp_path: Path):
     assert caught(lambda: benchcheck.check_step(tmp_path / "work", benches / "dc.sp"))
 
 
-def test_t90_check_catches_the_load_resistance(tmp_path: Path, quasi_static: float):
+def test_t90_check_catches_the_load_resistance(tmp_path: Path):
     benches = planted(tmp_path, "rise_load_resistance")
     printed = spice.run(benches / "rise.sp", "ss_cold", tmp_path / "rise")
-    assert caught(lambda: benchcheck.check_t90(printed["t90"], quasi_static))
+    assert caught(lambda: benchcheck.check_t90(printed["t90"], quasi_static(tmp_path / "held")))
 
 
 def test_idis_check_catches_the_current_sign(tmp_path: Path):

@@ -1,5 +1,4 @@
 import importlib.util
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +21,8 @@ def load(name: str, path: Path) -> ModuleType:
 
 klayout_lvs = load("klayout_lvs", SCRIPT)
 draw_cell = load("draw_cell", CASE / "draw_cell.py")
+
+needs_kit = pytest.mark.usefixtures("kit")
 
 
 @pytest.fixture(scope="module")
@@ -60,17 +61,20 @@ def assert_one_line_failure(result: subprocess.CompletedProcess[str], code: int,
 
 # runs of the kit deck
 
+@needs_kit
 def test_clean_match_passes(layout: Path, tmp_path: Path) -> None:
     result = run(layout, CASE / "cell.spice", tmp_path / "lvs")
     assert result.returncode == 0, result.stdout + result.stderr
     assert "inverter matches, with 2 devices, 4 nets and 4 ports paired" in result.stdout
 
 
+@needs_kit
 def test_missing_device_fails(layout: Path, tmp_path: Path) -> None:
     result = run(layout, CASE / "missing_device.spice", tmp_path / "lvs")
     assert_one_line_failure(result, 1, "LVS mismatch in inverter")
 
 
+@needs_kit
 def test_swapped_port_names_fail(layout: Path, tmp_path: Path) -> None:
     # The kit cross-reference pairs these nets by topology and calls the circuit a match.
     text = (CASE / "cell.spice").read_text()
@@ -83,34 +87,38 @@ def test_swapped_port_names_fail(layout: Path, tmp_path: Path) -> None:
 
 # inputs and tools
 
+@needs_kit
 def test_missing_layout_fails(tmp_path: Path) -> None:
     result = run(tmp_path / "absent.gds", CASE / "cell.spice", tmp_path / "lvs")
     assert_one_line_failure(result, 2, "layout not found")
 
 
+@needs_kit
 def test_wrong_kit_root_fails(layout: Path, tmp_path: Path) -> None:
     result = run(layout, CASE / "cell.spice", tmp_path / "lvs", f"--pdk-root={tmp_path / 'nokit'}")
     assert_one_line_failure(result, 2, "kit LVS runner not found")
 
 
+@needs_kit
 def test_crash_of_runner_fails(layout: Path, tmp_path: Path) -> None:
     python = fake_python(tmp_path, "echo 'ERROR : deck failed'\nexit 3")
     result = run(layout, CASE / "cell.spice", tmp_path / "lvs", f"--python={python}")
     assert_one_line_failure(result, 2, "run_lvs.py exited with code 3: ERROR : deck failed")
 
 
+@needs_kit
 def test_runner_without_report_fails(layout: Path, tmp_path: Path) -> None:
     python = fake_python(tmp_path, "exit 0")
     result = run(layout, CASE / "cell.spice", tmp_path / "lvs", f"--python={python}")
     assert_one_line_failure(result, 2, "no LVS report")
 
 
-def test_time_out_fails(layout: Path, tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+def test_time_out_fails(layout: Path, tmp_path: Path, monkeypatch: pytest.MonkeyPatch, kit: Path) -> None:
     python = fake_python(tmp_path, "exec sleep 60")
     monkeypatch.setattr(klayout_lvs, "TIMEOUT_SECONDS", 1)
     with pytest.raises(klayout_lvs.LvsError, match="timed out after 1 s"):
         klayout_lvs.run_lvs(
-            layout, CASE / "cell.spice", draw_cell.CELL_NAME, tmp_path / "lvs", str(python), os.environ["PDK_ROOT"]
+            layout, CASE / "cell.spice", draw_cell.CELL_NAME, tmp_path / "lvs", str(python), str(kit.parents[1])
         )
 
 

@@ -61,7 +61,7 @@ def test_missing_net_fails():
         parasitics.compare({"o1": 1e-15, "o2": 1e-15}, {"o1": 1e-15}, ["o1", "o2"])
 
 
-def test_plate_to_substrate_by_hand():
+def test_plate_to_substrate_by_hand(kit):
     # a lone 10 x 20 um Metal5 plate: 200 um2 at 7.136 aF/um2 and 60 um of edge at 27.527 aF/um
     cell = template.Template(design.load(DESIGN))
     cell.add("Metal5", 0, 0, 10_000, 20_000, "rfp")
@@ -69,7 +69,7 @@ def test_plate_to_substrate_by_hand():
     assert result.capacitance[("rfp", "vss")] == pytest.approx((200 * 7.136 + 60 * 27.527) * 1e-18, rel=1e-6)
 
 
-def test_overlap_goes_to_the_net_below():
+def test_overlap_goes_to_the_net_below(kit):
     # Metal2 over Metal1 of another net couples at 67.225 aF/um2 and not to the substrate
     cell = template.Template(design.load(DESIGN))
     cell.add("Metal1", 0, 0, 10_000, 10_000, "a1")
@@ -79,7 +79,7 @@ def test_overlap_goes_to_the_net_below():
     assert result.capacitance[("b1", "vss")] == pytest.approx(40 * 34.798e-18, rel=1e-6)
 
 
-def test_drain_diffusion_by_hand():
+def test_drain_diffusion_by_hand(kit):
     # each NMOS of the starting size has 5 drain strips of 0.38 x 1.0 um
     result = extract.estimate(template.build(design.load(DESIGN)))
     assert result.devices["MN1_1"]["ad"] == pytest.approx(5 * 0.38e-12, rel=1e-6)
@@ -96,13 +96,13 @@ def test_missing_coefficients_fail(tmp_path: Path, monkeypatch: pytest.MonkeyPat
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     extract.coefficients.cache_clear()
     try:
-        with pytest.raises(ValueError, match="no capacitance"):
+        with pytest.raises(KitError, match="no capacitance"):
             extract.coefficients()
     finally:
         extract.coefficients.cache_clear()
 
 
-def test_gate_resistance_by_hand():
+def test_gate_resistance_by_hand(kit):
     # ten fingers of 1.0 um at 0.30 um with 0.36 um of poly to their bar, 7 ohm per square,
     # in parallel with 12 poly contacts of 15 ohm
     result = extract.estimate(template.build(design.load(DESIGN)))

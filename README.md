@@ -1,8 +1,10 @@
 # Alevolt
 
-Alevolt sizes and draws RF energy-harvesting rectifiers on IHP SG13G2, the kit's 1.2 V CMOS. It follows
-"A Layout-aware Synthesis Methodology for RF Circuits": a procedural layout template is evaluated inside
-the sizing loop, so every candidate is judged with the geometry of its own layout.
+Alevolt draws and checks RF energy-harvesting rectifiers on IHP SG13G2, the kit's 1.2 V CMOS. It follows
+"A Layout-aware Synthesis Methodology for RF Circuits", in which a procedural layout template is evaluated
+inside the sizing loop, so that every candidate is judged with the geometry of its own layout. Today it
+draws a rectifier at a design point that we choose, estimates its parasitics as the loop will, and runs its
+benches and our checks on it. The sizing loop itself (`alevolt size`) is not built yet.
 
 The first block is `rectifier3`, a three-stage cross-coupled differential-drive (CCDD) rectifier. Each
 stage has two coupling MIM capacitors, a cross-coupled NMOS pair and a cross-coupled PMOS pair in its own
@@ -27,32 +29,67 @@ On a fresh machine, from the repository's root:
     make test    # runs the tests
 
 `make` writes `build/gds/rectifier3.gds`, `build/lef/rectifier3.lef` and the LVS netlist
-`build/spice/rectifier3.spice` from the design point in `designs/rectifier3.toml`. The GDS and LEF come from
-the layout template, and the netlist from the design point alone, so that LVS catches a drawing fault.
-`make update-views` copies the netlist and the LEF into `netlist/` and `lef/`, where they are committed.
-`make klayout-lvs` runs the kit's KLayout LVS on the built GDS against that netlist.
+`build/spice/rectifier3.spice` from the design point in `designs/rectifier3.toml`, and prints one line for
+each file. The GDS and LEF come from the layout template, and the netlist from the design point alone, so
+that LVS catches a drawing fault. `make DESIGN=other.toml` draws another point. `make update-views` copies
+the netlist and the LEF into `netlist/` and `lef/`, where they are committed. `make klayout-lvs` runs the
+kit's KLayout LVS on the built GDS against that netlist.
 
 `.venv/bin/alevolt draw --estimate` also writes `build/spice/rectifier3_estimate.spice`, the netlist with
 the in-loop parasitic estimate of `alevolt/extract.py`, which the sizing loop will simulate. `make
-check-parasitics` runs `alevolt check-parasitics --effect`, which compares that estimate with Magic's
-extraction net by net and in the dc bench at tt. `make bench` prints the time of one template evaluation
-with its estimate.
+check-parasitics` runs `alevolt check-parasitics --effect`, which extracts the built cell with `signoff
+extract` and compares the estimate with Magic's extraction net by net and in the dc bench at tt. `make
+bench` prints the time of one template evaluation with its estimate beside its budget, and never fails on
+time.
 
 The benches in `benches/` are ngspice decks that signoff runs on the extracted cell at every corner
 (doc/benches.rst). After `signoff run`, `make check-benches` compares PCE, t90 and the discharge current with
-second simulations of our own.
+second simulations of our own, on the netlist that signoff extracted.
+
+The dc bench also prints the input impedance of the differential port at 900 MHz as a parallel R and C
+(`rin` and `cin`), which the matching network needs. doc/benches.rst explains how it is taken, and
+doc/results.rst gives it at every corner.
+
+### Design parameters
+
+A design point is a TOML file with `cell = "rectifier3"` and a `[parameters]` table that gives every one
+of these. A value outside its range or off its grid is refused with a message that names it.
+
+| parameter | range | unit | grid | meaning |
+|---|---|---|---|---|
+| `finger_width` | 0.6 to 5 | um | 0.01 | active height of every strip |
+| `fingers` | 1 to 40 |  | 1 | strips of each NMOS |
+| `pmos_offset` | 0 to 40 |  | 1 | extra strips of each PMOS over the NMOS |
+| `length` | 0.13 to 1 | um | 0.01 | NMOS gate length |
+| `length_ratio` | 1 to 3 |  | 0.01 | PMOS gate length over NMOS gate length |
+| `coupling_side` | 10 to 75 | um | 0.01 | side of each square coupling MIM |
+| `smoothing_side` | 5 to 75 | um | 0.01 | side of each square smoothing MIM |
+
+### What build/ holds
+
+Each build records the design point it was drawn from in `build/design_point.json`, with a hash of its
+parameters and of every view. A build starts by removing the views and the record of the earlier point,
+and moves the new views into build/ only once all of them are written, so a build that fails leaves none
+behind. Every command of ours that reads build/ refuses views of another design point, views changed
+since they were written, and a signoff run that judged other views. signoff names the files it read in
+`build/signoff/rectifier/report.json`.
 
 ## Tools we need
 
 The machine needs Python 3.11, GNU make and patch, KLayout with `$PYTHON_EXE` for the kit's decks, ngspice
-for our own simulations, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are pinned in `requirements.txt`, and none had to be
-replaced.
+for our own simulations, and the IHP SG13G2 kit under `$PDK_ROOT`. A command that finds no kit says so in
+one line. The Python packages are pinned in `requirements.txt`, and none had to be replaced.
 
-It also needs `signoff`, the sign-off command installed on the machine. We don't write or change the checks
-it makes. `signoff run signoff/rectifier.toml` runs the kit's DRC, Magic extraction with Netgen LVS, the
-LEF check, the benches, the planted faults and the lock. Only `SIGNOFF PASS` on its last line is signed
-off. Everything not met yet is listed in `signoff/pending`, and while that list holds a row no release is
-cut.
+The kit's ngspice start-up file and its decks find the kit through `$PDK`, which a machine's default
+environment may set to another kit. Our commands set `PDK=ihp-sg13g2` for ngspice, the kit's KLayout LVS
+and `signoff extract` themselves. To run a bench or the kit's decks by hand, set it first, or ngspice stops
+with "psp103.osdi couldn't be loaded".
+
+    export PDK=ihp-sg13g2
+
+Our commands report a failure in one line that starts with `alevolt:`. They exit with 1 when a check
+misses and with 2 when the run could not be judged, for a bad design point, a missing tool or kit, or a
+stale build.
 
 ## Layout
 
