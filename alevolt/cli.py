@@ -22,8 +22,8 @@ EFFECT_PCE = 2.0
 ERRORS = (DesignError, KitError, ParasiticError, SimulationError, StaleBuild, OSError)
 
 
-def fail(error: Exception, stream=sys.stderr) -> int:
-    print(f"alevolt: {error}", file=stream)
+def fail(error: Exception) -> int:
+    print(f"alevolt: {error}", file=sys.stderr)
     return 2
 
 

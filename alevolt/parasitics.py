@@ -120,7 +120,8 @@ def extraction(design_path: Path, config: str = "signoff/rectifier.toml", build:
 
 def check(design_path: Path, config: str = "signoff/rectifier.toml") -> list[Row]:
     extracted = extraction(design_path, config)
-    result = extract.estimate(template.build(design_module.load(design_path)))
-    nets = compared_nets(design_module.load(design_path))
+    point = design_module.load(design_path)
+    result = extract.estimate(template.build(point))
+    nets = compared_nets(point)
     estimate = {net: result.net_total(net) for net in nets}
     return compare(estimate, extracted_totals(extracted), nets)

@@ -117,7 +117,10 @@ Second simulations
 ------------------
 
 ``make check-benches`` compares the figures whose arithmetic is ours with an
-independent calculation, after ``signoff run``.
+independent calculation, after ``signoff run``. It runs on the netlist that
+signoff extracted in that run, and first checks that the run judged the views
+of designs/rectifier3.toml now in build/ and that every figure it needs is in
+the run's values.csv, so that it never simulates for a run it must refuse.
 
 .. list-table::
    :header-rows: 1
