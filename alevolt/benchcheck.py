@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import argparse
 import csv
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,12 +16,11 @@ import numpy as np
 
 from . import provenance, spice
 from .cli import ERRORS, fail
-from .pdk import kit_tech
 from .spice import SimulationError
 
 ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
-VALUES = ROOT / "build" / "signoff" / "rectifier" / "spec" / "values.csv"
+VALUES = provenance.SIGNOFF_RUN / "spec" / "values.csv"
 WORK = ROOT / "build" / "benchcheck"
 
 # bounds of the specification of our checks
@@ -164,12 +162,8 @@ def check_idis(work: Path, idis: float, deck: Path = BENCHES / "checks" / "leak_
 
 def inputs(design: Path, values: Path) -> dict[str, float]:
     """Every input of the checks, read before any simulation: tools, the signoff run and its figures."""
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
-    kit_tech()
     provenance.require_signoff_run(design)
-    if not spice.SIGNOFF_NETLIST.is_file():
-        raise SimulationError(f"no extracted netlist at {spice.SIGNOFF_NETLIST}; run signoff run first")
+    spice.ready()
     for deck in (BENCHES / "dc.sp", BENCHES / "checks" / "leak_op.sp"):
         if not deck.is_file():
             raise SimulationError(f"no deck at {deck}")
@@ -182,7 +176,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m alevolt.benchcheck",
                                      description="Compare PCE, t90 and idis of the last signoff run with second "
                                                  "simulations on the same extracted cell.")
-    parser.add_argument("--design", type=Path, default=ROOT / "designs" / "rectifier3.toml",
+    parser.add_argument("--design", type=Path, default=provenance.DESIGN,
                         help="design point that the signoff run must have judged")
     parser.add_argument("--values", type=Path, default=VALUES, help="values.csv of the signoff run")
     parser.add_argument("--work", type=Path, default=WORK, help="folder for the runs")

@@ -12,7 +12,7 @@ from . import extract, provenance, template
 from .pdk import kit_environment, kit_tech
 from .spice import ROOT
 
-EXTRACTED = ROOT / "build" / "extracted" / "rectifier3.spice"
+EXTRACTED = provenance.BUILD / "extracted" / "rectifier3.spice"
 LAYOUT = "gds/rectifier3.gds"
 RELATIVE_BOUND = 0.20
 ABSOLUTE_BOUND = 2e-15

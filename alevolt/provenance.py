@@ -11,9 +11,10 @@ from . import design as design_module
 from .design import Design
 
 ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "rectifier3.toml"
 BUILD = ROOT / "build"
 RECORD = "design_point.json"
-SIGNOFF_REPORT = BUILD / "signoff" / "rectifier" / "report.json"
+SIGNOFF_RUN = BUILD / "signoff" / "rectifier"
 
 
 class StaleBuild(RuntimeError):
@@ -34,8 +35,9 @@ def file_hash(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def view_files(cell: str) -> tuple[str, ...]:
-    return (f"gds/{cell}.gds", f"lef/{cell}.lef", f"spice/{cell}.spice", f"spice/{cell}_estimate.spice")
+def view_files(cell: str, estimate: bool = True) -> list[str]:
+    names = [f"gds/{cell}.gds", f"lef/{cell}.lef", f"spice/{cell}.spice"]
+    return names + [f"spice/{cell}_estimate.spice"] if estimate else names
 
 
 def clear(build: Path, cell: str = "rectifier3") -> None:
@@ -93,7 +95,8 @@ def require_views(design_path: str | Path, build: Path = BUILD, needed: tuple[st
     return record
 
 
-def require_signoff_run(design_path: str | Path, build: Path = BUILD, report: Path = SIGNOFF_REPORT) -> Record:
+def require_signoff_run(design_path: str | Path = DESIGN, build: Path = BUILD,
+                        report: Path = SIGNOFF_RUN / "report.json") -> Record:
     """The record of build/, after checking that the last signoff run judged exactly these views."""
     record = require_views(design_path, build)
     if not report.is_file():

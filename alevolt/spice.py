@@ -12,10 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from .pdk import KitError, kit_environment, kit_tech
+from .provenance import ROOT, SIGNOFF_RUN
 
-ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rectifier.limits.toml"
-SIGNOFF_NETLIST = ROOT / "build" / "signoff" / "rectifier" / "netlists" / "rectifier3.spice"
+SIGNOFF_NETLIST = SIGNOFF_RUN / "netlists" / "rectifier3.spice"
 FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 PARAMETER = re.compile(r"^\.param (\w+) = .*$", re.M)
 
@@ -83,9 +83,8 @@ def figures(output: str) -> dict[str, float]:
     return result
 
 
-def run(deck: Path, corner: str, folder: Path, parameters: dict[str, str] | None = None,
-        netlist: Path = SIGNOFF_NETLIST) -> dict[str, float]:
-    """Run one deck at one corner in its own folder and return the figures it printed."""
+def ready(netlist: Path = SIGNOFF_NETLIST) -> None:
+    """ngspice, the kit and the netlist that a run needs."""
     if not netlist.is_file():
         raise SimulationError(f"no extracted netlist at {netlist}; run signoff run first")
     if shutil.which("ngspice") is None:
@@ -94,6 +93,12 @@ def run(deck: Path, corner: str, folder: Path, parameters: dict[str, str] | None
         kit_tech()
     except KitError as error:
         raise SimulationError(str(error)) from None
+
+
+def run(deck: Path, corner: str, folder: Path, parameters: dict[str, str] | None = None,
+        netlist: Path = SIGNOFF_NETLIST) -> dict[str, float]:
+    """Run one deck at one corner in its own folder and return the figures it printed."""
+    ready(netlist)
     text = deck.read_text()
     title, body = text.split("\n", 1)
     body = with_parameters(body, parameters or {})

@@ -112,9 +112,7 @@ def write(design_path: str, build: str, estimate: bool = False) -> list[Path]:
 
     root.mkdir(parents=True, exist_ok=True)
     source = Path(design_path).name
-    names = [f"gds/{design.cell}.gds", f"lef/{design.cell}.lef", f"spice/{design.cell}.spice"]
-    if estimate:
-        names.append(f"spice/{design.cell}_estimate.spice")
+    names = provenance.view_files(design.cell, estimate)
     with tempfile.TemporaryDirectory(dir=root, prefix=".staging-") as folder:
         staging = Path(folder)
         for name in ("gds", "lef", "spice"):

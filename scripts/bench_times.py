@@ -26,7 +26,7 @@ def main() -> int:
     parser.add_argument("--workers", type=int, default=1)
     arguments = parser.parse_args()
     try:
-        provenance.require_signoff_run(spice.ROOT / "designs" / "rectifier3.toml")
+        provenance.require_signoff_run()
         with ThreadPoolExecutor(arguments.workers) as pool:
             results = list(pool.map(lambda bench: timed(bench, arguments.corner), BENCHES))
     except ERRORS as error:

@@ -25,7 +25,7 @@ def one(wait: int) -> str:
 
 def main() -> int:
     try:
-        provenance.require_signoff_run(spice.ROOT / "designs" / "rectifier3.toml")
+        provenance.require_signoff_run()
         with ThreadPoolExecutor(len(WAITS_NS)) as pool:
             lines = list(pool.map(one, WAITS_NS))
     except ERRORS as error:

@@ -15,7 +15,7 @@ WORK = spice.ROOT / "build" / "output_clamp"
 def main() -> int:
     vdd = spice.corners()["ff_hot"].vdd
     try:
-        provenance.require_signoff_run(spice.ROOT / "designs" / "rectifier3.toml")
+        provenance.require_signoff_run()
         unloaded = spice.run(DECK, "ff_hot", WORK / "unloaded", {"rload": "1G"})
         clamped = spice.run(DECK, "ff_hot", WORK / "clamped", {"hold": str(vdd), "hold_on": "1"})
     except ERRORS as error:

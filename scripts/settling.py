@@ -33,7 +33,7 @@ def one(bench: str, parameter: str, value: str) -> str:
 
 def main() -> int:
     try:
-        provenance.require_signoff_run(spice.ROOT / "designs" / "rectifier3.toml")
+        provenance.require_signoff_run()
         with ThreadPoolExecutor(len(RUNS)) as pool:
             lines = list(pool.map(lambda run: one(*run), RUNS))
     except ERRORS as error:

@@ -6,7 +6,8 @@ from types import ModuleType
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from project import ROOT, fake_tool, one_line_failure
+
 CASE = ROOT / "tests" / "cases" / "klayout_lvs"
 SCRIPT = ROOT / "scripts" / "klayout_lvs.py"
 
@@ -45,20 +46,6 @@ def run(layout: Path, netlist: Path, run_dir: Path, *extra: str) -> subprocess.C
     return subprocess.run(command, capture_output=True, text=True, timeout=300)
 
 
-def fake_python(tmp_path: Path, body: str) -> Path:
-    path = tmp_path / "python"
-    path.write_text(f"#!/bin/sh\n{body}\n")
-    path.chmod(0o755)
-    return path
-
-
-def assert_one_line_failure(result: subprocess.CompletedProcess[str], code: int, text: str) -> None:
-    assert result.returncode == code, result.stdout + result.stderr
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert text in lines[0]
-
-
 # runs of the kit deck
 
 @needs_kit
@@ -71,7 +58,7 @@ def test_clean_match_passes(layout: Path, tmp_path: Path) -> None:
 @needs_kit
 def test_missing_device_fails(layout: Path, tmp_path: Path) -> None:
     result = run(layout, CASE / "missing_device.spice", tmp_path / "lvs")
-    assert_one_line_failure(result, 1, "LVS mismatch in inverter")
+    one_line_failure(result, "LVS mismatch in inverter", 1)
 
 
 @needs_kit
@@ -82,7 +69,7 @@ def test_swapped_port_names_fail(layout: Path, tmp_path: Path) -> None:
     netlist = tmp_path / "swapped.spice"
     netlist.write_text(swapped)
     result = run(layout, netlist, tmp_path / "lvs")
-    assert_one_line_failure(result, 1, "pairs with netlist port")
+    one_line_failure(result, "pairs with netlist port", 1)
 
 
 # inputs and tools
@@ -90,31 +77,31 @@ def test_swapped_port_names_fail(layout: Path, tmp_path: Path) -> None:
 @needs_kit
 def test_missing_layout_fails(tmp_path: Path) -> None:
     result = run(tmp_path / "absent.gds", CASE / "cell.spice", tmp_path / "lvs")
-    assert_one_line_failure(result, 2, "layout not found")
+    one_line_failure(result, "layout not found", 2)
 
 
 @needs_kit
 def test_wrong_kit_root_fails(layout: Path, tmp_path: Path) -> None:
     result = run(layout, CASE / "cell.spice", tmp_path / "lvs", f"--pdk-root={tmp_path / 'nokit'}")
-    assert_one_line_failure(result, 2, "kit LVS runner not found")
+    one_line_failure(result, "kit LVS runner not found", 2)
 
 
 @needs_kit
 def test_crash_of_runner_fails(layout: Path, tmp_path: Path) -> None:
-    python = fake_python(tmp_path, "echo 'ERROR : deck failed'\nexit 3")
+    python = fake_tool(tmp_path, "python", "echo 'ERROR : deck failed'\nexit 3")
     result = run(layout, CASE / "cell.spice", tmp_path / "lvs", f"--python={python}")
-    assert_one_line_failure(result, 2, "run_lvs.py exited with code 3: ERROR : deck failed")
+    one_line_failure(result, "run_lvs.py exited with code 3: ERROR : deck failed", 2)
 
 
 @needs_kit
 def test_runner_without_report_fails(layout: Path, tmp_path: Path) -> None:
-    python = fake_python(tmp_path, "exit 0")
+    python = fake_tool(tmp_path, "python", "exit 0")
     result = run(layout, CASE / "cell.spice", tmp_path / "lvs", f"--python={python}")
-    assert_one_line_failure(result, 2, "no LVS report")
+    one_line_failure(result, "no LVS report", 2)
 
 
 def test_time_out_fails(layout: Path, tmp_path: Path, monkeypatch: pytest.MonkeyPatch, kit: Path) -> None:
-    python = fake_python(tmp_path, "exec sleep 60")
+    python = fake_tool(tmp_path, "python", "exec sleep 60")
     monkeypatch.setattr(klayout_lvs, "TIMEOUT_SECONDS", 1)
     with pytest.raises(klayout_lvs.LvsError, match="timed out after 1 s"):
         klayout_lvs.run_lvs(
