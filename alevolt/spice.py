@@ -6,7 +6,7 @@ import re
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +38,19 @@ def corners(limits: Path = LIMITS) -> dict[str, Corner]:
     return {entry["name"]: Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
                                   entry.get("cap", "typ"))
             for entry in data["corner"]}
+
+
+def row_corner(row: str, name: str, limits: Path = LIMITS) -> Corner:
+    """A corner with the conditions that one specification row fixes, such as the discharge row's 27 C."""
+    found = [entry for entry in tomllib.loads(limits.read_text())["spec"] if entry["name"] == row]
+    if len(found) != 1:
+        raise SimulationError(f"{limits}: {len(found)} rows named {row}, expected one")
+    at = found[0].get("at", {})
+    unknown = set(at) - {"temp"}
+    if unknown:
+        raise SimulationError(f"{limits}: row {row} fixes {', '.join(sorted(unknown))}, which the runs cannot set")
+    corner = corners(limits)[name]
+    return replace(corner, temp=at.get("temp", corner.temp))
 
 
 def header(corner: Corner, netlist: Path) -> str:
@@ -95,17 +108,37 @@ def ready(netlist: Path = SIGNOFF_NETLIST) -> None:
         raise SimulationError(str(error)) from None
 
 
-def run(deck: Path, corner: str, folder: Path, parameters: dict[str, str] | None = None,
-        netlist: Path = SIGNOFF_NETLIST) -> dict[str, float]:
-    """Run one deck at one corner in its own folder and return the figures it printed."""
+def circuit_of(deck: Path) -> str:
+    """The lines of a deck between its title and its control section."""
+    if not deck.is_file():
+        raise SimulationError(f"no deck at {deck}")
+    body = deck.read_text().split("\n", 1)[-1]
+    match = re.search(r"^\.control\s*$", body, re.M)
+    if match is None:
+        raise SimulationError(f"{deck} has no control section")
+    return body[:match.start()]
+
+
+def run(deck: Path, corner: str | Corner, folder: Path, parameters: dict[str, str] | None = None,
+        netlist: Path = SIGNOFF_NETLIST, circuit: Path | None = None) -> dict[str, float]:
+    """Run one deck at one corner in its own folder and return the figures it printed.
+
+    With `circuit`, the deck's lines follow the circuit of that other deck, so that a check runs its own
+    control section on a bench's circuit exactly as the bench has it.
+    """
     ready(netlist)
-    text = deck.read_text()
-    title, body = text.split("\n", 1)
+    if not deck.is_file():
+        raise SimulationError(f"no deck at {deck}")
+    title, body = deck.read_text().split("\n", 1)
+    if circuit is not None:
+        body = circuit_of(circuit) + body
     body = with_parameters(body, parameters or {})
+    if isinstance(corner, str):
+        corner = corners()[corner]
 
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_tech() / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(f"{title}\n{header(corners()[corner], netlist.resolve())}{body}")
+    (folder / "run.sp").write_text(f"{title}\n{header(corner, netlist.resolve())}{body}")
 
     environment = dict(kit_environment(), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)

@@ -67,7 +67,6 @@ let t1 = t2 - window_ns*1n
 
 * running rectifier, then the drive switched off
 tran $&step $&t2 0 $&step
-meas tran held_current avg i(vheld) from=$&t1 to=$&t2
 let difference1 = v(xdut.a1) - v(xdut.b1)
 let difference2 = v(xdut.a2) - v(xdut.b2)
 let difference3 = v(xdut.a3) - v(xdut.b3)
@@ -79,8 +78,7 @@ meas tran o2_end avg v(xdut.o2) from=$&t1 to=$&t2
 compose ab values $&ab1 $&ab2 $&ab3
 let ab_min = vecmin(abs(ab))
 let ab_max = vecmax(abs(ab))
-let idis_at_wait = -1e9*held_current
-print idis_at_wait ab_min ab_max
+print ab_min ab_max
 
 * The stages regenerate over microseconds with a current peak that the 50 ps step
 * cannot follow to its end, so operating points finish the latched state. The

@@ -1,9 +1,12 @@
 """Planted copies of the benches that a second simulation, or the deck itself, must catch."""
 
+import json
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from alevolt import benchcheck, provenance, spice
@@ -11,9 +14,13 @@ from alevolt.design import DesignError
 from alevolt.provenance import StaleBuild
 from alevolt.spice import SimulationError
 
-from project import DESIGN, ROOT
+from project import DESIGN, ROOT, project_copy
 
 pytestmark = [pytest.mark.slow, pytest.mark.usefixtures("kit", "signed_off")]
+
+# how closely a restart must follow the continuous run over its first 2 us
+RESTART_CURRENT = 0.001
+RESTART_VOLTAGE = 0.3e-3
 
 
 @pytest.fixture
@@ -22,6 +29,15 @@ def signed_off() -> None:
     try:
         provenance.require_signoff_run(DESIGN)
     except (StaleBuild, DesignError) as error:
+        pytest.fail(f"alevolt: {error}", pytrace=False)
+
+
+@pytest.fixture
+def held() -> tuple[benchcheck.Hold, float]:
+    """The hold at tt and its operating point from the check that make check-benches runs first."""
+    try:
+        return benchcheck.load_hold(benchcheck.WORK / "hold_tt")
+    except (StaleBuild, OSError) as error:
         pytest.fail(f"alevolt: {error}", pytrace=False)
 
 
@@ -70,10 +86,21 @@ def test_t90_check_catches_the_load_resistance(tmp_path: Path):
     assert caught(lambda: benchcheck.check_t90(printed["t90"], quasi_static(tmp_path / "held")))
 
 
-def test_idis_check_catches_the_current_sign(tmp_path: Path):
+def test_hold_check_catches_the_current_sign(tmp_path: Path, held):
     benches = planted(tmp_path, "leak_current_sign")
-    printed = spice.run(benches / "leak.sp", "tt", tmp_path / "leak")
-    assert caught(lambda: benchcheck.check_idis(tmp_path / "work", printed["idis"]))
+    printed = spice.run(benches / "leak.sp", spice.row_corner("discharge", "tt"), tmp_path / "leak")
+    hold, operating = held
+    assert caught(lambda: benchcheck.check_hold(hold, operating, printed["idis"]))
+
+
+def test_hold_check_catches_operating_points_without_nodeset(tmp_path: Path, held):
+    benches = planted(tmp_path, "leak_nodeset_removed")
+    hold, _ = held
+    corner = spice.row_corner("discharge", "tt")
+    operating = benchcheck.operating_point(tmp_path / "op", corner, hold.end_state, spice.SIGNOFF_NETLIST,
+                                           benches / "leak.sp")
+    idis = benchcheck.row_value(benchcheck.VALUES, "discharge", "tt temp=27")
+    assert caught(lambda: benchcheck.check_hold(hold, operating, idis))
 
 
 def test_leak_prints_no_idis_when_an_operating_point_fails(tmp_path: Path):
@@ -85,7 +112,39 @@ def test_leak_prints_no_idis_when_an_operating_point_fails(tmp_path: Path):
     assert "idis" not in printed
 
 
-def test_symmetric_start_reads_the_higher_discharge(tmp_path: Path):
-    latched = spice.run(ROOT / "benches" / "checks" / "leak_op.sp", "tt", tmp_path / "latched", {"state": "1"})
-    symmetric = spice.run(ROOT / "benches" / "checks" / "leak_op.sp", "tt", tmp_path / "symmetric", {"state": "0"})
-    assert symmetric["idis"] > 10 * latched["idis"]
+def fidelity(restarted: dict[str, np.ndarray], continuous: dict[str, np.ndarray]) -> tuple[float, float]:
+    """Largest relative error of the current and largest error of o1 and o2 in volts, at 1 and 2 us."""
+    moments = (1e-6, 2e-6)
+    since = continuous["time"] - continuous["time"][0]
+    current = max(abs(np.interp(moment, restarted["time"], restarted["i(current)"])
+                      / np.interp(moment, since, continuous["i(current)"]) - 1) for moment in moments)
+    voltage = max(abs(np.interp(moment, restarted["time"], restarted[name]) - np.interp(moment, since, continuous[name]))
+                  for moment in moments for name in ("v(xdut.o1)", "v(xdut.o2)"))
+    return current, voltage
+
+
+def test_restart_follows_the_continuous_run_and_needs_each_mim_node(tmp_path: Path):
+    corner = spice.row_corner("discharge", "tt")
+    netlist = spice.SIGNOFF_NETLIST
+    leak = ROOT / "benches" / "leak.sp"
+    short = {"hold_ms": "0.002"}
+    spice.run(ROOT / "tests" / "cases" / "leak_continuous.sp", corner, tmp_path / "continuous", netlist=netlist,
+              circuit=leak)
+    continuous = spice.read_raw(tmp_path / "continuous" / "continuous.raw")
+    state = benchcheck.switch_off_state(tmp_path / "switch_off", corner, netlist)
+    restarted = benchcheck.restart(tmp_path / "restart", corner, netlist, state, parameters=short)
+
+    copy = project_copy(tmp_path / "copy", "hold_without_mim_nodes", parts=("alevolt", "benches", "signoff"))
+    code = ("import json, sys\nfrom pathlib import Path\nfrom alevolt import benchcheck, spice\n"
+            "folder, netlist, short = sys.argv[1], sys.argv[2], json.loads(sys.argv[3])\n"
+            "benchcheck.restart(Path(folder), spice.row_corner('discharge', 'tt'), Path(netlist),\n"
+            "                   json.loads(sys.stdin.read()), parameters=short)\n")
+    subprocess.run([sys.executable, "-c", code, str(tmp_path / "planted"), str(netlist), json.dumps(short)],
+                   cwd=copy, input=json.dumps(state), text=True, check=True, capture_output=True)
+    planted_restart = spice.read_raw(tmp_path / "planted" / "hold.raw")
+
+    # every node given: 0.04 % and 0.08 mV in our run; each MIM's internal node left out: 0.3 % and 0.8 mV
+    current, voltage = fidelity(restarted, continuous)
+    assert current < RESTART_CURRENT and voltage < RESTART_VOLTAGE
+    current, voltage = fidelity(planted_restart, continuous)
+    assert current > RESTART_CURRENT or voltage > RESTART_VOLTAGE

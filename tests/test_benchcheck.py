@@ -177,3 +177,121 @@ def test_row_value_rejects_broken_values(tmp_path: Path, text: str, message: str
 def test_row_value_rejects_a_missing_file(tmp_path: Path):
     with pytest.raises(SimulationError, match="no signoff values"):
         benchcheck.row_value(tmp_path / "values.csv", "rise", "ss_cold")
+
+
+def hold(drift: float, stop: float = 32e-3, peak_time: float = 6e-6, width: float = 1e-6,
+         points: int = 4000) -> dict[str, np.ndarray]:
+    """A hold with a latching pulse, then a current and o1 and o2 that move by `drift` over the last two doublings."""
+    time = np.concatenate(([0.0], np.geomspace(1e-10, stop, points)))
+    pulse = 200e-9 * np.exp(-((time - peak_time) / width) ** 2)
+    # the same log-linear drift in all three, so each moves by `drift` from stop/4 to stop
+    slope = drift / (1 - drift) / np.log(4)
+    shape = 1 + slope * np.log(np.maximum(time, stop / 4) / (stop / 4))
+    scale = shape / shape[-1]
+    vectors = {"time": time, "i(current)": 0.6e-9 * scale + pulse}
+    for node, value in zip(benchcheck.LATCH_NODES, (0.45, 0.89, 0.45, 0.0, 0.89, 0.45, 1.2, 0.89)):
+        vectors[f"v(xdut.{node})"] = value * scale if node in ("o1", "o2") else np.full_like(time, value)
+    return vectors
+
+
+def test_hold_moving_one_percent_over_two_doublings_is_settled():
+    result = benchcheck.judge_hold("tt", hold(0.01), 32e-3)
+    assert result.settled == pytest.approx(0.6e-9, rel=1e-6)
+    assert result.peak == pytest.approx(200.6e-9, rel=1e-3)
+    assert result.peak_time == pytest.approx(6e-6, rel=0.01)
+    assert result.end_state["o2"] == pytest.approx(0.89)
+
+
+def test_hold_moving_three_percent_over_two_doublings_is_unsettled():
+    with pytest.raises(SimulationError, match="without settling.*moved 3"):
+        benchcheck.judge_hold("tt", hold(0.03), 32e-3)
+
+
+def test_hold_that_stops_short_of_its_length_fails():
+    vectors = hold(0.01, stop=16e-3)
+    with pytest.raises(SimulationError, match="short of its 32 ms"):
+        benchcheck.judge_hold("tt", vectors, 32e-3)
+
+
+def test_hold_whose_peak_comes_after_its_last_sample_fails():
+    vectors = hold(0.0, peak_time=40e-3, width=10e-3)
+    with pytest.raises(SimulationError, match="still rises"):
+        benchcheck.judge_hold("tt", vectors, 32e-3)
+
+
+def test_hold_peak_within_two_doublings_of_its_end_fails():
+    vectors = hold(0.0, peak_time=10e-3, width=1e-3)
+    with pytest.raises(SimulationError, match="within two doublings"):
+        benchcheck.judge_hold("tt", vectors, 32e-3)
+
+
+def test_hold_charge_and_settling_time_match_the_hand_figures():
+    # 100 nA on the samples from 1.1 to 2.0 us, 1 nA elsewhere, sampled every 0.1 us
+    time = np.linspace(0, 8e-3, 80001)
+    current = np.where((time > 1.05e-6) & (time < 2.05e-6), 100e-9, 1e-9)
+    vectors = {"time": time, "i(current)": current}
+    for node in benchcheck.LATCH_NODES:
+        vectors[f"v(xdut.{node})"] = np.full_like(time, 0.5)
+    result = benchcheck.judge_hold("tt", vectors, 8e-3)
+    assert result.settled_after == pytest.approx(2.1e-6)
+    # from 1 ns: 1 nA to 1.0 us, two ramps of 0.1 us at 50.5 nA and 0.9 us at 100 nA
+    assert result.charge == pytest.approx(1e-9 * 0.999e-6 + 2 * 50.5e-9 * 0.1e-6 + 100e-9 * 0.9e-6, rel=1e-6)
+    assert result.droop == pytest.approx(result.charge / 100e-12)
+
+
+@pytest.mark.parametrize("missing", ["i(current)", "v(xdut.o2)", "time"])
+def test_hold_missing_a_vector_fails(missing: str):
+    vectors = hold(0.01)
+    del vectors[missing]
+    with pytest.raises(SimulationError, match="lacks"):
+        benchcheck.judge_hold("tt", vectors, 32e-3)
+
+
+def test_hold_with_values_that_are_not_numbers_fails():
+    vectors = hold(0.01)
+    vectors["v(xdut.o1)"][100] = np.nan
+    with pytest.raises(SimulationError, match="not numbers"):
+        benchcheck.judge_hold("tt", vectors, 32e-3)
+
+
+def test_hold_raw_that_is_garbled_fails(tmp_path: Path):
+    (tmp_path / "hold.raw").write_text("Title: hold\nNo. Variables: 2\nNo. Points: 2\nValues:\n0 0\n")
+    with pytest.raises(SimulationError):
+        benchcheck.judge_hold("tt", spice.read_raw(tmp_path / "hold.raw"), 32e-3)
+
+
+def test_hold_raw_that_is_missing_fails(tmp_path: Path):
+    with pytest.raises(SimulationError, match="no raw file"):
+        spice.read_raw(tmp_path / "hold.raw")
+
+
+@pytest.mark.parametrize("bench, second, passed", [(1.49, 0.64, True), (0.64, 0.64, True), (0.63, 0.64, False),
+                                                    (0.64, 1.49, False)])
+def test_idis_at_least_the_settled_hold_in_both_orders(bench, second, passed):
+    assert benchcheck.at_least("idis", bench, second, "nA").passed is passed
+
+
+@pytest.mark.parametrize("settled, operating, passed", [(0.643, 0.644, True), (0.643, 1.29, False),
+                                                        (1.29, 0.643, False), (3.77, 4.41, True)])
+def test_hold_against_its_operating_point_in_both_orders(settled, operating, passed):
+    result = benchcheck.Hold("tt", settled * 1e-9, 1e-3, 200e-9, 6e-6, 1e-12, {})
+    assert benchcheck.check_hold(result, operating, 10.0)[0].passed is passed
+
+
+def test_restart_gives_every_node_and_paces_the_pulse():
+    text = benchcheck.restart_lines({"xdut.o1": 0.45, "xdut.x7.1": 0.39, "out": 1.32})
+    assert ".ic v(xdut.x7.1)=0.39" in text and ".ic v(out)=1.32" in text
+    corners = [float(value) for line in text.splitlines() if line.startswith("+ ") and line != "+ )"
+               for value in line[2:].split()[0::2]]
+    steps = np.diff(corners)
+    assert corners[0] == 0 and corners[-1] == pytest.approx(20e-6)
+    assert steps.max() == pytest.approx(2e-9) and steps[:40].max() == pytest.approx(50e-12)
+
+
+def test_capacitor_instances_come_from_the_netlist(tmp_path: Path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell a b\nX7 a b cap_cmim l=40u w=40u\nX8 a b a b sg13_lv_nmos w=1u l=0.3u\n.ends\n")
+    assert benchcheck.capacitor_instances(netlist) == ["x7"]
+    netlist.write_text(".subckt cell a b\nX8 a b a b sg13_lv_nmos w=1u l=0.3u\n.ends\n")
+    with pytest.raises(SimulationError, match="no cap_cmim"):
+        benchcheck.capacitor_instances(netlist)
