@@ -29,8 +29,7 @@ high in a run of the design review. Windows are counted in whole RF cycles.
      - vout, pce, pin, vout_change, pce_change
    * - leak.sp
      - discharge
-     - idis, idis_least and idis_found (nA), idis_at_wait (nA), ab_min and
-       ab_max (V)
+     - idis, idis_least and idis_found (nA), ab_min and ab_max (V)
    * - rise.sp
      - rise
      - level (V), level_change (mV), t90 (us)
@@ -76,17 +75,16 @@ leak
 The leak deck runs the rectifier at full drive from the dc precharge for 450
 cycles and stops the drive where the sinusoid crosses zero. A switch then
 removes the load and another holds out at vdd. One microsecond later, the deck
-reads the current from the holding source (idis_at_wait) and the difference
-between a and b of each stage.
+reads the difference between a and b of each stage.
 
 With the drive off, each stage is a latch supplied by its own stage voltage,
 and its symmetric point leaks one to two orders of magnitude more than the
 latched state. After the drive stops, a and b of every stage sit near that
-point and regenerate over several microseconds, while the current from out
-rises to 214 nA after 6 us at tt (scripts/leak_hold.py in doc/results.rst),
-far above the latched operating point's 1.49 nA. A transient at 50 ps cannot
-follow this to its end, so the deck finishes the latched state with operating
-points, with the drive off and out at vdd.
+point and regenerate over several microseconds. Meanwhile the current from out
+peaks at 247 nA about 6 us after the switch-off at tt, far above the latched
+operating point's 1.49 nA (the drive-off hold in doc/results.rst). A
+transient at 50 ps cannot follow this to its end, so the deck finishes the
+latched state with operating points, with the drive off and out at vdd.
 
 The direction of the weakest stage is read from a few millivolts, and the
 operating point also depends on where o1 and o2 start. So the deck runs an
@@ -141,12 +139,56 @@ the run's values.csv, so that it never simulates for a run it must refuse.
        I(V) from the dc deck at three held outputs
      - 10 %
    * - leak.idis
-     - an operating point at tt with every stage latched, a high, in a deck
-       of its own
-     - a factor of 2
+     - the drive-off hold at tt and ff_hot, 27 C, whose settled current is
+       compared with the leak deck's operating point from the hold's end
+       state, and must not exceed idis
+     - a factor of 2, and idis at least the settled current
 
 Each check has planted copies of the benches in tests/faults, which the slow
 tests in tests/test_bench_faults.py apply to a copy. The step check cannot see
 a wrong sign of the source power, because both of its runs share it. That case
-stays in as an expected failure. One more planted copy skips the leak deck's
+stays in as an expected failure. A planted copy of the leak deck whose
+operating points start without their nodeset finds the metastable state and
+must fail the hold comparison. One more planted copy skips the leak deck's
 operating points, and the deck must then print no idis.
+
+The drive-off hold
+------------------
+
+The hold runs the leak deck's drive phase as the deck has it, up to the
+switch-off, and writes every node there. A second run restarts the leak deck's
+circuit with the drive off and out held at vdd (benches/checks/leak_hold.sp).
+Every node of the cell is given as an ``.ic``, including the internal node of
+each kit MIM, whose names the check reads from the run and checks against the
+MIM instances of the netlist. The restart runs without ``uic``. Its operating
+point holds every given node and solves only the models' own nodes, which
+``.ic`` cannot reach. With ``uic`` those start at 0 V. A trial restart with
+``uic`` at tt, on 2026-12-25 from a script we did not keep, moved o1 and o2 by
+15 and 44 mV within 20 ps, where the continuous run moved them by less than
+0.1 mV.
+
+A piecewise-linear pacing source bounds the step, because ngspice must stop on
+each of its corners. The corners lie 50 ps apart for the first 2 ns, where out
+steps to vdd through the 10 Ohm hold switch and a longer step rings on the
+trapezoidal rule, and 2 ns apart until 20 us, through the latching pulse.
+After that the step is at most 1 us for the rest of the 128 ms hold. A 100 ns
+step, as the plan proposed, gave the same current, o1 and o2 within 0.15 %
+over 32 ms (doc/results.rst), but would take about 45 minutes of one core at tt, where
+o1 and o2 drift for tens of milliseconds. A slow test restarts the hold at tt
+and follows a continuous 50 ps run for 2 us. The two agree within 0.05 % in
+the current and 0.1 mV in o1 and o2, and a planted copy that leaves out each
+MIM's internal node must differ by more than 0.1 % or 0.3 mV.
+
+The hold is settled when, over its last two doublings of time, which must lie
+after the current's peak, the current, o1 and o2 each move by less than 2 % of
+their final value. A hold that ends unsettled, short of its length, or with its
+peak too late fails. The settled current is the current at the end. It must
+agree within a factor of 2 with the operating point that the leak deck's own
+circuit and nodeset give from the hold's end state, and idis must be at least
+the settled current.
+
+For the datasheet the hold gives the peak current and its time, and the charge
+drawn from out from the switch-off until the current stays within 2 % of its
+settled value, with the droop that this charge gives on 100 pF. The first
+nanosecond after the restart is left out of the peak and the charge, because
+out steps there from its running value to vdd.

@@ -207,7 +207,9 @@ Review of the leak bench
 The leak deck takes idis from operating points rather than from the held
 current at a fixed time, which the plan asked for. One fresh reviewer read
 only the requirement, the plan of the deck and the simulated figures above it,
-and found the following. One of the three high findings is settled.
+and found the following. The drive-off hold of ``make check-benches`` answers
+the two findings that stayed open, so all three high findings now have an
+answer.
 
 .. list-table::
    :header-rows: 1
@@ -224,12 +226,14 @@ and found the following. One of the three high findings is settled.
      - high
      - Take idis from the held current at a fixed time and keep the operating
        point as the cross-check.
-     - Still open. The held current is a charge pulse while the stages
-       regenerate, and it was still rising after 6 us at tt, so a fixed time
-       within the budget reads an arbitrary point of it. We print it as
-       idis_at_wait and record it in doc/results.rst. Whether the row means
-       that pulse or the settled leakage is a question for the
-       specification.
+     - Answered by the drive-off hold. The held current is a pulse while the
+       stages regenerate, so a fixed time reads an arbitrary point of it. The
+       specification's discharge row judges the settled current once the
+       stages have latched, so idis stays the largest latched operating
+       point. The hold follows the current from the switch-off until it
+       settles, at tt and ff_hot, and gives the pulse's peak, its time and
+       the charge drawn until the current settles (doc/results.rst). The
+       deck no longer prints the held current at 1 us.
    * - One microsecond is too short for the stages to latch, and the weakest
        stage's direction is read from a 3.4 mV mean at tt, which noise could
        set.
@@ -239,7 +243,7 @@ and found the following. One of the three high findings is settled.
      - Fixed in another way. A longer hold at 50 ps costs about 37 s of
        one core a microsecond, and the direction read after 2 us gave
        0.64 nA where 1, 4 and 6 us gave 1.45 to 1.49 nA
-       (scripts/leak_hold.py in doc/results.rst). So idis no longer rests on
+       (scripts/leak_hold.py of commit d71cc76, in doc/results.rst). So idis no longer rests on
        the directions read. It is the largest current over all eight
        directions, with o1 and o2 started both where the transient left them
        and at thirds of vdd. The transient's own directions give idis_found,
@@ -250,9 +254,14 @@ and found the following. One of the three high findings is settled.
      - high
      - Compare with an operating point in the direction the transient found,
        with o1 and o2 held at their end values.
-     - Still open. The check is an operating point like those of the
-       bench, so it catches a wrong sign of the current
-       (tests/test_bench_faults.py) but cannot judge the method.
+     - Answered by the drive-off hold. The second simulation is now a
+       transient restarted from the leak deck's state at the switch-off,
+       which latches on its own. Its settled current must agree within a
+       factor of 2 with the operating point that the leak deck's code
+       computes from the hold's end state, and idis must be at least that
+       current. A planted copy of the leak deck whose operating points run
+       without their nodeset reads the metastable state and fails the
+       comparison (tests/test_bench_faults.py).
    * - The 50 ps step and the corners of the hold run were not stated.
      - low
      - State them.

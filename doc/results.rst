@@ -107,10 +107,6 @@ The other figures of the same run follow.
      - 0.32
      - 0.0004
      - 3.95
-   * - leak.idis_at_wait (nA)
-     - 7.3
-     - 73.4
-     - 197.6
    * - leak.ab_min, ab_max (V)
      - 0.003, 0.230
      - 0.004, 0.007
@@ -136,11 +132,10 @@ output climbs from 0 V very slowly. At tt and ss_cold the run ends far from
 settled but still inside the 2 mV settling bound, so a small move between
 windows does not prove a settled run here. Both start from below and read low.
 
-The held current at the end of the leak transient, one microsecond after the
-drive stops, is higher than idis at every corner, and at ff_hot it is above
-the 100 nA limit. The stages are still regenerating then. doc/benches.rst
-explains why idis comes from latched operating points, and the leak hold
-study below follows the held current for longer.
+One microsecond after the drive stops the stages are still regenerating, and
+the current drawn from out then is a point on the latching pulse. doc/benches.rst
+explains why idis comes from latched operating points, and the drive-off hold
+below follows the pulse to the settled current.
 
 idis is the largest of 16 latched operating points, from every latch direction
 with two starts of o1 and o2. At ff_hot the largest, 8.70 nA, is twice the
@@ -261,11 +256,12 @@ Run: ``.venv/bin/python scripts/settling.py`` at commit 9c8b898 on
      - 0.9764 V
      - 0.19 mV
 
-Leak hold at tt
----------------
+Longer leak transients at tt
+----------------------------
 
 Run: ``taskset -c 2-5 .venv/bin/python scripts/leak_hold.py`` at commit
-d71cc76 on 2026-12-25, one core a run. Each run is the leak deck at tt with a
+d71cc76 on 2026-12-25, one core a run. The drive-off hold below replaced this
+study, and the script is gone since. Each run is the leak deck at tt with a
 longer hold after the drive stops. The held current is the mean over the last
 100 ns of the hold. idis_found is the operating point in the directions and
 from the o1 and o2 read at that time, and idis the largest over all latch
@@ -305,16 +301,16 @@ directions.
      - 1.490 nA
      - 260 s
 
-The held current keeps rising while the stages regenerate, which is an open
-finding of the review of the leak bench in doc/design_review.rst. The state
-found after 2 us leaks less than the others, and idis, the largest over every
-latch state, does not move with the hold.
+The held current keeps rising while the stages regenerate. The state found
+after 2 us leaks less than the others, and idis, the largest over every latch
+state, does not move with the hold.
 
 Second simulations
 ------------------
 
-Run: ``taskset -c 2-7 make check-benches`` at commit a6ebe00 on 2026-12-25,
-after the spec run above.
+Run: ``taskset -c 0,1 .venv/bin/python -m alevolt.benchcheck`` at commit
+3aaaabd on 2026-12-25, on two cores, after ``signoff run
+signoff/rectifier.toml`` on the views of that commit. It took about 11 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -344,16 +340,95 @@ after the spec run above.
      - 8.87 us
      - 2.0 %
      - 10 %
-   * - leak.idis against the latched operating point, tt
-     - 1.491 nA
-     - 1.491 nA
+   * - settled hold against its operating point, tt
+     - 0.6442 nA
+     - 0.6440 nA
      - factor 1.00
      - factor 2
+   * - leak.idis against the settled hold, tt
+     - 1.491 nA
+     - 0.644 nA
+     - none
+     - idis at least the hold
+   * - settled hold against its operating point, ff_hot at 27 C
+     - 3.770 nA
+     - 3.770 nA
+     - factor 1.00
+     - factor 2
+   * - leak.idis against the settled hold, ff_hot at 27 C
+     - 8.699 nA
+     - 3.770 nA
+     - none
+     - idis at least the hold
 
-The same operating point started with every stage symmetric, that is
-benches/checks/leak_op.sp with ``state = 0`` run through ``alevolt.spice.run`` at
-commit a6ebe00 on 2026-12-25, reads 100.7 nA at tt, 68 times the latched
-figure. tests/test_bench_faults.py keeps that case.
+Drive-off hold
+--------------
+
+Run: the same as the second simulations above. The discharge row is judged at
+27 C at every corner, so the hold at ff_hot runs the ff models at 27 C as
+well. The peak and the charge leave out the first nanosecond after the
+restart, and the droop is that of 100 pF as if out stayed held at vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ff_hot at 27 C
+   * - settled current at 128 ms
+     - 0.644 nA
+     - 3.770 nA
+   * - operating point from the hold's end state
+     - 0.644 nA
+     - 3.770 nA
+   * - idis of the leak deck, from the signoff run
+     - 1.491 nA
+     - 8.699 nA
+   * - peak current
+     - 246.8 nA
+     - 580.5 nA
+   * - time of the peak after the switch-off
+     - 6.19 us
+     - 1.71 us
+   * - current within 2 % of its settled value after
+     - 19.3 ms
+     - 4.77 ms
+   * - charge drawn from out until then
+     - 8.79 pC
+     - 13.09 pC
+   * - droop of 100 pF from that charge
+     - 87.9 mV
+     - 130.9 mV
+
+The latching pulse is over within about 8 us at tt. After it, o1 and o2 drift
+down on leakage for tens of milliseconds, and the current from out rises with
+them, from 0.16 nA at 20 us to 0.64 nA at tt. So most of the charge is this
+slow rise and not the pulse. idis, the largest latched operating point over
+every direction and two starts, lies above the settled hold at both corners,
+by a factor of 2.3 at each.
+
+Drift step of the hold
+~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``taskset -c 4-7 .venv/bin/python scripts/hold_step.py`` at commit
+3aaaabd on 2026-12-25, one core a run. Each hold lasts 32 ms and is compared at
+halvings of its length from 0.125 to 32 ms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - run time at 1 us
+     - run time at 100 ns
+     - largest difference in the current, o1 and o2
+   * - tt
+     - 145 s
+     - 737 s
+     - 0.14 %, in the current at 0.25 ms
+   * - ff_hot at 27 C
+     - 151 s
+     - 728 s
+     - 0.02 %
 
 Parasitic estimate against Magic
 --------------------------------

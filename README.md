@@ -44,7 +44,8 @@ time.
 
 The benches in `benches/` are ngspice decks that signoff runs on the extracted cell at every corner
 (doc/benches.rst). After `signoff run`, `make check-benches` compares PCE, t90 and the discharge current with
-second simulations of our own, on the netlist that signoff extracted.
+second simulations of our own, on the netlist that signoff extracted. The discharge's second simulation is a
+long drive-off hold at tt and ff_hot, which also gives the latching pulse and the charge it draws.
 
 The dc bench also prints the input impedance of the differential port at 900 MHz as a parallel R and C
 (`rin` and `cin`), which the matching network needs. doc/benches.rst explains how it is taken, and
