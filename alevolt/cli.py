@@ -34,21 +34,29 @@ def draw(arguments: argparse.Namespace) -> int:
 
 
 def effect(design_path: str, work: Path) -> list[tuple[str, float, float, float, bool]]:
-    """The dc bench at tt on the estimated netlist and on Magic's."""
+    """The dc bench at tt on the estimated netlist and on Magic's, with wire resistance in both."""
     point = design_module.load(design_path)
     cell = template.build(point)
     estimated = work / f"{point.cell}_estimate.spice"
     estimated.parent.mkdir(parents=True, exist_ok=True)
     estimated.write_text(extract.simulation_netlist(cell, extract.estimate(cell)))
+    magic = parasitics.rc_extraction(Path(design_path))
     deck = spice.ROOT / "benches" / "dc.sp"
     with ThreadPoolExecutor(2) as pool:
         on_estimate = pool.submit(spice.run, deck, "tt", work / "dc_estimate", None, estimated)
-        on_magic = pool.submit(spice.run, deck, "tt", work / "dc_extracted", None, parasitics.EXTRACTED)
+        on_magic = pool.submit(spice.run, deck, "tt", work / "dc_extracted_rc", None, magic)
         first, second = on_estimate.result(), on_magic.result()
-    vout = abs(first["vout"] - second["vout"])
-    pce = abs(first["pce"] - second["pce"])
-    return [("dc.vout (V)", first["vout"], second["vout"], vout, vout <= EFFECT_VOUT),
-            ("dc.pce (%)", first["pce"], second["pce"], pce, pce <= EFFECT_PCE)]
+    return compare_effect(first, second)
+
+
+def compare_effect(estimate: dict[str, float], magic: dict[str, float]) -> list[tuple[str, float, float, float, bool]]:
+    for name in ("vout", "pce"):
+        if name not in estimate or name not in magic:
+            raise SimulationError(f"a dc run at tt printed no {name}")
+    vout = abs(estimate["vout"] - magic["vout"])
+    pce = abs(estimate["pce"] - magic["pce"])
+    return [("dc.vout (V)", estimate["vout"], magic["vout"], vout, vout <= EFFECT_VOUT),
+            ("dc.pce (%)", estimate["pce"], magic["pce"], pce, pce <= EFFECT_PCE)]
 
 
 def check_parasitics(arguments: argparse.Namespace) -> int:
@@ -58,7 +66,7 @@ def check_parasitics(arguments: argparse.Namespace) -> int:
     print(f"worst net {row.net}: {row.error * 1e15:+.2f} fF against a bound of {row.bound * 1e15:.2f} fF")
     passed = all(row.passed for row in rows)
     if arguments.effect:
-        print(f"\n{'figure':12} {'estimate':>10} {'Magic':>10} {'difference':>11}  verdict")
+        print(f"\n{'figure':12} {'estimate':>10} {'Magic rc':>10} {'difference':>11}  verdict")
         for name, estimated, magic, difference, good in effect(arguments.design, Path(arguments.work)):
             print(f"{name:12} {estimated:10.4f} {magic:10.4f} {difference:11.4f}  {'pass' if good else 'MISS'}")
             passed = passed and good
@@ -83,7 +91,9 @@ def main(argv: list[str] | None = None) -> int:
                                                "net's capacitance with the in-loop estimate of the same design point.")
     checking.add_argument("design", nargs="?", default="designs/rectifier3.toml",
                           help="design point, which must be the one drawn in build/ (default designs/rectifier3.toml)")
-    checking.add_argument("--effect", action="store_true", help="also compare the dc bench at tt on both netlists")
+    checking.add_argument("--effect", action="store_true",
+                          help="also compare the dc bench at tt on the estimate and on Magic's extraction with wire "
+                               "resistance")
     checking.add_argument("--work", default="build/check_parasitics", help="folder for the dc runs of --effect")
     checking.set_defaults(run=check_parasitics)
 

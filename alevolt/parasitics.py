@@ -2,8 +2,10 @@
 
 from __future__ import annotations
 
+import json
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +15,8 @@ from .pdk import kit_environment, kit_tech
 from .spice import ROOT
 
 EXTRACTED = provenance.BUILD / "extracted" / "rectifier3.spice"
+EXTRACTED_RC = provenance.BUILD / "extracted" / "rectifier3_rc.spice"
+RC_CONFIG = provenance.BUILD / "check_parasitics" / "rc.toml"
 LAYOUT = "gds/rectifier3.gds"
 RELATIVE_BOUND = 0.20
 ABSOLUTE_BOUND = 2e-15
@@ -48,10 +52,10 @@ def compared_nets(design: design_module.Design) -> list[str]:
     return [*stages, "o1", "o2", "out", "rfp", "rfn"]
 
 
-def value(text: str, line: str) -> float:
+def value(text: str, line: str, kind: str = "capacitance") -> float:
     match = NUMBER.match(text)
     if match is None:
-        raise ParasiticError(f"unreadable capacitance in: {line.strip()}")
+        raise ParasiticError(f"unreadable {kind} in: {line.strip()}")
     return float(match.group(1)) * SUFFIXES.get(match.group(2).lower(), 1.0)
 
 
@@ -108,14 +112,54 @@ def extraction(design_path: Path, config: str = "signoff/rectifier.toml", build:
     record = provenance.require_views(design_path, build)
     point = design_module.load(design_path)
     EXTRACTED.unlink(missing_ok=True)
-    done = subprocess.run(["signoff", "extract", config, point.cell], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run(["signoff", "extract", str(config), point.cell], cwd=ROOT, capture_output=True, text=True,
                           env=kit_environment())
     if done.returncode != 0:
         lines = (done.stdout + done.stderr).strip().splitlines()
         raise ParasiticError(f"signoff extract failed: {lines[-1] if lines else f'exit code {done.returncode}'}")
+    if not EXTRACTED.is_file():
+        raise ParasiticError(f"signoff extract wrote no netlist at {EXTRACTED}")
     if provenance.file_hash(build / LAYOUT) != record.views[LAYOUT]:
         raise ParasiticError(f"{build / LAYOUT} changed while it was extracted; run the check again")
     return EXTRACTED
+
+
+def rc_config(cell: str, config: Path = ROOT / "signoff" / "rectifier.toml", written: Path = RC_CONFIG) -> Path:
+    """A configuration with only the limits and the cell of `config`, with wire resistance extracted too."""
+    data = tomllib.loads(config.read_text())
+    found = [entry for entry in data.get("cell", []) if entry.get("name") == cell]
+    if len(found) != 1 or "include" not in data:
+        raise ParasiticError(f"{config} has no include and single cell {cell}")
+    entry = {**found[0], "parasitics": "rc"}
+    lines = [f"include = {toml_value(data['include'])}", "", "[[cell]]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in entry.items()]
+    written.parent.mkdir(parents=True, exist_ok=True)
+    written.write_text("\n".join(lines) + "\n")
+    return written
+
+
+def toml_value(value: object) -> str:
+    # a JSON string, number or list of them is also TOML
+    if isinstance(value, bool) or not isinstance(value, (str, int, float, list)):
+        raise ParasiticError(f"cannot write {value!r} into a configuration")
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return json.dumps(value)
+
+
+def rc_extraction(design_path: Path, build: Path = provenance.BUILD) -> Path:
+    """Magic's extraction of the views in build/ with wire resistance, kept beside the capacitance-only one."""
+    point = design_module.load(design_path)
+    kept = EXTRACTED.read_bytes() if EXTRACTED.is_file() else None
+    EXTRACTED_RC.unlink(missing_ok=True)
+    extracted = extraction(design_path, str(rc_config(point.cell).relative_to(ROOT)), build)
+    resistors = [line for line in extracted.read_text().splitlines() if line[:1] in "Rr"]
+    if not resistors:
+        raise ParasiticError(f"signoff extract wrote no wire resistance into {extracted}")
+    extracted.replace(EXTRACTED_RC)
+    if kept is not None:
+        EXTRACTED.write_bytes(kept)
+    return EXTRACTED_RC
 
 
 def check(design_path: Path, config: str = "signoff/rectifier.toml") -> list[Row]:

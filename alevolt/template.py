@@ -12,7 +12,8 @@ from dataclasses import dataclass, field
 from .design import STAGES, Design
 from .pdk import (ACTIV_OVER_CONT, CONT, CONT_SPACE, CONT_TO_GATE, GATE_END_CAP, GRID, METAL1_END_OVER_CONT,
                   METAL5_OVER_MIM, METAL5_OVER_TOPVIA1, NWELL_OVER_NTIE, NWELL_OVER_PACTIV, PSD_OVER_PACTIV_IN_PWELL,
-                  PSD_OVER_PFET_GATE, TOPMETAL1_WIDTH, TOPVIA1, VIA, VIA_END_ENCLOSURE, VMIM_SPACE)
+                  PSD_OVER_PFET_GATE, TOPMETAL1_WIDTH, TOPVIA1, TOPVIA1_SPACE, VIA, VIA_END_ENCLOSURE,
+                  VIA_SPACE, VMIM_SPACE)
 
 Box = tuple[int, int, int, int]
 
@@ -76,6 +77,9 @@ TOPMETAL1_PLATE_INSET = 180
 # Vmim stays 0.6 um inside the MIM, more than MIM.c asks, so that the TopMetal1 plate encloses it by 0.42 um
 VMIM_INSET = 600
 
+# vias of the coupling stacks, in a square array
+STACK_CUTS = 3
+
 # pins
 PIN = 600
 PIN_INSET = 600
@@ -98,6 +102,13 @@ def contact_row(start: int, stop: int) -> list[int]:
     return [first + index * (CONT + CONT_SPACE) for index in range(count)]
 
 
+def cut_array(cuts: int, side: int, space: int) -> list[tuple[int, int]]:
+    """Offsets of the centres of a square array of cuts about its centre."""
+    pitch = side + space
+    offsets = [(2 * index - (cuts - 1)) * pitch // 2 for index in range(cuts)]
+    return [(column, row) for column in offsets for row in offsets]
+
+
 def tie_contacts(start: int, stop: int) -> list[int]:
     """Contacts of a substrate-tie row."""
     return contact_row(start, stop)
@@ -112,6 +123,8 @@ class Template:
     diffusion: dict[str, list[float]] = field(default_factory=dict)
     fingers: dict[str, list[tuple[int, int, int]]] = field(default_factory=dict)
     gate_contacts: dict[str, int] = field(default_factory=dict)
+    strips: dict[str, list[tuple[str, int, int, float]]] = field(default_factory=dict)
+    stacks: dict[str, dict[str, int]] = field(default_factory=dict)
 
     @property
     def area_um2(self) -> float:
@@ -125,18 +138,23 @@ class Template:
         half = side // 2
         self.add(layer, x - half, y - half, x - half + side, y - half + side, net)
 
-    def via(self, lower: str, x: int, y: int, net: str | None = None) -> None:
-        """Via from `lower` up one metal, with square landing pads on both metals."""
+    def via(self, lower: str, x: int, y: int, net: str | None = None, cuts: int = 1) -> dict[str, int]:
+        """Square array of cuts x cuts vias from `lower` up one metal, with square landing pads on both metals."""
         upper, cut = {"Metal1": ("Metal2", "Via1"), "Metal2": ("Metal3", "Via2"),
                       "Metal3": ("Metal4", "Via3"), "Metal4": ("Metal5", "Via4")}[lower]
-        self.square(cut, x, y, VIA)
-        self.square(lower, x, y, VIA_PAD, net)
-        self.square(upper, x, y, VIA_PAD, net)
+        for column, row in cut_array(cuts, VIA, VIA_SPACE):
+            self.square(cut, x + column, y + row, VIA)
+        pad = max(VIA_PAD, cuts * VIA + (cuts - 1) * VIA_SPACE + 2 * VIA_END_ENCLOSURE)
+        self.square(lower, x, y, pad, net)
+        self.square(upper, x, y, pad, net)
+        return {cut: cuts * cuts}
 
-    def stack(self, lower: str, upper: str, x: int, y: int, net: str | None = None) -> None:
+    def stack(self, lower: str, upper: str, x: int, y: int, net: str | None = None, cuts: int = 1) -> dict[str, int]:
         order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        counts: dict[str, int] = {}
         for metal in order[order.index(lower):order.index(upper)]:
-            self.via(metal, x, y, net)
+            counts.update(self.via(metal, x, y, net, cuts))
+        return counts
 
 
 class Row:
@@ -219,6 +237,7 @@ class Row:
             strips.append((centre, height, "drain" if index % 2 == 0 else "source", role))
 
         # source and drain diffusion of each device, a strip between two devices split between them
+        owners_of: dict[int, list[str]] = {}
         for index, strip in enumerate(strips):
             centre, height, kind = strip[0], strip[1], strip[2]
             if centre == 0:
@@ -228,6 +247,7 @@ class Row:
                 end = gate == len(gates) - 1
                 width = END_STRIP if end else INNER_STRIP
                 owners = [device[gates[gate][2]]] + ([] if end else [device[gates[gate + 1][2]]])
+            owners_of[centre] = sorted(set(owners))
             share = 1.0 if len(set(owners)) == 1 else 0.5
             for owner in set(owners):
                 totals = self.template.diffusion.setdefault(owner, [0.0, 0.0, 0.0, 0.0])
@@ -257,6 +277,8 @@ class Row:
                 self.template.square("Via1", x(centre), self.y(drain_y[net]), VIA)
                 outer_pads.append(centre)
             self.add("Metal1", x(centre - METAL1_STRIP // 2), low, x(centre + METAL1_STRIP // 2), high, net)
+            for owner in owners_of[centre]:
+                self.template.strips.setdefault(owner, []).append((net, len(tops), 1, 1 / len(owners_of[centre])))
 
         # gate bars with their straps
         end_pad = self.end + END_PAD_OFFSET
@@ -301,9 +323,12 @@ def draw_stage(template: Template, stage: int, base: int, width: int) -> None:
         for net, offset in lines.items():
             template.add("Metal3", side * (offset - LINE_WIDTH // 2), bottom, side * (offset + LINE_WIDTH // 2), top, net)
         a_line = lines[nets["a"]]
+        pair = (VIA + VIA_SPACE) // 2
         for track in (TRACK_A, (PMOS_EDGE - TRACK_A[1], PMOS_EDGE - TRACK_A[0])):
-            template.square("Via2", side * a_line, base + (track[0] + track[1]) // 2, VIA)
-        template.square("Via2", side * lines[nets["b"]], base + TRACK_B_CENTRE, VIA)
+            for offset in (-pair, pair):
+                template.square("Via2", side * a_line, base + (track[0] + track[1]) // 2 + offset, VIA)
+        for offset in (-pair, pair):
+            template.square("Via2", side * lines[nets["b"]], base + TRACK_B_CENTRE + offset, VIA)
 
     # drain tracks
     outer = width + TOP_STACK
@@ -378,12 +403,22 @@ def draw_mim(template: Template, x1: int, y1: int, side: int, top: str, bottom: 
             template.add("Vmim", x, y, x + TOPVIA1, y + TOPVIA1)
 
 
-def top_stack(template: Template, x: int, y: int, net: str) -> None:
-    """From Metal4 up to a TopMetal1 pad."""
-    template.via("Metal4", x, y, net)
-    template.square("Metal5", x, y, TOPVIA1_PAD, net)
-    template.square("TopVia1", x, y, TOPVIA1)
-    template.square("TopMetal1", x, y, TOPMETAL1_PAD, net)
+def top_stack(template: Template, x: int, y: int, net: str, cuts: int = 1, away: int = 1) -> dict[str, int]:
+    """From Metal4 up to a TopMetal1 pad, with a row of TopVia1 that runs from x in the direction `away`.
+
+    The TopVia1 row stays in the 1.64 um width of a TopMetal1 strap, because a wider pad beside the
+    strap would leave a notch narrower than TopMetal1's spacing.
+    """
+    counts = template.via("Metal4", x, y, net, cuts)
+    pitch = TOPVIA1 + TOPVIA1_SPACE
+    far = x + away * (cuts - 1) * pitch
+    for index in range(cuts):
+        template.square("TopVia1", x + away * index * pitch, y, TOPVIA1)
+    half = TOPVIA1_PAD // 2
+    template.add("Metal5", min(x, far) - half, y - half, max(x, far) + half, y + half, net)
+    half = TOPMETAL1_PAD // 2
+    template.add("TopMetal1", min(x, far) - half, y - half, max(x, far) + half, y + half, net)
+    return {**counts, "TopVia1": cuts}
 
 
 def build(design: Design) -> Template:
@@ -414,8 +449,8 @@ def build(design: Design) -> Template:
             x1 = mim_inner if side > 0 else -mim_inner - coupling
             draw_mim(template, x1, y1, coupling, net, rf)
             stack_x = side * (width + TOP_STACK)
-            template.stack("Metal2", "Metal4", stack_x, base + track_y, net)
-            top_stack(template, stack_x, base + track_y, net)
+            counts = template.stack("Metal2", "Metal4", stack_x, base + track_y, net, STACK_CUTS)
+            template.stacks[net] = {**counts, **top_stack(template, stack_x, base + track_y, net, STACK_CUTS, -side)}
             plate_edge = x1 + TOPMETAL1_PLATE_INSET if side > 0 else x1 + coupling - TOPMETAL1_PLATE_INSET
             template.add("TopMetal1", stack_x, base + track_y - TOPMETAL1_WIDTH // 2, plate_edge,
                          base + track_y + TOPMETAL1_WIDTH // 2, net)

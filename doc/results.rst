@@ -486,6 +486,124 @@ against the budget of 10 ms for one template evaluation. Earlier the same day, w
 read 87 to 95 ms. Timed apart in one run, the template took 16 ms and the
 estimate's region operations 43 ms. The overrun is listed under alevolt:sizing.
 
+Wire resistance
+---------------
+
+Magic writes each net of its netlist with wire resistance as a mesh. In the
+first layout single resistors of the switching nets reached 17.5 kOhm, but
+the mesh's parallel paths keep the resistance between two device pins of a net
+at most 59 Ohm. scripts/net_resistance.py finds this by solving the mesh of
+each net. The table gives, for each layout, the resistor at the coupling MIM's
+top plate, the resistance from that plate to the device pins of its net, and
+the largest between any two pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - resistor at the plate
+     - plate to pins
+     - any two pins
+   * - first layout, a1 and b1
+     - 29.9 and 30.4 Ohm
+     - 46 to 59 Ohm
+     - 56 and 59 Ohm
+   * - mended, a1 and b1
+     - 4.5 and 4.7 Ohm
+     - 21 to 30 Ohm
+     - 39 and 46 Ohm
+
+The large series element sat at the plate. It is the via stack beside each
+coupling MIM, 6.5 um outside the transistor rows on the drain track, which
+climbed from Metal2 to TopMetal1 through one Via2, one Via3, one Via4 and one
+TopVia1. The kit's Magic technology file gives a nominal 9 Ohm for each of
+Via1 to Via4 and 2.2 Ohm for TopVia1, so by hand the stack is 3 x 9 + 2.2 =
+29.2 Ohm, and its Metal pads add the rest of Magic's 29.9 Ohm. The resistance
+is real, and Magic's extraction is right for this cell. All the current of one
+side of a stage passes through it, in series with a coupling MIM whose
+reactance at 900 MHz is about 74 Ohm.
+
+We mended the template there. It now draws each coupling stack with 3 x 3
+arrays of Via2, Via3 and Via4 and a row of three TopVia1 along the TopMetal1
+strap, 3.7 Ohm by hand. The TopVia1 row stays in the strap's width, because a
+wider TopMetal1 pad beside the strap left a notch that TM1.b refuses. Each
+Metal3 line now also meets the drain tracks through two Via2 instead of one.
+What remains between the plate and the pins is mostly one Via1 of 9 Ohm and
+three diffusion contacts of 17 Ohm on each strip, many strips in parallel.
+
+The dc bench at tt and ss_cold gave these figures on Magic's netlist with
+capacitance only (c), on Magic's netlist with wire resistance (rc), and on the
+estimate netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - vout at tt (V)
+     - PCE at tt (%)
+     - vout at ss_cold (V)
+     - PCE at ss_cold (%)
+   * - first layout, Magic c
+     - 1.3252
+     - 76.08
+     - 0.9748
+     - 59.57
+   * - first layout, Magic rc
+     - 1.3112
+     - 68.20
+     - 0.9593
+     - 52.33
+   * - first layout, estimate without resistance
+     - 1.3168
+     - 76.11
+     - not run
+     - not run
+   * - mended, Magic c
+     - 1.3246
+     - 76.08
+     - 0.9735
+     - 59.51
+   * - mended, Magic rc
+     - 1.3185
+     - 73.79
+     - 0.9691
+     - 57.46
+   * - mended, estimate
+     - 1.3147
+     - 73.05
+     - 0.9570
+     - 55.93
+
+Runs for the first layout, on 2026-12-25 at commit f3f2926: the rc netlist came
+from ``signoff extract`` with a copy of signoff/rectifier.toml that adds
+``parasitics = "rc"`` to the cell, and the four Magic runs used the dc deck
+through ``alevolt.spice.run`` from a script we did not keep, one core a run.
+The estimate's figure is that of ``make check-parasitics`` in the CI run at
+f6ea444, whose layout is the same. Runs for the mended layout: ``taskset -c
+2-7 .venv/bin/python scripts/wire_resistance.py --workers 6`` at commit
+COMMIT_WIRE on 2026-12-25, one core a run with six side by side.
+
+The mend won back 5.6 points of PCE at tt and 5.1 at ss_cold. With wire
+resistance the cell still reads 2.3 and 2.1 points below capacitance only.
+The dc_output row at ss_cold, already pending, reads 4.4 mV lower with it.
+
+The estimate now puts a resistor in series with each gate, from the poly of
+its fingers and its gate contacts, one before each coupling MIM's top plate for
+its via stack, and one before each diffusion terminal on a switching net for
+its strips. The same script shorts each group in turn on the estimate at tt.
+The coupling stacks change PCE by 2.90 points, the gates by 0.10 and the strips
+by 0.05. The gate resistors are in because the plan asks for them, and the
+strips stay in although they are below the 0.5 points that would call for
+them, since they cost nothing in the loop. At tt the estimate reads 0.74 points
+and 3.8 mV below Magic's rc netlist, within the 2 points and 20 mV of ``make
+check-parasitics``. At ss_cold it reads 1.53 points and 12.1 mV below. Part of
+that is the poly's own resistance, which the estimate puts into each gate and
+which Magic's technology file does not extract.
+
+The same run timed the dc bench at ss_cold at 80.5 s on the netlist with
+capacitance only and 110.0 s with wire resistance, 1.37 times as long.
+RC_MOVE_TEXT
+
 Range ends of the template
 --------------------------
 

@@ -1,12 +1,15 @@
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from alevolt import design, extract, parasitics, template
+from alevolt import cli, design, extract, parasitics, template
 from alevolt.parasitics import ParasiticError, Row
 from alevolt.pdk import KitError, kit_tech
+from alevolt.spice import SimulationError
 
-from project import DESIGN
+from project import DESIGN, ROOT, command, fake_tool, project_copy
 
 
 def test_relative_bound_just_inside_and_just_past():
@@ -125,3 +128,88 @@ def test_unset_kit_fails(monkeypatch: pytest.MonkeyPatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match="PDK_ROOT is not set"):
         kit_tech()
+
+
+def test_coupling_stack_resistance_by_hand(kit):
+    # three levels of 3 x 3 vias of 9 ohm and a row of three TopVia1 of 2.2 ohm, from Magic's nominal values
+    result = extract.estimate(template.build(design.load(DESIGN)))
+    assert result.stack_resistance["a1"] == pytest.approx(3 * 9.0 / 9 + 2.2 / 3, rel=1e-6)
+
+
+def test_drain_strip_resistance_by_hand(kit):
+    # five drain strips of MN1_1 on a1, each three diffusion contacts of 17 ohm and one Via1 of 9 ohm
+    result = extract.estimate(template.build(design.load(DESIGN)))
+    assert result.diffusion_resistance["MN1_1"]["a1"] == pytest.approx((17.0 / 3 + 9.0) / 5, rel=1e-6)
+
+
+def test_netlist_puts_the_resistors_in_series(kit):
+    cell = template.build(design.load(DESIGN))
+    text = extract.simulation_netlist(cell, extract.estimate(cell))
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line[:1] in "XR"}
+    assert lines["XMN1_1"][1:5] == ["MN1_1_d", "MN1_1_g", "vss", "vss"]
+    assert lines["RdrainMN1_1"][1:3] == ["a1", "MN1_1_d"]
+    assert lines["RgateMN1_1"][1:3] == ["b1", "MN1_1_g"]
+    assert lines["XCC1_1"][1:3] == ["CC1_1_plate", "rfp"]
+    assert lines["RstackCC1_1"][1:3] == ["a1", "CC1_1_plate"]
+    assert float(lines["RstackCC1_1"][3]) == pytest.approx(3.733, rel=1e-3)
+
+
+def test_missing_cut_resistance_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, kit):
+    tech = (kit / "magic" / "ihp-sg13g2-extract.tech").read_text()
+    magic = tmp_path / "ihp-sg13g2" / "libs.tech" / "magic"
+    magic.mkdir(parents=True)
+    (magic / "ihp-sg13g2-extract.tech").write_text("\n".join(line for line in tech.splitlines()
+                                                             if not line.strip().startswith("contact via3")))
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "cornerRES.lib").write_text(".param rsh_rsil = 7.0\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    extract.coefficients.cache_clear()
+    try:
+        with pytest.raises(KitError, match="no resistance for Via3"):
+            extract.coefficients()
+    finally:
+        extract.coefficients.cache_clear()
+
+
+def test_rc_configuration_keeps_the_cell_and_adds_resistance(tmp_path: Path):
+    written = parasitics.rc_config("rectifier3", written=tmp_path / "rc.toml")
+    data = tomllib.loads(written.read_text())
+    assert data["include"] == "signoff/rectifier.limits.toml"
+    assert data["cell"] == [{**tomllib.loads((ROOT / "signoff" / "rectifier.toml").read_text())["cell"][0],
+                             "parasitics": "rc"}]
+
+
+def test_rc_configuration_needs_the_cell(tmp_path: Path):
+    with pytest.raises(ParasiticError, match="single cell rectifier9"):
+        parasitics.rc_config("rectifier9", written=tmp_path / "rc.toml")
+
+
+@pytest.mark.parametrize("estimate, magic, passed", [
+    ({"vout": 1.3000, "pce": 73.0}, {"vout": 1.3199, "pce": 74.99}, (True, True)),
+    ({"vout": 1.3000, "pce": 73.0}, {"vout": 1.3201, "pce": 75.01}, (False, False)),
+    ({"vout": 1.3201, "pce": 75.01}, {"vout": 1.3000, "pce": 73.0}, (False, False)),
+])
+def test_effect_bounds_just_inside_and_just_past(estimate, magic, passed):
+    assert tuple(row[4] for row in cli.compare_effect(estimate, magic)) == passed
+
+
+def test_effect_without_a_figure_fails():
+    with pytest.raises(SimulationError, match="no pce"):
+        cli.compare_effect({"vout": 1.3}, {"vout": 1.3, "pce": 70.0})
+
+
+@pytest.mark.parametrize("body, message", [
+    ("", "wrote no netlist"),
+    ("printf '.subckt rectifier3 rfp rfn out vss\\nCw0 a1 vss 1f\\n.ends\\n' > build/extracted/rectifier3.spice",
+     "no wire resistance"),
+    ("echo 'extract: no such cell' >&2; exit 3", "signoff extract failed: extract: no such cell"),
+])
+def test_rc_extraction_fails_without_a_resistive_netlist(tmp_path: Path, body: str, message: str, kit):
+    copy = project_copy(tmp_path / "copy", parts=("alevolt", "designs", "signoff"))
+    tools = tmp_path / "tools"
+    fake_tool(tools, "signoff", f"mkdir -p build/extracted\n{body}")
+    assert command([sys.executable, "-m", "alevolt", "draw"], copy).returncode == 0
+    done = command([sys.executable, "-c", "from pathlib import Path; from alevolt import parasitics; "
+                                          "parasitics.rc_extraction(Path('designs/rectifier3.toml'))"], copy, tools)
+    assert done.returncode != 0 and message in done.stderr, done.stderr

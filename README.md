@@ -36,9 +36,12 @@ the netlist and the LEF into `netlist/` and `lef/`, where they are committed. `m
 kit's KLayout LVS on the built GDS against that netlist.
 
 `.venv/bin/alevolt draw --estimate` also writes `build/spice/rectifier3_estimate.spice`, the netlist with
-the in-loop parasitic estimate of `alevolt/extract.py`, which the sizing loop will simulate. `make
-check-parasitics` runs `alevolt check-parasitics --effect`, which extracts the built cell with `signoff
-extract` and compares the estimate with Magic's extraction net by net and in the dc bench at tt. `make
+the in-loop parasitic estimate of `alevolt/extract.py`, which the sizing loop will simulate. Beside the
+wiring capacitance it carries each gate's resistance and the via stack between each coupling MIM and its
+switching node. `make check-parasitics` runs `alevolt check-parasitics --effect`, which extracts the built
+cell with `signoff extract` and compares the estimate's capacitance with Magic's net by net. It then
+extracts the cell again with wire resistance, into `build/extracted/rectifier3_rc.spice`, and compares the
+dc bench at tt on the estimate with the same bench on that netlist. `make
 bench` prints the time of one template evaluation with its estimate beside its budget, and never fails on
 time.
 
