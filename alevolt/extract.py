@@ -15,8 +15,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .pdk import KIT, KitError, kit_tech
 from .design import STAGES
+from .pdk import KIT, KitError, kit_tech
 from .template import Template
 
 # Magic's type groups and our layers, from the substrate up

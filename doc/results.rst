@@ -184,11 +184,13 @@ coupling MIM at -18.145 um to the top plate edge of the smoothing MIMs at
 Whole CI run
 ------------
 
-Run: ``taskset -c 0,1 .ci/run`` on a fresh clone of commit d71cc76, with an
-empty HOME, on 2026-12-25. It ended green in 35 min 48 s (54 min 36 s of CPU).
-signoff's spec check took 1141 s of it and the slow tests of
-``make check-benches`` 571 s. A run at 9c8b898 earlier the same day took
-35 min 33 s. The budget is 60 minutes on 2 cores.
+Run: ``taskset -c 0,1 .ci/run`` on a fresh clone of commit f6ea444, with an
+empty HOME, on 2026-12-25. It ended green in 44 min 40 s, while other work of
+ours ran on six other cores. signoff's spec check took 1175 s of it. ``make
+check-benches`` took about 22 minutes, about 10 for the second simulations with
+the drive-off holds at tt and ff_hot and 736 s for the slow tests. The runs at
+d71cc76 and 9c8b898, before the holds, took 35 min 48 s and 35 min 33 s. The
+budget is 60 minutes on 2 cores.
 
 Bench times
 -----------
@@ -433,9 +435,9 @@ halvings of its length from 0.125 to 32 ms.
 Parasitic estimate against Magic
 --------------------------------
 
-Run: ``make check-parasitics`` inside the whole CI run above, at commit
-d71cc76 on 2026-12-25, on the extraction that signoff made of the starting
-size. The bound on each net is 20 % or 2 fF, whichever is larger.
+Run: ``taskset -c 2-5 make check-parasitics`` at commit 6df9ed0 on
+2026-12-25, with the mended coupling stacks. The bound on each net is 20 % or
+2 fF, whichever is larger.
 
 .. list-table::
    :header-rows: 1
@@ -445,39 +447,45 @@ size. The bound on each net is 20 % or 2 fF, whichever is larger.
      - estimate (fF)
      - error
    * - a1, b1
-     - 53.13, 54.44
-     - 58.10, 58.18
-     - +9.4 %, +6.9 %
+     - 53.92, 55.22
+     - 58.79, 58.87
+     - +9.0 %, +6.6 %
    * - a2, b2
-     - 54.82, 55.70
-     - 58.37, 57.91
-     - +6.5 %, +4.0 %
+     - 55.60, 56.48
+     - 59.06, 58.60
+     - +6.2 %, +3.8 %
    * - a3, b3
-     - 54.44, 53.25
-     - 59.68, 56.60
-     - +9.6 %, +6.3 %
+     - 55.23, 54.03
+     - 60.37, 57.29
+     - +9.3 %, +6.0 %
    * - o1, o2
-     - 51.71, 50.63
-     - 53.07, 52.75
-     - +2.6 %, +4.2 %
+     - 52.62, 50.69
+     - 53.50, 52.75
+     - +1.7 %, +4.1 %
    * - out
-     - 42.50
-     - 42.70
-     - +0.5 %
+     - 43.40
+     - 43.13
+     - -0.6 %
    * - rfp, rfn
-     - 56.94, 56.93
-     - 49.18, 49.18
-     - -13.6 %, -13.6 %
+     - 57.06, 57.05
+     - 49.36, 49.36
+     - -13.5 %, -13.5 %
 
-The dc bench at tt on the netlist with the estimate reads 1.3168 V and
-76.11 %, against 1.3252 V and 76.08 % on Magic's netlist, within the 20 mV and
-2 points of the check. Both runs used the dc deck of that commit.
+The dc bench at tt on the estimate netlist, now with its resistors, reads
+1.3147 V and 73.05 %, against 1.3185 V and 73.79 % on Magic's netlist with
+wire resistance, within the 20 mV and 2 points of the check. Before the mend
+and without resistance in either, the CI run at f6ea444 read 1.3168 V and
+76.11 % on the estimate against 1.3252 V and 76.08 % on Magic's netlist with
+capacitance only.
 
 We checked the estimate's arithmetic by hand in tests/test_parasitics.py. A
 lone Metal5 plate gives Magic's area and fringe values, a Metal2 plate over
 Metal1 couples at the overlap value, the drain diffusion of MN1_1 is
 5 x 0.38 um2, and its gate resistance is ten fingers of
-7 ohm x (1.0/3 + 0.36)/0.30 in parallel with 12 poly contacts of 15 ohm.
+7 ohm x (1.0/3 + 0.36)/0.30 in parallel with 12 poly contacts of 15 ohm. A
+coupling stack is three levels of nine vias of 9 ohm and three TopVia1 of
+2.2 ohm, and a drain strip of MN1_1 three diffusion contacts of 17 ohm and one
+Via1 of 9 ohm, five strips in parallel.
 
 ``taskset -c 5 make bench`` (scripts/bench_template.py), run three times at
 commit 9c8b898 on 2026-12-25 while a CI run used two other cores, gave medians of
@@ -580,8 +588,11 @@ from ``signoff extract`` with a copy of signoff/rectifier.toml that adds
 through ``alevolt.spice.run`` from a script we did not keep, one core a run.
 The estimate's figure is that of ``make check-parasitics`` in the CI run at
 f6ea444, whose layout is the same. Runs for the mended layout: ``taskset -c
-2-7 .venv/bin/python scripts/wire_resistance.py --workers 6`` at commit
-COMMIT_WIRE on 2026-12-25, one core a run with six side by side.
+2-7 .venv/bin/python scripts/wire_resistance.py --workers 6`` and
+``.venv/bin/python scripts/net_resistance.py`` at commit 6df9ed0 on
+2026-12-25, one core a run with six side by side. The first layout's row of
+the resistance table comes from the same net_resistance.py on the rc netlist
+of f3f2926.
 
 The mend won back 5.6 points of PCE at tt and 5.1 at ss_cold. With wire
 resistance the cell still reads 2.3 and 2.1 points below capacitance only.
@@ -600,15 +611,22 @@ check-parasitics``. At ss_cold it reads 1.53 points and 12.1 mV below. Part of
 that is the poly's own resistance, which the estimate puts into each gate and
 which Magic's technology file does not extract.
 
-The same run timed the dc bench at ss_cold at 80.5 s on the netlist with
-capacitance only and 110.0 s with wire resistance, 1.37 times as long.
-RC_MOVE_TEXT
+The same run timed the dc bench at ss_cold at 64.0 s on the netlist with
+capacitance only and 91.9 s with wire resistance, 1.44 times as long. Sign-off
+stays on capacitance only, because the move does not fit the CI budget. In the
+CI run at f6ea444, which took 44 min 40 s on 2 cores, signoff's spec check took
+1175 s, and ``make check-benches``, which simulates signoff's own netlist, about
+22 minutes. Both would grow about 1.44 times with wire resistance, which puts
+CI at about 63 minutes. So the signed-off figures are those of capacitance
+only, and the rc figures above are the ones to read beside them.
 
 Range ends of the template
 --------------------------
 
-Run: ``.venv/bin/python scripts/study_extremes.py --workers 2`` at commit
-9c8b898 on 2026-12-25, which took 5 min 49 s on 2 cores. Each point changes
+Run: ``taskset -c 2-7 .venv/bin/python scripts/study_extremes.py --workers 3``
+at commit 6df9ed0 on 2026-12-25, with the mended coupling stacks, which took
+2 min 27 s on 6 cores. A run at 9c8b898, before the mend, gave the same table
+in 5 min 49 s on 2 cores. Each point changes
 one parameter of the starting size to the end of its range, except all_low and
 all_high, which set every parameter to that end. The design points are in
 tests/cases/extremes/. Each point ran signoff's drc, lvs and faults with the
