@@ -1,17 +1,19 @@
 Results
 =======
 
-This page holds the figures of the first rectifier3 layout at its starting
-size (designs/rectifier3.toml). Each table names the run that made it.
+This page holds the figures of rectifier3 at its starting size
+(designs/rectifier3.toml), first as drawn and then with the mended coupling
+stacks of the wire resistance study below. Each table names the run that made
+it.
 
 Specification
 -------------
 
-Run: ``signoff run signoff/rectifier.toml`` inside the whole CI run below, at
-commit d71cc76 on 2026-12-25, on the extracted cell. Its spec check took
-1141 s on 2 cores. ``signoff run --only spec`` at a6ebe00 gave the same figures.
-A CI run at 9c8b898 gave them too, except for discharge, which the leak deck
-of a6ebe00 takes in a new way.
+Run: ``taskset -c 2-5 signoff run signoff/rectifier.toml`` at commit 6df9ed0 on
+2026-12-25, on the extracted cell with the mended coupling stacks. Its spec
+check took 616 s on 4 cores. Before the mend, the CI run at d71cc76 gave the
+same figures within 1.3 mV and 0.1 points, except rise at tt (4.23 us),
+pce_half at ss_cold (0.19 %) and at ff_hot (29.3 %).
 The dc_output_mismatch row gives the least of the 8 samples at tt.
 
 .. list-table::
@@ -26,13 +28,13 @@ The dc_output_mismatch row gives the least of the 8 samples at tt.
    * - dc_output (V)
      - at least 1.0
      - 1.325
-     - 0.975
+     - 0.974
      - 1.344
      - missed at ss_cold, pending
    * - pce (%)
      - at least 30
      - 76.1
-     - 59.6
+     - 59.5
      - 61.0
      - met
    * - discharge (nA), at 27 C
@@ -43,8 +45,8 @@ The dc_output_mismatch row gives the least of the 8 samples at tt.
      - met
    * - rise (us)
      - at most 50
-     - 4.23
-     - 8.70
+     - 4.24
+     - 8.71
      - 2.19
      - met
    * - area (um2)
@@ -62,11 +64,11 @@ The dc_output_mismatch row gives the least of the 8 samples at tt.
    * - pce_half (%), stretch
      - at least 30
      - 2.4
-     - 0.19
-     - 29.3
+     - 0.28
+     - 29.2
      - missed
 
-The other figures of the same run follow.
+The other figures follow, from the CI run at d71cc76 before the mend.
 
 .. list-table::
    :header-rows: 1
