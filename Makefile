@@ -7,7 +7,7 @@ HOST_PYTHON ?= python3.11
 
 VIEWS := $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all views test klayout-lvs check-benches check-parasitics bench update-views clean
+.PHONY: all views test klayout-lvs check-benches check-parasitics bench characterise update-views clean
 
 all: views
 
@@ -41,6 +41,10 @@ check-parasitics: views
 # time of one template evaluation with its estimate, a figure to read and not a gate
 bench: $(VENV)/installed
 	$(PYTHON) scripts/bench_template.py
+
+# the device table of the kit's lv transistors, which the model reads; data/device_table.csv is committed
+characterise: $(VENV)/installed
+	$(PYTHON) -m alevolt.characterise
 
 # second simulations of PCE, t90 and idis, which read the figures of the last signoff run
 check-benches: $(VENV)/installed

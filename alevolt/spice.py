@@ -53,7 +53,7 @@ def row_corner(row: str, name: str, limits: Path = LIMITS) -> Corner:
     return replace(corner, temp=at.get("temp", corner.temp))
 
 
-def header(corner: Corner, netlist: Path) -> str:
+def header(corner: Corner, netlist: Path | None) -> str:
     models = kit_tech() / "ngspice" / "models"
     return "\n".join([
         f"* {corner.name}",
@@ -61,7 +61,7 @@ def header(corner: Corner, netlist: Path) -> str:
         f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
         f".temp {corner.temp}",
         f".param vdd = {corner.vdd}",
-        f".include {netlist}",
+        *([f".include {netlist}"] if netlist is not None else []),
         "",
     ])
 
@@ -96,9 +96,9 @@ def figures(output: str) -> dict[str, float]:
     return result
 
 
-def ready(netlist: Path = SIGNOFF_NETLIST) -> None:
-    """ngspice, the kit and the netlist that a run needs."""
-    if not netlist.is_file():
+def ready(netlist: Path | None = SIGNOFF_NETLIST) -> None:
+    """ngspice, the kit and the netlist that a run needs, if it needs one."""
+    if netlist is not None and not netlist.is_file():
         raise SimulationError(f"no extracted netlist at {netlist}; run signoff run first")
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
@@ -120,7 +120,7 @@ def circuit_of(deck: Path) -> str:
 
 
 def run(deck: Path, corner: str | Corner, folder: Path, parameters: dict[str, str] | None = None,
-        netlist: Path = SIGNOFF_NETLIST, circuit: Path | None = None) -> dict[str, float]:
+        netlist: Path | None = SIGNOFF_NETLIST, circuit: Path | None = None) -> dict[str, float]:
     """Run one deck at one corner in its own folder and return the figures it printed.
 
     With `circuit`, the deck's lines follow the circuit of that other deck, so that a check runs its own
@@ -138,7 +138,8 @@ def run(deck: Path, corner: str | Corner, folder: Path, parameters: dict[str, st
 
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_tech() / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(f"{title}\n{header(corner, netlist.resolve())}{body}")
+    included = netlist.resolve() if netlist is not None else None
+    (folder / "run.sp").write_text(f"{title}\n{header(corner, included)}{body}")
 
     environment = dict(kit_environment(), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
