@@ -147,22 +147,25 @@ class DeviceTable:
     lengths: np.ndarray
     source_bulk: np.ndarray
 
-    def point(self, device: str, corner: str, length: float, source_bulk: float) -> Point:
-        """Threshold, slope factor, specific current (for W/L = 1) and gate capacitance per um2, interpolated in
-        log length and in VSB."""
+    def at_length(self, device: str, corner: str, length: float) -> np.ndarray:
+        """The table's rows over VSB for one length, interpolated in log length."""
         if (device, corner) not in self.points:
             raise DeviceTableError(f"the device table has no {device} at {corner}")
         if not self.lengths[0] <= length <= self.lengths[-1]:
             raise DeviceTableError(f"length {length:g} um lies outside the device table's "
                                    f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
-        vsb = min(max(source_bulk, self.source_bulk[0]), self.source_bulk[-1])
         grid = self.points[(device, corner)]
         position = np.interp(np.log(length), np.log(self.lengths), np.arange(len(self.lengths)))
         low = int(min(np.floor(position), len(self.lengths) - 2))
         weight = position - low
-        values = [(1 - weight) * np.interp(vsb, self.source_bulk, grid[low, :, column])
-                  + weight * np.interp(vsb, self.source_bulk, grid[low + 1, :, column]) for column in range(4)]
-        return Point(*(float(value) for value in values))
+        return (1 - weight) * grid[low] + weight * grid[low + 1]
+
+    def point(self, device: str, corner: str, length: float, source_bulk: float) -> Point:
+        """Threshold, slope factor, specific current (for W/L = 1) and gate capacitance per um2, interpolated in
+        log length and in VSB."""
+        rows = self.at_length(device, corner, length)
+        vsb = min(max(source_bulk, self.source_bulk[0]), self.source_bulk[-1])
+        return Point(*(float(np.interp(vsb, self.source_bulk, rows[:, column])) for column in range(4)))
 
 
 def load(path: Path = TABLE) -> DeviceTable:
