@@ -10,13 +10,13 @@ devices of each stage leak back across it. Every term carries a fitting factor p
 from __future__ import annotations
 
 import bisect
+import itertools
 import math
 import re
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-import numpy as np
 
 from . import characterise, spice
 from .benchcheck import quasi_static_t90, steady_level
@@ -105,14 +105,18 @@ def ekv_conductance(point: characterise.Point, ratio: float, gate: float, temper
     """Channel conductance at small drain-source voltage for a gate-source voltage `gate`."""
     ut = characterise.thermal_voltage(temperature)
     half = (gate - point.threshold) / (2 * point.slope_factor * ut)
-    charge = np.logaddexp(0.0, half)
-    return point.specific_current * ratio * charge / (1 + math.exp(-half)) / ut
+    return point.specific_current * ratio * softplus(half) / (1 + math.exp(-half)) / ut
 
 
 def off_current(point: characterise.Point, ratio: float, temperature: float) -> float:
     """Saturated current at zero gate-source voltage."""
     ut = characterise.thermal_voltage(temperature)
-    return point.specific_current * ratio * float(np.logaddexp(0.0, -point.threshold / (2 * point.slope_factor * ut))) ** 2
+    return point.specific_current * ratio * softplus(-point.threshold / (2 * point.slope_factor * ut)) ** 2
+
+
+def softplus(value: float) -> float:
+    """ln(1 + e^value), without overflow."""
+    return value + math.log1p(math.exp(-value)) if value > 0 else math.log1p(math.exp(value))
 
 
 class Model:
@@ -180,26 +184,27 @@ class Model:
         current = 0.0
         for _ in range(ITERATIONS):
             stages = self.stages(corner, amplitude, outputs, [current] * STAGES, factors)
-            open_circuit = sum(stage.gain + current * (stage.pump_resistance + stage.switch_resistance)
-                               for stage in stages)
-            resistance = sum(stage.pump_resistance + stage.switch_resistance for stage in stages)
+            resistances = [stage.pump_resistance + stage.switch_resistance for stage in stages]
+            open_circuit = sum(2 * stage.amplitude - stage.reverse_current * resistance
+                               for stage, resistance in zip(stages, resistances))
             if held is None:
-                target = open_circuit / (1 + resistance / load)
-                new_current = target / load
+                new_current = open_circuit / (load + sum(resistances))
             else:
-                new_current = (open_circuit - held) / resistance
-            stages = self.stages(corner, amplitude, outputs, [new_current] * STAGES, factors)
-            new_outputs = [0.0, *np.cumsum([stage.gain for stage in stages])]
+                new_current = (open_circuit - held) / sum(resistances)
+            gains = [2 * stage.amplitude - (new_current + stage.reverse_current) * resistance
+                     for stage, resistance in zip(stages, resistances)]
+            new_outputs = [0.0, *itertools.accumulate(gains)]
             change = max(abs(new - old) for new, old in zip(new_outputs, outputs))
             outputs = [old + DAMPING * (new - old) for new, old in zip(new_outputs, outputs)]
+            moved = abs(new_current - current)
             current += DAMPING * (new_current - current)
-            if change < TOLERANCE and abs(new_current - current) < TOLERANCE / (load or 1e6):
-                return self._operation(corner, stages, outputs[-1], current, factors, load)
+            if change < TOLERANCE and moved * (load or 1.0) < TOLERANCE:
+                final = self.stages(corner, amplitude, outputs, [current] * STAGES, factors)
+                return self._operation(final, outputs[-1], current, factors)
         raise ModelError(f"the stages at {corner} did not converge in {ITERATIONS} iterations")
 
-    def _operation(self, corner: str, stages: list[Stage], vout: float, current: float, factors: Factors,
-                   load: float | None) -> Operation:
-        load_power = vout * current if load is not None else vout * current
+    def _operation(self, stages: list[Stage], vout: float, current: float, factors: Factors) -> Operation:
+        load_power = vout * current
         conduction = sum((current + stage.reverse_current) ** 2 * (stage.pump_resistance + stage.switch_resistance)
                          for stage in stages)
         reverse = sum(stage.reverse_current * stage.gain for stage in stages)

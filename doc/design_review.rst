@@ -153,7 +153,7 @@ will cover it.
      - Budgets are stated for 2 cores, with 40 minutes for ``signoff run``
        and 60 minutes for CI, together with the count of runs.
      - One ``.ci/run`` timed with our own processes limited to 2 cores took
-       35 min 48 s with the benches (doc/results.rst).
+       44 min 40 s with the benches and the drive-off holds (doc/results.rst).
 
 Second review of the plan
 -------------------------
@@ -267,3 +267,43 @@ answer.
      - State them.
      - Already handled. The leak transient uses the 50 ps step and signoff
        runs it at all three corners at 27 C.
+
+Review of the model, the loop and the hold
+------------------------------------------
+
+One fresh reviewer read the statement of work, the plan of the model, the
+sizing loop and the long discharge hold, the specification and the figures of
+the first layout, and ran one NMOS threshold sweep. Its findings on the loop
+and the fit will get their rows with the parts they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - A long hold ends in one latch direction while idis is the largest of
+       16, so a factor-2 comparison at ff_hot passes or fails by chance. The
+       hold had no count bound, and a stop rule of 5 % per doubling stops
+       inside the latching pulse.
+     - high
+     - The drive-off hold of ``make check-benches`` compares its settled
+       current with the operating point from its own end state, requires idis
+       to be at least that current, restarts with every node given and is
+       settled only over two doublings after its peak, within a fixed length.
+     - The hold at tt and ff_hot in every CI run (doc/results.rst), and the
+       planted copy without nodeset in tests/test_bench_faults.py.
+   * - At ss_cold stage 3 adds 0.168 V against 0.424 V for stage 1, because
+       its NMOS source sits about 0.8 V above the bulk and its gate swing of
+       about 0.59 V lies near threshold. A loss written in overdrive is
+       undefined there, and one factor per corner cannot fit both stages.
+     - high
+     - alevolt/model.py writes the switch conductance in the EKV form, which
+       holds from weak to strong inversion, with each stage's own source-bulk
+       voltage from the device table (doc/model.rst).
+     - tests/test_model.py gives a finite, positive gain for stage 3 at
+       ss_cold with its gate swing at threshold. The fit's check on points it
+       never saw, including ss_cold points where stage 3 adds less than
+       0.2 V, is not built yet.

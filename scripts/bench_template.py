@@ -1,4 +1,5 @@
-"""Median time of one template evaluation with its parasitic estimate, a figure that never fails on time."""
+"""Median time of one evaluation of the sizing loop's model, with the template and its estimate, and of the
+equations alone, figures that never fail on time."""
 
 import argparse
 import statistics
@@ -8,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from alevolt import design, extract, template  # noqa: E402
+from alevolt import characterise, design, extract, model, template  # noqa: E402
 from alevolt.cli import ERRORS, fail  # noqa: E402
 
 # The budget of one evaluation in the sizing loop, from the budgets of doc/results.rst
@@ -16,7 +17,7 @@ BUDGET_MS = 10
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Time one template evaluation with its parasitic estimate.")
+    parser = argparse.ArgumentParser(description="Time one model evaluation with its template and estimate.")
     parser.add_argument("--runs", type=int, default=100, help="evaluations to take the median of (default 100)")
     parser.add_argument("--design", default=str(Path(__file__).resolve().parents[1] / "designs" / "rectifier3.toml"))
     arguments = parser.parse_args(argv)
@@ -25,17 +26,22 @@ def main(argv: list[str] | None = None) -> int:
     try:
         point = design.load(arguments.design)
         extract.coefficients()
-        times = []
+        table = characterise.load()
+        whole, equations = [], []
         for _ in range(arguments.runs):
             start = time.perf_counter()
-            extract.estimate(template.build(point))
-            times.append(time.perf_counter() - start)
-    except ERRORS as error:
+            estimate = extract.estimate(template.build(point))
+            middle = time.perf_counter()
+            model.Model(point, estimate, table).solve("tt")
+            end = time.perf_counter()
+            whole.append(end - start)
+            equations.append(end - middle)
+    except (*ERRORS, model.ModelError, characterise.DeviceTableError) as error:
         return fail(error)
 
-    median = 1000 * statistics.median(times)
-    print(f"one template evaluation with its estimate takes {median:.1f} ms, the median of {arguments.runs} runs; "
-          f"its budget is {BUDGET_MS} ms")
+    print(f"one evaluation of the template, its estimate and the model at tt takes "
+          f"{1000 * statistics.median(whole):.1f} ms, the equations alone {1000 * statistics.median(equations):.1f} ms, "
+          f"the median of {arguments.runs} runs; its budget is {BUDGET_MS} ms")
     return 0
 
 

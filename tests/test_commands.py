@@ -121,8 +121,9 @@ def test_every_argument_of_draw_has_help():
 def test_bench_prints_the_time_against_its_budget(kit):
     done = command([sys.executable, str(BENCH), "--runs", "3"])
     assert done.returncode == 0, done.stderr
-    assert re.fullmatch(r"one template evaluation with its estimate takes \d+\.\d ms, the median of 3 runs; "
-                        r"its budget is 10 ms\n", done.stdout), done.stdout
+    assert re.fullmatch(r"one evaluation of the template, its estimate and the model at tt takes \d+\.\d ms, "
+                        r"the equations alone \d+\.\d ms, the median of 3 runs; its budget is 10 ms\n",
+                        done.stdout), done.stdout
 
 
 def test_bench_budget_is_the_one_in_the_results():

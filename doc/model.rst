@@ -1,0 +1,244 @@
+Model
+=====
+
+The sizing loop will spend most of its evaluations on a model of rectifier3
+instead of ngspice. alevolt/model.py computes, from a design point, its in-loop
+estimate, the device table and a corner, the gain of each stage, vout and PCE
+at full and half drive into 100 kOhm, the output current at a held output
+(the load line, which gives t90), and the settled discharge. Every term carries
+a fitting factor per corner. The factors are 1 on this page, and fitting them
+is the next step of the plan.
+
+Equations
+---------
+
+Each stage is a cross-coupled pair of inverters whose switching nodes a and b
+hang on the coupling MIMs. The MIM of capacitance C divides the drive amplitude
+A against the capacitance of its switching node, Cn, which is the node's wiring
+from the estimate and the gates of the two devices that it drives:
+
+.. math::
+
+   a_k = A \frac{C}{C + k_\mathrm{div} C_n}
+
+Without load a stage adds 2 a_k. Under the output current I it adds less, by
+I times its output resistance, the charge pump's 1/(2 f C) and the on
+resistance of one NMOS and one PMOS in series:
+
+.. math::
+
+   \Delta V_k = 2 a_k - (I + I_{\mathrm{rev},k})
+   \left( \frac{k_\mathrm{pump}}{2 f C} + k_\mathrm{sw} \left( \frac{1}{g_n} + \frac{1}{g_p} \right) \right)
+
+The gate of a switch swings 2 a_k against its source. Each switch conductance
+is written in the EKV form, which holds from weak to strong inversion, with the
+threshold VT, slope factor n and specific current Is per square that the device
+table gives at the device's length and its own source-bulk voltage. The NMOS
+of stage k has its source on the stage input and its bulk on vss, so its VSB is
+the stage's input voltage. The PMOS has source and well on the stage output.
+
+.. math::
+
+   v = \frac{V_{GS} - V_T(V_{SB})}{2 n U_T}, \qquad
+   g = I_s \frac{W}{L} \frac{\ln(1 + e^{v}) }{U_T (1 + e^{-v})}
+
+In strong inversion this is the familiar beta (VGS - VT), and in weak
+inversion it falls off exponentially, so stage 3 at ss_cold, which switches
+near its threshold, keeps a finite and positive gain. I_rev,k is the
+current of the off devices at zero gate-source voltage, Is (W/L) ln(1 + exp(-VT
+/ (2 n UT)))^2 for each kind, times k_rev, which flows back across the stage.
+
+The three stages share one output current, which is vout over the load, or
+the unknown when the output is held. The stage voltages set each NMOS's VSB,
+so the model solves them together by a damped fixed-point iteration of at most
+200 steps and stops with an error when they do not converge.
+
+PCE is the load power over the load power and three losses: conduction,
+(I + I_rev,k)^2 times the stage's output resistance, the reverse current
+times the stage voltage, and the parasitic loss of the node current through
+each coupling stack's resistance from the estimate, (2 pi f Cn a_k)^2 R_stack
+times k_par. The discharge is the off-current of stage 3's NMOS and PMOS at zero
+gate-source voltage, times k_dis. t90 comes from the held-output currents at
+0.1, 0.5 and 0.9 of vout through the same quasi-static integration as the
+check of the rise bench.
+
+Device table
+------------
+
+``make characterise`` runs benches/characterise/mos.sp, one device of each kind
+1 um wide, at tt, ss_cold and ff_hot, at seven lengths from 0.13 to 3.0 um on
+a log scale (the NMOS box and the longest PMOS that length_ratio allows) and at
+VSB of 0, 0.3, 0.6, 0.9 and 1.2 V. It writes data/device_table.csv. The
+slope factor comes from the steepest subthreshold slope of the saturated
+transfer curve, the threshold is the gate voltage where gm n UT / Id falls to
+0.5 / ln 2, which is the EKV point of zero normalised overdrive, and the
+specific current is the current there over ln(2)^2. The body factor and surface
+potential come from a fit of the threshold over VSB, and the gate capacitance
+from a 1 MHz run with the gate at 1.2 V.
+
+Run: ``make characterise`` at commit 000a88e on 2026-12-25, 5 s on one core.
+A few rows at 0.37 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device and corner
+     - VT at VSB 0 and 1.2 V
+     - n at VSB 0
+     - Is per square
+     - gate capacitance
+   * - NMOS, tt
+     - 0.295, 0.409 V
+     - 1.254
+     - 918 nA
+     - 11.2 fF/um2
+   * - NMOS, ss_cold
+     - 0.388, 0.503 V
+     - 1.187
+     - 621 nA
+     - 11.4 fF/um2
+   * - NMOS, ff_hot
+     - 0.200, 0.319 V
+     - 1.260
+     - 1028 nA
+     - 11.3 fF/um2
+   * - PMOS, tt
+     - 0.387, 0.552 V
+     - 1.283
+     - 319 nA
+     - 10.0 fF/um2
+   * - PMOS, ss_cold
+     - 0.462, 0.624 V
+     - 1.253
+     - 243 nA
+     - 9.9 fF/um2
+   * - PMOS, ff_hot
+     - 0.306, 0.474 V
+     - 1.317
+     - 413 nA
+     - 10.3 fF/um2
+
+A second method checks the threshold. tests/test_characterise.py reruns the deck
+at tt and compares each threshold at VSB 0 with the intercept of the steepest
+tangent to the square root of the current. The two differ by 0.6 to 46 mV over
+the seven lengths and both devices, the PMOS most, and the test's bound is
+50 mV. At ff_hot the table is taken at 85 C, while the discharge row runs at
+27 C, which k_dis will have to carry.
+
+Hand calculation
+----------------
+
+At the starting size at tt, from the estimate and the device table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - by hand
+     - model
+   * - coupling MIM, 1.5 fF/um2 x 1600 um2 + 0.04 fF/um x 160 um
+     - 2406.4 fF
+     - 2406.4 fF
+   * - charge pump, 1 / (2 x 900 MHz x 2406.4 fF)
+     - 230.87 Ohm
+     - 230.87 Ohm
+   * - a1: 58.79 fF of wiring, 3 um2 of NMOS gate at 11.71 fF/um2, 6 um2 of PMOS
+       gate at 10.29 fF/um2
+     - 155.66 fF
+     - 155.66 fF
+   * - amplitude of a1, 0.3 V x 2406.4 / (2406.4 + 155.66)
+     - 0.2818 V
+     - 0.2818 V
+   * - NMOS at VGS 0.5635 V, VT 0.3145 V, n 1.264, Is 868 nA x 33.3: v = 3.81
+     - 238.5 Ohm
+     - 238.5 Ohm
+   * - PMOS at VSG 0.5635 V, VT 0.3943 V, n 1.313, Is 330 nA x 66.7: v = 2.49
+     - 494.3 Ohm
+     - 494.3 Ohm
+   * - gain of stage 1, 2 x 0.2818 V - 16.39 uA x (230.9 + 732.8) Ohm
+     - 0.5478 V
+     - 0.5478 V
+
+tests/test_model.py holds the model to these figures within 0.5 %.
+
+A first look at the error
+-------------------------
+
+Run: ``taskset -c 2-5 .venv/bin/python scripts/model_first_look.py --workers 4``
+at commit bd4eca9 on 2026-12-25. The dc bench ran on the estimate netlist of
+each point, beside the model with every factor at 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point, corner
+     - gains simulated (V)
+     - gains of the model (V)
+     - vout, simulated and model (V)
+     - PCE, simulated and model (%)
+   * - starting size, tt
+     - 0.447, 0.443, 0.425
+     - 0.548, 0.546, 0.544
+     - 1.315, 1.638
+     - 73.1, 94.6
+   * - starting size, ss_cold
+     - 0.419, 0.374, 0.164
+     - 0.538, 0.535, 0.527
+     - 0.957, 1.600
+     - 55.9, 92.9
+   * - starting size, ff_hot
+     - 0.443, 0.446, 0.446
+     - 0.553, 0.553, 0.552
+     - 1.335, 1.657
+     - 59.0, 94.8
+   * - fingers 20, pmos_offset 20, tt
+     - 0.440, 0.440, 0.430
+     - 0.523, 0.522, 0.521
+     - 1.310, 1.566
+     - 67.4, 89.7
+   * - fingers 20, pmos_offset 20, ss_cold
+     - 0.417, 0.375, 0.161
+     - 0.512, 0.509, 0.500
+     - 0.953, 1.521
+     - 53.0, 88.0
+   * - length 0.6, tt
+     - 0.399, 0.398, 0.390
+     - 0.518, 0.516, 0.514
+     - 1.187, 1.548
+     - 65.9, 89.1
+   * - length 0.6, ss_cold
+     - 0.318, 0.317, 0.277
+     - 0.504, 0.501, 0.494
+     - 0.912, 1.499
+     - 52.1, 87.1
+   * - coupling_side 20, tt
+     - 0.330, 0.319, 0.248
+     - 0.448, 0.446, 0.441
+     - 0.897, 1.334
+     - 62.8, 90.7
+   * - coupling_side 20, ss_cold
+     - 0.191, 0.100, 0.030
+     - 0.405, 0.392, 0.352
+     - 0.321, 1.149
+     - 21.5, 79.5
+   * - finger_width 2.5, coupling_side 60, tt
+     - 0.480, 0.483, 0.482
+     - 0.560, 0.560, 0.559
+     - 1.445, 1.679
+     - 59.8, 89.7
+   * - finger_width 2.5, coupling_side 60, ss_cold
+     - 0.481, 0.475, 0.396
+     - 0.555, 0.553, 0.550
+     - 1.352, 1.658
+     - 69.2, 89.1
+
+The script prints ff_hot for every point as well. The unfitted model reads
+every gain about 0.1 V high, so a stage loses more than its output current
+times the resistances. The switches conduct only near the peaks of the swing,
+so the charge of a cycle passes in a fraction of it, which the factor on the
+charge pump and switch terms will have to carry. The model misses the fall of
+the later stages at ss_cold and with small coupling MIMs, where the body effect
+and a gate swing near threshold cut stage 3 to 0.03 to 0.16 V. Its losses are
+far too small, since it reads PCE near 90 % where ngspice reads 21 to 73 %, so
+the loss terms need more than factors, which the fit issue will show. We did
+not fit anything here.
