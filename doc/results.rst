@@ -489,12 +489,13 @@ coupling stack is three levels of nine vias of 9 ohm and three TopVia1 of
 2.2 ohm, and a drain strip of MN1_1 three diffusion contacts of 17 ohm and one
 Via1 of 9 ohm, five strips in parallel.
 
-``taskset -c 5 make bench`` (scripts/bench_template.py), run three times at
-commit 9c8b898 on 2026-12-25 while a CI run used two other cores, gave medians of
-52.6 to 57.3 ms for one template evaluation with its estimate over 100 runs,
-against the budget of 10 ms for one template evaluation. Earlier the same day, with six other cores busy, it
-read 87 to 95 ms. Timed apart in one run, the template took 16 ms and the
-estimate's region operations 43 ms. The overrun is listed under alevolt:sizing.
+``taskset -c 5 make bench`` (scripts/bench_template.py), run twice at commit
+b6236b3 on 2026-12-25 while two CI runs used four other cores, gave medians of
+57.9 and 59.6 ms for one evaluation of the template, its estimate and the model
+at tt over 100 runs, against the budget of 10 ms for one template evaluation.
+The equations alone took 2.8 ms. Earlier runs at 9c8b898, before the model,
+gave 52.6 to 57.3 ms for the template and its estimate, of which the template
+took 16 ms and the estimate's region operations 43 ms. The overrun is listed under alevolt:sizing.
 
 Wire resistance
 ---------------
