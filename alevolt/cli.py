@@ -36,7 +36,7 @@ def draw(arguments: argparse.Namespace) -> int:
 def effect(design_path: str, work: Path) -> list[tuple[str, float, float, float, bool]]:
     """The dc bench at tt on the estimated netlist and on Magic's, with wire resistance in both."""
     point = design_module.load(design_path)
-    cell = template.build(point)
+    cell = template.build(point, cuts=False)
     estimated = work / f"{point.cell}_estimate.spice"
     estimated.parent.mkdir(parents=True, exist_ok=True)
     estimated.write_text(extract.simulation_netlist(cell, extract.estimate(cell)))

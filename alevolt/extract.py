@@ -129,21 +129,29 @@ def estimate(template: Template) -> Estimate:
     for region in shapes["MIM"].values():
         mim += region
 
+    # Bounding boxes skip the pairs of shapes that cannot touch, which changes no figure.
+    boxes = {layer: {net: region.bbox() for net, region in nets.items()} for layer, nets in shapes.items()}
     for level, layer in enumerate(layers):
         for net, region in shapes[layer].items():
             # Over a MIM the top plate is the capacitor itself.
             exposed = region - mim if layer == "TopMetal1" else region.dup()
+            frame = boxes[layer][net]
 
             # area to the nearest conductor below, else to the well or substrate
             for lower in reversed(layers[:level]):
                 covered = db.Region()
                 for other, below in shapes[lower].items():
+                    if not frame.overlaps(boxes[lower][other]):
+                        continue
                     overlap = exposed & below
                     if not overlap.is_empty():
                         result.add(net, other, overlap.area() * 1e-6 * values.overlap.get((layer, lower), 0.0) * 1e-18)
                         covered += overlap
-                exposed -= covered
+                if not covered.is_empty():
+                    exposed -= covered
             for well, body in shapes["NWell"].items():
+                if not frame.overlaps(boxes["NWell"][well]):
+                    continue
                 inside = exposed & body
                 result.add(net, well, inside.area() * 1e-6 * values.area[layer] * 1e-18)
                 exposed -= inside
@@ -156,7 +164,10 @@ def estimate(template: Template) -> Estimate:
         names = sorted(shapes[layer])
         value, offset = values.sidewall[layer]
         for index, one in enumerate(names):
+            reach = boxes[layer][one].enlarged(SIDEWALL_HALO, SIDEWALL_HALO)
             for other in names[index + 1:]:
+                if not reach.overlaps(boxes[layer][other]):
+                    continue
                 pairs = shapes[layer][one].separation_check(shapes[layer][other], SIDEWALL_HALO, False,
                                                             db.Metrics.Projection)
                 total = 0.0

@@ -165,7 +165,7 @@ def rc_extraction(design_path: Path, build: Path = provenance.BUILD) -> Path:
 def check(design_path: Path, config: str = "signoff/rectifier.toml") -> list[Row]:
     extracted = extraction(design_path, config)
     point = design_module.load(design_path)
-    result = extract.estimate(template.build(point))
+    result = extract.estimate(template.build(point, cuts=False))
     nets = compared_nets(point)
     estimate = {net: result.net_total(net) for net in nets}
     return compare(estimate, extracted_totals(extracted), nets)

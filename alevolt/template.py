@@ -77,6 +77,9 @@ TOPMETAL1_PLATE_INSET = 180
 # Vmim stays 0.6 um inside the MIM, more than MIM.c asks, so that the TopMetal1 plate encloses it by 0.42 um
 VMIM_INSET = 600
 
+# layers of contacts and vias, which lie inside the shapes they join
+CUT_LAYERS = frozenset({"Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "Vmim"})
+
 # vias of the coupling stacks, in a square array
 STACK_CUTS = 3
 
@@ -125,6 +128,7 @@ class Template:
     gate_contacts: dict[str, int] = field(default_factory=dict)
     strips: dict[str, list[tuple[str, int, int, float]]] = field(default_factory=dict)
     stacks: dict[str, dict[str, int]] = field(default_factory=dict)
+    cuts: bool = True
 
     @property
     def area_um2(self) -> float:
@@ -132,6 +136,8 @@ class Template:
         return (x2 - x1) * (y2 - y1) / 1e6
 
     def add(self, layer: str, x1: int, y1: int, x2: int, y2: int, net: str | None = None) -> None:
+        if not self.cuts and layer in CUT_LAYERS:
+            return
         self.shapes.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)), net))
 
     def square(self, layer: str, x: int, y: int, side: int, net: str | None = None) -> None:
@@ -421,8 +427,10 @@ def top_stack(template: Template, x: int, y: int, net: str, cuts: int = 1, away:
     return {**counts, "TopVia1": cuts}
 
 
-def build(design: Design) -> Template:
-    template = Template(design)
+def build(design: Design, cuts: bool = True) -> Template:
+    """The drawing of a design point. Without cuts it holds every shape but the cut layers, which the
+    estimate never reads and which are most of the shapes, for the sizing loop's evaluations."""
+    template = Template(design, cuts=cuts)
     height = nm(design.finger_width)
     nmos = Row(template, "nmos", 1, 0, False)
     pmos = Row(template, "pmos", 1, 0, True)

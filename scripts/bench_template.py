@@ -30,7 +30,7 @@ def main(argv: list[str] | None = None) -> int:
         whole, equations = [], []
         for _ in range(arguments.runs):
             start = time.perf_counter()
-            estimate = extract.estimate(template.build(point))
+            estimate = extract.estimate(template.build(point, cuts=False))
             middle = time.perf_counter()
             model.Model(point, estimate, table).solve("tt")
             end = time.perf_counter()

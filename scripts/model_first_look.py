@@ -27,7 +27,7 @@ def point(name: str) -> design.Design:
 
 
 def simulated(name: str, corner: str) -> dict[str, float]:
-    cell = template.build(point(name))
+    cell = template.build(point(name), cuts=False)
     folder = WORK / f"{name.replace(' ', '_').replace(',', '')}_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "estimate.spice"
@@ -36,7 +36,7 @@ def simulated(name: str, corner: str) -> dict[str, float]:
 
 
 def predicted(name: str) -> dict[str, dict[str, float]]:
-    cell = template.build(point(name))
+    cell = template.build(point(name), cuts=False)
     equations = model.Model(point(name), extract.estimate(cell))
     return {corner: equations.figures(corner) for corner in CORNERS}
 

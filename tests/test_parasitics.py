@@ -1,3 +1,4 @@
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -213,3 +214,23 @@ def test_rc_extraction_fails_without_a_resistive_netlist(tmp_path: Path, body: s
     done = command([sys.executable, "-c", "from pathlib import Path; from alevolt import parasitics; "
                                           "parasitics.rc_extraction(Path('designs/rectifier3.toml'))"], copy, tools)
     assert done.returncode != 0 and message in done.stderr, done.stderr
+
+
+@pytest.mark.parametrize("cuts", [True, False])
+def test_estimate_is_unchanged_at_every_recorded_point(kit, cuts: bool):
+    # tests/cases/record_estimate.py wrote the record before the estimate was made faster
+    recorded = json.loads((ROOT / "tests" / "cases" / "estimate.json").read_text())["points"]
+    points = {path.stem: path for path in [DESIGN, *sorted((ROOT / "tests" / "cases" / "extremes").glob("*.toml"))]}
+    assert sorted(recorded) == sorted(points)
+    for name, path in points.items():
+        found = extract.estimate(template.build(design.load(path), cuts=cuts))
+        expected = recorded[name]
+        capacitance = {f"{one} {other}": farad for (one, other), farad in found.capacitance.items()}
+        assert capacitance.keys() == expected["capacitance"].keys(), name
+        for pair, farad in capacitance.items():
+            assert farad == pytest.approx(expected["capacitance"][pair], rel=1e-9, abs=1e-24), (name, pair)
+        for device, figures in expected["devices"].items():
+            assert found.devices[device] == pytest.approx(figures, rel=1e-12), (name, device)
+        assert found.stack_resistance == pytest.approx(expected["stack_resistance"], rel=1e-12)
+        for device, nets in expected["diffusion_resistance"].items():
+            assert found.diffusion_resistance[device] == pytest.approx(nets, rel=1e-12), (name, device)
