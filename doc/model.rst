@@ -161,6 +161,23 @@ At the starting size at tt, from the estimate and the device table:
 
 tests/test_model.py holds the model to these figures within 0.5 %.
 
+Speed
+-----
+
+The loop will evaluate the template, its estimate and the equations for every
+model point. ``make bench`` at commit f34f41f gave a median of 45.5 to 46.4 ms
+for one such evaluation at tt, of which the equations took 3.0 ms, against the
+plan's 10 ms (doc/results.rst). For the loop the template leaves out its cut
+layers, which are 8716 of its 9731 shapes and which the estimate never reads,
+and the estimate skips the pairs of shapes whose bounding boxes cannot touch.
+Neither changes a figure. tests/test_parasitics.py holds the estimate equal to
+the one recorded before these changes, at the starting size and the 16 range
+ends, with and without the cut layers. The rest of the time is the estimate's
+region operations, about 25 ms for the areas and 7 ms for the sidewalls, and
+bringing it under 10 ms needs the estimate computed from the rectangles
+themselves, which is not done. The overrun stands under alevolt:sizing in
+signoff/pending.
+
 A first look at the error
 -------------------------
 

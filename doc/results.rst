@@ -489,13 +489,14 @@ coupling stack is three levels of nine vias of 9 ohm and three TopVia1 of
 2.2 ohm, and a drain strip of MN1_1 three diffusion contacts of 17 ohm and one
 Via1 of 9 ohm, five strips in parallel.
 
-``taskset -c 5 make bench`` (scripts/bench_template.py), run twice at commit
-b6236b3 on 2026-12-25 while two CI runs used four other cores, gave medians of
-57.9 and 59.6 ms for one evaluation of the template, its estimate and the model
-at tt over 100 runs, against the budget of 10 ms for one template evaluation.
-The equations alone took 2.8 ms. Earlier runs at 9c8b898, before the model,
-gave 52.6 to 57.3 ms for the template and its estimate, of which the template
-took 16 ms and the estimate's region operations 43 ms. The overrun is listed under alevolt:sizing.
+``taskset -c 4 make bench`` (scripts/bench_template.py), run three times at
+commit f34f41f on 2026-12-25 while two CI runs used four other cores, gave
+medians of 45.5 to 46.4 ms for one evaluation of the template without its cut
+layers, its estimate and the model at tt over 100 runs, against the budget of
+10 ms for one template evaluation. The equations alone took 3.0 ms. At b6236b3,
+with the cut layers drawn, the same evaluation took 57.9 and 59.6 ms, and at
+9c8b898, before the model, the template and its estimate took 52.6 to 57.3 ms,
+16 ms of it the template and 43 ms the estimate's region operations. The overrun is listed under alevolt:sizing.
 
 Wire resistance
 ---------------
