@@ -73,6 +73,14 @@ def check_parasitics(arguments: argparse.Namespace) -> int:
     return 0 if passed else 1
 
 
+def sample_points(arguments: argparse.Namespace) -> int:
+    from . import sample
+    rows = sample.run_sample(arguments.points, arguments.seed, Path(arguments.out), Path(arguments.work),
+                             arguments.workers, arguments.weak, arguments.pool)
+    print(f"wrote {arguments.out}, {len(rows)} points, {sum(1 for row in rows if row['reasons'])} with a reason")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="alevolt")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -96,6 +104,20 @@ def main(argv: list[str] | None = None) -> int:
                                "resistance")
     checking.add_argument("--work", default="build/check_parasitics", help="folder for the dc runs of --effect")
     checking.set_defaults(run=check_parasitics)
+
+    sampling = commands.add_parser("sample", help="simulate a Latin hypercube of the box on the estimate netlist",
+                                   description="Simulate dc at every corner, half at tt, the load line at ss_cold "
+                                               "and leak at tt and ff_hot on the estimate netlist of each point of "
+                                               "a fixed-seed Latin hypercube, and write them to a CSV.")
+    sampling.add_argument("--points", type=int, default=48, help="points of the hypercube (default 48)")
+    sampling.add_argument("--seed", type=int, default=1, help="seed of the hypercube (default 1)")
+    sampling.add_argument("--weak", type=int, default=0,
+                          help="go on drawing until this many points have a stage 3 under 0.2 V at ss_cold")
+    sampling.add_argument("--pool", type=int, default=None, help="points the hypercube holds for --weak")
+    sampling.add_argument("--out", default="build/sample/points.csv", help="CSV to write")
+    sampling.add_argument("--work", default="build/sample/runs", help="folder for the runs, one a point")
+    sampling.add_argument("--workers", type=int, default=2, help="points simulated at a time")
+    sampling.set_defaults(run=sample_points)
 
     arguments = parser.parse_args(argv)
     try:
