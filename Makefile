@@ -7,7 +7,7 @@ HOST_PYTHON ?= python3.11
 
 VIEWS := $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all views test klayout-lvs check-benches check-parasitics bench characterise update-views clean
+.PHONY: all views test klayout-lvs check-benches check-parasitics check-model bench characterise update-views clean
 
 all: views
 
@@ -45,6 +45,10 @@ bench: $(VENV)/installed
 # the device table of the kit's lv transistors, which the model reads; data/device_table.csv is committed
 characterise: $(VENV)/installed
 	$(PYTHON) -m alevolt.characterise
+
+# the fitted model against ngspice on the committed check points, two of them simulated again
+check-model: $(VENV)/installed
+	$(PYTHON) -m alevolt check-model --resimulate 2
 
 # second simulations of PCE, t90 and idis, which read the figures of the last signoff run
 check-benches: $(VENV)/installed

@@ -74,11 +74,36 @@ def check_parasitics(arguments: argparse.Namespace) -> int:
 
 
 def sample_points(arguments: argparse.Namespace) -> int:
+    # imported here, as in check_model
     from . import sample
     rows = sample.run_sample(arguments.points, arguments.seed, Path(arguments.out), Path(arguments.work),
                              arguments.workers, arguments.weak, arguments.pool)
     print(f"wrote {arguments.out}, {len(rows)} points, {sum(1 for row in rows if row['reasons'])} with a reason")
     return 0
+
+
+def check_model(arguments: argparse.Namespace) -> int:
+    # imported here, because the model reads our benches' arithmetic, whose module reads this one
+    from . import checkmodel, fit, model
+    from .characterise import DeviceTableError
+    try:
+        factors, found, current = checkmodel.check(Path(arguments.fit), Path(arguments.check), arguments.resimulate)
+    except (fit.FitError, checkmodel.ModelCheckError, DeviceTableError, model.ModelError) as error:
+        return fail(error)
+    print("factors " + " ".join(f"{name:>9}" for name in fit.as_dict(model.Factors())))
+    for corner, chosen in factors.items():
+        print(f"{corner:7} " + " ".join(f"{value:9.4g}" for value in fit.as_dict(chosen).values()))
+    print(f"\n{'point':10} {'corner':8} {'figure':6} {'ngspice':>10} {'model':>10} {'error':>9}  verdict")
+    for error in found:
+        print(f"{error.point:10} {error.corner:8} {error.figure:6} {error.simulated:10.4g} {error.predicted:10.4g} "
+              f"{error.size:9.4g}  {'pass' if error.passed else 'MISS'}")
+    print(f"\n{'figure':6} {'corner':8} {'largest':>9} {'bound':>7} {'at point':>10}  verdict")
+    for (kind, corner), error in sorted(checkmodel.largest(found).items()):
+        print(f"{kind:6} {corner:8} {error.size:9.4g} {checkmodel.BOUNDS[kind]:7.3g} {error.point:>10}  "
+              f"{'pass' if error.passed else 'MISS'}")
+    if current:
+        print(f"\n{' and '.join(current)} read at tt as in the CSV, within 1 mV and 0.1 points")
+    return 0 if all(error.passed for error in found) else 1
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -118,6 +143,15 @@ def main(argv: list[str] | None = None) -> int:
     sampling.add_argument("--work", default="build/sample/runs", help="folder for the runs, one a point")
     sampling.add_argument("--workers", type=int, default=2, help="points simulated at a time")
     sampling.set_defaults(run=sample_points)
+
+    modelling = commands.add_parser("check-model", help="fit the model and compare it with ngspice on check points",
+                                    description="Fit the model's factors on the fit points, predict every check "
+                                                "point and compare each figure with its bound.")
+    modelling.add_argument("--fit", default="tests/cases/model_fit_points.csv", help="CSV of the fit points")
+    modelling.add_argument("--check", default="tests/cases/model_check_points.csv", help="CSV of the check points")
+    modelling.add_argument("--resimulate", type=int, default=0,
+                           help="simulate the dc run at tt of this many check points again, to show the CSV is current")
+    modelling.set_defaults(run=check_model)
 
     arguments = parser.parse_args(argv)
     try:

@@ -31,7 +31,6 @@ LOAD = 100e3
 RISE_CAPACITANCE = 100e-12
 ITERATIONS = 200
 TOLERANCE = 1e-9
-DAMPING = 0.5
 
 
 class ModelError(RuntimeError):
@@ -195,9 +194,8 @@ class Model:
                      for stage, resistance in zip(stages, resistances)]
             new_outputs = [0.0, *itertools.accumulate(gains)]
             change = max(abs(new - old) for new, old in zip(new_outputs, outputs))
-            outputs = [old + DAMPING * (new - old) for new, old in zip(new_outputs, outputs)]
             moved = abs(new_current - current)
-            current += DAMPING * (new_current - current)
+            outputs, current = new_outputs, new_current
             if change < TOLERANCE and moved * (load or 1.0) < TOLERANCE:
                 final = self.stages(corner, amplitude, outputs, [current] * STAGES, factors)
                 return self._operation(final, outputs[-1], current, factors)

@@ -73,8 +73,10 @@ def settled(printed: dict[str, float]) -> bool:
             and printed.get("pce_change", math.inf) <= SETTLED_PCE_POINTS)
 
 
-def simulate(name: str, values: dict[str, float | int], work: Path) -> dict[str, str]:
-    """Every run of one point. A run that fails or does not settle leaves its figures empty and says why."""
+def simulate(name: str, values: dict[str, float | int], work: Path,
+             corners: tuple[str, ...] = CORNERS) -> dict[str, str]:
+    """Every run of one point, or its dc runs alone at fewer corners. A run that fails or does not settle
+    leaves its figures empty and says why."""
     row = {"point": name, **{key: f"{value:g}" for key, value in values.items()}}
     reasons = []
     folder = work / name
@@ -96,7 +98,7 @@ def simulate(name: str, values: dict[str, float | int], work: Path) -> dict[str,
             return None
 
     levels = {}
-    for corner in CORNERS:
+    for corner in corners:
         printed = run(f"dc_{corner}", "dc.sp", corner)
         if printed is not None and not settled(printed):
             printed = run(f"dc_{corner}_long", "dc.sp", corner, {"cycles": str(LONG_CYCLES)})
@@ -105,6 +107,9 @@ def simulate(name: str, values: dict[str, float | int], work: Path) -> dict[str,
         elif printed is not None:
             levels[corner] = printed["vout"]
             row.update({f"dc_{corner}_{figure}": f"{printed[figure]:.6g}" for figure in DC_FIGURES})
+    if corners != CORNERS:
+        row["reasons"] = "; ".join(reasons)
+        return row
     printed = run("half_tt", "half.sp", "tt")
     if printed is not None and not settled(printed):
         printed = run("half_tt_long", "half.sp", "tt", {"cycles": str(LONG_CYCLES)})

@@ -50,8 +50,8 @@ current of the off devices at zero gate-source voltage, Is (W/L) ln(1 + exp(-VT
 
 The three stages share one output current, which is vout over the load, or
 the unknown when the output is held. The stage voltages set each NMOS's VSB,
-so the model solves them together by a damped fixed-point iteration of at most
-200 steps and stops with an error when they do not converge.
+so the model solves them together by a fixed-point iteration of at most 200
+steps and stops with an error when they do not converge.
 
 PCE is the load power over the load power and three losses: conduction,
 (I + I_rev,k)^2 times the stage's output resistance, the reverse current

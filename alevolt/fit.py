@@ -1,0 +1,159 @@
+"""Fit of the model's factors per corner, by Hooke-Jeeves on simulated points near the best one."""
+
+from __future__ import annotations
+
+import csv
+import math
+from dataclasses import dataclass, fields, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import design, extract, hooke_jeeves, model, template
+from .characterise import DeviceTable
+
+# factors searched by Hooke-Jeeves, in log space; the discharge factor is fitted apart in closed form
+SEARCHED = ("divider", "switch", "pump", "reverse", "parasitic")
+LOG_BOUND = 3.0
+FIRST_STEP = 0.5
+SMALLEST_STEP = 1e-5
+EVALUATIONS = 1500
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+class FitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    values: dict[str, float]
+    figures: dict[str, float]
+
+    def normalised(self) -> np.ndarray:
+        return np.array([(self.values[name] - parameter.low) / (parameter.high - parameter.low)
+                         for name, parameter in design.PARAMETERS.items()])
+
+
+def read_points(path: Path) -> list[Point]:
+    """Points of a CSV that alevolt sample wrote; an empty figure is one that its run did not give."""
+    from .sample import columns
+    if not path.is_file():
+        raise FitError(f"no sample points at {path}")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames is None or list(reader.fieldnames) != columns():
+        raise FitError(f"{path} does not have the columns that alevolt sample writes")
+    points = []
+    for row in reader:
+        if None in row or any(value is None for value in row.values()):
+            raise FitError(f"{path}: point {row.get('point')} has too few or too many fields")
+        try:
+            values = {name: float(row[name]) for name in design.PARAMETERS}
+            figures = {name: float(value) for name, value in row.items()
+                       if name not in ("point", "reasons", *design.PARAMETERS) and value != ""}
+        except ValueError:
+            raise FitError(f"{path}: point {row['point']} holds a value that is not a number") from None
+        points.append(Point(row["point"], values, figures))
+    if not points:
+        raise FitError(f"{path} holds no points")
+    return points
+
+
+def grid_floor() -> float:
+    """The smallest radius that holds one grid step of every parameter, normalised to the box."""
+    steps = []
+    for parameter in design.PARAMETERS.values():
+        step = parameter.step if parameter.step is not None else 1
+        steps.append(step / (parameter.high - parameter.low))
+    return float(np.linalg.norm(steps))
+
+
+def neighbours(points: list[Point], best: Point, delta: float, factors: int) -> tuple[list[Point], float]:
+    """The points within delta of the best one, delta grown until it holds twice as many as there are factors."""
+    radius = max(delta, grid_floor())
+    distances = sorted((float(np.linalg.norm(point.normalised() - best.normalised())), index)
+                       for index, point in enumerate(points))
+    needed = min(2 * factors, len(points))
+    radius = max(radius, distances[needed - 1][0])
+    return [points[index] for distance, index in distances if distance <= radius], radius
+
+
+def models(points: list[Point], table: DeviceTable) -> dict[str, model.Model]:
+    result = {}
+    for point in points:
+        drawn = design.from_mapping({"cell": "rectifier3", "parameters": {
+            name: int(value) if design.PARAMETERS[name].step is None else value
+            for name, value in point.values.items()}}, point.name)
+        cell = template.build(drawn, cuts=False)
+        result[point.name] = model.Model(drawn, extract.estimate(cell), table)
+    return result
+
+
+def predicted(equations: model.Model, corner: str, factors: model.Factors,
+              figures: dict[str, float]) -> dict[str, float]:
+    """The model's figures of one point at one corner, for the figures that its runs gave."""
+    result = {}
+    if f"dc_{corner}_vout" in figures:
+        operation = equations.solve(corner, factors=factors)
+        result[f"dc_{corner}_vout"] = operation.vout
+        result[f"dc_{corner}_pce"] = operation.pce
+        for index, gain in enumerate(operation.gains, start=1):
+            result[f"dc_{corner}_gain{index}"] = gain
+        if corner == "ss_cold":
+            for share in ("0.1", "0.5", "0.9"):
+                name = f"held_ss_cold_{share}"
+                if name in figures:
+                    held = round(float(share) * figures["dc_ss_cold_vout"], 4)
+                    result[name] = 1e6 * equations.solve(corner, load=None, held=held, factors=factors).current
+    if f"idis_{corner}" in figures:
+        result[f"idis_{corner}"] = 1e9 * equations.discharge(corner, factors)
+    return result
+
+
+def relative(simulated: float, model_value: float) -> float:
+    return (model_value - simulated) / max(abs(simulated), 1e-3)
+
+
+def cost(points: list[Point], equations: dict[str, model.Model], corner: str, factors: model.Factors) -> float:
+    total = 0.0
+    for point in points:
+        for name, value in predicted(equations[point.name], corner, factors, point.figures).items():
+            if name.startswith("idis"):
+                continue
+            total += relative(point.figures[name], value) ** 2
+    return total
+
+
+def fit(points: list[Point], equations: dict[str, model.Model], corner: str,
+        start: model.Factors = model.Factors()) -> model.Factors:
+    """Factors of one corner that minimise the squared relative errors over `points`."""
+    usable = [point for point in points if f"dc_{corner}_vout" in point.figures]
+    if len(usable) < 2 * len(SEARCHED):
+        raise FitError(f"{len(usable)} points with a settled dc run at {corner}, fewer than twice the "
+                       f"{len(SEARCHED)} factors")
+
+    def objective(logs) -> float:
+        factors = replace(start, **{name: math.exp(value) for name, value in zip(SEARCHED, logs)})
+        try:
+            return cost(usable, equations, corner, factors)
+        except model.ModelError:
+            return math.inf
+
+    # The pump and switch factors share a narrow valley, which pattern search follows only in small steps.
+    found = hooke_jeeves.minimise(objective, [math.log(getattr(start, name)) for name in SEARCHED],
+                                  [(-LOG_BOUND, LOG_BOUND)] * len(SEARCHED), FIRST_STEP, SMALLEST_STEP, EVALUATIONS)
+    if not math.isfinite(found.value):
+        raise FitError(f"no factors at {corner} let the stages converge")
+    factors = replace(start, **{name: math.exp(value) for name, value in zip(SEARCHED, found.point)})
+
+    ratios = [point.figures[f"idis_{corner}"] / (1e9 * equations[point.name].discharge(corner, model.Factors()))
+              for point in points if f"idis_{corner}" in point.figures]
+    if ratios:
+        factors = replace(factors, discharge=math.exp(float(np.mean(np.log(ratios)))))
+    return factors
+
+
+def as_dict(factors: model.Factors) -> dict[str, float]:
+    return {field.name: getattr(factors, field.name) for field in fields(factors)}

@@ -1,0 +1,106 @@
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from alevolt import characterise, checkmodel, fit, model, sample
+from alevolt.checkmodel import Error
+
+
+def synthetic(count: int, factors: model.Factors, corner: str = "tt") -> tuple[list[fit.Point], dict]:
+    """Points whose figures the model itself made with `factors`."""
+    points = [fit.Point(f"9_{index}", {name: float(value) for name, value in values.items()}, {})
+              for index, values in enumerate(sample.points(count, 9))]
+    equations = fit.models(points, characterise.load())
+    made = []
+    for point in points:
+        operation = equations[point.name].solve(corner, factors=factors)
+        figures = {f"dc_{corner}_vout": operation.vout, f"dc_{corner}_pce": operation.pce}
+        figures.update({f"dc_{corner}_gain{index}": gain for index, gain in enumerate(operation.gains, start=1)})
+        made.append(replace(point, figures=figures))
+    return made, equations
+
+
+def test_fit_recovers_planted_factors(kit):
+    planted = model.Factors(divider=1.3, switch=2.0, pump=1.5)
+    points, equations = synthetic(12, planted)
+    found = fit.fit(points, equations, "tt")
+    for name in ("divider", "switch", "pump"):
+        assert getattr(found, name) == pytest.approx(getattr(planted, name), rel=0.01), name
+
+
+def test_delta_never_drops_below_its_floor():
+    points = [fit.Point(f"1_{index}", {name: float(value) for name, value in values.items()}, {})
+              for index, values in enumerate(sample.points(20, 3))]
+    chosen, radius = fit.neighbours(points, points[0], 0.0, 5)
+    assert radius >= fit.grid_floor()
+    assert len(chosen) >= 10
+
+
+@pytest.mark.parametrize("figure, inside, past", [
+    ("vout", 0.0499, 0.0501), ("gain1", 0.0299, 0.0301), ("pce", 4.99, 5.01)])
+def test_absolute_bounds_just_inside_and_just_past(figure, inside, past):
+    assert Error("p", "tt", figure, 1.0, 1.0 + inside).passed
+    assert not Error("p", "tt", figure, 1.0, 1.0 + past).passed
+    assert not Error("p", "tt", figure, 1.0 + past, 1.0).passed
+
+
+def test_t90_bound_just_inside_and_just_past():
+    assert Error("p", "ss_cold", "t90", 10.0, 11.99).passed
+    assert not Error("p", "ss_cold", "t90", 10.0, 12.01).passed
+    assert not Error("p", "ss_cold", "t90", 10.0, 7.99).passed
+
+
+def test_discharge_factor_in_both_orders():
+    assert Error("p", "tt", "idis", 1.0, 1.99).passed
+    assert not Error("p", "tt", "idis", 1.0, 2.01).passed
+    assert not Error("p", "tt", "idis", 2.01, 1.0).passed
+    assert not Error("p", "tt", "idis", 1.0, -1.0).passed
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_error_whichever_order(order):
+    errors = [Error("a", "tt", "gain1", 0.40, 0.41), Error("b", "tt", "gain3", 0.40, 0.43)]
+    chosen = checkmodel.largest([errors[index] for index in order])
+    assert chosen[("gain", "tt")].point == "b"
+
+
+def written(tmp_path: Path, rows: list[dict[str, str]]) -> Path:
+    path = tmp_path / "points.csv"
+    sample.write(rows, path, seed=1)
+    return path
+
+
+def row(**figures: str) -> dict[str, str]:
+    values = {name: f"{value:g}" for name, value in sample.points(1, 4)[0].items()}
+    return {"point": "4_0", **values, **figures, "reasons": ""}
+
+
+def test_points_read_back(tmp_path: Path):
+    points = fit.read_points(written(tmp_path, [row(dc_tt_vout="1.3")]))
+    assert points[0].figures == {"dc_tt_vout": 1.3}
+
+
+def test_missing_points_fail(tmp_path: Path):
+    with pytest.raises(fit.FitError, match="no sample points"):
+        fit.read_points(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("dc_tt_vout", "dc_tt_volts"), "columns"),
+    (lambda text: text.rstrip("\n").rsplit(",", 3)[0] + "\n", "too few"),
+    (lambda text: text.replace(",1.3,", ",one,"), "not a number"),
+    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "no points"),
+])
+def test_garbled_or_truncated_points_fail(tmp_path: Path, edit, message: str):
+    path = written(tmp_path, [row(dc_tt_vout="1.3")])
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(fit.FitError, match=message):
+        fit.read_points(path)
+
+
+def test_points_of_other_decks_fail(tmp_path: Path):
+    path = written(tmp_path, [row(dc_tt_vout="1.3")])
+    path.write_text(path.read_text().replace(sample.hashes()["benches/dc.sp"], "0" * 64))
+    with pytest.raises(checkmodel.ModelCheckError, match="benches/dc.sp.*run alevolt sample again"):
+        checkmodel.current_hashes(path)
