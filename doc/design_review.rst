@@ -273,8 +273,8 @@ Review of the model, the loop and the hold
 
 One fresh reviewer read the statement of work, the plan of the model, the
 sizing loop and the long discharge hold, the specification and the figures of
-the first layout, and ran one NMOS threshold sweep. Its findings on the loop
-and the fit will get their rows with the parts they concern.
+the first layout, and ran one NMOS threshold sweep. Its findings on the cost
+and the sign-off time of the loop will get their rows with the loop.
 
 .. list-table::
    :header-rows: 1
@@ -304,6 +304,18 @@ and the fit will get their rows with the parts they concern.
        holds from weak to strong inversion, with each stage's own source-bulk
        voltage from the device table (doc/model.rst).
      - tests/test_model.py gives a finite, positive gain for stage 3 at
-       ss_cold with its gate swing at threshold. The fit's check on points it
-       never saw, including ss_cold points where stage 3 adds less than
-       0.2 V, is not built yet.
+       ss_cold with its gate swing at threshold. ``alevolt check-model``
+       compares each stage's gain with ngspice on check points that the fit
+       never saw, at least 4 of them at ss_cold with stage 3 under 0.2 V
+       (doc/model.rst).
+   * - The fit and the search covered different regions. A round without
+       progress could shrink delta to nothing and leave the factors fitted to
+       one point. In raw units one finger outweighed the whole length range.
+     - medium
+     - alevolt/fit.py measures distances with every parameter normalised to
+       the box, and its radius never falls below one grid step of every
+       parameter or below what holds twice as many points as factors. The
+       search inside delta, its growth and shrinking, the cache and the run
+       counts belong to the sizing loop, which is not built.
+     - tests/test_fit.py holds delta at its floor. The loop's tests of the
+       trust region, the cache and the counts come with the loop.
