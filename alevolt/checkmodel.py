@@ -73,7 +73,7 @@ def errors(check: list[fit.Point], equations: dict[str, model.Model],
             for name, value in found.items():
                 if name.startswith("held"):
                     continue
-                figure = name.split("_")[-1]
+                figure = "idis" if name.startswith("idis") else name.split("_")[-1]
                 result.append(Error(point.name, corner, figure, point.figures[name], value))
         if "t90_ss_cold" in point.figures:
             try:

@@ -8,7 +8,6 @@ import io
 import math
 import subprocess
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
-from dataclasses import asdict
 from pathlib import Path
 
 from scipy.stats import qmc
@@ -173,9 +172,9 @@ def weak_points(rows: list[dict[str, str]]) -> int:
     return sum(1 for row in rows if row.get("dc_ss_cold_gain3") and float(row["dc_ss_cold_gain3"]) < WEAK_STAGE)
 
 
-def write(rows: list[dict[str, str]], path: Path, seed: int, root: Path = ROOT) -> None:
+def write(rows: list[dict[str, str]], path: Path, seed: int, root: Path = ROOT, made_at: str | None = None) -> None:
     text = io.StringIO()
-    text.write(f"{HEADER}\n# seed {seed}\n# commit {commit(root)}\n")
+    text.write(f"{HEADER}\n# seed {seed}\n# commit {made_at or commit(root)}\n")
     for name, digest in hashes(root).items():
         text.write(f"# sha256 {name} {digest}\n")
     writer = csv.DictWriter(text, columns(), lineterminator="\n")
@@ -189,7 +188,8 @@ def write(rows: list[dict[str, str]], path: Path, seed: int, root: Path = ROOT) 
 def run_sample(count: int, seed: int, path: Path, work: Path, workers: int, weak: int = 0,
                pool: int | None = None) -> list[dict[str, str]]:
     spice.ready(None)
+    made_at = commit()
     with ProcessPoolExecutor(workers) as executor:
         rows = sample(count, seed, work, executor, weak, pool)
-    write(rows, path, seed)
+    write(rows, path, seed, made_at=made_at)
     return rows

@@ -624,6 +624,46 @@ CI run at f6ea444, which took 44 min 40 s on 2 cores, signoff's spec check took
 CI at about 63 minutes. So the signed-off figures are those of capacitance
 only, and the rc figures above are the ones to read beside them.
 
+A trial CI run on a fresh clone of 6df9ed0 with ``parasitics = "rc"`` added to
+the cell in signoff/rectifier.toml, ``taskset -c 6,7 .ci/run`` on 2026-12-25
+beside the CI run of 01f8067 on two other cores, took 1645 s in signoff's
+spec check against 1081 s for the other run's, 1.52 times as long. Its
+``make check-parasitics`` failed, because the per-net comparison reads the
+configuration's own extraction, whose nets the resistances split. Its spec
+check gave every row with wire resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dc_output (V)
+     - 1.319
+     - 0.969
+     - 1.337
+   * - pce (%)
+     - 73.8
+     - 57.5
+     - 59.4
+   * - discharge (nA), at 27 C
+     - 1.49
+     - 0.097
+     - 8.69
+   * - rise (us)
+     - 4.32
+     - 8.80
+     - 2.26
+   * - dc_output_mismatch (V)
+     - 1.317 to 1.321
+     -
+     -
+   * - pce_half (%), stretch
+     - 1.9
+     - 0.002
+     - 27.8
+
 Range ends of the template
 --------------------------
 

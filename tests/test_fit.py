@@ -104,3 +104,12 @@ def test_points_of_other_decks_fail(tmp_path: Path):
     path.write_text(path.read_text().replace(sample.hashes()["benches/dc.sp"], "0" * 64))
     with pytest.raises(checkmodel.ModelCheckError, match="benches/dc.sp.*run alevolt sample again"):
         checkmodel.current_hashes(path)
+
+
+def test_errors_name_each_figure_by_its_kind(kit):
+    planted = model.Factors(divider=1.3)
+    points, equations = synthetic(2, planted)
+    points = [replace(point, figures={**point.figures, "idis_tt": 2.0}) for point in points]
+    found = checkmodel.errors(points, equations, {corner: planted for corner in fit.CORNERS})
+    assert {error.kind for error in found} == {"vout", "pce", "gain", "idis"}
+    assert all(error.passed for error in found if error.kind != "idis")

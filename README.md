@@ -48,8 +48,10 @@ never fails on time.
 `make characterise` runs the kit's lv transistors through `benches/characterise/` at every corner and
 writes the device table `data/device_table.csv`, which is committed. The hand-equation model of
 `alevolt/model.py` reads it and predicts the gain of each stage, vout, PCE, the load line and the discharge
-from a design point and its estimate (doc/model.rst). Its fitting factors are all 1 so far, and it reads
-high.
+from a design point and its estimate (doc/model.rst). `.venv/bin/alevolt sample` simulates a fixed-seed
+Latin hypercube of the parameter box on the estimate netlist and writes the figures to a CSV, and `make
+check-model` fits the model's factors per corner on the committed fit points in `tests/cases/` and compares
+it with ngspice on the check points, which the fit never saw.
 
 The benches in `benches/` are ngspice decks that signoff runs on the extracted cell at every corner
 (doc/benches.rst). After `signoff run`, `make check-benches` compares PCE, t90 and the discharge current with
