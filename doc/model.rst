@@ -6,8 +6,8 @@ instead of ngspice. alevolt/model.py computes, from a design point, its in-loop
 estimate, the device table and a corner, the gain of each stage, vout and PCE
 at full and half drive into 100 kOhm, the output current at a held output
 (the load line, which gives t90), and the settled discharge. Every term carries
-a fitting factor per corner. The factors are 1 on this page, and fitting them
-is the next step of the plan.
+a fitting factor per corner. The sections up to the first look use factors
+of 1, and the last one fits them and checks the fit on points it never saw.
 
 Equations
 ---------
@@ -259,3 +259,124 @@ and a gate swing near threshold cut stage 3 to 0.03 to 0.16 V. Its losses are
 far too small, since it reads PCE near 90 % where ngspice reads 21 to 73 %, so
 the loss terms need more than factors, which the fit issue will show. We did
 not fit anything here.
+
+Fit and check
+-------------
+
+``alevolt sample`` simulates a fixed-seed Latin hypercube of the box on the
+estimate netlist: dc at the three corners, half at tt, dc with out held at
+0.1, 0.5 and 0.9 of its level at ss_cold for the load line, and leak at tt and
+ff_hot at 27 C. A dc or half run that has not settled after the bench's 990
+cycles gets one more try at 2970, and a run that still moves is left empty with
+its reason. The fit points are 48 of seed 1, in
+tests/cases/model_fit_points.csv, and the check points 16 of seed 2, in
+tests/cases/model_check_points.csv, 8 of them at ss_cold with stage 3 under
+0.2 V. Both CSVs hold the hash of each deck, the template and the estimate.
+
+Run: ``taskset -c 2-5 .venv/bin/alevolt sample --points 48 --seed 1 --workers 4``
+and ``--points 16 --seed 2 --weak 4 --pool 64``, into those files, on
+2026-12-25. They started at commit 3d6c92e and took about 16 and 6 minutes on
+four cores. The commit in the files is the one at which each was written,
+670edc7, with the same decks, template and estimate. 18 fit points and 6
+check points have at least one run that did not settle, mostly dc at ss_cold,
+and one fit point has a load line that never meets its load.
+
+``alevolt.fit`` fits the divider, switch, pump, reverse and parasitic factors
+of one corner by Hooke-Jeeves in log space, within a factor of 20 either way,
+on the squared relative errors of vout, each stage's gain, PCE and the load
+line's currents. The discharge factor is the geometric mean of the ratios of
+simulated to modelled discharge. ``alevolt check-model`` fits on all the fit
+points, predicts every check point and compares it with the bounds of the
+plan. tests/test_fit.py shows that the fit recovers planted factors within
+1 % from points that the model itself made.
+
+Run: ``taskset -c 2 .venv/bin/python -m alevolt check-model --resimulate 2`` at
+commit e883204 on 2026-12-25, 77 s on one core. It simulated check points 2_0
+and 2_1 again at tt, and both read as in the CSV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - divider
+     - switch
+     - pump
+     - reverse
+     - parasitic
+     - discharge
+   * - tt
+     - 1.258
+     - 5.354
+     - 20.09
+     - 0.0498
+     - 1.935
+     - 0.497
+   * - ss_cold
+     - 1.132
+     - 16.73
+     - 0.0498
+     - 0.0498
+     - 0.226
+     - 1
+   * - ff_hot
+     - 1.391
+     - 0.0498
+     - 18.0
+     - 0.584
+     - 1.962
+     - 0.0516
+
+The largest error of each figure over the check points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - tt
+     - ss_cold
+     - ff_hot
+     - check points past the bound
+   * - vout
+     - 50 mV
+     - 453 mV (2_13)
+     - 710 mV (2_11)
+     - 475 mV (2_5)
+     - 33 of 40 runs
+   * - each stage's gain
+     - 30 mV
+     - 154 mV (2_13)
+     - 363 mV (2_14)
+     - 163 mV (2_5)
+     - 88 of 120
+   * - PCE
+     - 5 points
+     - 20.5 (2_15)
+     - 21.3 (2_7)
+     - 31.9 (2_4)
+     - 22 of 40
+   * - t90
+     - 20 %
+     -
+     - 99.8 % (2_11)
+     -
+     - 6 of 11
+   * - discharge
+     - a factor of 2
+     - 1.83 (2_8)
+     -
+     - 1.92 (2_7)
+     - none of 32
+
+Every figure but the discharge misses its bound, at every corner, and each
+miss stays in as a listed miss under alevolt:model_error in signoff/pending.
+The whole table of each point is what ``make check-model`` prints. The fit
+pushes several factors to the ends of their range, the pump factor to 20 at
+tt, the switch factor to 0.05 at ff_hot and the reverse factor to 0.05 at tt
+and ss_cold, so the equations lack a mechanism rather than a scale. The first
+look above shows where. A stage loses about 0.1 V more than its output current
+times its resistances, and stage 3 at ss_cold and small coupling MIMs fall off
+in a way the equations do not follow. Making the
+equations fit is the work that remains before the loop can use the model.
+CI runs check-model on these CSVs, and since alevolt:model_error stands in
+signoff/pending, an exceeded bound prints a listed miss and CI goes on.
