@@ -90,20 +90,26 @@ def test_drain_diffusion_by_hand(kit):
     assert result.devices["MN1_1"]["pd"] == pytest.approx(5 * 2 * 0.38e-6, rel=1e-6)
 
 
-def test_missing_coefficients_fail(tmp_path: Path, monkeypatch: pytest.MonkeyPatch):
+def coefficients_of(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, extraction: str, message: str) -> None:
+    """Read the coefficients from a kit whose Magic extraction file is `extraction`, which must fail."""
     magic = tmp_path / "ihp-sg13g2" / "libs.tech" / "magic"
     magic.mkdir(parents=True)
-    (magic / "ihp-sg13g2-extract.tech").write_text("extract\nvariants ()\n defaultareacap allm1 metal1 35\nvariants *\nend\n")
+    (magic / "ihp-sg13g2-extract.tech").write_text(extraction)
     models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)
     (models / "cornerRES.lib").write_text(".param rsh_rsil = 7.0\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     extract.coefficients.cache_clear()
     try:
-        with pytest.raises(KitError, match="no capacitance"):
+        with pytest.raises(KitError, match=message):
             extract.coefficients()
     finally:
         extract.coefficients.cache_clear()
+
+
+def test_missing_coefficients_fail(tmp_path: Path, monkeypatch: pytest.MonkeyPatch):
+    coefficients_of(tmp_path, monkeypatch, "extract\nvariants ()\n defaultareacap allm1 metal1 35\nvariants *\nend\n",
+                    "no capacitance")
 
 
 def test_gate_resistance_by_hand(kit):
@@ -157,20 +163,8 @@ def test_netlist_puts_the_resistors_in_series(kit):
 
 def test_missing_cut_resistance_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, kit):
     tech = (kit / "magic" / "ihp-sg13g2-extract.tech").read_text()
-    magic = tmp_path / "ihp-sg13g2" / "libs.tech" / "magic"
-    magic.mkdir(parents=True)
-    (magic / "ihp-sg13g2-extract.tech").write_text("\n".join(line for line in tech.splitlines()
-                                                             if not line.strip().startswith("contact via3")))
-    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    models.mkdir(parents=True)
-    (models / "cornerRES.lib").write_text(".param rsh_rsil = 7.0\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    extract.coefficients.cache_clear()
-    try:
-        with pytest.raises(KitError, match="no resistance for Via3"):
-            extract.coefficients()
-    finally:
-        extract.coefficients.cache_clear()
+    without_via3 = "\n".join(line for line in tech.splitlines() if not line.strip().startswith("contact via3"))
+    coefficients_of(tmp_path, monkeypatch, without_via3, "no resistance for Via3")
 
 
 def test_rc_configuration_keeps_the_cell_and_adds_resistance(tmp_path: Path):
