@@ -188,7 +188,9 @@ Whole CI run
 
 Run: ``taskset -c 0,1 .ci/run`` on a fresh clone of commit f6ea444, with an
 empty HOME, on 2026-12-25. It ended green in 44 min 40 s, while other work of
-ours ran on six other cores. signoff's spec check took 1175 s of it. ``make
+ours ran on six other cores. A run at 01f8067, with the wire resistance study
+and the mended stacks, ended green in 40 min 48 s beside the trial with wire
+resistance and other work. signoff's spec check took 1175 s of it. ``make
 check-benches`` took about 22 minutes, about 10 for the second simulations with
 the drive-off holds at tt and ff_hot and 736 s for the slow tests. The runs at
 d71cc76 and 9c8b898, before the holds, took 35 min 48 s and 35 min 33 s. The
@@ -403,6 +405,10 @@ restart, and the droop is that of 100 pF as if out stayed held at vdd.
    * - droop of 100 pF from that charge
      - 87.9 mV
      - 130.9 mV
+
+The CI run at 01f8067, with the mended coupling stacks, gave the same settled
+currents and operating points, peaks of 250.2 nA at 6.26 us at tt and 587.9 nA
+at 1.74 us at ff_hot, and charges of 8.80 and 13.09 pC.
 
 The latching pulse is over within about 8 us at tt. After it, o1 and o2 drift
 down on leakage for tens of milliseconds, and the current from out rises with
