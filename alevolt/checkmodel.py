@@ -14,8 +14,7 @@ FIT_POINTS = ROOT / "tests" / "cases" / "model_fit_points.csv"
 CHECK_POINTS = ROOT / "tests" / "cases" / "model_check_points.csv"
 WORK = ROOT / "build" / "check_model"
 
-# bounds of the plan, in volts, points of PCE, a share of t90 and a factor of the discharge
-BOUNDS = {"vout": 0.050, "gain": 0.030, "pce": 5.0, "t90": 0.20, "idis": 2.0}
+BOUNDS = fit.BOUNDS
 RESIMULATED_VOUT = 0.001
 RESIMULATED_PCE = 0.1
 

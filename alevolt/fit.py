@@ -14,11 +14,16 @@ from .characterise import DeviceTable
 
 # factors searched by Hooke-Jeeves, in log space; the discharge factor is fitted apart in closed form
 SEARCHED = ("divider", "switch", "pump", "reverse", "parasitic")
-LOG_BOUND = 3.0
+LOG_BOUND = 5.0
 FIRST_STEP = 0.5
 SMALLEST_STEP = 1e-5
-EVALUATIONS = 1500
+EVALUATIONS = 4000
 CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# bounds of the plan, in volts, points of PCE, a share of t90 and a factor of the discharge
+BOUNDS = {"vout": 0.050, "gain": 0.030, "pce": 5.0, "t90": 0.20, "idis": 2.0}
+# a share of each held-output current of the load line, the bound of t90 that it sets
+LOAD_LINE = 0.20
 
 
 class FitError(RuntimeError):
@@ -112,8 +117,16 @@ def predicted(equations: model.Model, corner: str, factors: model.Factors,
     return result
 
 
-def relative(simulated: float, model_value: float) -> float:
-    return (model_value - simulated) / max(abs(simulated), 1e-3)
+def scaled(name: str, simulated: float, model_value: float) -> float:
+    """An error relative to the bound of its figure, or to the current itself on the load line.
+
+    Errors relative to each figure's own value would let the points whose output collapses to a few
+    millivolts outweigh all others, so vout, the gains and PCE are measured against their bounds.
+    """
+    if name.startswith("held"):
+        return (model_value - simulated) / (LOAD_LINE * max(abs(simulated), 1e-3))
+    kind = name.split("_")[-1].rstrip("123")
+    return (model_value - simulated) / BOUNDS[kind]
 
 
 def cost(points: list[Point], equations: dict[str, model.Model], corner: str, factors: model.Factors) -> float:
@@ -122,7 +135,7 @@ def cost(points: list[Point], equations: dict[str, model.Model], corner: str, fa
         for name, value in predicted(equations[point.name], corner, factors, point.figures).items():
             if name.startswith("idis"):
                 continue
-            total += relative(point.figures[name], value) ** 2
+            total += scaled(name, point.figures[name], value) ** 2
     return total
 
 
