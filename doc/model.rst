@@ -282,16 +282,20 @@ check points have at least one run that did not settle, mostly dc at ss_cold,
 and one fit point has a load line that never meets its load.
 
 ``alevolt.fit`` fits the divider, switch, pump, reverse and parasitic factors
-of one corner by Hooke-Jeeves in log space, within a factor of 20 either way,
-on the squared relative errors of vout, each stage's gain, PCE and the load
-line's currents. The discharge factor is the geometric mean of the ratios of
+of one corner by Hooke-Jeeves in log space, within a factor of 150 either way.
+Its cost is the sum of squared errors of vout, each stage's gain and PCE, each
+over its bound (50 mV, 30 mV and 5 points), and of the load line's currents,
+each over 20 % of itself. Errors relative to each figure's own value, which we
+tried first, let the points whose output collapses to a few millivolts
+outweigh all others, and the largest vout error on the check points was then
+0.71 V at ss_cold. The discharge factor is the geometric mean of the ratios of
 simulated to modelled discharge. ``alevolt check-model`` fits on all the fit
 points, predicts every check point and compares it with the bounds of the
-plan. tests/test_fit.py shows that the fit recovers planted factors within
-1 % from points that the model itself made.
+plan. tests/test_fit.py shows that the fit recovers planted factors within 1 %
+from points that the model itself made.
 
 Run: ``taskset -c 2 .venv/bin/python -m alevolt check-model --resimulate 2`` at
-commit e883204 on 2026-12-25, 77 s on one core. It simulated check points 2_0
+commit d326fd3 on 2026-12-25, 73 s on one core. It simulated check points 2_0
 and 2_1 again at tt, and both read as in the CSV.
 
 .. list-table::
@@ -305,25 +309,25 @@ and 2_1 again at tt, and both read as in the CSV.
      - parasitic
      - discharge
    * - tt
-     - 1.258
-     - 5.354
-     - 20.09
-     - 0.0498
-     - 1.935
+     - 0.612
+     - 8.51
+     - 42.2
+     - 0.0067
+     - 0.766
      - 0.497
    * - ss_cold
-     - 1.132
-     - 16.73
-     - 0.0498
-     - 0.0498
-     - 0.226
+     - 0.619
+     - 9.31
+     - 119.7
+     - 0.0067
+     - 0.462
      - 1
    * - ff_hot
-     - 1.391
-     - 0.0498
-     - 18.0
-     - 0.584
-     - 1.962
+     - 0.576
+     - 8.64
+     - 44.2
+     - 0.0067
+     - 1.367
      - 0.0516
 
 The largest error of each figure over the check points:
@@ -339,28 +343,28 @@ The largest error of each figure over the check points:
      - check points past the bound
    * - vout
      - 50 mV
-     - 453 mV (2_13)
-     - 710 mV (2_11)
-     - 475 mV (2_5)
-     - 33 of 40 runs
+     - 170 mV (2_8)
+     - 290 mV (2_4)
+     - 159 mV (2_11)
+     - 17 of 40 runs
    * - each stage's gain
      - 30 mV
-     - 154 mV (2_13)
-     - 363 mV (2_14)
-     - 163 mV (2_5)
-     - 88 of 120
+     - 101 mV (2_9)
+     - 362 mV (2_14)
+     - 63 mV (2_11)
+     - 41 of 120
    * - PCE
      - 5 points
-     - 20.5 (2_15)
-     - 21.3 (2_7)
-     - 31.9 (2_4)
-     - 22 of 40
+     - 10.4 (2_7)
+     - 18.7 (2_4)
+     - 24.1 (2_7)
+     - 15 of 40
    * - t90
      - 20 %
      -
-     - 99.8 % (2_11)
+     - 53 % (2_7)
      -
-     - 6 of 11
+     - 2 of 11
    * - discharge
      - a factor of 2
      - 1.83 (2_8)
@@ -368,15 +372,15 @@ The largest error of each figure over the check points:
      - 1.92 (2_7)
      - none of 32
 
-Every figure but the discharge misses its bound, at every corner, and each
-miss stays in as a listed miss under alevolt:model_error in signoff/pending.
-The whole table of each point is what ``make check-model`` prints. The fit
-pushes several factors to the ends of their range, the pump factor to 20 at
-tt, the switch factor to 0.05 at ff_hot and the reverse factor to 0.05 at tt
-and ss_cold, so the equations lack a mechanism rather than a scale. The first
-look above shows where. A stage loses about 0.1 V more than its output current
-times its resistances, and stage 3 at ss_cold and small coupling MIMs fall off
-in a way the equations do not follow. Making the
-equations fit is the work that remains before the loop can use the model.
-CI runs check-model on these CSVs, and since alevolt:model_error stands in
-signoff/pending, an exceeded bound prints a listed miss and CI goes on.
+Every figure but the discharge misses its bound at some point, and each miss
+stays in as a listed miss under alevolt:model_error in signoff/pending. The
+whole table of each point is what ``make check-model`` prints. The fit pushes
+the pump factor to 42 at tt and 120 at ss_cold and the reverse factor to the
+end of its range, so the equations lack a mechanism rather than a scale. A
+stage's output resistance is tens of times the charge pump's 1/(2 f C), and
+the first look above shows the same: a stage loses about 0.1 V more than its
+output current times its resistances, and stage 3 at ss_cold and small coupling
+MIMs fall off in a way the equations do not follow. Making the equations fit is
+the work that remains before the loop can use the model. CI runs check-model on
+these CSVs, and since alevolt:model_error stands in signoff/pending, an
+exceeded bound prints a listed miss and CI goes on.
