@@ -288,7 +288,7 @@ over its bound (50 mV, 30 mV and 5 points), and of the load line's currents,
 each over 20 % of itself. Errors relative to each figure's own value, which we
 tried first, let the points whose output collapses to a few millivolts
 outweigh all others, and the largest vout error on the check points was then
-0.71 V at ss_cold. The discharge factor is the geometric mean of the ratios of
+0.71 V at ss_cold (check-model at commit e883204). The discharge factor is the geometric mean of the ratios of
 simulated to modelled discharge. ``alevolt check-model`` fits on all the fit
 points, predicts every check point and compares it with the bounds of the
 plan. tests/test_fit.py shows that the fit recovers planted factors within 1 %
