@@ -635,8 +635,15 @@ the cell in signoff/rectifier.toml, ``taskset -c 6,7 .ci/run`` on 2026-12-25
 beside the CI run of 01f8067 on two other cores, took 1645 s in signoff's
 spec check against 1081 s for the other run's, 1.52 times as long. Its
 ``make check-parasitics`` failed, because the per-net comparison reads the
-configuration's own extraction, whose nets the resistances split. Its spec
-check gave every row with wire resistance.
+configuration's own extraction, whose nets the resistances split. The whole
+trial took 58 min 14 s without the dc runs of that check and without
+check-model, which came later, so sign-off with wire resistance would pass
+60 minutes. Its drive-off holds gave the same settled currents as with
+capacitance only. The slow test that follows a continuous run with the restart
+missed there, with the current 0.31 % off after 1 to 2 us against its bound of
+0.1 %, where capacitance only gives 0.04 %. A move to rc would have to look at
+the restart on the resistive mesh first. Its spec check gave every row with
+wire resistance.
 
 .. list-table::
    :header-rows: 1
