@@ -49,6 +49,11 @@ DROOP_CAPACITANCE = 100e-12
 
 SHORT_DC = {"cycles": "240", "window": "40"}
 
+# the load line of the rise row, as shares of the steady output
+HELD_SHARES = (0.1, 0.5, 0.9)
+RISE_LOAD = 100e3
+RISE_CAPACITANCE = 100e-12
+
 
 @dataclass(frozen=True)
 class Comparison:
@@ -157,15 +162,25 @@ def check_waveform(work: Path, deck: Path = BENCHES / "dc.sp") -> Comparison:
     return absolute("dc.pce from the waveform", printed["pce"], second, WAVEFORM_PCE_POINTS, "points")
 
 
+def held_outputs(vout: float) -> list[float]:
+    """The held outputs of the load line, in volts on a 0.1 mV grid."""
+    return [round(share * vout, 4) for share in HELD_SHARES]
+
+
+def load_line_t90(voltages: list[float], currents: list[float]) -> float:
+    """t90 in seconds into the rise row's 100 pF and 100 kOhm, from three points of the load line."""
+    level = steady_level(voltages, currents, RISE_LOAD)
+    return quasi_static_t90(voltages, currents, RISE_CAPACITANCE, RISE_LOAD, level)
+
+
 def quasi_static_rise(work: Path, vout: float, deck: Path = BENCHES / "dc.sp") -> float:
     """t90 in us at ss_cold from the load line at three held outputs around the dc bench's vout."""
-    voltages = [round(share * vout, 4) for share in (0.1, 0.5, 0.9)]
+    voltages = held_outputs(vout)
     currents = []
     for voltage in voltages:
         printed = spice.run(deck, "ss_cold", work / f"held_{voltage:.4f}", {"hold": str(voltage), "hold_on": "1"})
         currents.append(printed["iout"] * 1e-6)
-    level = steady_level(voltages, currents, 100e3)
-    return 1e6 * quasi_static_t90(voltages, currents, 100e-12, 100e3, level)
+    return 1e6 * load_line_t90(voltages, currents)
 
 
 def check_t90(t90: float, second: float) -> Comparison:

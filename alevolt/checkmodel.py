@@ -7,7 +7,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise, fit, model, sample, spice
-from .benchcheck import quasi_static_t90, steady_level
 from .provenance import ROOT
 
 FIT_POINTS = ROOT / "tests" / "cases" / "model_fit_points.csv"
@@ -100,9 +99,7 @@ def resimulate(check: list[fit.Point], count: int, work: Path = WORK) -> list[st
     if len(chosen) < count:
         raise ModelCheckError(f"only {len(chosen)} check points have a settled dc run at tt")
     for point in chosen:
-        row = sample.simulate(f"resimulated_{point.name}", {
-            name: int(value) if sample.design.PARAMETERS[name].step is None else value
-            for name, value in point.values.items()}, work, corners=("tt",))
+        row = sample.simulate(f"resimulated_{point.name}", point.parameters(), work, corners=("tt",))
         if not row.get("dc_tt_vout"):
             raise ModelCheckError(f"the dc run at tt of {point.name} gave no figures: {row['reasons']}")
         vout, pce = float(row["dc_tt_vout"]), float(row["dc_tt_pce"])

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design, extract, hooke_jeeves, model, template
+from .benchcheck import HELD_SHARES, held_outputs
 from .characterise import DeviceTable
 
 # factors searched by Hooke-Jeeves, in log space; the discharge factor is fitted apart in closed form
@@ -35,6 +36,11 @@ class Point:
     name: str
     values: dict[str, float]
     figures: dict[str, float]
+
+    def parameters(self) -> dict[str, float | int]:
+        """The point's values as a design file gives them, whole numbers for the counts."""
+        return {name: int(value) if design.PARAMETERS[name].step is None else value
+                for name, value in self.values.items()}
 
     def normalised(self) -> np.ndarray:
         return np.array([(self.values[name] - parameter.low) / (parameter.high - parameter.low)
@@ -88,9 +94,7 @@ def neighbours(points: list[Point], best: Point, delta: float, factors: int) -> 
 def models(points: list[Point], table: DeviceTable) -> dict[str, model.Model]:
     result = {}
     for point in points:
-        drawn = design.from_mapping({"cell": "rectifier3", "parameters": {
-            name: int(value) if design.PARAMETERS[name].step is None else value
-            for name, value in point.values.items()}}, point.name)
+        drawn = design.from_mapping({"cell": "rectifier3", "parameters": point.parameters()}, point.name)
         cell = template.build(drawn, cuts=False)
         result[point.name] = model.Model(drawn, extract.estimate(cell), table)
     return result
@@ -107,10 +111,9 @@ def predicted(equations: model.Model, corner: str, factors: model.Factors,
         for index, gain in enumerate(operation.gains, start=1):
             result[f"dc_{corner}_gain{index}"] = gain
         if corner == "ss_cold":
-            for share in ("0.1", "0.5", "0.9"):
-                name = f"held_ss_cold_{share}"
+            for share, held in zip(HELD_SHARES, held_outputs(figures["dc_ss_cold_vout"])):
+                name = f"held_ss_cold_{share:g}"
                 if name in figures:
-                    held = round(float(share) * figures["dc_ss_cold_vout"], 4)
                     result[name] = 1e6 * equations.solve(corner, load=None, held=held, factors=factors).current
     if f"idis_{corner}" in figures:
         result[f"idis_{corner}"] = 1e9 * equations.discharge(corner, factors)

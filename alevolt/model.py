@@ -19,7 +19,7 @@ from pathlib import Path
 
 
 from . import characterise, spice
-from .benchcheck import quasi_static_t90, steady_level
+from .benchcheck import HELD_SHARES, load_line_t90
 from .design import STAGES, Design
 from .extract import Estimate
 from .pdk import KIT, KitError, kit_tech
@@ -28,7 +28,6 @@ FREQUENCY = 900e6
 FULL_DRIVE = 0.3
 HALF_DRIVE = 0.15
 LOAD = 100e3
-RISE_CAPACITANCE = 100e-12
 ITERATIONS = 200
 TOLERANCE = 1e-9
 
@@ -225,10 +224,9 @@ class Model:
     def t90(self, corner: str, factors: Factors = Factors()) -> float:
         """Rise time to 90 % into 100 pF and the load, from the load line at three held outputs."""
         vout = self.solve(corner, factors=factors).vout
-        voltages = [share * vout for share in (0.1, 0.5, 0.9)]
+        voltages = [share * vout for share in HELD_SHARES]
         currents = [self.solve(corner, load=None, held=voltage, factors=factors).current for voltage in voltages]
-        level = steady_level(voltages, currents, LOAD)
-        return quasi_static_t90(voltages, currents, RISE_CAPACITANCE, LOAD, level)
+        return load_line_t90(voltages, currents)
 
     def figures(self, corner: str, factors: Factors = Factors()) -> dict[str, float]:
         full = self.solve(corner, factors=factors)

@@ -13,7 +13,7 @@ from pathlib import Path
 from scipy.stats import qmc
 
 from . import design, extract, spice, template
-from .benchcheck import quasi_static_t90, steady_level
+from .benchcheck import HELD_SHARES, held_outputs, load_line_t90
 from .provenance import ROOT
 from .spice import SimulationError
 
@@ -21,7 +21,6 @@ BENCHES = ROOT / "benches"
 HASHED = ("benches/dc.sp", "benches/half.sp", "benches/leak.sp", "alevolt/template.py", "alevolt/extract.py")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DC_FIGURES = ("vout", "pce", "pin", "gain1", "gain2", "gain3")
-HELD_SHARES = (0.1, 0.5, 0.9)
 LEAK_CORNERS = ("tt", "ff_hot")
 SETTLED_VOUT_MV = 2.0
 SETTLED_SHARE = 0.005
@@ -118,8 +117,7 @@ def simulate(name: str, values: dict[str, float | int], work: Path,
         reasons.append("half_tt unsettled")
     if "ss_cold" in levels:
         voltages, currents = [], []
-        for share in HELD_SHARES:
-            held = round(share * levels["ss_cold"], 4)
+        for share, held in zip(HELD_SHARES, held_outputs(levels["ss_cold"])):
             printed = run(f"held_{share:g}", "dc.sp", "ss_cold", {"hold": f"{held}", "hold_on": "1"})
             if printed is None:
                 break
@@ -128,8 +126,7 @@ def simulate(name: str, values: dict[str, float | int], work: Path,
             row[f"held_ss_cold_{share:g}"] = f"{printed['iout']:.6g}"
         if len(currents) == len(HELD_SHARES):
             try:
-                level = steady_level(voltages, currents, 100e3)
-                row["t90_ss_cold"] = f"{1e6 * quasi_static_t90(voltages, currents, 100e-12, 100e3, level):.6g}"
+                row["t90_ss_cold"] = f"{1e6 * load_line_t90(voltages, currents):.6g}"
             except SimulationError as error:
                 reasons.append(f"t90 not found: {error}")
     for corner in LEAK_CORNERS:
