@@ -173,11 +173,14 @@ steps to vdd through the 10 Ohm hold switch and a longer step rings on the
 trapezoidal rule, and 2 ns apart until 20 us, through the latching pulse.
 After that the step is at most 1 us for the rest of the 128 ms hold. A 100 ns
 step, as the plan proposed, gave the same current, o1 and o2 within 0.15 %
-over 32 ms (doc/results.rst), but would take about 45 minutes of one core at tt, where
-o1 and o2 drift for tens of milliseconds. A slow test restarts the hold at tt
-and follows a continuous 50 ps run for 2 us. The two agree within 0.05 % in
-the current and 0.1 mV in o1 and o2, and a planted copy that leaves out each
-MIM's internal node must differ by more than 0.1 % or 0.3 mV.
+over 32 ms (doc/results.rst). It took 737 s for those 32 ms at tt, so the
+128 ms that tt needs, where o1 and o2 drift for tens of milliseconds, would
+take about 50 minutes of one core. A slow test restarts the hold at tt and
+follows a continuous 50 ps run for 2 us. In a run of that test on 2026-12-25,
+before commit 3aaaabd, the two agreed within 0.05 % in the current and 0.1 mV
+in o1 and o2, and the planted copy that leaves out each MIM's internal node
+differed by 0.3 % and 0.8 mV. The test requires less than 0.1 % and 0.3 mV of
+the restart and more of the planted copy.
 
 The hold is settled when, over its last two doublings of time, which must lie
 after the current's peak, the current, o1 and o2 each move by less than 2 % of

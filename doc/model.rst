@@ -172,9 +172,8 @@ layers, which are 8716 of its 9731 shapes and which the estimate never reads,
 and the estimate skips the pairs of shapes whose bounding boxes cannot touch.
 Neither changes a figure. tests/test_parasitics.py holds the estimate equal to
 the one recorded before these changes, at the starting size and the 16 range
-ends, with and without the cut layers. The rest of the time is the estimate's
-region operations, about 25 ms for the areas and 7 ms for the sidewalls, and
-bringing it under 10 ms needs the estimate computed from the rectangles
+ends, with and without the cut layers. Most of the rest of the time is the
+estimate's region operations, and bringing it under 10 ms needs the estimate computed from the rectangles
 themselves, which is not done. The overrun stands under alevolt:sizing in
 signoff/pending.
 
