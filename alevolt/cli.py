@@ -82,6 +82,27 @@ def sample_points(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def size(arguments: argparse.Namespace) -> int:
+    # imported here, as in check_model
+    from concurrent.futures import ProcessPoolExecutor
+
+    from . import sample, synthesis
+    from .characterise import DeviceTableError
+    out = Path(arguments.out)
+    log = Path(arguments.resume or arguments.log or f"build/size/{out.stem}.csv")
+    settings = synthesis.Settings(budget=arguments.budget, seed=arguments.seed)
+    spice.ready(None)
+    command = " ".join(["alevolt", *sys.argv[1:]]) if sys.argv[1:2] == ["size"] else "alevolt size"
+    first_line = f"Made by {command}, at commit {sample.commit()}, seed {arguments.seed}"
+    try:
+        with ProcessPoolExecutor(arguments.workers) as executor:
+            return synthesis.size(synthesis.rectifier_problem(), settings, executor, Path(arguments.work), log,
+                                  bool(arguments.resume), out, first_line, log.with_suffix(".png"),
+                                  lambda line: print(line, flush=True))
+    except (synthesis.SizingError, DeviceTableError) as error:
+        return fail(error)
+
+
 def check_model(arguments: argparse.Namespace) -> int:
     # imported here, because the model reads our benches' arithmetic, whose module reads this one
     from . import checkmodel, fit, model
@@ -152,6 +173,21 @@ def main(argv: list[str] | None = None) -> int:
     modelling.add_argument("--resimulate", type=int, default=0,
                            help="simulate the dc run at tt of this many check points again, to show the CSV is current")
     modelling.set_defaults(run=check_model)
+
+    sizing = commands.add_parser("size", help="size rectifier3 with the combined loop",
+                                 description="Size rectifier3 on the estimate netlist: a Latin hypercube, rounds of "
+                                             "differential evolution on the fitted model inside a trust region, and "
+                                             "a Hooke-Jeeves finish. Every evaluation goes into a CSV log, and a plot "
+                                             "of the cost against evaluations goes beside it.")
+    sizing.add_argument("--budget", type=int, default=120, help="simulated points at most (default 120)")
+    sizing.add_argument("--seed", type=int, default=1, help="seed of every random draw (default 1)")
+    sizing.add_argument("--workers", type=int, default=2, help="runs at a time, one core each (default 2)")
+    sizing.add_argument("--out", required=True, help="design point to write, such as designs/NAME.toml")
+    sizing.add_argument("--log", default=None, help="CSV log of every evaluation (default build/size/NAME.csv)")
+    sizing.add_argument("--resume", default=None, metavar="LOG",
+                        help="continue the run of this log, taking its simulated points from it")
+    sizing.add_argument("--work", default="build/size/runs", help="folder for the runs, one a point")
+    sizing.set_defaults(run=size)
 
     arguments = parser.parse_args(argv)
     try:

@@ -41,6 +41,13 @@ class Parameter:
             value = float(value)
         return value
 
+    def nearest(self, value: float) -> float | int:
+        """The grid value nearest to `value` within the range."""
+        value = min(max(value, self.low), self.high)
+        if self.step is None:
+            return int(round(value))
+        return round(round(value / self.step) * self.step, 2)
+
     def quantity(self, value: float | int) -> str:
         return f"{value:g} {self.unit}" if self.unit else f"{value:g}"
 
@@ -121,6 +128,11 @@ class Design:
             yield Device(f"CC2_{stage}", "cap_cmim", (b, "rfn"), self.coupling_side, self.coupling_side)
         for output in ("o1", "o2", "out"):
             yield Device(f"CS_{output}", "cap_cmim", (output, "vss"), self.smoothing_side, self.smoothing_side)
+
+
+def normalised(values: dict[str, float | int]) -> list[float]:
+    """Each parameter's value as a share of its range, for distances in the box."""
+    return [(values[name] - parameter.low) / (parameter.high - parameter.low) for name, parameter in PARAMETERS.items()]
 
 
 def from_mapping(data: dict, source: str = "design") -> Design:

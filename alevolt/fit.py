@@ -43,8 +43,7 @@ class Point:
                 for name, value in self.values.items()}
 
     def normalised(self) -> np.ndarray:
-        return np.array([(self.values[name] - parameter.low) / (parameter.high - parameter.low)
-                         for name, parameter in design.PARAMETERS.items()])
+        return np.array(design.normalised(self.values))
 
 
 def read_points(path: Path) -> list[Point]:

@@ -8,6 +8,7 @@ import io
 import math
 import subprocess
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
+from dataclasses import replace
 from pathlib import Path
 
 from scipy.stats import qmc
@@ -51,17 +52,8 @@ def commit(root: Path = ROOT) -> str:
 def points(count: int, seed: int) -> list[dict[str, float | int]]:
     """A Latin hypercube of the box, each value on its parameter's grid."""
     unit = qmc.LatinHypercube(d=len(design.PARAMETERS), seed=seed).random(count)
-    result = []
-    for row in unit:
-        values = {}
-        for fraction, (name, parameter) in zip(row, design.PARAMETERS.items()):
-            value = parameter.low + fraction * (parameter.high - parameter.low)
-            if parameter.step is None:
-                values[name] = int(min(max(round(value), parameter.low), parameter.high))
-            else:
-                values[name] = round(round(value / parameter.step) * parameter.step, 2)
-        result.append(values)
-    return result
+    return [{name: parameter.nearest(parameter.low + fraction * (parameter.high - parameter.low))
+             for fraction, (name, parameter) in zip(row, design.PARAMETERS.items())} for row in unit]
 
 
 def settled(printed: dict[str, float]) -> bool:
@@ -71,24 +63,38 @@ def settled(printed: dict[str, float]) -> bool:
             and printed.get("pce_change", math.inf) <= SETTLED_PCE_POINTS)
 
 
+PARTS = ("dc", "half", "held", "leak")
+
+
+def draw(name: str, values: dict[str, float | int], folder: Path) -> Path:
+    """The estimate netlist of a point, written into its run folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    point = design.from_mapping({"cell": "rectifier3", "parameters": values}, name)
+    cell = template.build(point, cuts=False)
+    netlist = folder / "estimate.spice"
+    netlist.write_text(extract.simulation_netlist(cell, extract.estimate(cell)))
+    return netlist
+
+
 def simulate(name: str, values: dict[str, float | int], work: Path,
-             corners: tuple[str, ...] = CORNERS) -> dict[str, str]:
-    """Every run of one point, or its dc runs alone at fewer corners. A run that fails or does not settle
-    leaves its figures empty and says why."""
+             corners: tuple[str, ...] = CORNERS, parts: tuple[str, ...] = PARTS, mismatch: int = 0) -> dict[str, str]:
+    """The runs of one point that `parts` name, dc at `corners`, as mismatch sample `mismatch` if it is not 0.
+    A run that fails or does not settle leaves its figures empty and says why. The load line needs the dc
+    run at ss_cold."""
     row = {"point": name, **{key: f"{value:g}" for key, value in values.items()}}
     reasons = []
     folder = work / name
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        point = design.from_mapping({"cell": "rectifier3", "parameters": values}, name)
-        cell = template.build(point, cuts=False)
-        netlist = folder / "estimate.spice"
-        netlist.write_text(extract.simulation_netlist(cell, extract.estimate(cell)))
+        netlist = draw(name, values, folder)
     except Exception as error:  # noqa: BLE001 - a point that cannot be drawn is a row with its reason
         row["reasons"] = f"not drawn: {error}"
         return row
 
+    runs: dict[str, int] = {}
+
     def run(label: str, deck: str, corner, parameters=None) -> dict[str, float] | None:
+        kind = "held" if label.startswith("held") else deck.removesuffix(".sp")
+        runs[kind] = runs.get(kind, 0) + 1
         try:
             return spice.run(BENCHES / deck, corner, folder / label, parameters, netlist)
         except SimulationError as error:
@@ -96,26 +102,26 @@ def simulate(name: str, values: dict[str, float | int], work: Path,
             return None
 
     levels = {}
-    for corner in corners:
-        printed = run(f"dc_{corner}", "dc.sp", corner)
+    for corner in corners if "dc" in parts else ():
+        label = f"dc_{corner}_sample{mismatch}" if mismatch else f"dc_{corner}"
+        conditions = replace(spice.corners()[corner], sample=mismatch)
+        printed = run(label, "dc.sp", conditions)
         if printed is not None and not settled(printed):
-            printed = run(f"dc_{corner}_long", "dc.sp", corner, {"cycles": str(LONG_CYCLES)})
+            printed = run(f"{label}_long", "dc.sp", conditions, {"cycles": str(LONG_CYCLES)})
         if printed is not None and not settled(printed):
-            reasons.append(f"dc_{corner} unsettled after {LONG_CYCLES} cycles")
+            reasons.append(f"{label} unsettled after {LONG_CYCLES} cycles")
         elif printed is not None:
             levels[corner] = printed["vout"]
-            row.update({f"dc_{corner}_{figure}": f"{printed[figure]:.6g}" for figure in DC_FIGURES})
-    if corners != CORNERS:
-        row["reasons"] = "; ".join(reasons)
-        return row
-    printed = run("half_tt", "half.sp", "tt")
-    if printed is not None and not settled(printed):
-        printed = run("half_tt_long", "half.sp", "tt", {"cycles": str(LONG_CYCLES)})
-    if printed is not None and settled(printed):
-        row.update({"half_tt_vout": f"{printed['vout']:.6g}", "half_tt_pce": f"{printed['pce']:.6g}"})
-    elif printed is not None:
-        reasons.append("half_tt unsettled")
-    if "ss_cold" in levels:
+            row.update({f"{label}_{figure}": f"{printed[figure]:.6g}" for figure in DC_FIGURES})
+    if "half" in parts:
+        printed = run("half_tt", "half.sp", "tt")
+        if printed is not None and not settled(printed):
+            printed = run("half_tt_long", "half.sp", "tt", {"cycles": str(LONG_CYCLES)})
+        if printed is not None and settled(printed):
+            row.update({"half_tt_vout": f"{printed['vout']:.6g}", "half_tt_pce": f"{printed['pce']:.6g}"})
+        elif printed is not None:
+            reasons.append("half_tt unsettled")
+    if "held" in parts and "ss_cold" in levels:
         voltages, currents = [], []
         for share, held in zip(HELD_SHARES, held_outputs(levels["ss_cold"])):
             printed = run(f"held_{share:g}", "dc.sp", "ss_cold", {"hold": f"{held}", "hold_on": "1"})
@@ -129,13 +135,14 @@ def simulate(name: str, values: dict[str, float | int], work: Path,
                 row["t90_ss_cold"] = f"{1e6 * load_line_t90(voltages, currents):.6g}"
             except SimulationError as error:
                 reasons.append(f"t90 not found: {error}")
-    for corner in LEAK_CORNERS:
+    for corner in LEAK_CORNERS if "leak" in parts else ():
         printed = run(f"leak_{corner}", "leak.sp", spice.row_corner("discharge", corner))
         if printed is not None and "idis" in printed:
             row[f"idis_{corner}"] = f"{printed['idis']:.6g}"
         elif printed is not None:
             reasons.append(f"leak_{corner} printed no idis")
     row["reasons"] = "; ".join(reasons)
+    row["runs"] = " ".join(f"{kind}={count}" for kind, count in runs.items())
     return row
 
 

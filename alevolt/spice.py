@@ -31,6 +31,7 @@ class Corner:
     temp: float
     vdd: float
     cap: str
+    sample: int = 0
 
 
 def corners(limits: Path = LIMITS) -> dict[str, Corner]:
@@ -54,11 +55,14 @@ def row_corner(row: str, name: str, limits: Path = LIMITS) -> Corner:
 
 
 def header(corner: Corner, netlist: Path | None) -> str:
+    """Model sections of the corner, with the kit's mismatch sections and a seed for a mismatch sample."""
     models = kit_tech() / "ngspice" / "models"
+    mismatch = "_mismatch" if corner.sample else ""
     return "\n".join([
-        f"* {corner.name}",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+        f"* {corner.name}" + (f" sample {corner.sample}" if corner.sample else ""),
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}{mismatch}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}{mismatch}",
+        *([f".option seed={corner.sample}"] if corner.sample else []),
         f".temp {corner.temp}",
         f".param vdd = {corner.vdd}",
         *([f".include {netlist}"] if netlist is not None else []),

@@ -1,0 +1,284 @@
+import math
+import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from alevolt import design, synthesis
+from alevolt.synthesis import Evaluation, Outcome, Problem, Settings, Sizing
+
+SETTINGS = Settings(budget=40, seed=3, generations=4)
+
+
+def unit(values):
+    return dict(zip(design.PARAMETERS, design.normalised(values)))
+
+
+def truth(values):
+    """An analytic stand-in for the runs: vout rises with the finger width, area with the coupling MIM."""
+    share = unit(values)
+    vout = 0.8 + 0.6 * share["finger_width"] + 0.2 * share["coupling_side"]
+    figures = {f"dc_{corner}_{name}": value for corner in synthesis.CORNERS
+               for name, value in (("vout", vout), ("pce", 40.0))}
+    figures["t90_ss_cold"] = 10.0
+    return figures
+
+
+def area(values):
+    share = unit(values)
+    return 15000 + 25000 * share["coupling_side"] + 10000 * share["finger_width"] + 100 * share["length"]
+
+
+class Stub:
+    def __init__(self, vout_offset=0.0, optimistic=None, failing=None, wrong=0.0):
+        self.vout_offset = vout_offset
+        self.optimistic = optimistic
+        self.failing = failing
+        self.wrong = wrong
+        self.calls = {}
+        self.lock = threading.Lock()
+
+    def candidate(self, name, values, work):
+        with self.lock:
+            self.calls[synthesis.key(values)] = self.calls.get(synthesis.key(values), 0) + 1
+        if self.failing is not None and self.failing(values):
+            return Outcome({}, ("dc_tt failed: ngspice error in point",), {"dc": 1})
+        figures = truth(values)
+        for corner in synthesis.CORNERS:
+            figures[f"dc_{corner}_vout"] += self.vout_offset
+        return Outcome(figures, (), {"dc": 3, "held": 3})
+
+    def incumbent(self, name, values, work, part):
+        if part == "rise":
+            return Outcome({f"rise_{corner}_t90": 12.0 for corner in synthesis.CORNERS}, (), {"rise": 3})
+        if part == "leak":
+            return Outcome({"idis_tt": 5.0, "idis_ff_hot": 20.0}, (), {"leak": 2})
+        vout = truth(values)["dc_tt_vout"] + self.vout_offset
+        figures = {f"dc_tt_sample{sample}_vout": vout for sample in range(1, synthesis.SAMPLES + 1)}
+        return Outcome(figures, (), {"mismatch": synthesis.SAMPLES})
+
+    def fit(self, evaluations, incumbent, delta, previous):
+        def predict(values):
+            figures = truth(values)
+            for name in figures:
+                if name.endswith("_vout"):
+                    figures[name] += self.vout_offset + self.wrong
+            if self.optimistic is not None and self.optimistic(values):
+                figures = {name: (1.5 if name.endswith("_vout") else value) for name, value in figures.items()}
+                return {**figures, **self.derive(values, figures), "area": 5000.0}
+            return {**figures, **self.derive(values, figures)}
+        return predict, None
+
+    def derive(self, values, figures):
+        return {"area": area(values), "ci_minutes": 30.0}
+
+    def problem(self):
+        return Problem(self.candidate, self.incumbent, ("rise", "leak", "mismatch"), self.fit, self.derive)
+
+
+def sized(stub, tmp_path, settings=SETTINGS, resume=False, lines=None, name="log.csv"):
+    lines = [] if lines is None else lines
+    log = synthesis.Log(tmp_path / name, settings, resume)
+    with ThreadPoolExecutor(2) as executor:
+        sizing = Sizing(stub.problem(), executor, tmp_path / "runs", log, settings, lines.append)
+        try:
+            return sizing, sizing.run()
+        except synthesis.NoFeasiblePoint:
+            return sizing, None
+
+
+def evaluation(figures, verified=True, reasons=()):
+    values = design.from_mapping({"cell": "rectifier3", "parameters": {
+        "finger_width": 1.0, "fingers": 10, "pmos_offset": 10, "length": 0.3, "length_ratio": 1.0,
+        "coupling_side": 40.0, "smoothing_side": 25.0}})
+    values = {name: getattr(values, name) for name in design.PARAMETERS}
+    return Evaluation(0, "test", "simulated", values, figures, reasons, verified=verified)
+
+
+def passing():
+    figures = truth({"finger_width": 5.0, "fingers": 1, "pmos_offset": 0, "length": 0.13, "length_ratio": 1.0,
+                     "coupling_side": 10.0, "smoothing_side": 5.0})
+    figures.update({"area": 20000.0, "ci_minutes": 30.0, "idis_tt": 5.0, "idis_ff_hot": 5.0})
+    figures.update({f"rise_{corner}_t90": 10.0 for corner in synthesis.CORNERS})
+    figures.update({f"dc_tt_sample{sample}_vout": 1.2 for sample in range(1, synthesis.SAMPLES + 1)})
+    return figures
+
+
+@pytest.mark.parametrize("name, value", [
+    ("dc_ss_cold_vout", 1.0999), ("dc_tt_pce", 32.99), ("idis_ff_hot", 90.01), ("rise_tt_t90", 45.01),
+    ("t90_ss_cold", 45.01), ("area", 36000.1), ("ci_minutes", 54.01), ("dc_tt_sample5_vout", 1.0999)])
+def test_a_figure_just_past_its_target_is_infeasible(name, value):
+    figures = passing()
+    assert evaluation(figures).feasible
+    figures[name] = value
+    assert not evaluation(figures).feasible
+    assert evaluation(figures).shortfall > 0
+
+
+@pytest.mark.parametrize("name, value", [("dc_ss_cold_vout", 1.10), ("area", 36000.0), ("idis_tt", 90.0)])
+def test_a_figure_at_its_target_is_feasible(name, value):
+    figures = passing()
+    figures[name] = value
+    assert evaluation(figures).feasible
+
+
+def test_a_missing_figure_or_a_failed_run_is_infeasible():
+    figures = passing()
+    del figures["idis_tt"]
+    assert not evaluation(figures).feasible
+    assert not evaluation(passing(), reasons=("leak_tt failed: ngspice error",)).feasible
+    assert evaluation(passing(), verified=False).feasible
+
+
+def test_feasible_ranks_before_smaller_infeasible_in_both_orders():
+    larger = evaluation({**passing(), "area": 30000.0})
+    smaller = evaluation({**passing(), "area": 16000.0, "dc_ss_cold_vout": 1.05})
+    assert min([larger, smaller], key=Evaluation.rank) is larger
+    assert min([smaller, larger], key=Evaluation.rank) is larger
+
+
+def test_smaller_shortfall_then_smaller_area_then_higher_half_pce_rank_first_in_both_orders():
+    near = evaluation({**passing(), "dc_ss_cold_vout": 1.09})
+    far = evaluation({**passing(), "dc_ss_cold_vout": 1.00, "area": 10000.0})
+    assert min([near, far], key=Evaluation.rank) is near and min([far, near], key=Evaluation.rank) is near
+    small = evaluation({**passing(), "area": 20000.0})
+    large = evaluation({**passing(), "area": 20001.0})
+    assert min([small, large], key=Evaluation.rank) is small and min([large, small], key=Evaluation.rank) is small
+    better = evaluation({**passing(), "half_tt_pce": 12.0})
+    worse = evaluation({**passing(), "half_tt_pce": 11.0})
+    unsettled = evaluation(passing())
+    for order in ([better, worse, unsettled], [unsettled, worse, better]):
+        assert min(order, key=Evaluation.rank) is better
+
+
+def test_the_loop_returns_a_feasible_simulated_point(tmp_path):
+    sizing, best = sized(Stub(), tmp_path)
+    assert best is not None and best.feasible and best.verified and best.source == "simulated"
+    assert best.figures["dc_tt_vout"] >= synthesis.VOUT_TARGET
+    assert best.figures["area"] < 25000
+
+
+def test_an_optimistic_model_point_is_simulated_and_never_returned(tmp_path):
+    def corner(values):
+        share = unit(values)
+        return share["finger_width"] < 0.3 and share["coupling_side"] < 0.3
+
+    stub = Stub(optimistic=corner)
+    sizing, best = sized(stub, tmp_path)
+    assert any(corner(evaluation.values) for evaluation in sizing.evaluations if evaluation.source == "model")
+    assert any(corner(evaluation.values) for evaluation in sizing.cache.values())
+    assert best is not None and not corner(best.values)
+
+
+def test_counts_hold_and_most_evaluations_are_on_the_model(tmp_path):
+    lines = []
+    sizing, best = sized(Stub(), tmp_path, lines=lines)
+    assert sizing.candidates <= SETTINGS.budget
+    assert sizing.model_share() >= 0.75
+    verified = sum(evaluation.verified for evaluation in sizing.cache.values())
+    assert sizing.runs() == {"dc": 3 * sizing.candidates, "held": 3 * sizing.candidates, "leak": 2 * verified,
+                             "mismatch": synthesis.SAMPLES * verified, "rise": 3 * verified}
+    assert any(line.startswith("generation ") for line in lines)
+
+
+def test_a_cached_point_is_simulated_once(tmp_path):
+    stub = Stub()
+    values = synthesis.snap(np.full(len(design.PARAMETERS), 0.5))
+    log = synthesis.Log(tmp_path / "log.csv", SETTINGS)
+    with ThreadPoolExecutor(2) as executor:
+        sizing = Sizing(stub.problem(), executor, tmp_path, log, SETTINGS, lambda line: None)
+        sizing.simulate([values, values], "test")
+        sizing.simulate([values], "test")
+    assert stub.calls == {synthesis.key(values): 1}
+    assert sizing.candidates == 1
+
+
+def test_delta_never_drops_below_its_floor(tmp_path):
+    lines = []
+    sizing, _ = sized(Stub(wrong=0.5), tmp_path, lines=lines)
+    deltas = [float(found) for found in re.findall(r"delta ([0-9.]+)", "\n".join(lines))]
+    assert any("a miss" in line for line in lines)
+    assert deltas and min(deltas) >= round(synthesis.grid_floor(), 4)
+
+
+def test_the_same_seed_gives_the_same_result_twice(tmp_path):
+    first, one = sized(Stub(), tmp_path, name="one.csv")
+    second, two = sized(Stub(), tmp_path, name="two.csv")
+    assert one.values == two.values
+    assert (tmp_path / "one.csv").read_text() == (tmp_path / "two.csv").read_text()
+
+
+def test_a_failed_run_is_infeasible_with_its_reason(tmp_path):
+    def failing(values):
+        return unit(values)["finger_width"] > 0.8
+
+    sizing, best = sized(Stub(failing=failing), tmp_path)
+    failed = [evaluation for evaluation in sizing.cache.values() if failing(evaluation.values)]
+    assert failed and all(not evaluation.feasible for evaluation in failed)
+    assert all("dc_tt failed" in "; ".join(synthesis.misses_of(evaluation)) for evaluation in failed)
+    assert best is not None and not failing(best.values)
+
+
+def test_an_interrupted_log_resumes_to_the_same_result(tmp_path):
+    whole, best = sized(Stub(), tmp_path, name="whole.csv")
+    text = (tmp_path / "whole.csv").read_text()
+    lines = text.splitlines(keepends=True)
+    simulated = [number for number, line in enumerate(lines) if ",simulated," in line]
+    cut = simulated[len(simulated) // 2] + 1
+    (tmp_path / "cut.csv").write_text("".join(lines[:cut]))
+
+    stub = Stub()
+    resumed, again = sized(stub, tmp_path, resume=True, name="cut.csv")
+    assert again.values == best.values
+    assert (tmp_path / "cut.csv").read_text() == text
+    logged = {synthesis.key(evaluation.values) for evaluation in whole.evaluations[:cut - 2]
+              if evaluation.source == "simulated"}
+    assert not logged & set(stub.calls)
+
+
+def test_a_log_of_another_seed_or_a_garbled_or_missing_log_fails(tmp_path):
+    sized(Stub(), tmp_path)
+    other = Settings(budget=40, seed=4, generations=4)
+    with pytest.raises(synthesis.SizingError, match="seed"):
+        synthesis.Log(tmp_path / "log.csv", other, resume=True)
+    lines = (tmp_path / "log.csv").read_text().splitlines()
+    lines[5] = lines[5].replace(",", ";", 3)
+    (tmp_path / "garbled.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(synthesis.SizingError, match="row 3"):
+        synthesis.Log(tmp_path / "garbled.csv", SETTINGS, resume=True)
+    with pytest.raises(synthesis.SizingError, match="no sizing log"):
+        synthesis.Log(tmp_path / "missing.csv", SETTINGS, resume=True)
+
+
+def test_no_feasible_point_exits_non_zero_and_writes_no_design(tmp_path):
+    lines = []
+    with ThreadPoolExecutor(2) as executor:
+        code = synthesis.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs",
+                              tmp_path / "log.csv", False, tmp_path / "sized.toml", "made by a test", None,
+                              lines.append)
+    assert code == 1
+    assert not (tmp_path / "sized.toml").exists()
+    assert any("no simulated point is feasible" in line for line in lines)
+
+
+def test_a_feasible_run_writes_its_design_and_plot(tmp_path):
+    with ThreadPoolExecutor(2) as executor:
+        code = synthesis.size(Stub().problem(), SETTINGS, executor, tmp_path / "runs", tmp_path / "log.csv", False,
+                              tmp_path / "sized.toml", "Made by alevolt size --seed 3", tmp_path / "cost.png",
+                              lambda line: None)
+    assert code == 0
+    assert (tmp_path / "sized.toml").read_text().startswith("# Made by alevolt size --seed 3\n")
+    assert design.load(tmp_path / "sized.toml").cell == "rectifier3"
+    assert (tmp_path / "cost.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_predicted_ci_time_of_the_first_layout_is_the_timed_run():
+    values = {"fingers": 10, "pmos_offset": 10}
+    minutes = synthesis.ci_minutes(values, {"rise_tt_t90": 4.2375, "rise_ss_cold_t90": 8.7120,
+                                            "rise_ff_hot_t90": 2.1948})
+    assert minutes == pytest.approx(2358 / 60, rel=0.01)
+    doubled = synthesis.ci_minutes({"fingers": 20, "pmos_offset": 20}, {"t90_ss_cold": 8.7120})
+    assert doubled > minutes + 20
+    assert synthesis.ci_minutes(values, {}) is None
