@@ -69,9 +69,12 @@ will cover it.
        point is ever returned. In the loop t90 comes from the DC load line,
        rise and mismatch run for the incumbent only, the population size is
        set explicitly and budgets are counted in runs.
-     - Not yet. With the sizing loop, a unit test with a stub model that is
-       optimistic at one point checks that this point is simulated again and
-       never returned, and ``alevolt size`` logs its run counts per deck.
+     - tests/test_synthesis.py runs the loop with a stub simulator and a stub
+       model that is optimistic in one corner of the box. The loop simulates
+       a point there and never returns it. Other tests there hold the counts
+       within the budget and at least 75 % of evaluations on the model.
+       ``alevolt size`` prints its runs per deck, and doc/sizing.rst gives
+       them for the default run.
    * - Step chosen by ngspice
      - With ngspice choosing its own step, about 12 points a cycle, PCE read
        81.7 % against 72.6 % at a 2 ps step, and the rise at 2 us read 14 %
@@ -273,8 +276,7 @@ Review of the model, the loop and the hold
 
 One fresh reviewer read the statement of work, the plan of the model, the
 sizing loop and the long discharge hold, the specification and the figures of
-the first layout, and ran one NMOS threshold sweep. Its findings on the cost
-and the sign-off time of the loop will get their rows with the loop.
+the first layout, and ran one NMOS threshold sweep.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +316,41 @@ and the sign-off time of the loop will get their rows with the loop.
      - medium
      - alevolt/fit.py measures distances with every parameter normalised to
        the box, and its radius never falls below one grid step of every
-       parameter or below what holds twice as many points as factors. The
-       search inside delta, its growth and shrinking, the cache and the run
-       counts belong to the sizing loop, which is not built.
-     - tests/test_fit.py holds delta at its floor. The loop's tests of the
-       trust region, the cache and the counts come with the loop.
+       parameter or below what holds twice as many points as factors.
+       ``alevolt size`` searches the model only within delta of the best
+       simulated point, grows delta after a good prediction and halves it
+       after a miss, down to the same floor. Its Hooke-Jeeves finish judges
+       moves on the model and simulates only those it accepts. Simulated
+       points are cached, and every deck's runs are counted.
+     - tests/test_fit.py holds the fit's radius at its floor.
+       tests/test_synthesis.py runs the loop on a stub model that always
+       misses and holds delta at or above the floor, simulates a cached point
+       only once and checks the counts of every deck.
+   * - A squared shortfall has zero slope at its target while an area term
+       keeps its slope, so the optimum of such a cost always lies inside the
+       shortfall. With about 25000 um2 a volt of output at ss_cold, an area
+       weight of 0.24 returns 1.0 V against a 1.10 V target. A stretch reward
+       from an unsettled half run rewards fast charging, not efficiency.
+     - high
+     - ``alevolt size`` ranks feasibility first. A point is feasible when
+       every run finished and settled and every target is met at every corner
+       and sample. Infeasible points rank by their summed shortfall, feasible
+       points by area and then by PCE at half drive, read only from a settled
+       half run. The command exits with 1 when no simulated point is feasible.
+     - tests/test_synthesis.py ranks a feasible larger point before an
+       infeasible smaller one, and the other ties, in both orders, and makes
+       a run with no feasible point exit with 1 and write no design.
+   * - A bound on fingers alone does not bound the sign-off time, which grows
+       with fingers times simulated time. At 180 fingers the dc and rise runs
+       already exceed their budgets, and a t90 near the 45 us target at 144
+       fingers makes one rise run about 35 minutes.
+     - medium
+     - ``alevolt size`` predicts the time of a 2-core CI run for every
+       candidate from its device instances and the simulated time of every
+       sign-off run, with the rise run's t90 at each corner, and holds it to
+       54 minutes as one more target. The rates come from the timed CI run
+       at fd3ef57 (doc/sizing.rst).
+     - tests/test_synthesis.py gives the first layout's predicted time within
+       1 % of the 39 min 18 s of that run. The timed 2-core CI run of the
+       sized cell, beside its predicted time, belongs to the sign-off of the
+       sized cell and is not made yet.

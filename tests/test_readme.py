@@ -32,9 +32,10 @@ def test_each_parameter_has_its_meaning(name: str):
     assert row.rstrip(" |").endswith(PARAMETERS[name].meaning)
 
 
-def test_readme_says_that_the_sizing_loop_is_not_built():
-    opening = README.read_text().split("\n\n", 2)[1]
-    assert "not built yet" in opening
+def test_readme_gives_the_sizing_command_and_says_dask_is_not_built():
+    text = " ".join(README.read_text().split())
+    assert "`alevolt size` sizes the cell" in text
+    assert "--resume" in text and "`dask.distributed` client" in text and "planned and not built" in text
 
 
 def test_readme_names_the_kit_variable():

@@ -1,4 +1,3 @@
-import math
 import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -6,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from alevolt import design, synthesis
+from alevolt import design, model, synthesis
 from alevolt.synthesis import Evaluation, Outcome, Problem, Settings, Sizing
 
 SETTINGS = Settings(budget=40, seed=3, generations=4)
@@ -282,3 +281,36 @@ def test_predicted_ci_time_of_the_first_layout_is_the_timed_run():
     doubled = synthesis.ci_minutes({"fingers": 20, "pmos_offset": 20}, {"t90_ss_cold": 8.7120})
     assert doubled > minutes + 20
     assert synthesis.ci_minutes(values, {}) is None
+
+
+def test_a_row_of_the_runs_becomes_figures_reasons_and_counts():
+    row = {"point": "point_3", "finger_width": "1", "dc_tt_vout": "1.25", "dc_tt_pce": "", "t90_ss_cold": "5.5",
+           "reasons": "dc_ss_cold unsettled after 2970 cycles; held_0.5 failed: ngspice error",
+           "runs": "dc=4 held=2"}
+    found = synthesis.outcome_of(row)
+    assert found.figures == {"dc_tt_vout": 1.25, "t90_ss_cold": 5.5}
+    assert found.reasons == ("dc_ss_cold unsettled after 2970 cycles", "held_0.5 failed: ngspice error")
+    assert found.runs == {"dc": 4, "held": 2}
+    assert synthesis.outcome_of({"point": "point_4", "reasons": "", "runs": ""}) == Outcome()
+    with pytest.raises(ValueError):
+        synthesis.outcome_of({"point": "point_5", "dc_tt_vout": "1.2 V", "reasons": "", "runs": ""})
+
+
+def test_a_mismatch_sample_reads_the_kit_mismatch_sections_with_its_seed(kit):
+    from dataclasses import replace
+
+    from alevolt import spice
+    typical = spice.header(spice.corners()["tt"], None)
+    sampled = spice.header(replace(spice.corners()["tt"], sample=3), None)
+    assert "mos_tt\n" in typical and "mismatch" not in typical and "seed" not in typical
+    assert "mos_tt_mismatch\n" in sampled and "cap_typ_mismatch\n" in sampled and ".option seed=3\n" in sampled
+
+
+def test_the_model_predicts_every_candidate_figure_of_the_starting_size(kit):
+    equations = synthesis.RectifierModel()
+    values = {name: getattr(design.load("designs/rectifier3.toml"), name) for name in design.PARAMETERS}
+    factors = {corner: model.Factors() for corner in synthesis.CORNERS}
+    figures = equations.predict(values, factors)
+    assert set(synthesis.CANDIDATE_FIGURES) <= set(figures)
+    assert figures["area"] == pytest.approx(19817.9, abs=0.1)
+    assert figures["dc_tt_vout"] > figures["dc_ss_cold_vout"] > 0
