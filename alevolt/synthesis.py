@@ -200,7 +200,7 @@ class Log:
 
     def record(self, evaluation: Evaluation) -> None:
         row = {"index": str(evaluation.index), "stage": evaluation.stage, "source": evaluation.source,
-               "cost": repr(evaluation.cost), "feasible": str(int(evaluation.feasible)),
+               "cost": repr(float(evaluation.cost)), "feasible": str(int(evaluation.feasible)),
                **{name: repr(evaluation.values[name]) for name in NAMES},
                "figures": json.dumps(evaluation.figures), "reasons": "; ".join(evaluation.reasons),
                "runs": json.dumps(evaluation.runs), "verified": str(int(evaluation.verified))}
@@ -642,7 +642,7 @@ class RectifierModel:
         except (model.ModelError, SimulationError):
             pass
         figures.update(self.derive(values, figures))
-        return figures
+        return {name: float(value) for name, value in figures.items()}
 
     def fit(self, evaluations: list[Evaluation], incumbent: Evaluation, delta: float, previous):
         """Factors of each corner fitted on the simulated points within delta of the best one."""
@@ -720,9 +720,10 @@ def size(problem: Problem, settings: Settings, executor: Executor, work: Path, l
         progress(f"{len(sizing.evaluations)} evaluations, {model} on the model ({100 * sizing.model_share():.1f} %), "
                  f"{sizing.candidates} simulated points of a budget of {settings.budget}")
         progress("runs: " + ", ".join(f"{deck} {count}" for deck, count in sizing.runs().items()))
-        if plotted is not None and sizing.evaluations:
-            plot(log, plotted)
     write_design(out, best.values, first_line)
     progress(f"wrote {out}: {describe(best.values)}")
     progress("figures: " + ", ".join(f"{name} {best.figures[name]:.4g}" for name in best.required))
+    if plotted is not None:
+        plot(log, plotted)
+        progress(f"wrote {plotted}")
     return 0

@@ -314,3 +314,11 @@ def test_the_model_predicts_every_candidate_figure_of_the_starting_size(kit):
     assert set(synthesis.CANDIDATE_FIGURES) <= set(figures)
     assert figures["area"] == pytest.approx(19817.9, abs=0.1)
     assert figures["dc_tt_vout"] > figures["dc_ss_cold_vout"] > 0
+
+
+def test_numpy_figures_give_a_readable_log(tmp_path):
+    log = synthesis.Log(tmp_path / "log.csv", SETTINGS)
+    figures = {name: np.float64(value) for name, value in passing().items()}
+    log.record(Evaluation(0, "model", "model", evaluation({}).values, figures))
+    rows = synthesis.read_log(tmp_path / "log.csv")
+    assert float(rows[0]["cost"]) == pytest.approx(20000 / synthesis.AREA_TARGET - 1)
