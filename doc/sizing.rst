@@ -131,3 +131,139 @@ the core-seconds of both parts, with the rise deck's t90 at each corner, or
 the load line's t90 at ss_cold for all three before the rise deck has run.
 tests/test_synthesis.py holds the prediction for the first layout within 1 %
 of the timed run.
+
+The default run
+---------------
+
+Run: ``taskset -c 2-7 .venv/bin/alevolt size --budget 120 --seed 1 --workers 6
+--out designs/rectifier3_sized.toml`` at commit ce29e41 on 2026-12-25, with 6
+workers on 6 cores while other work of ours used the other two. It made every
+evaluation in 35 min 30 s of wall time and 5503 core-seconds, and then failed
+while plotting, because its log had written numpy's form of some costs
+(``np.float64(...)``), which the plot's reader refused. Commit d266920 mended the
+log writer and made the command write the design point before the plot. We
+replaced those costs with their plain numbers in the log and ran the same
+command with ``--resume build/size/rectifier3_sized.csv`` at d266920. The resumed
+run fitted and searched the model again, took every simulated point from the
+log without simulating it, matched every logged row, and wrote
+designs/rectifier3_sized.toml and the plot below in 10 min 18 s. Its log ends
+byte for byte as the mended log of the first run did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - count
+     - figure
+   * - simulated points
+     - 120 of 120: 24 in the hypercube, 60 from the model rounds, 24 from
+       simulated generations, 12 in the finish
+   * - evaluations on the model
+     - 2340 of 2472, 94.7 %
+   * - model rounds
+     - 18, of which 2 predicted within the bounds and 13 missed, and 3
+       simulated generations
+   * - incumbents that ran their own decks
+     - 12
+   * - ngspice runs
+     - 953: dc 437, dc with out held 336, half 24, leak 24 (two corners a
+       run), mismatch samples 96, rise 36
+
+The dc runs number more than three a point because a run that had not settled
+in 990 cycles ran again at 2970. 9 of the 120 points have a run that failed
+or did not settle, mostly points with small coupling MIMs and many fingers,
+whose output had not settled after 2970 cycles.
+
+The model predicted the simulated points within the bounds of ``check-model``
+in only 2 of 18 rounds, so delta stayed at its floor of 0.038 for most of the
+run, and a third of the simulated points came from simulated generations. The
+model's errors are those that ``check-model`` lists (doc/model.rst). The
+best point improved from 35585 um2 after the hypercube to 26887 um2 at the end
+of the rounds and 24408 um2 after the finish, which lowered ``pmos_offset``
+from 10 to 2 and ``length_ratio`` from 1.25 to 1.15.
+
+.. image:: sizing_cost.png
+   :alt: cost of every evaluation against its index, model evaluations in grey
+         and simulated evaluations in red
+
+The plot is the one that the resumed run wrote to build/size/, copied to
+doc/sizing_cost.png. A cost above 0 is the summed shortfall of an infeasible
+point, one below 0 is the area of a feasible point over 36000 um2, less 1.
+
+The sized point
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - finger_width
+     - 1.39 um
+   * - fingers
+     - 12
+   * - pmos_offset
+     - 2
+   * - length
+     - 0.30 um
+   * - length_ratio
+     - 1.15
+   * - coupling_side
+     - 45.95 um
+   * - smoothing_side
+     - 36.40 um
+
+Its figures on the estimate netlist, from the runs of the loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - target
+   * - vout (V)
+     - 1.3585
+     - 1.1298
+     - 1.3584
+     - at least 1.10
+   * - PCE (%)
+     - 69.5
+     - 64.6
+     - 51.7
+     - at least 33
+   * - t90 from the rise deck (us)
+     - 4.07
+     - 8.45
+     - 2.20
+     - at most 45
+   * - discharge at 27 C (nA)
+     - 2.10
+     -
+     - 13.5
+     - at most 90
+   * - vout of the 8 mismatch samples at tt (V)
+     - 1.3581 to 1.3593
+     -
+     -
+     - at least 1.10
+
+The load line gives t90 8.23 us at ss_cold, against 8.45 us from the rise
+deck. The area is 24408 um2 against the target of 36000 um2, and the predicted
+time of a 2-core CI run is 36.1 minutes against 54. PCE at half drive is only
+2.43 % at tt, against the stretch row's 30 %, from a settled run.
+
+One point the finish tried, the same but with ``length_ratio`` 1.05, drew
+650 nA from out at ff_hot in the leak deck, against 13.5 nA at 1.15, so the
+discharge changes steeply near the sized point. Sign-off of the cell on Magic's
+netlist has to show that 1.15 stays on the good side.
+
+Budgets
+-------
+
+The run stayed within its counts: 120 simulated points, 94.7 % of the
+evaluations on the model, and rise, leak, half and mismatch for the
+incumbents only. Its wall time of 35 min 30 s on 6 cores is over the plan's
+15 minutes on 8 cores. The main process fits and searches the model on one
+core while the workers wait, and each incumbent waits for its rise runs. The
+overrun stands in signoff/pending under alevolt:sizing_time.
