@@ -22,7 +22,7 @@ FIGURES = ("gain1", "gain2", "gain3", "vout", "pce")
 
 
 def point(name: str) -> design.Design:
-    return dataclasses.replace(design.load(spice.ROOT / "designs" / "rectifier3.toml"),
+    return dataclasses.replace(design.load(spice.ROOT / "designs" / "rectifier3_start.toml"),
                                **CHANGES[name])
 
 

@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "rectifier3.toml"
+# the hand-picked starting size, whose figures the tests pin, and the cell that make builds
+DESIGN = ROOT / "designs" / "rectifier3_start.toml"
+CELL = ROOT / "designs" / "rectifier3.toml"
 FAULTS = ("undersized_switch", "swapped_cross_couple", "cut_spacing")
 
 

@@ -14,7 +14,7 @@ from alevolt.design import DesignError
 from alevolt.provenance import StaleBuild
 from alevolt.spice import SimulationError
 
-from project import DESIGN, ROOT, project_copy
+from project import CELL, ROOT, project_copy
 
 pytestmark = [pytest.mark.slow, pytest.mark.usefixtures("kit", "signed_off")]
 
@@ -27,7 +27,7 @@ RESTART_VOLTAGE = 0.3e-3
 def signed_off() -> None:
     """These tests read the figures and the netlist of the last signoff run, which must be of our views."""
     try:
-        provenance.require_signoff_run(DESIGN)
+        provenance.require_signoff_run(CELL)
     except (StaleBuild, DesignError) as error:
         pytest.fail(f"alevolt: {error}", pytrace=False)
 

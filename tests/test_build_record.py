@@ -48,7 +48,7 @@ def test_hash_ignores_the_formatting_of_the_file(tmp_path: Path, build: Path):
 
 
 def test_views_of_another_point_are_refused(tmp_path: Path, build: Path):
-    with pytest.raises(StaleBuild, match=r"holds the views of .*rectifier3.toml .*not of .*fingers_12.toml"):
+    with pytest.raises(StaleBuild, match=r"holds the views of .*rectifier3_start.toml .*not of .*fingers_12.toml"):
         provenance.require_views(point(tmp_path), build)
 
 

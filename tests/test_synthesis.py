@@ -308,7 +308,7 @@ def test_a_mismatch_sample_reads_the_kit_mismatch_sections_with_its_seed(kit):
 
 def test_the_model_predicts_every_candidate_figure_of_the_starting_size(kit):
     equations = synthesis.RectifierModel()
-    values = {name: getattr(design.load("designs/rectifier3.toml"), name) for name in design.PARAMETERS}
+    values = {name: getattr(design.load("designs/rectifier3_start.toml"), name) for name in design.PARAMETERS}
     factors = {corner: model.Factors() for corner in synthesis.CORNERS}
     figures = equations.predict(values, factors)
     assert set(synthesis.CANDIDATE_FIGURES) <= set(figures)

@@ -34,7 +34,7 @@ def devices(netlist: str) -> list[tuple[str, list[str], str, dict[str, str]]]:
 
 def test_netlist_ignores_a_patched_template(built: Path, tmp_path: Path):
     copy = project_copy(tmp_path / "copy", "undersized_switch")
-    subprocess.run([sys.executable, "-m", "alevolt.views", "designs/rectifier3.toml", "out"], cwd=copy, check=True)
+    subprocess.run([sys.executable, "-m", "alevolt.views", str(DESIGN.relative_to(ROOT)), "out"], cwd=copy, check=True)
     assert (copy / "out/spice/rectifier3.spice").read_bytes() == (built / "spice/rectifier3.spice").read_bytes()
     assert (copy / "out/gds/rectifier3.gds").read_bytes() != (built / "gds/rectifier3.gds").read_bytes()
 
