@@ -43,9 +43,13 @@ will cover it.
      - Short runs start from a fixed precharge below the limit, with out at
        0.8 V. Each dc and half run prints how far vout and PCE moved over its
        last two windows, and a goal bounds that change for dc.
-     - The settling goals of signoff/rectifier.toml at every corner and
-       sample. At ss_cold the dc run from below and the rise deck's level
-       run from above bracket the output within 1 mV (doc/results.rst).
+     - The settling goals of signoff/rectifier.toml, which read each row's
+       figure at tt alone, so they bound only tt. At ss_cold the sized cell's
+       dc run moves 0.644 points of PCE in its last window, over the goal's
+       0.5. That miss stands in signoff/pending under alevolt:dc_settling
+       (doc/results.rst). At ss_cold the starting size's dc run from below
+       and the rise deck's level run from above bracket the output within
+       1 mV.
    * - Rise threshold unknown
      - The rise run was to stop at 90 % of a level it had no way to know.
        With the level 5 % low it stops at 85.5 %, and a true t90 of 58 us

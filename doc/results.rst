@@ -1,13 +1,143 @@
 Results
 =======
 
-This page holds the figures of rectifier3 at its starting size
-(designs/rectifier3.toml), first as drawn and then with the mended coupling
-stacks of the wire resistance study below. Each table names the run that made
-it.
+This page holds the figures of rectifier3, first at the point that
+``alevolt size`` found (designs/rectifier3.toml, doc/sizing.rst) and then at
+its hand-picked starting size (designs/rectifier3_start.toml), as drawn and
+with the mended coupling stacks of the wire resistance study below. Each table
+names the run that made it.
 
-Specification
--------------
+The sized cell
+--------------
+
+Run: ``taskset -c 2-7 signoff run signoff/rectifier.toml`` on the views of
+commit 4737424 on 2026-12-25. It took 464 s on 6 cores, of which 440 s in the
+spec check. DRC, LVS, extraction, the LEF, the rebuilt views and the settling
+goals passed, and all four faults were caught. The dc_output_mismatch row
+gives the least and the greatest of the 8 samples at tt. ``make klayout-lvs``
+at the same commit matched 21 devices, 12 nets and 4 ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - dc_output (V)
+     - at least 1.0
+     - 1.3659
+     - 1.1363
+     - 1.3654
+     - met
+   * - pce (%)
+     - at least 30
+     - 72.7
+     - 66.4
+     - 53.6
+     - met
+   * - discharge (nA), at 27 C
+     - at most 100
+     - 2.08
+     - 0.379
+     - 10.03
+     - met
+   * - rise (us)
+     - at most 50
+     - 3.98
+     - 8.29
+     - 2.15
+     - met
+   * - area (um2)
+     - at most 40000
+     - 24408
+     -
+     -
+     - met
+   * - dc_output_mismatch (V)
+     - at least 1.0
+     - 1.3655 to 1.3666
+     -
+     -
+     - met
+   * - pce_half (%), stretch
+     - at least 30
+     - 2.06
+     - 0.019
+     - 21.5
+     - missed
+
+Margins
+~~~~~~~
+
+Our target is at least 10 % of margin at the worst corner of every row. Every
+binding row has it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst corner or sample
+     - figure
+     - limit
+     - margin
+   * - dc_output
+     - ss_cold
+     - 1.1363 V
+     - at least 1.0 V
+     - 13.6 %
+   * - pce
+     - ff_hot
+     - 53.6 %
+     - at least 30 %
+     - 78.7 %
+   * - discharge
+     - ff_hot, 27 C
+     - 10.03 nA
+     - at most 100 nA
+     - 90.0 %
+   * - rise
+     - ss_cold
+     - 8.29 us
+     - at most 50 us
+     - 83.4 %
+   * - area
+     -
+     - 24408 um2
+     - at most 40000 um2
+     - 39.0 %
+   * - dc_output_mismatch
+     - tt, sample 6
+     - 1.3655 V
+     - at least 1.0 V
+     - 36.6 %
+   * - pce_half, stretch
+     - ss_cold
+     - 0.019 %
+     - at least 30 %
+     - missed by 29.98 points
+
+The margin is the distance to the limit as a share of the limit. dc_output at
+ss_cold has the least, 13.6 %. The dc run there had not settled to our goal of
+0.5 points in its 990 cycles, which the next section explains, and it rises
+from below, so the settled output is higher.
+
+Settling of the dc run at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dc run at ss_cold moved 1.787 mV and 0.644 points of PCE over its last
+window, against our settling goals of 2 mV and 0.5 points. signoff passed the
+goals all the same, because a goal on a row without a limit reads the row's
+figure at its first corner, tt (0.054 mV and 0.125 points), and not the
+greatest over the corners as signoff/rectifier.toml and the design review
+assumed. So the goals have held only tt since they were written. That is our
+configuration's fault and not signoff's. We list it in signoff/pending under
+alevolt:dc_settling until the goals bound every corner and the cell meets them.
+
+Specification at the starting size
+----------------------------------
 
 Run: ``taskset -c 2-5 signoff run signoff/rectifier.toml`` at commit 6df9ed0 on
 2026-12-25, on the extracted cell with the mended coupling stacks. Its spec

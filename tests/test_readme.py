@@ -51,4 +51,4 @@ def test_clamp_figures_stand_where_the_design_review_says():
     review = " ".join((ROOT / "doc" / "design_review.rst").read_text().split())
     assert "The README says so in the paragraph below its port table" in review
     after_ports = README.read_text().split("| vss |", 1)[1].split("\n\n")[1]
-    assert "clamp" in after_ports and "1.447 V" in after_ports and "30.4 uA" in after_ports
+    assert "clamp" in after_ports and "1.458 V" in after_ports and "35.1 uA" in after_ports

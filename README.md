@@ -19,8 +19,13 @@ n-well. Smoothing MIM capacitors hold o1, o2 and out.
 | vss | ground | ground and substrate tie on Metal4 |
 
 Nothing in the cell limits out, so the user has to clamp it. At ff_hot with the full drive, out rises to
-1.447 V with no load, and a clamp that holds it at 1.2 V has to take 30.4 uA. These figures come from
-`scripts/output_clamp.py` at commit 9c8b898 on 2026-12-25.
+1.458 V with no load, and a clamp that holds it at 1.2 V has to take 35.1 uA. These figures come from
+`scripts/output_clamp.py` on the sized cell at commit 4737424, on 2026-12-25.
+
+The cell is the point that `alevolt size` found (doc/sizing.rst), 24408 um2 in area. At tt its
+differential input is 7.01 kOhm in parallel with 291 fF at the full drive and 82.9 kOhm in parallel with
+266 fF at half drive, from `scripts/input_impedance.py` at the same commit. doc/results.rst gives every
+row of the specification at every corner.
 
 ## Getting started
 
