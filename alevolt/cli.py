@@ -88,10 +88,23 @@ def size(arguments: argparse.Namespace) -> int:
 
     from . import sample, synthesis
     from .characterise import DeviceTableError
-    out = Path(arguments.out)
+    if arguments.plain and not arguments.against:
+        return fail(ValueError("--plain needs --against, the log of the combined loop to reach"))
+    if not arguments.plain and not arguments.out:
+        return fail(ValueError("give --out, the design point to write"))
+    out = Path(arguments.out or f"build/size/plain_seed{arguments.seed}.toml")
     log = Path(arguments.resume or arguments.log or f"build/size/{out.stem}.csv")
     settings = synthesis.Settings(budget=arguments.budget, seed=arguments.seed)
     spice.ready(None)
+    if arguments.plain:
+        try:
+            with ProcessPoolExecutor(arguments.workers) as executor:
+                synthesis.size_plain(synthesis.rectifier_problem(), settings, executor, Path(arguments.work), log,
+                                     bool(arguments.resume), Path(arguments.against),
+                                     lambda line: print(line, flush=True))
+            return 0
+        except (synthesis.SizingError, DeviceTableError) as error:
+            return fail(error)
     command = " ".join(["alevolt", *sys.argv[1:]]) if sys.argv[1:2] == ["size"] else "alevolt size"
     first_line = f"Made by {command}, at commit {sample.commit()}, seed {arguments.seed}"
     try:
@@ -182,7 +195,11 @@ def main(argv: list[str] | None = None) -> int:
     sizing.add_argument("--budget", type=int, default=120, help="simulated points at most (default 120)")
     sizing.add_argument("--seed", type=int, default=1, help="seed of every random draw (default 1)")
     sizing.add_argument("--workers", type=int, default=2, help="runs at a time, one core each (default 2)")
-    sizing.add_argument("--out", required=True, help="design point to write, such as designs/NAME.toml")
+    sizing.add_argument("--out", help="design point to write, such as designs/NAME.toml")
+    sizing.add_argument("--plain", action="store_true",
+                        help="run plain differential evolution on simulated costs until it reaches the result of the "
+                             "combined loop's log given by --against, or ten times its runs")
+    sizing.add_argument("--against", default=None, metavar="LOG", help="log of the combined loop, for --plain")
     sizing.add_argument("--log", default=None, help="CSV log of every evaluation (default build/size/NAME.csv)")
     sizing.add_argument("--resume", default=None, metavar="LOG",
                         help="continue the run of this log, taking its simulated points from it")

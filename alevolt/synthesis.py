@@ -7,7 +7,7 @@ import json
 import math
 import os
 from concurrent.futures import Executor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Callable
 
@@ -173,6 +173,7 @@ class Settings:
     smallest_step: float = 0.005
     mutation: float = 0.7
     crossover: float = 0.7
+    plain: bool = False
 
     @property
     def start(self) -> int:
@@ -183,6 +184,60 @@ class Settings:
         return max(4, self.budget // 10)
 
 
+# Plain differential evolution stops within this share of the combined loop's area, or at this many
+# times its runs, and runs at most this many generations.
+PLAIN_AREA_SHARE = 0.02
+PLAIN_RUNS = 10
+PLAIN_GENERATIONS = 100000
+
+
+class StopSearch(Exception):
+    pass
+
+
+@dataclass
+class Plain:
+    area: float
+    runs: int
+    reached: int | None = None
+    runs_spent: int = 0
+    batches: list[int] = field(default_factory=list)
+    batch_starts: list[int] = field(default_factory=list)
+
+    def close_enough(self, evaluation: Evaluation) -> bool:
+        return evaluation.verified and evaluation.feasible and \
+            evaluation.figures["area"] <= (1 + PLAIN_AREA_SHARE) * self.area
+
+    @property
+    def limit(self) -> int:
+        return PLAIN_RUNS * self.runs
+
+    def ratio(self) -> str:
+        return ratio(self.reached, self.runs)
+
+
+def ratio(plain: int | None, combined: int) -> str:
+    """Runs of plain differential evolution over those of the combined loop, or more than 10 if it never got there."""
+    if combined <= 0:
+        raise SizingError("the combined loop made no runs")
+    if plain is None:
+        return f"more than {PLAIN_RUNS}"
+    return f"{plain / combined:.2f}"
+
+
+def reference(path: Path) -> tuple[float, int]:
+    """The area of the best feasible point of a combined loop's log and all the runs it made."""
+    rows = read_log(path)
+    if rows and "plain" in path.read_text().splitlines()[0]:
+        raise SizingError(f"{path} is the log of plain differential evolution, not of the combined loop")
+    areas = [json.loads(row["figures"]).get("area") for row in rows
+             if row["stage"] == "incumbent" and row["feasible"] == "1"]
+    if not areas or None in areas:
+        raise SizingError(f"{path} holds no feasible point that ran the incumbent's decks")
+    runs = sum(sum(json.loads(row["runs"]).values()) for row in rows)
+    return min(areas), runs
+
+
 class Log:
     """Every evaluation as it is made, one row a line. A resumed run must make the logged rows again in
     order, and takes the simulated ones from the log."""
@@ -190,7 +245,8 @@ class Log:
 
     def __init__(self, path: Path, settings: Settings, resume: bool = False):
         self.path = path
-        self.header = [f"# alevolt size log, seed {settings.seed}, budget {settings.budget}"]
+        self.header = [f"# alevolt size log, seed {settings.seed}, budget {settings.budget}"
+                       + (", plain differential evolution" if settings.plain else "")]
         self.recorded: list[dict[str, str]] = []
         if resume:
             self.recorded = read_log(path, self.header[0])
@@ -501,6 +557,34 @@ class Sizing:
             base = accepted(pattern, moved) or moved
             self.report("finish")
 
+    def plain(self, area: float, runs: int) -> Plain:
+        """Differential evolution on simulated costs alone, from a hypercube of the population's size, until a
+        feasible point lies within 2 % of `area` or the runs reach ten times `runs`."""
+        result = Plain(area, runs)
+
+        def evaluate(_, population) -> list[float]:
+            if result.reached is not None or sum(self.runs().values()) >= result.limit:
+                raise StopSearch
+            points = [snap(member) for member in population]
+            result.batch_starts.append(len(self.evaluations))
+            self.simulate(points, "plain")
+            result.batches.append(sum(self.runs().values()))
+            if any(result.close_enough(evaluation) for evaluation in self.cache.values()):
+                result.reached = result.batches[-1]
+            return [self.cache[key(values)].cost for values in points]
+
+        start = qmc.LatinHypercube(d=len(NAMES), seed=np.random.default_rng(self.settings.seed)).random(
+            self.settings.population)
+        try:
+            differential_evolution(lambda member: 0.0, [(0, 1)] * len(NAMES), init=start, maxiter=PLAIN_GENERATIONS,
+                                   seed=np.random.default_rng(self.settings.seed), mutation=self.settings.mutation,
+                                   recombination=self.settings.crossover, polish=False, tol=0, atol=0,
+                                   updating="deferred", workers=evaluate, callback=lambda *_, **__: self.report("plain"))
+        except StopSearch:
+            pass
+        result.runs_spent = sum(self.runs().values())
+        return result
+
     def run(self) -> Evaluation:
         self.start()
         self.rounds()
@@ -727,3 +811,21 @@ def size(problem: Problem, settings: Settings, executor: Executor, work: Path, l
         plot(log, plotted)
         progress(f"wrote {plotted}")
     return 0
+
+
+def size_plain(problem: Problem, settings: Settings, executor: Executor, work: Path, log: Path, resume: bool,
+               against: Path, progress: Callable[[str], None] = print) -> Plain:
+    """Plain differential evolution against the result of a combined loop's log."""
+    area, runs = reference(against)
+    settings = replace(settings, plain=True, budget=PLAIN_RUNS * runs)
+    sizing = Sizing(problem, executor, work, Log(log, settings, resume), settings, progress)
+    found = sizing.plain(area, runs)
+    progress(f"{len(sizing.evaluations)} evaluations, {sizing.candidates} simulated points")
+    progress("runs: " + ", ".join(f"{deck} {count}" for deck, count in sizing.runs().items()))
+    if found.reached is None:
+        progress(f"no feasible point within 2 % of {area:.0f} um2 in {found.runs_spent} runs, "
+                 f"{PLAIN_RUNS} times the combined loop's {runs}: ratio {found.ratio()}")
+    else:
+        progress(f"a feasible point within 2 % of {area:.0f} um2 after {found.reached} runs, against the combined "
+                 f"loop's {runs}: ratio {found.ratio()}")
+    return found

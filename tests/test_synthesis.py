@@ -322,3 +322,70 @@ def test_numpy_figures_give_a_readable_log(tmp_path):
     log.record(Evaluation(0, "model", "model", evaluation({}).values, figures))
     rows = synthesis.read_log(tmp_path / "log.csv")
     assert float(rows[0]["cost"]) == pytest.approx(20000 / synthesis.AREA_TARGET - 1)
+
+
+def plain_run(tmp_path, area, runs, name="plain.csv"):
+    settings = Settings(budget=10 * runs, seed=3, plain=True)
+    log = synthesis.Log(tmp_path / name, settings)
+    with ThreadPoolExecutor(2) as executor:
+        sizing = Sizing(Stub().problem(), executor, tmp_path / "runs", log, settings, lambda line: None)
+        return sizing, sizing.plain(area, runs)
+
+
+def test_plain_evolution_stops_at_the_first_feasible_point_within_two_percent(tmp_path):
+    sizing, found = plain_run(tmp_path, area=22000.0, runs=1000)
+    assert found.reached is not None and found.runs_spent == found.reached == found.batches[-1]
+    close = [evaluation for evaluation in sizing.cache.values() if found.close_enough(evaluation)]
+    assert close and all(evaluation.index >= found.batch_starts[-1] for evaluation in close)
+
+
+def test_plain_evolution_stops_at_ten_times_the_runs():
+    found = synthesis.Plain(area=1000.0, runs=30)
+    assert found.limit == 300
+
+
+def test_plain_evolution_that_never_gets_there_stops_after_the_batch_that_passes_the_limit(tmp_path):
+    _, found = plain_run(tmp_path, area=1000.0, runs=30)
+    assert found.reached is None and found.ratio() == "more than 10"
+    assert found.batches[-2] < 300 <= found.batches[-1] == found.runs_spent
+
+
+def test_a_point_just_past_two_percent_does_not_count():
+    found = synthesis.Plain(area=20000.0, runs=100)
+    inside = evaluation({**passing(), "area": 20400.0})
+    past = evaluation({**passing(), "area": 20401.0})
+    assert found.close_enough(inside) and not found.close_enough(past)
+    assert not found.close_enough(evaluation({**passing(), "area": 20000.0, "idis_tt": 95.0}))
+
+
+def test_ratio_of_unequal_counts_in_both_orders():
+    assert synthesis.ratio(300, 100) == "3.00"
+    assert synthesis.ratio(100, 300) == "0.33"
+    assert synthesis.ratio(None, 100) == "more than 10"
+    with pytest.raises(synthesis.SizingError):
+        synthesis.ratio(10, 0)
+
+
+def test_the_reference_is_the_least_feasible_area_and_every_run_of_the_log(tmp_path):
+    sizing, best = sized(Stub(), tmp_path)
+    area, runs = synthesis.reference(tmp_path / "log.csv")
+    assert area == pytest.approx(best.figures["area"])
+    assert runs == sum(sizing.runs().values())
+
+
+def test_a_missing_garbled_plain_or_infeasible_reference_log_fails(tmp_path):
+    with pytest.raises(synthesis.SizingError, match="no sizing log"):
+        synthesis.reference(tmp_path / "missing.csv")
+    sized(Stub(), tmp_path)
+    lines = (tmp_path / "log.csv").read_text().splitlines()
+    (tmp_path / "garbled.csv").write_text("\n".join([*lines[:4], lines[4][:40]]) + "\n")
+    with pytest.raises(synthesis.SizingError, match="row 2"):
+        synthesis.reference(tmp_path / "garbled.csv")
+    plain_run(tmp_path, area=1000.0, runs=10, name="plain.csv")
+    with pytest.raises(synthesis.SizingError, match="plain"):
+        synthesis.reference(tmp_path / "plain.csv")
+    with ThreadPoolExecutor(2) as executor:
+        synthesis.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs",
+                       tmp_path / "short.csv", False, tmp_path / "short.toml", "made by a test", None, lambda line: None)
+    with pytest.raises(synthesis.SizingError, match="no feasible point"):
+        synthesis.reference(tmp_path / "short.csv")
