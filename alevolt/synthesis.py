@@ -118,7 +118,8 @@ class Evaluation:
     figures: dict[str, float]
     reasons: tuple[str, ...] = ()
     runs: dict[str, int] = field(default_factory=dict)
-    verified: bool = False
+    # the point has also run the incumbent's own decks
+    complete: bool = False
 
     @property
     def key(self) -> tuple:
@@ -126,7 +127,7 @@ class Evaluation:
 
     @property
     def required(self) -> tuple[str, ...]:
-        return CANDIDATE_FIGURES + (INCUMBENT_FIGURES if self.verified else ())
+        return CANDIDATE_FIGURES + (INCUMBENT_FIGURES if self.complete else ())
 
     @property
     def shortfall(self) -> float:
@@ -205,7 +206,7 @@ class Plain:
     batch_starts: list[int] = field(default_factory=list)
 
     def close_enough(self, evaluation: Evaluation) -> bool:
-        return evaluation.verified and evaluation.feasible and \
+        return evaluation.complete and evaluation.feasible and \
             evaluation.figures["area"] <= (1 + PLAIN_AREA_SHARE) * self.area
 
     @property
@@ -241,7 +242,7 @@ def reference(path: Path) -> tuple[float, int]:
 class Log:
     """Every evaluation as it is made, one row a line. A resumed run must make the logged rows again in
     order, and takes the simulated ones from the log."""
-    COLUMNS = ("index", "stage", "source", "cost", "feasible", *NAMES, "figures", "reasons", "runs", "verified")
+    COLUMNS = ("index", "stage", "source", "cost", "feasible", *NAMES, "figures", "reasons", "runs", "complete")
 
     def __init__(self, path: Path, settings: Settings, resume: bool = False):
         self.path = path
@@ -259,7 +260,7 @@ class Log:
                "cost": repr(float(evaluation.cost)), "feasible": str(int(evaluation.feasible)),
                **{name: repr(evaluation.values[name]) for name in NAMES},
                "figures": json.dumps(evaluation.figures), "reasons": "; ".join(evaluation.reasons),
-               "runs": json.dumps(evaluation.runs), "verified": str(int(evaluation.verified))}
+               "runs": json.dumps(evaluation.runs), "complete": str(int(evaluation.complete))}
         if evaluation.index < len(self.recorded):
             logged = self.recorded[evaluation.index]
             if any(logged[name] != row[name] for name in ("stage", "source", *NAMES)):
@@ -377,7 +378,7 @@ class Sizing:
         """Run the incumbent's own decks whenever the best simulated point changes, until the best has run them."""
         while True:
             best = min(self.cache.values(), key=Evaluation.rank)
-            if best.verified:
+            if best.complete:
                 self.incumbent = best
                 return
             index = len(self.evaluations)
@@ -396,9 +397,9 @@ class Sizing:
             best.figures.update(outcome.figures)
             best.figures.update(self.problem.derive(best.values, best.figures))
             best.reasons = tuple(dict.fromkeys((*best.reasons, *outcome.reasons)))
-            best.verified = True
+            best.complete = True
             self.add(Evaluation(index, "incumbent", "simulated", best.values, dict(best.figures), best.reasons,
-                                outcome.runs, verified=True))
+                                outcome.runs, complete=True))
 
     def report(self, stage: str) -> None:
         self.generation += 1
@@ -589,7 +590,7 @@ class Sizing:
         self.start()
         self.rounds()
         self.finish()
-        feasible = [evaluation for evaluation in self.cache.values() if evaluation.verified and evaluation.feasible]
+        feasible = [evaluation for evaluation in self.cache.values() if evaluation.complete and evaluation.feasible]
         if not feasible:
             best = self.incumbent
             raise NoFeasiblePoint(f"no simulated point is feasible; the best, {describe(best.values)}, falls short "

@@ -88,12 +88,12 @@ def sized(stub, tmp_path, settings=SETTINGS, resume=False, lines=None, name="log
             return sizing, None
 
 
-def evaluation(figures, verified=True, reasons=()):
+def evaluation(figures, complete=True, reasons=()):
     values = design.from_mapping({"cell": "rectifier3", "parameters": {
         "finger_width": 1.0, "fingers": 10, "pmos_offset": 10, "length": 0.3, "length_ratio": 1.0,
         "coupling_side": 40.0, "smoothing_side": 25.0}})
     values = {name: getattr(values, name) for name in design.PARAMETERS}
-    return Evaluation(0, "test", "simulated", values, figures, reasons, verified=verified)
+    return Evaluation(0, "test", "simulated", values, figures, reasons, complete=complete)
 
 
 def passing():
@@ -128,7 +128,7 @@ def test_a_missing_figure_or_a_failed_run_is_infeasible():
     del figures["idis_tt"]
     assert not evaluation(figures).feasible
     assert not evaluation(passing(), reasons=("leak_tt failed: ngspice error",)).feasible
-    assert evaluation(passing(), verified=False).feasible
+    assert evaluation(passing(), complete=False).feasible
 
 
 def test_feasible_ranks_before_smaller_infeasible_in_both_orders():
@@ -154,7 +154,7 @@ def test_smaller_shortfall_then_smaller_area_then_higher_half_pce_rank_first_in_
 
 def test_the_loop_returns_a_feasible_simulated_point(tmp_path):
     sizing, best = sized(Stub(), tmp_path)
-    assert best is not None and best.feasible and best.verified and best.source == "simulated"
+    assert best is not None and best.feasible and best.complete and best.source == "simulated"
     assert best.figures["dc_tt_vout"] >= synthesis.VOUT_TARGET
     assert best.figures["area"] < 25000
 
@@ -176,9 +176,9 @@ def test_counts_hold_and_most_evaluations_are_on_the_model(tmp_path):
     sizing, best = sized(Stub(), tmp_path, lines=lines)
     assert sizing.candidates <= SETTINGS.budget
     assert sizing.model_share() >= 0.75
-    verified = sum(evaluation.verified for evaluation in sizing.cache.values())
-    assert sizing.runs() == {"dc": 3 * sizing.candidates, "held": 3 * sizing.candidates, "leak": 2 * verified,
-                             "mismatch": synthesis.SAMPLES * verified, "rise": 3 * verified}
+    complete = sum(evaluation.complete for evaluation in sizing.cache.values())
+    assert sizing.runs() == {"dc": 3 * sizing.candidates, "held": 3 * sizing.candidates, "leak": 2 * complete,
+                             "mismatch": synthesis.SAMPLES * complete, "rise": 3 * complete}
     assert any(line.startswith("generation ") for line in lines)
 
 

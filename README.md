@@ -73,6 +73,11 @@ every deck at the end. It writes every evaluation to `build/size/NAME.csv` as it
 build/size/NAME.csv` continues an interrupted run to the same result, and plots the cost against the
 evaluations beside it. It exits with 1 when no simulated point is feasible.
 
+`alevolt size --plain --against build/size/NAME.csv --seed S` runs plain differential evolution on
+simulated costs, with the same box, population, ranking and targets, until it finds a feasible point within
+2 % of the area that the combined loop of that log reached, or until it has spent ten times that loop's
+ngspice runs. It prints the ratio of the two runs' counts, which doc/sizing.rst compares.
+
 The loop hands its runs to a `concurrent.futures` executor, a local process pool of `--workers`
 processes, each with one ngspice thread and its own run folder. A `dask.distributed` client offers the
 same interface and would spread the runs over a cluster. That is planned and not built.
