@@ -147,7 +147,7 @@ command with ``--resume build/size/rectifier3_sized.csv`` at d266920. The resume
 run fitted and searched the model again, took every simulated point from the
 log without simulating it, matched every logged row, and wrote
 designs/rectifier3_sized.toml and the plot below in 10 min 18 s. Its log ends
-byte for byte as the mended log of the first run did. Commit c0e8b41 later
+byte for byte as the mended log of the first run did. Commit 34f32bf later
 renamed the log's last column from "verified" to "complete", and we renamed it
 in this log's column line to match.
 
