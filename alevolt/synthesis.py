@@ -305,7 +305,8 @@ def read_log(path: Path, header: str | None = None) -> list[dict[str, str]]:
                 raise ValueError
             for name in ("figures", "runs"):
                 json.loads(row[name])
-            [float(row[name]) for name in (*NAMES, "cost")]
+            for name in (*NAMES, "cost"):
+                float(row[name])
         except ValueError:
             raise SizingError(f"{path}: row {number} cannot be read") from None
         recorded.append(row)

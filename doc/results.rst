@@ -136,6 +136,125 @@ assumed. So the goals have held only tt since they were written. That is our
 configuration's fault and not signoff's. We list it in signoff/pending under
 alevolt:dc_settling until the goals bound every corner and the cell meets them.
 
+The same dc run at ss_cold, 2970 cycles long, settled with moves of 0.001 mV
+and 0.113 points, at 1.1429 V and 68.42 % (``taskset -c 0-3 .venv/bin/python
+scripts/settled_runs.py 4`` at commit 4737424 on 2026-12-25). The settled
+margin of dc_output at ss_cold is therefore 14.3 %, and sign-off's 990-cycle
+figure reads 6.6 mV and 2.0 points low.
+
+The stretch row
+~~~~~~~~~~~~~~~
+
+PCE at half drive gates nothing, but a cell that harvests at half the drive
+is worth much to our tag chips. At half drive the switches see at most 0.3 V
+between gate and source, and the output climbs from 0 V for microseconds. The
+same run of scripts/settled_runs.py ran the half bench at each corner for 2970
+and 5940 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sign-off, 990 cycles
+     - 2970 cycles
+     - 5940 cycles
+     - move of vout in the last window at 5940 cycles
+   * - tt
+     - 2.06 %
+     - 3.68 %
+     - 5.25 %
+     - 0.081 mV
+   * - ss_cold
+     - 0.019 %
+     - 0.03 %
+     - 0.04 %
+     - 0.001 mV
+   * - ff_hot
+     - 21.5 %
+     - 36.2 %
+     - 38.0 %
+     - 0.013 mV
+
+Every one of these runs meets our settling rule of 2 mV and 0.5 points, yet
+PCE at tt still rose from 3.68 to 5.25 % between 2970 and 5940 cycles, so
+at tt and ss_cold the rule does not prove a settled run at half drive. Only
+ff_hot has converged, at 38.0 %, above the row's 30 %. At tt the row is missed
+by at least 24.7 points, and we have made no attempt to meet it there yet. The
+isolated p-well option, which the plan names for the stretch row, is not built, since
+the substrate version meets every binding row.
+
+Magic's netlist against the loop's estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop judged the cell on the estimate netlist (doc/sizing.rst), and
+sign-off on Magic's extraction with capacitance only. The loop's dc runs at
+ss_cold come from its run of 2970 cycles, since the 990-cycle run had not
+settled there, while sign-off's come from 990 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, estimate and Magic
+     - ss_cold, estimate and Magic
+     - ff_hot, estimate and Magic
+   * - vout (V)
+     - 1.3585, 1.3659
+     - 1.1298, 1.1363
+     - 1.3584, 1.3654
+   * - PCE (%)
+     - 69.5, 72.7
+     - 64.6, 66.4
+     - 51.7, 53.6
+   * - t90 (us)
+     - 4.07, 3.98
+     - 8.45, 8.29
+     - 2.20, 2.15
+   * - discharge at 27 C (nA)
+     - 2.10, 2.08
+     -
+     - 13.5, 10.0
+   * - least vout of the 8 samples at tt (V)
+     - 1.3581, 1.3655
+     -
+     -
+
+The estimate reads vout 6.5 to 7.4 mV and PCE 1.8 to 3.2 points below
+Magic's netlist at every corner, on the safe side, as the plan expected. Its
+discharge at ff_hot is 34 % higher.
+
+``make check-parasitics`` at commit 4737424 on 2026-12-25 kept every net
+within its bound. The largest error was -8.57 fF on rfp and rfn (-12.1 %,
+bound 14.23 fF), and the switching nets read 1.8 to 7.5 % high. Its dc run at
+tt on the estimate read 1.3585 V and 69.52 %, against 1.3591 V and 69.86 % on
+Magic's netlist with wire resistance.
+
+``make check-benches`` at the same commit passed every second simulation.
+The dc point at 10 ps agreed within 0.13 points and 0.06 mV, PCE from the
+waveform within 0.12 points, t90 at ss_cold from the quasi-static load line
+within 2.0 %, and the drive-off holds settled at 1.015 nA at tt and 5.377 nA
+at ff_hot, equal to their operating points and below idis.
+
+Ports and clamp
+~~~~~~~~~~~~~~~
+
+``scripts/input_impedance.py`` and ``scripts/output_clamp.py`` at commit
+4737424 on 2026-12-25, on signoff's extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt unless named
+     - value
+   * - input at full drive, parallel R and C
+     - 7.01 kOhm, 291 fF
+   * - input at half drive, parallel R and C
+     - 82.9 kOhm, 266 fF
+   * - unloaded vout at ff_hot
+     - 1.458 V
+   * - current into a 1.2 V clamp at ff_hot
+     - 35.1 uA
+
 Specification at the starting size
 ----------------------------------
 
