@@ -239,6 +239,24 @@ def reference(path: Path) -> tuple[float, int]:
     return min(areas), runs
 
 
+def progress(path: Path) -> list[tuple[int, float | None, float | None]]:
+    """After each simulated row of a log: the runs so far, and the least shortfall so far until a complete
+    feasible point exists, or the least area of such points after that."""
+    runs, shortfall, area, result = 0, None, None, []
+    for row in read_log(path):
+        if row["source"] != "simulated":
+            continue
+        runs += sum(json.loads(row["runs"]).values())
+        cost = float(row["cost"])
+        if cost > 0 and area is None:
+            shortfall = cost if shortfall is None else min(shortfall, cost)
+        if row["stage"] == "incumbent" and row["feasible"] == "1":
+            found = json.loads(row["figures"])["area"]
+            area, shortfall = (found if area is None else min(area, found)), None
+        result.append((runs, shortfall, area))
+    return result
+
+
 class Log:
     """Every evaluation as it is made, one row a line. A resumed run must make the logged rows again in
     order, and takes the simulated ones from the log."""

@@ -355,6 +355,6 @@ the first layout, and ran one NMOS threshold sweep.
        54 minutes as one more target. The rates come from the timed CI run
        at fd3ef57 (doc/sizing.rst).
      - tests/test_synthesis.py gives the first layout's predicted time within
-       1 % of the 39 min 18 s of that run. The timed 2-core CI run of the
-       sized cell, beside its predicted time, belongs to the sign-off of the
-       sized cell and is not made yet.
+       1 % of the 39 min 18 s of that run. A timed 2-core CI run of the sized
+       cell took 34 min 22 s against the 36.1 minutes that the loop predicted
+       (doc/results.rst).

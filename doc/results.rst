@@ -183,6 +183,17 @@ by at least 24.7 points, and we have made no attempt to meet it there yet. The
 isolated p-well option, which the plan names for the stretch row, is not built, since
 the substrate version meets every binding row.
 
+CI time
+~~~~~~~
+
+Run: ``taskset -c 4,7 .ci/run`` on a fresh clone of commit f115e3d with an
+empty HOME, on 2026-12-25, while sizing runs of ours used four other cores.
+It ended green in 34 min 22 s, with ``signoff run`` ending SIGNOFF PASS (the
+lock had nothing to compare in the clone) and its spec check taking 802 s.
+The loop predicted 36.1 minutes for the whole run from the estimate's rise
+times, and 36.0 minutes from sign-off's, with 787 s of spec check. The budget
+is 60 minutes on 2 cores.
+
 Magic's netlist against the loop's estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -269,3 +269,37 @@ incumbents only. Its wall time of 35 min 30 s on 6 cores is over the plan's
 15 minutes on 8 cores. The main process fits and searches the model on one
 core while the workers wait, and each incumbent waits for its rise runs. The
 overrun stands in signoff/pending under alevolt:sizing_time.
+
+Against plain differential evolution
+------------------------------------
+
+The claim of the paper is that a loop which spends most evaluations on a
+fitted model reaches the same design with far fewer simulations than an
+optimiser with the simulator in the loop. ``alevolt size --plain`` measures it
+for our loop. It runs ``scipy.optimize.differential_evolution`` on simulated
+costs alone, with the same box, seed, population of 14, ranking, targets,
+incumbent runs and executor, from a hypercube of 14 points. It stops at the
+first batch after which a complete feasible point lies within 2 % of the
+combined loop's area, or once its ngspice runs reach ten times those of the
+combined loop. The figure is the ratio of the two counts of ngspice runs.
+
+Seed 1
+~~~~~~
+
+Run: ``taskset -c 0-3 .venv/bin/alevolt size --plain --against
+build/size/rectifier3_sized.csv --seed 1 --workers 4 --work
+build/size/plain_runs_1`` at commit 8dfeb51 on 2026-12-25, 4 workers on 4
+cores, against the default run above (24408 um2, 953 runs).
+
+Plain differential evolution found a feasible point of 20338 um2 in its
+second generation, after 366 ngspice runs (dc 178, dc with out held 105,
+half 10, leak 10, mismatch samples 48, rise 15) and 42 simulated points, in
+10 min 35 s of wall time. The ratio is 0.38, so for this seed plain
+differential evolution needed fewer runs than the combined loop, and it found
+a smaller cell.
+
+Its point has finger_width 1.96 um, 7 fingers, pmos_offset 5, length
+0.28 um, length_ratio 1.19, coupling_side 43.6 um and smoothing_side
+22.22 um. On the estimate netlist it reads vout 1.103 V at ss_cold, just above
+the 1.10 V target, PCE 54.2 % at ff_hot, t90 7.66 us at ss_cold and a
+discharge of 9.06 nA at ff_hot. It has not been through sign-off.

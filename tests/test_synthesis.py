@@ -389,3 +389,15 @@ def test_a_missing_garbled_plain_or_infeasible_reference_log_fails(tmp_path):
                        tmp_path / "short.csv", False, tmp_path / "short.toml", "made by a test", None, lambda line: None)
     with pytest.raises(synthesis.SizingError, match="no feasible point"):
         synthesis.reference(tmp_path / "short.csv")
+
+
+def test_progress_gives_the_shortfall_until_the_first_feasible_point_and_then_the_area(tmp_path):
+    sizing, best = sized(Stub(), tmp_path)
+    steps = synthesis.progress(tmp_path / "log.csv")
+    area, runs = synthesis.reference(tmp_path / "log.csv")
+    assert steps[-1] == (runs, None, area)
+    first = next(number for number, (_, _, found) in enumerate(steps) if found is not None)
+    assert all(shortfall is None for _, shortfall, _ in steps[first:])
+    assert [found for _, _, found in steps[first:]] == sorted((found for _, _, found in steps[first:]), reverse=True)
+    with pytest.raises(synthesis.SizingError, match="no sizing log"):
+        synthesis.progress(tmp_path / "missing.csv")
