@@ -148,7 +148,7 @@ run fitted and searched the model again, took every simulated point from the
 log without simulating it, matched every logged row, and wrote
 designs/rectifier3_sized.toml and the plot below in 10 min 18 s. Its log ends
 byte for byte as the mended log of the first run did. Commit 34f32bf later
-renamed the log's last column from "verified" to "complete", and we renamed it
+renamed the log's last column to "complete", and we renamed it
 in this log's column line to match.
 
 .. list-table::
