@@ -129,3 +129,18 @@ def test_bench_prints_the_time_against_its_budget(kit):
 def test_bench_budget_is_the_one_in_the_results():
     text = (ROOT / "doc" / "results.rst").read_text()
     assert "budget of 10 ms for one template evaluation" in " ".join(text.split())
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--plain"], "--plain needs --against"),
+    ([], "give --out"),
+])
+def test_size_refuses_missing_arguments_in_one_line(arguments: list[str], message: str):
+    done = command([sys.executable, "-m", "alevolt", "size", *arguments])
+    one_line_failure(done, message)
+
+
+def test_size_refuses_a_missing_reference_log_in_one_line(tmp_path: Path, kit):
+    done = command([sys.executable, "-m", "alevolt", "size", "--plain", "--against", str(tmp_path / "missing.csv"),
+                    "--log", str(tmp_path / "plain.csv"), "--work", str(tmp_path / "runs")])
+    one_line_failure(done, "no sizing log at")
