@@ -96,22 +96,20 @@ def size(arguments: argparse.Namespace) -> int:
     log = Path(arguments.resume or arguments.log or f"build/size/{out.stem}.csv")
     settings = synthesis.Settings(budget=arguments.budget, seed=arguments.seed)
     spice.ready(None)
-    if arguments.plain:
-        try:
-            with ProcessPoolExecutor(arguments.workers) as executor:
-                synthesis.size_plain(synthesis.rectifier_problem(), settings, executor, Path(arguments.work), log,
-                                     bool(arguments.resume), Path(arguments.against),
-                                     lambda line: print(line, flush=True))
-            return 0
-        except (synthesis.SizingError, DeviceTableError) as error:
-            return fail(error)
     command = " ".join(["alevolt", *sys.argv[1:]]) if sys.argv[1:2] == ["size"] else "alevolt size"
     first_line = f"Made by {command}, at commit {sample.commit()}, seed {arguments.seed}"
+
+    def progress(line: str) -> None:
+        print(line, flush=True)
+
     try:
         with ProcessPoolExecutor(arguments.workers) as executor:
+            if arguments.plain:
+                synthesis.size_plain(synthesis.rectifier_problem(), settings, executor, Path(arguments.work), log,
+                                     bool(arguments.resume), Path(arguments.against), progress)
+                return 0
             return synthesis.size(synthesis.rectifier_problem(), settings, executor, Path(arguments.work), log,
-                                  bool(arguments.resume), out, first_line, log.with_suffix(".png"),
-                                  lambda line: print(line, flush=True))
+                                  bool(arguments.resume), out, first_line, log.with_suffix(".png"), progress)
     except (synthesis.SizingError, DeviceTableError) as error:
         return fail(error)
 

@@ -366,8 +366,7 @@ class Sizing:
         return evaluation
 
     def predicted(self, stage: str, values: dict, predict: Callable[[dict], dict]) -> Evaluation:
-        figures = {**predict(values)}
-        return self.add(Evaluation(len(self.evaluations), stage, "model", values, figures))
+        return self.add(Evaluation(len(self.evaluations), stage, "model", values, predict(values)))
 
     def simulate(self, points: list[dict], stage: str) -> list[Evaluation]:
         """Simulate each point not yet in the cache, in the order given, and keep the incumbent current."""
@@ -378,13 +377,12 @@ class Sizing:
                 fresh.append(values)
         fresh = fresh[:self.settings.budget - self.candidates]
         indices = range(len(self.evaluations), len(self.evaluations) + len(fresh))
-        pending = {}
-        for index, values in zip(indices, fresh):
-            if self.log.logged_outcome(index, values) is None:
-                pending[index] = self.executor.submit(self.problem.candidate, f"point_{index}", values, self.work)
+        logged = {index: self.log.logged_outcome(index, values) for index, values in zip(indices, fresh)}
+        pending = {index: self.executor.submit(self.problem.candidate, f"point_{index}", values, self.work)
+                   for index, values in zip(indices, fresh) if logged[index] is None}
         result = []
         for index, values in zip(indices, fresh):
-            outcome = self.log.logged_outcome(index, values) or pending[index].result()
+            outcome = logged[index] or pending[index].result()
             figures = {**outcome.figures, **self.problem.derive(values, outcome.figures)}
             evaluation = self.add(Evaluation(index, stage, "simulated", values, figures, outcome.reasons,
                                              outcome.runs))
