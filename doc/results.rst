@@ -178,10 +178,96 @@ and 5940 cycles.
 Every one of these runs meets our settling rule of 2 mV and 0.5 points, yet
 PCE at tt still rose from 3.68 to 5.25 % between 2970 and 5940 cycles, so
 at tt and ss_cold the rule does not prove a settled run at half drive. Only
-ff_hot has converged, at 38.0 %, above the row's 30 %. At tt the row is missed
-by at least 24.7 points, and we have made no attempt to meet it there yet. The
-isolated p-well option, which the plan names for the stretch row, is not built, since
-the substrate version meets every binding row.
+ff_hot has converged, at 38.0 %, above the row's 30 %.
+
+Attempts at tt
+^^^^^^^^^^^^^^
+
+To find what could lift the row at tt, we ran the half bench on the estimate
+netlist of the sized cell and of six variants. Each ran for 59400 cycles from
+0 V and again from the ideal ceiling of 0.9 V, and where both runs end at the
+same output the figure is settled, whatever its last window says. The dc
+bench at full drive and tt shows what each variant costs on the binding rows.
+The two bulk variants change only the bulk terminals in the netlist and draw
+no well, so they leave out the wells' junction capacitance and leakage and
+can only read high.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 2-7 .venv/bin/python
+scripts/half_drive_study.py 6`` at commit 667c15e on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - half drive, from 0 V
+     - half drive, from 0.9 V
+     - settled vout
+     - PCE at full drive
+   * - sized cell
+     - 4.01 %
+     - 4.01 %
+     - 51.9 mV
+     - 69.5 %
+   * - 6 fingers
+     - 3.28 %
+     - 3.28 %
+     - 36.1 mV
+     - 69.9 %
+   * - 24 fingers
+     - 3.60 %
+     - 3.60 %
+     - 66.5 mV
+     - 61.8 %
+   * - coupling MIM side 75 um
+     - 5.30 %
+     - 5.30 %
+     - 66.8 mV
+     - 65.5 %
+   * - length 1.0 um, ratio 1.0
+     - 0.92 %
+     - 0.92 %
+     - 27.5 mV
+     - 47.5 %
+   * - NMOS bulk on the stage input
+     - 4.04 %
+     - 4.04 %
+     - 52.3 mV
+     - 62.6 %
+   * - every bulk on its own gate
+     - 4.73 %
+     - 5.01 %
+     - 63.4 to 65.1 mV
+     - 50.4 %
+
+The full-drive runs of the 75 um coupling MIM and the 1.0 um channel moved
+2.1 and 3.4 mV in their last window, more than our 2 mV, so those two figures
+read low.
+
+The sized cell settles at 51.9 mV, while 30 % of its 0.67 uW input would
+need 0.14 V across 100 kOhm. No variant comes within 24 points of the row.
+Width moves the figure by less than a point either way, because the input
+power grows with it. The larger coupling MIM gives the best figure, 5.30 %,
+and costs 4 points at full drive. A channel of 1.0 um lowers the NMOS
+threshold by about 70 mV in the device table but divides the current by the
+length, and gives 0.92 %. The NMOS bulk on the stage input is what the
+isolated p-well option would draw. It gives 4.04 %, because at half drive
+every stage input sits within 52 mV of ground and there is no body effect to
+remove, and it costs 6.9 points at full drive. Every bulk on its own gate,
+which would need an isolated well for every device, gives at most 5.01 % and
+costs 19 points at full drive. We have not traced where the full-drive power
+of the two bulk variants goes.
+
+At half drive the switches see at most 0.3 V of gate drive against
+thresholds of about 0.32 V (NMOS at 0.30 um) and 0.39 V (PMOS at 0.34 um) in
+the device table, so they stay in weak inversion through the whole cycle.
+Within the template's parameters and the bulk connections that we tried, no
+lever moved the row by more than 1.3 points, and we hold it out of reach for
+this topology at this drive and load. It stays unmet in signoff/pending with
+its best figure. The isolated p-well option is not built, because the one
+variant it would draw gave no gain at half drive and lost PCE at full drive.
+On Magic's netlist the 5940-cycle run at tt had already reached 5.25 % and
+was still rising, so the estimate reads low at half drive. We compare the
+variants with each other here and not with sign-off.
 
 CI time
 ~~~~~~~

@@ -254,7 +254,10 @@ Its figures on the estimate netlist, from the runs of the loop:
 The load line gives t90 8.23 us at ss_cold, against 8.45 us from the rise
 deck. The area is 24408 um2 against the target of 36000 um2, and the predicted
 time of a 2-core CI run is 36.1 minutes against 54. PCE at half drive is only
-2.43 % at tt, against the stretch row's 30 %, from a settled run.
+2.43 % at tt, against the stretch row's 30 %, from a run that met our settling
+rule. That rule does not prove a settled run at half drive, and the same cell
+settles at 4.01 % on the estimate netlist after 59400 cycles (Results, "The
+stretch row").
 
 One point the finish tried, the same but with ``length_ratio`` 1.05, drew
 650 nA from out at ff_hot in the leak deck, against 13.5 nA at 1.15, so the
