@@ -247,9 +247,9 @@ The sized cell settles at 51.9 mV, while 30 % of its 0.67 uW input would
 need 0.14 V across 100 kOhm. No variant comes within 24 points of the row.
 Width moves the figure by less than a point either way, because the input
 power grows with it. The larger coupling MIM gives the best figure, 5.30 %,
-and reads 4 points lower at full drive from a run that had not settled. A channel of 1.0 um lowers the NMOS
-threshold by about 70 mV in the device table but divides the current by the
-length, and gives 0.92 %. The NMOS bulk on the stage input is what the
+and reads 4 points lower at full drive from a run that had not settled. A
+channel of 1.0 um lowers the NMOS threshold by about 70 mV in the device
+table but divides the current by the length, and gives 0.92 %. The NMOS bulk on the stage input is what the
 isolated p-well option would draw. It gives 4.04 %, because at half drive
 every stage input sits within 52 mV of ground and there is no body effect to
 remove, and it costs 6.9 points at full drive. Every bulk on its own gate,
