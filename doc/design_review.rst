@@ -151,8 +151,8 @@ will cover it.
      - low
      - The crossings are ss at -40 C with high MIM, ff at 85 C with low MIM,
        sf and fs at both ends of the range, and ff at 85 C with vdd 10 % low.
-     - Not yet. Once the crossings have been run outside CI, this page gets a
-       crossing table with every row's figure at each crossing.
+     - The crossing table below, made by scripts/crossings.py outside CI.
+       Every row is met at every crossing.
    * - Budget stated for 8 cores
      - The sign-off budget assumed 8 cores. On a 2-core machine its
        25 minutes can become 100, past the 60 minutes allowed for CI.
@@ -161,6 +161,99 @@ will cover it.
        and 60 minutes for CI, together with the count of runs.
      - One ``.ci/run`` timed with our own processes limited to 2 cores took
        44 min 40 s with the benches and the drive-off holds (doc/results.rst).
+
+The crossings
+-------------
+
+The sign-off corners pair slow transistors with low MIM capacitance at -40 C
+and fast transistors with high MIM capacitance at 85 C. The ranges allow
+other crossings, so we ran the shortest bench of every row once at each of
+them on signoff's extracted netlist of the sized cell. The dc bench gives
+dc_output and PCE, the rise bench gives t90, and the leak bench gives the
+discharge current. Only the leak bench uses vdd, so the crossing with vdd
+10 % low runs the leak bench alone. The discharge row fixes 27 C, so its
+column holds the crossing's process and MIM capacitance at 27 C, and the cold
+and hot crossings of sf and of fs share one figure.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 2-7 .venv/bin/python scripts/crossings.py 6``
+after ``signoff run signoff/rectifier.toml`` at commit 261f064 on 2026-12-25.
+It took 7 minutes on 6 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, temperature, MIM, vdd
+     - dc_output (V)
+     - pce (%)
+     - rise (us)
+     - discharge (nA)
+   * - limit
+     -
+     - at least 1.0
+     - at least 30
+     - at most 50
+     - at most 100
+   * - ss_cold_high_mim
+     - ss, -40 C, high, 1.2 V
+     - 1.1860
+     - 70.1
+     - 8.06
+     - 0.38
+   * - ff_hot_low_mim
+     - ff, 85 C, low, 1.2 V
+     - 1.3472
+     - 54.4
+     - 2.20
+     - 6.60
+   * - sf_cold
+     - sf, -40 C, typical, 1.2 V
+     - 1.3438
+     - 77.6
+     - 4.62
+     - 0.67
+   * - sf_hot
+     - sf, 85 C, typical, 1.2 V
+     - 1.3593
+     - 69.1
+     - 2.88
+     - 0.67
+   * - fs_cold
+     - fs, -40 C, typical, 1.2 V
+     - 1.3309
+     - 71.9
+     - 6.42
+     - 2.93
+   * - fs_hot
+     - fs, 85 C, typical, 1.2 V
+     - 1.3380
+     - 61.0
+     - 3.86
+     - 2.93
+   * - ff_hot_low_vdd
+     - ff, 85 C, high, 1.08 V
+     -
+     -
+     -
+     - 6.22
+
+The dc runs at ss_cold_high_mim and fs_cold had not settled after 990 cycles
+and were run again for 2970, after which both moved less than 0.01 mV and
+0.12 points over their last window. Every other dc run settled in 990 cycles.
+The rise decks found their level within 0.6 mV of the dc run at the same
+crossing, except at ss_cold_high_mim. There the level run from 1.8 V still
+moved 0.664 mV over its last window and stopped 2.7 mV above the dc run. A
+level read high makes t90 longer, so that figure errs on the safe side.
+
+No crossing is worse than the sign-off corners. The signoff run above gave
+the same figures as doc/results.rst. The lowest output is 1.1860 V at
+ss_cold_high_mim, against 1.1429 V at ss_cold from a dc run of the same 2970
+cycles, so low MIM capacitance stays the harder side for slow transistors.
+The lowest PCE is 54.4 % at ff_hot_low_mim against 53.6 % at ff_hot, the
+longest rise 8.06 us against 8.29 us at ss_cold, and the largest discharge
+6.60 nA against 10.03 nA at ff_hot. With fast transistors and high MIM
+capacitance at 27 C, a 10 % lower vdd lowers the discharge from 10.03 to
+6.22 nA.
 
 Second review of the plan
 -------------------------
