@@ -238,11 +238,16 @@ dowhile (resting = 0) & (exhausted = 0)
       tran $&rest_step $&rest_stop 0 $&rest_step
       let last = length(time) - 1
       let end_current = nanoamps*i(vheld)[last]
-      let moved = abs(end_current - const.point_current[$top_point]) gt rest_share*abs(const.point_current[$top_point])
+      let point_value = const.point_current[$top_point]
+      let largest_move = 0
       foreach node o1 o2 a1 b1 a2 b2 a3 b3
         let end_$node = v(xdut.$node)[last]
-        let moved = moved + (abs(end_$node - const.op_{$node}[$top_point]) gt rest_mv*1m)
+        let node_move = abs(end_$node - const.op_{$node}[$top_point])
+        let largest_move = largest_move + (node_move - largest_move)*(node_move gt largest_move)
       end
+      let moved = (abs(end_current - point_value) gt rest_share*abs(point_value)) + (largest_move gt rest_mv*1m)
+      let move_mv = 1e3*largest_move
+      echo "rest test of point $top_point: $&point_value nA to $&end_current nA, largest move $&move_mv mV"
       let const.tests[0] = const.tests + 1
       let const.point_tests[$top_point] = const.point_tests[$top_point] + 1
       if moved > 0

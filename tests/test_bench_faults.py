@@ -4,6 +4,8 @@ import json
 import shutil
 import subprocess
 import sys
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +23,11 @@ pytestmark = [pytest.mark.slow, pytest.mark.usefixtures("kit", "signed_off")]
 # how closely a restart must follow the continuous run over its first 2 us
 RESTART_CURRENT = 0.001
 RESTART_VOLTAGE = 0.3e-3
+
+# ff_hot samples of signoff sim's seeds 7373 and 4242 whose points solve to a saddle of about 647 nA,
+# the second with starts at full precision and the first only with starts rounded to six digits
+ROUNDED_SADDLE = 73730015
+SADDLE = 42420006
 
 
 @pytest.fixture
@@ -110,6 +117,36 @@ def test_leak_prints_no_idis_when_an_operating_point_fails(tmp_path: Path):
     printed = spice.figures((tmp_path / "leak" / "run.log").read_text())
     assert "ab_min" in printed
     assert "idis" not in printed
+
+
+def discharge_limit() -> float:
+    rows = tomllib.loads((ROOT / "signoff" / "rectifier.limits.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "discharge")
+
+
+def leak_sample(benches: Path, sample: int, folder: Path) -> dict[str, float]:
+    corner = replace(spice.row_corner("discharge", "ff_hot"), sample=sample)
+    return spice.run(benches / "leak.sp", corner, folder)
+
+
+def test_leak_rests_past_the_saddle(tmp_path: Path):
+    printed = leak_sample(ROOT / "benches", SADDLE, tmp_path / "leak")
+    assert printed["rest_moves"] >= 1
+    assert printed["idis"] <= discharge_limit()
+
+
+def test_leak_without_the_resting_test_counts_the_saddle(tmp_path: Path):
+    benches = planted(tmp_path, "leak_resting_test_skipped")
+    printed = leak_sample(benches, SADDLE, tmp_path / "leak")
+    assert printed["rest_tests"] == 0
+    assert printed["idis"] > discharge_limit()
+
+
+def test_leak_rests_past_the_saddle_of_rounded_starts(tmp_path: Path):
+    benches = planted(tmp_path, "leak_starts_rounded")
+    printed = leak_sample(benches, ROUNDED_SADDLE, tmp_path / "leak")
+    assert printed["rest_moves"] >= 1
+    assert printed["idis"] <= discharge_limit()
 
 
 def fidelity(restarted: dict[str, np.ndarray], continuous: dict[str, np.ndarray]) -> tuple[float, float]:
