@@ -29,10 +29,10 @@ LEAK_FIGURES = ("idis", "idis_found", "idis_least", "rest_tests", "rest_moves")
 REST_TEST = re.compile(r"^rest test of point (\d+): (\S+) nA to (\S+) nA, largest move (\S+) mV$")
 
 
-def leak(name: str, sample: int) -> tuple[dict[str, float], list[tuple[int, float, float, float]]]:
+def leak(name: str, sample: int, work: Path) -> tuple[dict[str, float], list[tuple[int, float, float, float]]]:
     """The figures of the leak deck and its resting tests as (point, current, end current, largest move)."""
     corner = replace(spice.row_corner("discharge", name), sample=sample)
-    folder = WORK / f"{name}_{sample}" / "leak"
+    folder = work / f"{name}_{sample}" / "leak"
     printed = spice.run(benchcheck.LEAK, corner, folder)
     missing = [figure for figure in LEAK_FIGURES if figure not in printed]
     if missing:
@@ -50,9 +50,9 @@ def leak(name: str, sample: int) -> tuple[dict[str, float], list[tuple[int, floa
     return printed, tests
 
 
-def hold(name: str, sample: int) -> tuple[benchcheck.Hold, float]:
+def hold(name: str, sample: int, work: Path) -> tuple[benchcheck.Hold, float]:
     corner = replace(spice.row_corner("discharge", name), sample=sample)
-    folder = WORK / f"{name}_{sample}"
+    folder = work / f"{name}_{sample}"
     found = benchcheck.run_hold(folder, corner, spice.SIGNOFF_NETLIST)
     operating = benchcheck.operating_point(folder / "operating_point", corner, found.end_state,
                                            spice.SIGNOFF_NETLIST)
@@ -80,18 +80,18 @@ def main() -> int:
     if arguments.seed is not None and not 0 < arguments.seed < 100000:
         parser.error("--seed must lie between 1 and 99999")
     if arguments.seed is None:
-        samples, holding = FAILED_BEFORE, True
+        samples, holding, work = FAILED_BEFORE, True, WORK / "failed_before"
     else:
         samples = tuple((name, arguments.seed * 10000 + place) for name in arguments.corner
                         for place in range(1, SAMPLES_A_SEED + 1))
-        holding = False
+        holding, work = False, WORK / f"seed_{arguments.seed}"
 
     try:
         provenance.require_signoff_run()
         spice.ready()
         with ThreadPoolExecutor(arguments.workers) as pool:
-            leaks = {sample: pool.submit(leak, *sample) for sample in samples}
-            holds = {sample: pool.submit(hold, *sample) for sample in samples} if holding else {}
+            leaks = {sample: pool.submit(leak, *sample, work) for sample in samples}
+            holds = {sample: pool.submit(hold, *sample, work) for sample in samples} if holding else {}
             leaks = {sample: future.result() for sample, future in leaks.items()}
             holds = {sample: future.result() for sample, future in holds.items()}
     except ERRORS as error:
