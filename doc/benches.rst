@@ -90,12 +90,38 @@ The direction of the weakest stage is read from a few millivolts, and the
 operating point also depends on where o1 and o2 start. So the deck runs an
 operating point from each of the eight latch directions, once with o1 and o2
 at their values at the end of the transient and once at a third and two
-thirds of vdd. idis is the largest of these 16 currents and idis_least the
-smallest. idis_found is the one from the directions and the o1 and o2 that the
-transient found, which is how the deck read idis before. ab_min tells how
-clearly the weakest stage had chosen its direction. Each operating point starts
-with no earlier plot left, so one that fails leaves no current behind. If any of
-the 16 gives none, the deck prints no idis and the row fails.
+thirds of vdd. The starts reach ``alterparam`` at full precision, as whole
+steps of 10 uV and the fraction of a step, because a value passed on as text
+keeps six digits and the point that Newton finds can change in the seventh.
+idis_found is the point in the directions and from the o1 and o2 that the
+transient found. ab_min and ab_max tell how clearly the weakest and the
+strongest stage had chosen their direction.
+
+Newton can also land on a saddle, where all three stages sit at their
+symmetric point. On mismatch samples such a point drew about 647 nA at ff_hot
+and 130 nA at tt, while the cell passes through it within a few microseconds
+(doc/results.rst). So the deck counts a point only when it rests. From the
+point of greatest current down, it runs a drive-off transient of 20 us from
+the point's start, with the drive terminals stepped 1 mV apart after 1 ns.
+The point rests when every latch node ends within 50 mV of the operating point
+and the current within 25 % of it. A point that does not rest is solved again
+from where its transient ended and tested again, up to four times. idis is the
+largest current of the 16 points once the greatest of them rests, and
+idis_least the smallest. rest_tests counts the transients and rest_moves the
+points that moved.
+
+The bounds lie between two kinds of motion. A saddle's stages reach the rails
+within a few microseconds, and in our runs its transient moved a node by about
+225 mV and took the current down by more than 99 %. At ff_hot, stages 1 and 2
+of most points sit near balance and regenerate over hundreds of microseconds.
+In 20 us they moved a node by 8.7 mV at most and the current by 2.9 %. The deck
+counts such a slow point as resting. Its current lies above the settled
+current of the drive-off hold at both corners (doc/results.rst).
+
+Each operating point starts with no earlier plot left, so one that fails
+leaves no current behind. If any of the 16 gives none, or the greatest point
+does not rest within four transients, the deck prints no idis and the row
+fails.
 
 rise
 ----
@@ -150,7 +176,11 @@ a wrong sign of the source power, because both of its runs share it. That case
 stays in as an expected failure. A planted copy of the leak deck whose
 operating points start without their nodeset finds the metastable state and
 must fail the hold comparison. One more planted copy skips the leak deck's
-operating points, and the deck must then print no idis.
+operating points, and the deck must then print no idis. Two more run on
+mismatch samples. A copy that skips the resting test must read over 100 nA on
+a sample that still solves a saddle, and a copy that rounds the starts to six
+digits must still read below 100 nA on the first sample that failed, because
+its resting test then takes over.
 
 The drive-off hold
 ------------------

@@ -451,3 +451,40 @@ the first layout, and ran one NMOS threshold sweep.
        1 % of the 39 min 18 s of that run. A timed 2-core CI run of the sized
        cell took 34 min 22 s against the 36.1 minutes that the loop predicted
        (doc/results.rst).
+
+The discharge under mismatch
+----------------------------
+
+The discharge row was run on mismatch samples of ``signoff sim``, which
+sign-off did not do for it, on Magic's extraction of the signed-off cell. This
+is not a review by a fresh reader, but the case belongs with the others here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - On 8 of 64 samples at tt, ff_hot and ss_cold the leak deck read 130 to
+       648 nA against the limit of 100 nA. Each high figure came from an
+       operating point with all three stages at their symmetric point, a saddle
+       that a drive-off transient leaves within a few microseconds. The deck
+       counted a state that the row excludes. The starts passed on to
+       ``alterparam`` kept six digits, and with seven the same direction
+       latched. ab_min read a negative a - b as a subtraction.
+     - high
+     - The deck counts a point only when a 20 us drive-off transient with a
+       1 mV kick leaves its latch nodes within 50 mV and its current within
+       25 %, testing from the greatest current down and solving a point that
+       moves again from where it went, up to four times. Starts are passed at
+       full precision, and ab_min and ab_max take the absolute value of each
+       stage. The row discharge_mismatch in signoff/rectifier.toml judges 8
+       samples at tt and ff_hot at 27 C.
+     - tests/test_bench_faults.py runs the deck on a sample that still
+       solves a saddle, with and without the resting test, and on the first
+       failing sample with starts rounded to six digits.
+       tests/test_leak_deck.py gives a negative a - b to the deck's own lines
+       in both orders. Every sign-off run judges discharge_mismatch
+       (doc/results.rst).

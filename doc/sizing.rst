@@ -260,9 +260,25 @@ settles at 4.01 % on the estimate netlist after 59400 cycles (Results, "The
 stretch row").
 
 One point the finish tried, the same but with ``length_ratio`` 1.05, drew
-650 nA from out at ff_hot in the leak deck, against 13.5 nA at 1.15, so the
-discharge changes steeply near the sized point. Sign-off of the cell on Magic's
-netlist has to show that 1.15 stays on the good side.
+650 nA from out at ff_hot in the leak deck, against 13.5 nA at 1.15. That
+figure was a saddle with all three stages at their symmetric point, which the
+leak deck now rejects with its resting test (doc/benches.rst). With the
+mended deck the same point reads 13.55 nA at ff_hot and 2.11 nA at tt, both at
+27 C. At ff_hot its point of greatest current, 650.5 nA, moved by 225 mV and
+fell to 1.18 nA in the 20 us transient, and the point solved again from there
+was no longer the greatest. The next, 13.55 nA, rested with a move of 7.7 mV.
+The discharge therefore does not change steeply near the sized point.
+
+Run: the leak runs of the loop on the estimate netlist, at commit 8781317 on
+2026-12-26, started as
+
+.. code-block:: console
+
+   PDK=ihp-sg13g2 .venv/bin/python -c "from pathlib import Path
+   from alevolt import design, sample
+   values = {name: getattr(design.load('designs/rectifier3.toml'), name) for name in design.PARAMETERS}
+   values['length_ratio'] = 1.05
+   print(sample.simulate('length_ratio_105', values, Path('build/ratio'), parts=('leak',)))"
 
 Budgets
 -------
