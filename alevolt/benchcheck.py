@@ -11,13 +11,12 @@ import csv
 import json
 import math
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import provenance, spice
+from . import processes, provenance, spice
 from .cli import ERRORS, fail
 from .provenance import StaleBuild
 from .spice import SimulationError
@@ -413,7 +412,7 @@ def main(argv: list[str] | None = None) -> int:
     work = arguments.work
     try:
         figures = inputs(arguments.design, arguments.values)
-        with ProcessPoolExecutor(arguments.workers) as pool:
+        with processes.pool(arguments.workers) as pool:
             holds = {name: pool.submit(hold_and_operating_point, work, name) for name in HOLD_CORNERS}
             step = pool.submit(check_step, work)
             waveform = pool.submit(check_waveform, work)

@@ -12,18 +12,22 @@ from . import extract, parasitics, spice, template, views
 from .design import DesignError
 from .parasitics import ParasiticError
 from .pdk import KitError
+from .processes import Stopped
 from .provenance import StaleBuild
 from .spice import SimulationError
 
 EFFECT_VOUT = 0.020
 EFFECT_PCE = 2.0
 
-# Every command reports these in one line and exits with 2, the code for a run that could not be judged.
-ERRORS = (DesignError, KitError, ParasiticError, SimulationError, StaleBuild, OSError)
+# Every command reports these in one line and exits with 2, the code for a run that could not be judged, or
+# with 128 and the signal's number when it was stopped.
+ERRORS = (DesignError, KitError, ParasiticError, SimulationError, StaleBuild, OSError, Stopped)
 
 
 def fail(error: Exception) -> int:
     print(f"alevolt: {error}", file=sys.stderr)
+    if isinstance(error, Stopped):
+        return 128 + error.number
     return 2
 
 
@@ -82,36 +86,98 @@ def sample_points(arguments: argparse.Namespace) -> int:
     return 0
 
 
+class Reporter:
+    """Progress lines, with a bar of the simulated points kept below them where the output is a terminal."""
+
+    def __init__(self, stream=sys.stdout):
+        self.stream = stream
+        self.bar = stream.isatty()
+        self.shown = ""
+
+    def line(self, text: str) -> None:
+        if self.shown:
+            self.stream.write("\r\033[K")
+        self.stream.write(text + "\n")
+        if self.shown:
+            self.stream.write(self.shown)
+        self.stream.flush()
+
+    def tick(self, done: int, budget: int) -> None:
+        if not self.bar:
+            return
+        width = 30
+        filled = width * min(done, budget) // max(budget, 1)
+        self.shown = f"[{'#' * filled}{'.' * (width - filled)}] {done} of {budget} points"
+        self.stream.write("\r\033[K" + self.shown)
+        self.stream.flush()
+
+    def close(self) -> None:
+        if self.shown:
+            self.stream.write("\n")
+            self.stream.flush()
+            self.shown = ""
+
+
 def size(arguments: argparse.Namespace) -> int:
     # imported here, as in check_model
-    from concurrent.futures import ProcessPoolExecutor
-
-    from . import sample, synthesis
+    from . import processes, sample, synthesis
     from .characterise import DeviceTableError
     if arguments.plain and not arguments.against:
         return fail(ValueError("--plain needs --against, the log of the combined loop to reach"))
     if not arguments.plain and not arguments.out:
         return fail(ValueError("give --out, the design point to write"))
-    out = Path(arguments.out or f"build/size/plain_seed{arguments.seed}.toml")
-    log = Path(arguments.resume or arguments.log or f"build/size/{out.stem}.csv")
-    settings = synthesis.Settings(budget=arguments.budget, seed=arguments.seed)
+    if arguments.workers < 1:
+        return fail(ValueError(f"--workers {arguments.workers} is below 1"))
+    try:
+        logged = synthesis.read_log(Path(arguments.resume))[0] if arguments.resume else {}
+        seed = arguments.seed if arguments.seed is not None else int(logged.get("seed", 1))
+        budget = arguments.budget if arguments.budget is not None else int(logged.get("budget", 120))
+    except synthesis.SizingError as error:
+        return fail(error)
+    except ValueError:
+        return fail(ValueError(f"{arguments.resume} names a seed or budget that is not a whole number"))
+    if seed < 0:
+        return fail(ValueError(f"--seed {seed} is below 0"))
+    if not arguments.plain and budget < synthesis.MINIMUM_BUDGET:
+        return fail(ValueError(f"--budget {budget} is below {synthesis.MINIMUM_BUDGET}, the points of the starting "
+                               "hypercube"))
+
+    out, log_path, work = sizing_paths(arguments.out or f"build/size/plain_seed{seed}.toml", arguments.log,
+                                       arguments.resume, arguments.work)
+    settings = synthesis.Settings(budget=budget, seed=seed)
     spice.ready(None)
     command = " ".join(["alevolt", *sys.argv[1:]]) if sys.argv[1:2] == ["size"] else "alevolt size"
-    first_line = f"Made by {command}, at commit {sample.commit()}, seed {arguments.seed}"
-
-    def progress(line: str) -> None:
-        print(line, flush=True)
+    first_line = f"Made by {command}, at commit {sample.commit()}, seed {seed}"
+    reporter = Reporter()
 
     try:
-        with ProcessPoolExecutor(arguments.workers) as executor:
-            if arguments.plain:
-                synthesis.size_plain(synthesis.rectifier_problem(), settings, executor, Path(arguments.work), log,
-                                     bool(arguments.resume), Path(arguments.against), progress)
+        against = Path(arguments.against) if arguments.plain else None
+        if against is not None:
+            settings, area, runs = synthesis.plain_settings(settings, against)
+        log = synthesis.Log(log_path, settings, bool(arguments.resume), command, against=against)
+        with processes.pool(arguments.workers) as executor:
+            if against is not None:
+                synthesis.size_plain(synthesis.rectifier_problem(), settings, executor, work, log, area, runs,
+                                     reporter.line, reporter.tick)
                 return 0
-            return synthesis.size(synthesis.rectifier_problem(), settings, executor, Path(arguments.work), log,
-                                  bool(arguments.resume), out, first_line, log.with_suffix(".png"), progress)
+            synthesis.size(synthesis.rectifier_problem(), settings, executor, work, log, out, first_line,
+                           log_path.with_suffix(".png"), reporter.line, reporter.tick)
+            return 0
+    except synthesis.NoFeasiblePoint as error:
+        reporter.close()
+        fail(error)
+        return 1
     except (synthesis.SizingError, DeviceTableError) as error:
+        reporter.close()
         return fail(error)
+    finally:
+        reporter.close()
+
+
+def sizing_paths(out: str, log: str | None, resume: str | None, work: str | None) -> tuple[Path, Path, Path]:
+    """The design point, the log and the run folder of a sizing run, the last two named after the first."""
+    out_path = Path(out)
+    return out_path, Path(resume or log or out_path.with_suffix(".csv")), Path(work or out_path.with_suffix(""))
 
 
 def check_model(arguments: argparse.Namespace) -> int:
@@ -190,18 +256,22 @@ def main(argv: list[str] | None = None) -> int:
                                              "differential evolution on the fitted model inside a trust region, and "
                                              "a Hooke-Jeeves finish. Every evaluation goes into a CSV log, and a plot "
                                              "of the cost against evaluations goes beside it.")
-    sizing.add_argument("--budget", type=int, default=120, help="simulated points at most (default 120)")
-    sizing.add_argument("--seed", type=int, default=1, help="seed of every random draw (default 1)")
+    sizing.add_argument("--budget", type=int, default=None,
+                        help="simulated points at most, at least 12; a model round needs 17 "
+                             "(default 120, or that of the log of --resume)")
+    sizing.add_argument("--seed", type=int, default=None,
+                        help="seed of every random draw (default 1, or that of the log of --resume)")
     sizing.add_argument("--workers", type=int, default=2, help="runs at a time, one core each (default 2)")
-    sizing.add_argument("--out", help="design point to write, such as designs/NAME.toml")
+    sizing.add_argument("--out", help="design point to write, such as build/size/NAME.toml, also with --resume")
     sizing.add_argument("--plain", action="store_true",
                         help="run plain differential evolution on simulated costs until it reaches the result of the "
                              "combined loop's log given by --against, or ten times its runs")
     sizing.add_argument("--against", default=None, metavar="LOG", help="log of the combined loop, for --plain")
-    sizing.add_argument("--log", default=None, help="CSV log of every evaluation (default build/size/NAME.csv)")
+    sizing.add_argument("--log", default=None,
+                        help="CSV log of every evaluation (default build/size/NAME.csv, NAME being the stem of --out)")
     sizing.add_argument("--resume", default=None, metavar="LOG",
                         help="continue the run of this log, taking its simulated points from it")
-    sizing.add_argument("--work", default="build/size/runs", help="folder for the runs, one a point")
+    sizing.add_argument("--work", default=None, help="folder for the runs, one a point (default build/size/NAME)")
     sizing.set_defaults(run=size)
 
     arguments = parser.parse_args(argv)

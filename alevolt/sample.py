@@ -7,13 +7,13 @@ import hashlib
 import io
 import math
 import subprocess
-from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
+from concurrent.futures import Executor, as_completed
 from dataclasses import replace
 from pathlib import Path
 
 from scipy.stats import qmc
 
-from . import design, extract, spice, template
+from . import design, extract, processes, spice, template
 from .benchcheck import HELD_SHARES, held_outputs, load_line_t90
 from .provenance import ROOT
 from .spice import SimulationError
@@ -193,7 +193,7 @@ def run_sample(count: int, seed: int, path: Path, work: Path, workers: int, weak
                pool: int | None = None) -> list[dict[str, str]]:
     spice.ready(None)
     made_at = commit()
-    with ProcessPoolExecutor(workers) as executor:
+    with processes.pool(workers) as executor:
         rows = sample(count, seed, work, executor, weak, pool)
     write(rows, path, seed, made_at=made_at)
     return rows

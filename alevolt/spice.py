@@ -4,13 +4,13 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
+from . import processes
 from .pdk import KitError, kit_environment, kit_tech
 from .provenance import ROOT, SIGNOFF_RUN
 
@@ -146,7 +146,7 @@ def run(deck: Path, corner: str | Corner, folder: Path, parameters: dict[str, st
     (folder / "run.sp").write_text(f"{title}\n{header(corner, included)}{body}")
 
     environment = dict(kit_environment(), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    done = processes.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with code {done.returncode} in {folder}")

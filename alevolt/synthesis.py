@@ -3,9 +3,11 @@
 from __future__ import annotations
 
 import csv
+import hashlib
 import json
 import math
 import os
+import subprocess
 from concurrent.futures import Executor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -184,6 +186,18 @@ class Settings:
     def finish(self) -> int:
         return max(4, self.budget // 10)
 
+    @property
+    def least_useful(self) -> int:
+        """The least budget whose hypercube leaves room for a model round before the finish."""
+        budget = MINIMUM_BUDGET
+        while replace(self, budget=budget).start >= budget - replace(self, budget=budget).finish:
+            budget += 1
+        return budget
+
+
+# The least budget, the points of the smallest starting hypercube.
+MINIMUM_BUDGET = 12
+
 
 # Plain differential evolution stops within this share of the combined loop's area, or at this many
 # times its runs, and runs at most this many generations.
@@ -228,8 +242,8 @@ def ratio(plain: int | None, combined: int) -> str:
 
 def reference(path: Path) -> tuple[float, int]:
     """The area of the best feasible point of a combined loop's log and all the runs it made."""
-    rows = read_log(path)
-    if rows and "plain" in path.read_text().splitlines()[0]:
+    header, rows = read_log(path)
+    if header["method"] == "plain":
         raise SizingError(f"{path} is the log of plain differential evolution, not of the combined loop")
     areas = [json.loads(row["figures"]).get("area") for row in rows
              if row["stage"] == "incumbent" and row["feasible"] == "1"]
@@ -243,7 +257,7 @@ def progress(path: Path) -> list[tuple[int, float | None, float | None]]:
     """After each simulated row of a log: the runs so far, and the least shortfall so far until a complete
     feasible point exists, or the least area of such points after that."""
     runs, shortfall, area, result = 0, None, None, []
-    for row in read_log(path):
+    for row in log_rows(path):
         if row["source"] != "simulated":
             continue
         runs += sum(json.loads(row["runs"]).values())
@@ -257,21 +271,66 @@ def progress(path: Path) -> list[tuple[int, float | None, float | None]]:
     return result
 
 
-class Log:
-    """Every evaluation as it is made, one row a line. A resumed run must make the logged rows again in
-    order, and takes the simulated ones from the log."""
-    COLUMNS = ("index", "stage", "source", "cost", "feasible", *NAMES, "figures", "reasons", "runs", "complete")
+# Files whose change can change a logged row. A resumed run must find them as the log's header names them.
+LOGGED_FILES = ("benches/dc.sp", "benches/half.sp", "benches/leak.sp", "benches/rise.sp", "alevolt/template.py",
+                "alevolt/extract.py", "alevolt/model.py", "alevolt/fit.py", "data/device_table.csv",
+                "alevolt/synthesis.py", "alevolt/sample.py")
+LOG_TITLE = "# alevolt size log"
+# header entries that a resumed run must match; the command may differ
+MATCHED = ("method", "seed", "budget", "against", "commit")
 
-    def __init__(self, path: Path, settings: Settings, resume: bool = False):
+
+def file_digest(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def source(root: Path | None = None) -> dict[str, str]:
+    """The commit of the checkout and the SHA-256 of each file that the logged rows depend on."""
+    root = root or Path(__file__).resolve().parents[1]
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    found = {"commit": done.stdout.strip() if done.returncode == 0 else "unknown"}
+    for name in LOGGED_FILES:
+        path = root / name
+        found[f"sha256 {name}"] = file_digest(path) if path.is_file() else "missing"
+    return found
+
+
+def header_of(settings: Settings, command: str, origin: dict[str, str], against: Path | None = None) -> dict[str, str]:
+    entries = {"command": command, "method": "plain" if settings.plain else "combined", "seed": str(settings.seed),
+               "budget": str(settings.budget)}
+    if against is not None:
+        entries["against"] = file_digest(against)
+    return {**entries, **origin}
+
+
+def row_check(fields: list[str]) -> str:
+    return hashlib.sha256(",".join(fields).encode()).hexdigest()[:16]
+
+
+class Log:
+    """Every evaluation as it is made, one row a line, each with a check of its own fields. A resumed run must
+    make the logged rows again in order, and takes the simulated ones from the log."""
+    COLUMNS = ("index", "stage", "source", "cost", "feasible", *NAMES, "figures", "reasons", "runs", "complete",
+               "check")
+
+    def __init__(self, path: Path, settings: Settings, resume: bool = False, command: str = "alevolt size",
+                 origin: dict[str, str] | None = None, against: Path | None = None):
         self.path = path
-        self.header = [f"# alevolt size log, seed {settings.seed}, budget {settings.budget}"
-                       + (", plain differential evolution" if settings.plain else "")]
+        self.header = header_of(settings, command, source() if origin is None else origin, against)
         self.recorded: list[dict[str, str]] = []
         if resume:
-            self.recorded = read_log(path, self.header[0])
+            logged, self.recorded = read_log(path)
+            differences = [f"{name} {logged.get(name, 'none')} in the log, {value} in this run"
+                           for name, value in self.header.items()
+                           if (name in MATCHED or name.startswith("sha256 ")) and logged.get(name) != value]
+            differences += [f"{name} in the log, not in this run" for name in logged
+                            if name.startswith("sha256 ") and name not in self.header]
+            if differences:
+                raise SizingError(f"{path} was made by another run: " + "; ".join(differences))
         else:
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text("\n".join([*self.header, ",".join(self.COLUMNS)]) + "\n")
+            lines = [LOG_TITLE, *(f"# {name}: {value}" for name, value in self.header.items()), ",".join(self.COLUMNS)]
+            path.write_text("\n".join(lines) + "\n")
 
     def record(self, evaluation: Evaluation) -> None:
         row = {"index": str(evaluation.index), "stage": evaluation.stage, "source": evaluation.source,
@@ -285,9 +344,9 @@ class Log:
                 raise SizingError(f"{self.path}: row {evaluation.index} differs from this run; "
                                   "it was made by another version or setting")
             return
+        row["check"] = row_check(list(row.values()))
         with open(self.path, "a", newline="") as stream:
-            writer = csv.DictWriter(stream, self.COLUMNS, lineterminator="\n")
-            writer.writerow(row)
+            csv.writer(stream, lineterminator="\n").writerow(row.values())
             stream.flush()
             os.fsync(stream.fileno())
 
@@ -302,44 +361,89 @@ class Log:
         reasons = tuple(reason for reason in row["reasons"].split("; ") if reason)
         return Outcome(json.loads(row["figures"]), reasons, json.loads(row["runs"]))
 
+    @property
+    def resumed(self) -> int:
+        return len(self.recorded)
 
-def read_log(path: Path, header: str | None = None) -> list[dict[str, str]]:
-    """The rows of a sizing log, whose first line must be `header` if one is given."""
+
+def read_log(path: Path) -> tuple[dict[str, str], list[dict[str, str]]]:
+    """The header entries and the rows of a sizing log."""
     if not path.is_file():
         raise SizingError(f"no sizing log at {path}")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# alevolt size log") or (header is not None and lines[0] != header):
-        raise SizingError(f"{path} is not the log of a sizing run" + (" with this seed and budget" if header else ""))
-    rows = list(csv.reader(lines[1:]))
+    data = path.read_bytes()
+    if not data:
+        raise SizingError(f"{path} is empty, so it holds no sizing run")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise SizingError(f"{path} is not UTF-8 text (byte {error.start}), so it is not a sizing log") from None
+    lines = text.splitlines()
+    if lines[0] != LOG_TITLE:
+        raise SizingError(f"{path} is not the log of a sizing run: its first line is not '{LOG_TITLE}'")
+    header, number = {}, 1
+    while number < len(lines) and lines[number].startswith("# "):
+        name, colon, value = lines[number][2:].partition(": ")
+        if not colon:
+            raise SizingError(f"{path}: header line {number + 1} cannot be read")
+        header[name] = value
+        number += 1
+    missing = [name for name in ("command", "method", "seed", "budget", "commit") if name not in header]
+    if missing:
+        raise SizingError(f"{path}: the header names no {', '.join(missing)}")
+    rows = []
+    try:
+        for fields in csv.reader(lines[number:], strict=True):
+            rows.append(fields)
+    except csv.Error as error:
+        if len(rows) + number == len(lines) - 1:
+            raise SizingError(f"{path}: the last row, {len(rows) - 1}, cannot be read ({error}); an interrupted run "
+                              "can leave it cut short, so delete that line and resume again") from None
+        raise SizingError(f"{path}: row {len(rows) - 1} cannot be read ({error})") from None
     if not rows or tuple(rows[0]) != Log.COLUMNS:
         raise SizingError(f"{path} does not have the columns of a sizing log")
     recorded = []
-    for number, fields in enumerate(rows[1:]):
+    for index, fields in enumerate(rows[1:]):
+        last = index == len(rows) - 2
         if len(fields) != len(Log.COLUMNS):
-            raise SizingError(f"{path}: row {number} has {len(fields)} fields, not {len(Log.COLUMNS)}")
+            if last and (len(fields) < len(Log.COLUMNS) or not text.endswith("\n")):
+                raise SizingError(f"{path}: the last row, {index}, is cut short, as an interrupted run can leave "
+                                  "it; delete that line and resume again")
+            raise SizingError(f"{path}: row {index} has {len(fields)} fields, not {len(Log.COLUMNS)}")
+        if last and not text.endswith("\n"):
+            raise SizingError(f"{path}: the last row, {index}, has no line end, as an interrupted run can leave it; "
+                              "delete that line and resume again")
         row = dict(zip(Log.COLUMNS, fields))
+        if row_check(fields[:-1]) != row["check"]:
+            raise SizingError(f"{path}: row {index} does not match its check, so it was changed after it was written")
         try:
-            if int(row["index"]) != number or row["source"] not in ("simulated", "model"):
+            if int(row["index"]) != index or row["source"] not in ("simulated", "model"):
                 raise ValueError
             for name in ("figures", "runs"):
                 json.loads(row[name])
             for name in (*NAMES, "cost"):
                 float(row[name])
         except ValueError:
-            raise SizingError(f"{path}: row {number} cannot be read") from None
+            raise SizingError(f"{path}: row {index} cannot be read") from None
         recorded.append(row)
-    return recorded
+    return header, recorded
+
+
+def log_rows(path: Path) -> list[dict[str, str]]:
+    return read_log(path)[1]
 
 
 class Sizing:
     def __init__(self, problem: Problem, executor: Executor, work: Path, log: Log,
-                 settings: Settings = Settings(), progress: Callable[[str], None] = print):
+                 settings: Settings = Settings(), progress: Callable[[str], None] = print,
+                 tick: Callable[[int, int], None] = lambda done, budget: None):
         self.problem = problem
         self.executor = executor
         self.work = work
         self.log = log
         self.settings = settings
         self.progress = progress
+        self.tick = tick
+        self.no_fit: str | None = None
         self.evaluations: list[Evaluation] = []
         self.cache: dict[tuple, Evaluation] = {}
         self.incumbent: Evaluation | None = None
@@ -388,8 +492,25 @@ class Sizing:
                                              outcome.runs))
             self.cache[evaluation.key] = evaluation
             result.append(evaluation)
+            self.point_done(evaluation, logged[index] is not None)
         self.verify()
         return result
+
+    def standing(self) -> str:
+        best = min(self.cache.values(), key=Evaluation.rank)
+        if best.feasible and best.complete:
+            return f"best feasible area {best.figures['area']:.0f} um2"
+        if best.feasible:
+            return f"best area {best.figures['area']:.0f} um2 before its own runs"
+        return f"best shortfall {best.shortfall:.4f}"
+
+    def point_done(self, evaluation: Evaluation, logged: bool) -> None:
+        runs = ", ".join(f"{deck} {count}" for deck, count in self.runs().items())
+        state = "; ".join(evaluation.reasons) or "every run settled"
+        self.progress(f"point {evaluation.index} ({evaluation.stage}{', from the log' if logged else ''}): "
+                      f"{self.candidates} of {self.settings.budget} simulated, {state}; runs {runs}; "
+                      f"{self.standing()}")
+        self.tick(self.candidates, self.settings.budget)
 
     def verify(self) -> None:
         """Run the incumbent's own decks whenever the best simulated point changes, until the best has run them."""
@@ -417,6 +538,9 @@ class Sizing:
             best.complete = True
             self.add(Evaluation(index, "incumbent", "simulated", best.values, dict(best.figures), best.reasons,
                                 outcome.runs, complete=True))
+            self.progress(f"incumbent {index}: point {best.index} ran its own decks, "
+                          f"{'feasible' if best.feasible else 'short by ' + format(best.shortfall, '.4f')}; "
+                          f"{self.standing()}")
 
     def report(self, stage: str) -> None:
         self.generation += 1
@@ -509,6 +633,7 @@ class Sizing:
                 predict, state = self.problem.fit(list(self.cache.values()), self.incumbent, self.delta, state)
             except FitFailed as error:
                 self.progress(f"round {round_number}: no fit ({error})")
+                self.no_fit = str(error)
                 predict = None
             if predict is None or misses >= self.settings.misses:
                 self.simulated_generation(round_number)
@@ -534,6 +659,7 @@ class Sizing:
             predict, _ = self.problem.fit(list(self.cache.values()), self.incumbent, self.delta, None)
         except FitFailed as error:
             self.progress(f"finish: no fit ({error}), no Hooke-Jeeves moves")
+            self.no_fit = str(error)
             return
         step = self.settings.finish_step
         base = self.incumbent
@@ -604,9 +730,15 @@ class Sizing:
         return result
 
     def run(self) -> Evaluation:
+        if self.settings.budget < self.settings.least_useful:
+            self.progress(f"a budget of {self.settings.budget} is below {self.settings.least_useful}, the least that "
+                          "reaches a model round, so the model can judge only the moves of the finish")
         self.start()
         self.rounds()
         self.finish()
+        if not any(evaluation.source == "model" for evaluation in self.evaluations):
+            self.progress("the model was never used: " + (f"no fit ({self.no_fit})" if self.no_fit else
+                                                           "the budget ended before a model round"))
         feasible = [evaluation for evaluation in self.cache.values() if evaluation.complete and evaluation.feasible]
         if not feasible:
             best = self.incumbent
@@ -788,7 +920,7 @@ def plot(log: Path, out: Path) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    recorded = read_log(log)
+    recorded = log_rows(log)
     model = [(int(row["index"]), float(row["cost"])) for row in recorded if row["source"] == "model"]
     simulated = [(int(row["index"]), float(row["cost"])) for row in recorded
                  if row["source"] == "simulated" and row["stage"] != "incumbent"]
@@ -808,35 +940,54 @@ def plot(log: Path, out: Path) -> None:
     pyplot.close(figure)
 
 
-def size(problem: Problem, settings: Settings, executor: Executor, work: Path, log: Path, resume: bool,
-         out: Path, first_line: str, plotted: Path | None, progress: Callable[[str], None] = print) -> int:
-    """Run the loop and write its design point; 1 when no simulated point is feasible."""
-    sizing = Sizing(problem, executor, work, Log(log, settings, resume), settings, progress)
+def summary(sizing: Sizing, progress: Callable[[str], None]) -> None:
+    model = sum(evaluation.source == "model" for evaluation in sizing.evaluations)
+    progress(f"{len(sizing.evaluations)} evaluations, {model} on the model ({100 * sizing.model_share():.1f} %), "
+             f"{sizing.candidates} simulated points of a budget of {sizing.settings.budget}")
+    progress("runs: " + ", ".join(f"{deck} {count}" for deck, count in sizing.runs().items()))
+
+
+def size(problem: Problem, settings: Settings, executor: Executor, work: Path, log: Log, out: Path, first_line: str,
+         plotted: Path | None, progress: Callable[[str], None] = print,
+         tick: Callable[[int, int], None] = lambda done, budget: None) -> Evaluation:
+    """Run the loop, write its design point and plot the log.
+
+    With no feasible point, it plots the log and raises NoFeasiblePoint, whose line the caller prints last.
+    """
+    sizing = Sizing(problem, executor, work, log, settings, progress, tick)
+    if log.resumed:
+        progress(f"resuming {log.path}: {log.resumed} rows taken from it")
     try:
         best = sizing.run()
-    except NoFeasiblePoint as error:
-        progress(f"alevolt: {error}")
-        return 1
-    finally:
-        model = sum(evaluation.source == "model" for evaluation in sizing.evaluations)
-        progress(f"{len(sizing.evaluations)} evaluations, {model} on the model ({100 * sizing.model_share():.1f} %), "
-                 f"{sizing.candidates} simulated points of a budget of {settings.budget}")
-        progress("runs: " + ", ".join(f"{deck} {count}" for deck, count in sizing.runs().items()))
+    except NoFeasiblePoint:
+        summary(sizing, progress)
+        if plotted is not None:
+            plot(log.path, plotted)
+            progress(f"wrote {plotted}")
+        raise
+    summary(sizing, progress)
     write_design(out, best.values, first_line)
     progress(f"wrote {out}: {describe(best.values)}")
     progress("figures: " + ", ".join(f"{name} {best.figures[name]:.4g}" for name in best.required))
     if plotted is not None:
-        plot(log, plotted)
+        plot(log.path, plotted)
         progress(f"wrote {plotted}")
-    return 0
+    return best
 
 
-def size_plain(problem: Problem, settings: Settings, executor: Executor, work: Path, log: Path, resume: bool,
-               against: Path, progress: Callable[[str], None] = print) -> Plain:
-    """Plain differential evolution against the result of a combined loop's log."""
+def plain_settings(settings: Settings, against: Path) -> tuple[Settings, float, int]:
+    """The settings of plain differential evolution against a combined loop's log, with that log's area and runs."""
     area, runs = reference(against)
-    settings = replace(settings, plain=True, budget=PLAIN_RUNS * runs)
-    sizing = Sizing(problem, executor, work, Log(log, settings, resume), settings, progress)
+    return replace(settings, plain=True, budget=PLAIN_RUNS * runs), area, runs
+
+
+def size_plain(problem: Problem, settings: Settings, executor: Executor, work: Path, log: Log, area: float, runs: int,
+               progress: Callable[[str], None] = print,
+               tick: Callable[[int, int], None] = lambda done, budget: None) -> Plain:
+    """Plain differential evolution against the result of a combined loop's log."""
+    sizing = Sizing(problem, executor, work, log, settings, progress, tick)
+    if log.resumed:
+        progress(f"resuming {log.path}: {log.resumed} rows taken from it")
     found = sizing.plain(area, runs)
     progress(f"{len(sizing.evaluations)} evaluations, {sizing.candidates} simulated points")
     progress("runs: " + ", ".join(f"{deck} {count}" for deck, count in sizing.runs().items()))

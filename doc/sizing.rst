@@ -90,6 +90,30 @@ drive, read only from a settled run. The loop returns only a simulated point
 that has run all of the incumbent's decks, and ``alevolt size`` exits with 1
 when there is none.
 
+The log and its resume
+----------------------
+
+The loop writes every evaluation to its log as it makes it, one CSV row a line.
+The header names the command, the commit, the method, the seed, the budget and
+the SHA-256 of every file that can change a row: the four decks, the template,
+the estimate, the model, its fit, the device table and the loop's own two
+modules. The last column of each row is a check over its other fields.
+
+A resumed run must find the same method, seed, budget, commit and hashes, and
+otherwise it stops and names each entry that differs, with the log's value and
+its own. It also stops at a row whose check fails, which means the row was
+changed after it was written, and at an empty, non-UTF-8 or foreign file. A
+run ended while it wrote a row leaves a last row without its line end, and the
+resume names that row so that it can be deleted. The resumed run takes the
+simulated points from the log in order and checks that it asks for the same
+points. tests/test_synthesis.py plants each of these logs.
+
+Ending the command with SIGTERM or SIGINT ends its workers and their ngspice
+runs. Each worker asks the kernel for SIGTERM when the main process ends, each
+ngspice run for SIGKILL when its worker ends, and the main process ends its
+workers itself when a signal stops it. tests/test_size_command.py ends a stub
+run with two workers both ways and finds none of them after 3 s.
+
 Predicted CI time
 -----------------
 
@@ -450,3 +474,10 @@ only the point of seed 1 is the cell. Plain seed 2 was stopped during its
 19th generation of 29 and resumed from its log with twice the workers. The
 loop takes results in the order it submitted them, so the count of workers
 changes no result, and the resumed run matched every logged row.
+
+The six logs stayed in build/ and were lost when it was cleared, so neither the
+figure nor the table above can be made again from them. From now on every log
+that this document uses is committed in doc/logs/sizing/, and
+``scripts/plain_against_combined.py`` draws its figure from the logs there
+unless it is given others. We will run the comparison again at five seeds with
+the cycle-averaged model and commit its logs there.

@@ -9,12 +9,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alevolt import synthesis  # noqa: E402
 
+COMMITTED = Path(__file__).resolve().parents[1] / "doc" / "logs" / "sizing"
+
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("logs", nargs="+", help="LABEL=LOG, one for each run")
+    parser.add_argument("logs", nargs="*",
+                        help="LABEL=LOG, one for each run (default every log in doc/logs/sizing, labelled by its name)")
     parser.add_argument("--out", required=True, help="PNG to write")
     arguments = parser.parse_args()
+    entries = arguments.logs or [f"{path.stem}={path}" for path in sorted(COMMITTED.glob("*.csv"))]
+    if not entries:
+        print(f"alevolt: no sizing logs in {COMMITTED}", file=sys.stderr)
+        return 2
 
     import matplotlib
     matplotlib.use("Agg")
@@ -22,7 +29,7 @@ def main() -> int:
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(7, 6), sharex=True)
     try:
-        for entry in arguments.logs:
+        for entry in entries:
             label, path = entry.split("=", 1)
             points = synthesis.progress(Path(path))
             style = "-" if label.startswith("combined") else "--"

@@ -232,42 +232,111 @@ def test_an_interrupted_log_resumes_to_the_same_result(tmp_path):
     resumed, again = sized(stub, tmp_path, resume=True, name="cut.csv")
     assert again.values == best.values
     assert (tmp_path / "cut.csv").read_text() == text
-    logged = {synthesis.key(evaluation.values) for evaluation in whole.evaluations[:cut - 2]
+    rows = cut - first_row(lines)
+    logged = {synthesis.key(evaluation.values) for evaluation in whole.evaluations[:rows]
               if evaluation.source == "simulated"}
     assert not logged & set(stub.calls)
 
 
-def test_a_log_of_another_seed_or_a_garbled_or_missing_log_fails(tmp_path):
+def first_row(lines):
+    return next(number for number, line in enumerate(lines) if line.startswith("index,")) + 1
+
+
+def whole_log(tmp_path):
     sized(Stub(), tmp_path)
-    other = Settings(budget=40, seed=4, generations=4)
-    with pytest.raises(synthesis.SizingError, match="seed"):
-        synthesis.Log(tmp_path / "log.csv", other, resume=True)
-    lines = (tmp_path / "log.csv").read_text().splitlines()
-    lines[5] = lines[5].replace(",", ";", 3)
-    (tmp_path / "garbled.csv").write_text("\n".join(lines) + "\n")
+    return (tmp_path / "log.csv").read_text()
+
+
+def resumed(tmp_path, text, settings=SETTINGS):
+    path = tmp_path / "bad.csv"
+    path.write_bytes(text) if isinstance(text, bytes) else path.write_text(text)
+    return synthesis.Log(path, settings, resume=True)
+
+
+def edited(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+def test_a_log_resumes_under_its_own_header(tmp_path):
+    log = resumed(tmp_path, whole_log(tmp_path))
+    assert log.resumed > 0
+
+
+@pytest.mark.parametrize("settings, message", [
+    (Settings(budget=40, seed=4, generations=4), "seed 3 in the log, 4 in this run"),
+    (Settings(budget=41, seed=3, generations=4), "budget 40 in the log, 41 in this run"),
+])
+def test_a_log_of_another_seed_or_budget_names_both(tmp_path, settings, message):
+    with pytest.raises(synthesis.SizingError, match=message):
+        resumed(tmp_path, whole_log(tmp_path), settings)
+
+
+def test_a_log_of_another_commit_or_file_names_what_differs(tmp_path):
+    text = whole_log(tmp_path)
+    commit = synthesis.source()["commit"]
+    with pytest.raises(synthesis.SizingError, match=f"commit 0000000 in the log, {commit} in this run"):
+        resumed(tmp_path, edited(text, f"# commit: {commit}", "# commit: 0000000"))
+    digest = synthesis.source()["sha256 benches/leak.sp"]
+    with pytest.raises(synthesis.SizingError, match="sha256 benches/leak.sp 0+ in the log"):
+        resumed(tmp_path, edited(text, digest, "0" * 64))
+
+
+def test_a_log_with_edited_figures_is_refused(tmp_path):
+    text = whole_log(tmp_path)
+    lines = text.splitlines(keepends=True)
+    row = first_row(lines) + 2
+    assert '""dc_tt_vout"": ' in lines[row]
+    lines[row] = re.sub(r'""dc_tt_vout"": [-0-9.e]+', '""dc_tt_vout"": 1.5', lines[row])
+    with pytest.raises(synthesis.SizingError, match="row 2 does not match its check"):
+        resumed(tmp_path, "".join(lines))
+
+
+def test_a_truncated_last_row_is_named_with_the_advice_to_drop_it(tmp_path):
+    text = whole_log(tmp_path)
+    lines = text.splitlines(keepends=True)
+    last = len(lines) - first_row(lines) - 1
+    for cut in (30, len(lines[-1]) - 1):
+        with pytest.raises(synthesis.SizingError, match=f"the last row, {last}, .*delete that line and resume again"):
+            resumed(tmp_path, "".join(lines[:-1]) + lines[-1][:cut])
+
+
+@pytest.mark.parametrize("content, message", [
+    ("", "is empty"),
+    (b"# alevolt size log\n# command: \xff\n", "is not UTF-8 text"),
+    ("point,vout\n1,2\n", "first line is not '# alevolt size log'"),
+])
+def test_an_empty_non_utf8_or_foreign_log_is_refused(tmp_path, content, message):
+    with pytest.raises(synthesis.SizingError, match=message):
+        resumed(tmp_path, content)
+
+
+def test_a_garbled_row_or_a_missing_log_fails(tmp_path):
+    lines = whole_log(tmp_path).splitlines()
+    row = first_row(lines) + 3
+    lines[row] = lines[row].replace(",", ";", 3)
     with pytest.raises(synthesis.SizingError, match="row 3"):
-        synthesis.Log(tmp_path / "garbled.csv", SETTINGS, resume=True)
+        resumed(tmp_path, "\n".join(lines) + "\n")
     with pytest.raises(synthesis.SizingError, match="no sizing log"):
         synthesis.Log(tmp_path / "missing.csv", SETTINGS, resume=True)
 
 
 def test_no_feasible_point_exits_non_zero_and_writes_no_design(tmp_path):
     lines = []
-    with ThreadPoolExecutor(2) as executor:
-        code = synthesis.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs",
-                              tmp_path / "log.csv", False, tmp_path / "sized.toml", "made by a test", None,
-                              lines.append)
-    assert code == 1
+    log = synthesis.Log(tmp_path / "log.csv", SETTINGS)
+    with ThreadPoolExecutor(2) as executor, pytest.raises(synthesis.NoFeasiblePoint, match="no simulated point"):
+        synthesis.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs", log,
+                       tmp_path / "sized.toml", "made by a test", tmp_path / "cost.png", lines.append)
     assert not (tmp_path / "sized.toml").exists()
-    assert any("no simulated point is feasible" in line for line in lines)
+    assert (tmp_path / "cost.png").read_bytes()[:4] == b"\x89PNG"
+    assert lines[-1] == f"wrote {tmp_path / 'cost.png'}"
 
 
 def test_a_feasible_run_writes_its_design_and_plot(tmp_path):
+    log = synthesis.Log(tmp_path / "log.csv", SETTINGS)
     with ThreadPoolExecutor(2) as executor:
-        code = synthesis.size(Stub().problem(), SETTINGS, executor, tmp_path / "runs", tmp_path / "log.csv", False,
-                              tmp_path / "sized.toml", "Made by alevolt size --seed 3", tmp_path / "cost.png",
-                              lambda line: None)
-    assert code == 0
+        synthesis.size(Stub().problem(), SETTINGS, executor, tmp_path / "runs", log, tmp_path / "sized.toml",
+                       "Made by alevolt size --seed 3", tmp_path / "cost.png", lambda line: None)
     assert (tmp_path / "sized.toml").read_text().startswith("# Made by alevolt size --seed 3\n")
     assert design.load(tmp_path / "sized.toml").cell == "rectifier3"
     assert (tmp_path / "cost.png").read_bytes()[:4] == b"\x89PNG"
@@ -320,7 +389,7 @@ def test_numpy_figures_give_a_readable_log(tmp_path):
     log = synthesis.Log(tmp_path / "log.csv", SETTINGS)
     figures = {name: np.float64(value) for name, value in passing().items()}
     log.record(Evaluation(0, "model", "model", evaluation({}).values, figures))
-    rows = synthesis.read_log(tmp_path / "log.csv")
+    rows = synthesis.log_rows(tmp_path / "log.csv")
     assert float(rows[0]["cost"]) == pytest.approx(20000 / synthesis.AREA_TARGET - 1)
 
 
@@ -378,15 +447,17 @@ def test_a_missing_garbled_plain_or_infeasible_reference_log_fails(tmp_path):
         synthesis.reference(tmp_path / "missing.csv")
     sized(Stub(), tmp_path)
     lines = (tmp_path / "log.csv").read_text().splitlines()
-    (tmp_path / "garbled.csv").write_text("\n".join([*lines[:4], lines[4][:40]]) + "\n")
+    row = first_row(lines) + 2
+    (tmp_path / "garbled.csv").write_text("\n".join([*lines[:row], lines[row][:40], *lines[row + 1:]]) + "\n")
     with pytest.raises(synthesis.SizingError, match="row 2"):
         synthesis.reference(tmp_path / "garbled.csv")
     plain_run(tmp_path, area=1000.0, runs=10, name="plain.csv")
     with pytest.raises(synthesis.SizingError, match="plain"):
         synthesis.reference(tmp_path / "plain.csv")
-    with ThreadPoolExecutor(2) as executor:
-        synthesis.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs",
-                       tmp_path / "short.csv", False, tmp_path / "short.toml", "made by a test", None, lambda line: None)
+    log = synthesis.Log(tmp_path / "short.csv", SETTINGS)
+    with ThreadPoolExecutor(2) as executor, pytest.raises(synthesis.NoFeasiblePoint):
+        synthesis.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs", log,
+                       tmp_path / "short.toml", "made by a test", None, lambda line: None)
     with pytest.raises(synthesis.SizingError, match="no feasible point"):
         synthesis.reference(tmp_path / "short.csv")
 

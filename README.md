@@ -61,19 +61,40 @@ it with ngspice on the check points, which the fit never saw.
 
 ### Sizing
 
-    .venv/bin/alevolt size --budget 120 --seed 1 --workers 6 --out designs/rectifier3_sized.toml
+    .venv/bin/alevolt size --budget 120 --seed 1 --workers 6 --out build/size/seed1.toml
 
 `alevolt size` simulates a fixed-seed Latin hypercube of the box, then fits the model around the best
 simulated point, searches the model with differential evolution inside a trust region, simulates the best
 few of its population, and ends with a Hooke-Jeeves finish whose moves are judged on the model. The best
 simulated point also runs the rise deck at every corner, the leak deck, the half-drive run and the 8
 mismatch samples. A point counts only once all of these finished, settled and met the loop's targets, which
-are the specification's limits with 10 % margin. The command prints one line a generation and the runs of
-every deck at the end. It writes every evaluation to `build/size/NAME.csv` as it goes, so `--resume
-build/size/NAME.csv` continues an interrupted run to the same result, and plots the cost against the
-evaluations beside it. It exits with 1 when no simulated point is feasible.
+are the specification's limits with 10 % margin. It exits with 1 when no simulated point is feasible, and
+then its last line says why.
 
-`alevolt size --plain --against build/size/NAME.csv --seed S` runs plain differential evolution on
+The command writes the design point to `--out` and names its other files after it. With `--out
+build/size/seed1.toml`, every evaluation goes into the log `build/size/seed1.csv` as it is made, the plot of
+the cost against the evaluations into `build/size/seed1.png` at the end of every run, and the runs into the
+folder `build/size/seed1/`. The sized cell that we sign off is `designs/rectifier3_sized.toml`, so give
+`--out` a name of your own rather than that one.
+
+It prints a line for every simulated point as it finishes, with the points done of the budget, the runs of
+each deck so far and the best point so far, and a bar below them when the output is a terminal. A budget
+must be at least 12, the points of the starting hypercube, and the model takes part in rounds from 17 on.
+The fit needs 10 points whose dc runs settled, so a small budget can still end without using the model, and
+the command then says so. The default budget of 120 takes about 35 minutes on 6 cores (doc/sizing.rst).
+
+The log's header names the command, the commit, the seed, the budget and the SHA-256 of the decks, the
+template, the estimate and the model, and every row carries a check of its own fields. After an interrupt,
+
+    .venv/bin/alevolt size --resume build/size/seed1.csv --workers 6 --out build/size/seed1.toml
+
+continues the run to the same result, taking the seed and the budget from the log and its simulated points
+from its rows. `--out` is needed here too. A resume refuses a log whose header differs from this checkout,
+naming what differs, and a log whose rows were changed. A run ended while it wrote a row leaves that row cut
+short, and the resume names it, so delete that line and resume again. Ending the command with Ctrl-C or
+`kill` ends its workers and their ngspice runs with it.
+
+`alevolt size --plain --against build/size/seed1.csv --seed 1` runs plain differential evolution on
 simulated costs, with the same box, population, ranking and targets, until it finds a feasible point within
 2 % of the area that the combined loop of that log reached, or until it has spent ten times that loop's
 ngspice runs. It prints the ratio of the two runs' counts, which doc/sizing.rst compares.
