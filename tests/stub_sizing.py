@@ -7,7 +7,7 @@ from pathlib import Path
 from alevolt import cli, processes, synthesis
 from alevolt.synthesis import Outcome, Problem
 
-PIDS = Path(os.environ.get("STUB_PIDS", "."))
+PIDS = Path(os.environ["STUB_PIDS"])
 
 
 def candidate(name, values, work):

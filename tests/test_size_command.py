@@ -100,7 +100,7 @@ def test_a_run_whose_fit_never_succeeds_says_why_the_model_was_not_used(tmp_path
 
 
 def test_progress_comes_a_line_a_point_and_a_resume_counts_its_rows(tmp_path: Path, kit):
-    environment = {"PYTHONPATH": PATHS, "STUB_SLEEP": "0"}
+    environment = {"PYTHONPATH": PATHS, "STUB_SLEEP": "0", "STUB_PIDS": str(tmp_path)}
     first = command(stub_command(tmp_path, "--budget", "12", "--workers", "2"), **environment)
     assert first.returncode == 1, first.stderr
     points = [line for line in first.stdout.splitlines() if line.startswith("point ")]
