@@ -63,7 +63,7 @@ def test_workers_and_their_runs_end_with_the_command(tmp_path: Path, number: int
 ])
 def test_a_budget_or_count_below_its_limit_is_refused_in_one_line(tmp_path: Path, arguments: list[str],
                                                                   message: str):
-    done = command(stub_command(tmp_path, *arguments), PYTHONPATH=PATHS)
+    done = command(stub_command(tmp_path, *arguments), PYTHONPATH=PATHS, STUB_PIDS=str(tmp_path))
     one_line_failure(done, message)
     assert not (tmp_path / "runs").exists()
 
