@@ -10,12 +10,14 @@ names the run that made it.
 The sized cell
 --------------
 
-Run: ``taskset -c 2-7 signoff run signoff/rectifier.toml`` on the views of
-commit 4737424 on 2026-12-25. It took 464 s on 6 cores, of which 440 s in the
-spec check. DRC, LVS, extraction, the LEF, the rebuilt views and the settling
-goals passed, and all four faults were caught. The dc_output_mismatch row
-gives the least and the greatest of the 8 samples at tt. ``make klayout-lvs``
-at the same commit matched 21 devices, 12 nets and 4 ports.
+Run: ``PDK=ihp-sg13g2 signoff run signoff/rectifier.toml`` on the views of
+commit b256cb8 on 2026-12-26, on 8 otherwise idle cores. Its checks took
+421 s, of which 401 s in the spec check, against 440 s on 6 cores at commit
+4737424 before the row discharge_mismatch and the resting test of the leak
+deck. DRC, LVS, extraction, the LEF, the rebuilt views and the settling goals
+passed, and all four faults were caught. The rows over samples give the least
+and the greatest of the 8 samples. ``make klayout-lvs`` at commit 4737424
+matched 21 devices, 12 nets and 4 ports, and the views have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +44,7 @@ at the same commit matched 21 devices, 12 nets and 4 ports.
      - at most 100
      - 2.08
      - 0.379
-     - 10.03
+     - 13.42
      - met
    * - rise (us)
      - at most 50
@@ -61,6 +63,12 @@ at the same commit matched 21 devices, 12 nets and 4 ports.
      - 1.3655 to 1.3666
      -
      -
+     - met
+   * - discharge_mismatch (nA), at 27 C
+     - at most 100
+     - 2.06 to 2.71
+     -
+     - 9.91 to 14.16
      - met
    * - pce_half (%), stretch
      - at least 30
@@ -95,9 +103,9 @@ binding row has it.
      - 78.7 %
    * - discharge
      - ff_hot, 27 C
-     - 10.03 nA
+     - 13.42 nA
      - at most 100 nA
-     - 90.0 %
+     - 86.6 %
    * - rise
      - ss_cold
      - 8.29 us
@@ -113,6 +121,11 @@ binding row has it.
      - 1.3655 V
      - at least 1.0 V
      - 36.6 %
+   * - discharge_mismatch
+     - ff_hot, 27 C, sample 7
+     - 14.16 nA
+     - at most 100 nA
+     - 85.8 %
    * - pce_half, stretch
      - ss_cold
      - 0.019 %
@@ -123,6 +136,163 @@ The margin is the distance to the limit as a share of the limit. dc_output at
 ss_cold has the least, 13.6 %. The dc run there had not settled to our goal of
 0.5 points in its 990 cycles, which the next section explains, and it rises
 from below, so the settled output is higher.
+
+The discharge under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sign-off judged the discharge at the corners alone until the row
+discharge_mismatch joined signoff/rectifier.toml. Before that, we ran the leak
+deck through ``signoff sim`` on 16 mismatch samples a corner, at 27 C, on
+Magic's extraction of this cell. Eight samples read over the limit of 100 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - seed of ``signoff sim``
+     - samples over 100 nA
+     - greatest idis
+   * - ff_hot
+     - 7373
+     - 1 of 16, sample 73730015
+     - 647.9 nA
+   * - ff_hot
+     - 4242
+     - 4 of 16, samples 42420002, 42420006, 42420012 and 42420014
+     - 646.8 nA
+   * - tt
+     - 7373
+     - 3 of 16, samples 73730004, 73730006 and 73730011
+     - 129.8 nA
+   * - ss_cold
+     - 7373
+     - none
+     - 22.3 nA
+
+Each high figure came from an operating point where all three stages sat at
+their symmetric point. A drive-off transient leaves such a point within a few
+microseconds, so it is a saddle that Newton finds and not a state the cell
+rests in. The deck now counts a point only when it rests (doc/benches.rst),
+and passes its starts on at full precision.
+
+We ran the drive-off hold, restarted from the switch-off state as ``make
+check-benches`` does, on each of the eight samples with its own mismatch, and
+the mended leak deck on the same samples. Every hold settled far below the
+limit, and the mended deck reads above the settled current in every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - corner
+     - settled current of the hold
+     - settled after
+     - latching peak
+     - idis, mended deck
+     - resting tests
+   * - 73730015
+     - ff_hot
+     - 5.46 nA
+     - 2.93 ms
+     - 308 nA
+     - 13.53 nA
+     - 1
+   * - 42420002
+     - ff_hot
+     - 5.25 nA
+     - 3.14 ms
+     - 859 nA
+     - 14.10 nA
+     - 1
+   * - 42420006
+     - ff_hot
+     - 5.23 nA
+     - 3.42 ms
+     - 390 nA
+     - 10.24 nA
+     - 2
+   * - 42420012
+     - ff_hot
+     - 5.50 nA
+     - 3.70 ms
+     - 291 nA
+     - 13.36 nA
+     - 1
+   * - 42420014
+     - ff_hot
+     - 5.33 nA
+     - 2.96 ms
+     - 540 nA
+     - 9.99 nA
+     - 2
+   * - 73730004
+     - tt
+     - 1.03 nA
+     - 13.2 ms
+     - 124 nA
+     - 2.71 nA
+     - 1
+   * - 73730006
+     - tt
+     - 1.05 nA
+     - 14.9 ms
+     - 155 nA
+     - 2.70 nA
+     - 3
+   * - 73730011
+     - tt
+     - 1.04 nA
+     - 14.0 ms
+     - 132 nA
+     - 2.13 nA
+     - 1
+
+With full-precision starts, only samples 42420006, 42420014 and 73730006 still
+solve a saddle as their point of greatest current. Their resting tests moved
+it by 224.9 to 225.5 mV and took its current from 646.4, 642.9 and 129.8 nA
+to 1.15, 1.13 and 0.21 nA, and the deck went on to the next point, which
+rested. The other five samples no longer reach the saddle at all, so on them a
+deck without the resting test would pass as well. tests/test_bench_faults.py
+therefore plants the skipped test on sample 42420006.
+
+Over all 16 samples of seed 7373 at ff_hot and tt, and seed 4242 at ff_hot,
+the mended deck reads as follows. Every point that rested moved by 8.7 mV at
+most and changed its current by 2.9 % at most in its transient, and every
+point that moved did so by at least 222.9 mV and lost at least 99.8 % of its
+current, far from the bounds of 50 mV and 25 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - seed
+     - idis, least to greatest
+     - samples whose greatest point moved
+   * - ff_hot
+     - 7373
+     - 9.97 to 13.99 nA
+     - none
+   * - ff_hot
+     - 4242
+     - 9.86 to 14.10 nA
+     - 42420006, 42420007 and 42420014
+   * - tt
+     - 7373
+     - 2.07 to 2.71 nA
+     - 73730003 and 73730006
+
+The row discharge_mismatch of the sign-off run above judges 8 samples at tt
+and ff_hot at 27 C, on sign-off's own seeds. It reads 2.06 to 2.71 nA at tt
+and 9.91 to 14.16 nA at ff_hot, against the limit of 100 nA. ss_cold is left
+out, because the off current is least there. Its spec check took 401 s on 8
+cores with the new row, which adds 16 leak runs.
+
+Runs: ``PDK=ihp-sg13g2 .venv/bin/python scripts/leak_samples.py --workers 4``
+for the holds and the eight samples, and ``--seed 7373 --corner ff_hot
+--corner tt --workers 3`` and ``--seed 4242 --corner ff_hot --workers 3`` for
+the whole seeds, at commit b256cb8 on 2026-12-26, one ngspice thread a run.
+Their outputs are in doc/logs/leak_samples/. The figures before the mend come
+from the runs that the finding describes, which we did not keep.
 
 Settling of the dc run at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
