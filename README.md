@@ -112,6 +112,73 @@ The dc bench also prints the input impedance of the differential port at 900 MHz
 (`rin` and `cin`), which the matching network needs. doc/benches.rst explains how it is taken, and
 doc/results.rst gives it at every corner.
 
+### Figures of one point
+
+    .venv/bin/alevolt evaluate designs/rectifier3_sized.toml
+    .venv/bin/alevolt evaluate designs/rectifier3_sized.toml --extracted
+
+`alevolt evaluate` gives the figures of a design point of our own without a whole sign-off run. It makes
+the sizing loop's own runs on the point's estimate netlist. These are dc at the three corners with the
+loop's settling rule, the load line at ss_cold, the rise deck at each corner, the leak deck at tt and ff_hot
+at 27 C, the half-drive run at tt and the 8 mismatch samples at tt. They run in a pool of `--workers`
+processes (default 2), each with one ngspice thread and its own folder under `build/evaluate/NAME`. On
+two cores the sized cell takes a little over a minute.
+
+It then prints a table with a line for each row of `signoff/rectifier.limits.toml`.
+
+| column | holds |
+|---|---|
+| tt, ss_cold, ff_hot | the figure at each corner, the worst sample for the mismatch row, `-` where the loop makes no run |
+| worst, at | the figure nearest to the limit or past it, and its corner or sample |
+| target | the loop's target, the limit with 10 % margin |
+| limit | the specification's limit |
+| verdict | pass, MISS past the limit, or FAIL when a run failed or did not settle |
+
+Below the table come every sample of the mismatch row, the t90 that the load line gives, and the reason of
+each run that failed or did not settle. Such a run is never shown as a figure. The stretch row is judged and
+printed but gates nothing, as in signoff. The command exits with 0 when every row with a limit is met, with
+1 when one misses or a run failed, and with 2 when the point cannot be judged, for a bad design file or a
+missing kit or tool. The rows that `signoff/rectifier.toml` adds, the discharge on mismatch samples and the
+settling moves, are not in the table, because the loop makes no runs for them.
+
+With `--extracted` it draws the point into `build/evaluate/NAME_extracted/views`, extracts it there with
+`signoff extract`, and runs the same decks on Magic's netlist. signoff extract reads the views that the
+configuration names, so the command writes a copy of the cell's entry in `signoff/rectifier.toml` that
+names the drawn views, and build/ and its signoff run stay as they are. We run the decks with our own
+`spice.run` rather than `signoff sim`, since that keeps the loop's settling rule, its load line and the
+seeds of its mismatch samples without any translation. On two cores the sized cell takes about 15 minutes
+on Magic's netlist.
+
+The decks in `benches/` hold no models and no netlist. To run one by hand, put these lines after the deck's
+title line, as `alevolt/spice.py` does. The estimate netlist that the command simulated stays in
+`build/evaluate/NAME/candidate/estimate.spice`, and Magic's in `build/evaluate/NAME_extracted/extracted/`.
+
+    export PDK=ihp-sg13g2
+    models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+    mkdir -p build/by_hand
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/by_hand/
+    {
+        head -n 1 benches/dc.sp
+        echo ".lib $models/cornerMOSlv.lib mos_ss"
+        echo ".lib $models/cornerCAP.lib cap_bcs"
+        echo ".temp -40"
+        echo ".param vdd = 1.2"
+        echo ".include $PWD/build/evaluate/rectifier3_sized/candidate/estimate.spice"
+        tail -n +2 benches/dc.sp
+    } > build/by_hand/run.sp
+    cd build/by_hand && ngspice -b run.sp
+
+| corner | sections of cornerMOSlv.lib and cornerCAP.lib | .temp |
+|---|---|---|
+| tt | mos_tt, cap_typ | 27 |
+| ss_cold | mos_ss, cap_bcs | -40 |
+| ff_hot | mos_ff, cap_wcs | 85 |
+
+The leak deck runs at 27 C at every corner. Mismatch sample N reads the sections mos_tt_mismatch and
+cap_typ_mismatch and adds `.option seed=N`. The same run from Python is
+`spice.run(Path("benches/dc.sp"), "ss_cold", Path("build/by_hand/dc_ss_cold"), None, netlist)`, which
+writes this deck into the folder and returns the figures that it printed.
+
 ### Design parameters
 
 A design point is a TOML file with `cell = "rectifier3"` and a `[parameters]` table that gives every one
