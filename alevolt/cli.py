@@ -274,6 +274,10 @@ def main(argv: list[str] | None = None) -> int:
     sizing.add_argument("--work", default=None, help="folder for the runs, one a point (default build/size/NAME)")
     sizing.set_defaults(run=size)
 
+    # imported here, because evaluate imports this module
+    from .evaluate import add_parser
+    add_parser(commands)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)

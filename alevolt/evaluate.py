@@ -8,19 +8,18 @@ import shutil
 import subprocess
 import tomllib
 from concurrent.futures import Executor, as_completed
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 from typing import Callable
 
 from . import design as design_module
 from . import processes, provenance, sample, spice, synthesis, template, views
-from .benchcheck import HELD_SHARES, held_outputs, load_line_t90
 from .cli import ERRORS, fail
 from .parasitics import toml_value
 from .pdk import kit_environment
 from .provenance import ROOT
-from .spice import LIMITS, SimulationError
+from .spice import LIMITS
 from .synthesis import Outcome
 
 CONFIG = ROOT / "signoff" / "rectifier.toml"
@@ -331,114 +330,11 @@ class Simulators:
     parts: tuple[str, ...] = synthesis.INCUMBENT_PARTS
 
 
-def estimate_part(name: str, values: dict, work: Path, part: str) -> Outcome:
-    # synthesis.simulate_part drops the half run's reason, so the same run is made here to keep it
-    if part == "half":
-        return synthesis.outcome_of(sample.simulate("half", values, work / name, parts=("half",)))
-    return synthesis.simulate_part(name, values, work, part)
+def estimate_part(name: str, values: dict, work: Path, part: str, netlist: Path | None = None) -> Outcome:
+    return synthesis.simulate_part(name, values, work, part, netlist, half_reasons=True)
 
 
 ESTIMATE = Simulators(synthesis.simulate_candidate, estimate_part)
-
-
-class OnNetlist:
-    """The runs of sample.simulate and synthesis.simulate_part on a given netlist, with the same decks,
-    settling rule and figure names. sample.simulate always draws the estimate netlist, hence this copy."""
-
-    def __init__(self, folder: Path, netlist: Path):
-        self.folder = folder
-        self.netlist = netlist
-        self.figures: dict[str, float] = {}
-        self.reasons: list[str] = []
-
-    def run(self, label: str, deck: str, corner, parameters: dict[str, str] | None = None) -> dict | None:
-        try:
-            return spice.run(sample.BENCHES / deck, corner, self.folder / label, parameters, self.netlist)
-        except SimulationError as error:
-            self.reasons.append(f"{label} failed: {error}")
-            return None
-
-    def settled(self, label: str, deck: str, corner, names: tuple[str, ...]) -> dict | None:
-        printed = self.run(label, deck, corner)
-        if printed is not None and not sample.settled(printed):
-            printed = self.run(f"{label}_long", deck, corner, {"cycles": str(sample.LONG_CYCLES)})
-        if printed is None:
-            return None
-        if not sample.settled(printed):
-            self.reasons.append(f"{label} unsettled after {sample.LONG_CYCLES} cycles")
-            return None
-        absent = [name for name in names if name not in printed]
-        if absent:
-            self.reasons.append(f"{label} printed no {', '.join(absent)}")
-            return None
-        self.figures.update({f"{label}_{name}": printed[name] for name in names})
-        return printed
-
-    def dc(self, corner: str, mismatch: int = 0) -> None:
-        label = f"dc_{corner}_sample{mismatch}" if mismatch else f"dc_{corner}"
-        self.settled(label, "dc.sp", replace(spice.corners()[corner], sample=mismatch), LOOP_FIGURES["dc"])
-
-    def load_line(self) -> None:
-        if "dc_ss_cold_vout" not in self.figures:
-            return
-        voltages, currents = [], []
-        for share, held in zip(HELD_SHARES, held_outputs(self.figures["dc_ss_cold_vout"])):
-            label = f"held_{share:g}"
-            printed = self.run(label, "dc.sp", "ss_cold", {"hold": f"{held}", "hold_on": "1"})
-            if printed is None:
-                return
-            if "iout" not in printed:
-                self.reasons.append(f"{label} printed no iout")
-                return
-            voltages.append(held)
-            currents.append(printed["iout"] * 1e-6)
-            self.figures[f"held_ss_cold_{share:g}"] = printed["iout"]
-        try:
-            self.figures["t90_ss_cold"] = 1e6 * load_line_t90(voltages, currents)
-        except SimulationError as error:
-            self.reasons.append(f"t90 not found: {error}")
-
-    def leak(self) -> None:
-        for corner in sample.LEAK_CORNERS:
-            printed = self.run(f"leak_{corner}", "leak.sp", spice.row_corner("discharge", corner))
-            if printed is not None and "idis" in printed:
-                self.figures[f"idis_{corner}"] = printed["idis"]
-            elif printed is not None:
-                self.reasons.append(f"leak_{corner} printed no idis")
-
-    def rise(self, corner: str) -> None:
-        label = f"rise_{corner}"
-        printed = self.run(label, "rise.sp", corner)
-        if printed is not None and "t90" in printed:
-            self.figures[f"{label}_t90"] = printed["t90"]
-        elif printed is not None:
-            self.reasons.append(f"{label} gave no t90: its level run did not settle or out never reached 90 %")
-
-    def outcome(self) -> Outcome:
-        return Outcome(self.figures, tuple(self.reasons))
-
-
-def netlist_candidate(name: str, values: dict, work: Path, netlist: Path) -> Outcome:
-    runs = OnNetlist(work / name, netlist)
-    for corner in synthesis.CORNERS:
-        runs.dc(corner)
-    runs.load_line()
-    return runs.outcome()
-
-
-def netlist_part(name: str, values: dict, work: Path, part: str, netlist: Path) -> Outcome:
-    runs = OnNetlist(work / name / part, netlist)
-    if part.startswith("rise_"):
-        runs.rise(part.removeprefix("rise_"))
-    elif part == "leak":
-        runs.leak()
-    elif part == "half":
-        runs.settled("half_tt", "half.sp", "tt", LOOP_FIGURES["half"])
-    elif part.startswith("sample_"):
-        runs.dc("tt", int(part.removeprefix("sample_")))
-    else:
-        raise EvaluationError(f"no run named {part}")
-    return runs.outcome()
 
 
 def extract_config(cell: str, drawn: Path, written: Path, config: Path = CONFIG) -> Path:
@@ -488,7 +384,7 @@ def extracted_netlist(design_path: str, work: Path) -> Path:
 
 
 def on_extracted(netlist: Path) -> Simulators:
-    return Simulators(partial(netlist_candidate, netlist=netlist), partial(netlist_part, netlist=netlist))
+    return Simulators(partial(synthesis.simulate_candidate, netlist=netlist), partial(estimate_part, netlist=netlist))
 
 
 def clear(work: Path) -> None:

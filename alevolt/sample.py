@@ -77,15 +77,16 @@ def draw(name: str, values: dict[str, float | int], folder: Path) -> Path:
 
 
 def simulate(name: str, values: dict[str, float | int], work: Path,
-             corners: tuple[str, ...] = CORNERS, parts: tuple[str, ...] = PARTS, mismatch: int = 0) -> dict[str, str]:
-    """The runs of one point that `parts` name, dc at `corners`, as mismatch sample `mismatch` if it is not 0.
-    A run that fails or does not settle leaves its figures empty and says why. The load line needs the dc
-    run at ss_cold."""
+             corners: tuple[str, ...] = CORNERS, parts: tuple[str, ...] = PARTS, mismatch: int = 0,
+             netlist: Path | None = None) -> dict[str, str]:
+    """The runs of one point that `parts` name, dc at `corners`, as mismatch sample `mismatch` if it is not 0,
+    on its estimate netlist or on `netlist`. A run that fails or does not settle leaves its figures empty and
+    says why. The load line needs the dc run at ss_cold."""
     row = {"point": name, **{key: f"{value:g}" for key, value in values.items()}}
     reasons = []
     folder = work / name
     try:
-        netlist = draw(name, values, folder)
+        netlist = netlist or draw(name, values, folder)
     except Exception as error:  # noqa: BLE001 - a point that cannot be drawn is a row with its reason
         row["reasons"] = f"not drawn: {error}"
         return row

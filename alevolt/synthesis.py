@@ -801,23 +801,25 @@ def outcome_of(row: dict[str, str]) -> Outcome:
     return Outcome(figures, reasons, runs)
 
 
-def simulate_candidate(name: str, values: dict, work: Path) -> Outcome:
-    """dc at every corner and, if the dc run at ss_cold settled, the load line there."""
+def simulate_candidate(name: str, values: dict, work: Path, netlist: Path | None = None) -> Outcome:
+    """dc at every corner and, if the dc run at ss_cold settled, the load line there, on the estimate netlist
+    or on `netlist`."""
     from . import sample
-    return outcome_of(sample.simulate(name, values, work, parts=("dc", "held")))
+    return outcome_of(sample.simulate(name, values, work, parts=("dc", "held"), netlist=netlist))
 
 
 INCUMBENT_PARTS = (*(f"rise_{corner}" for corner in CORNERS), "leak", "half",
                    *(f"sample_{sample}" for sample in range(1, SAMPLES + 1)))
 
 
-def simulate_part(name: str, values: dict, work: Path, part: str) -> Outcome:
-    """One of the incumbent's own runs, in a folder of its own."""
+def simulate_part(name: str, values: dict, work: Path, part: str, netlist: Path | None = None,
+                  half_reasons: bool = False) -> Outcome:
+    """One of the incumbent's own runs, in a folder of its own, on the estimate netlist or on `netlist`."""
     from . import sample, spice
     if part.startswith("rise_"):
         corner = part.removeprefix("rise_")
         try:
-            netlist = sample.draw(name, values, work / name / part)
+            netlist = netlist or sample.draw(name, values, work / name / part)
             printed = spice.run(sample.BENCHES / "rise.sp", corner, work / name / part / "run", None, netlist)
         except Exception as error:  # noqa: BLE001 - a run that fails is an infeasible result with its reason
             return Outcome({}, (f"{part} failed: {error}",), {"rise": 1})
@@ -826,13 +828,17 @@ def simulate_part(name: str, values: dict, work: Path, part: str) -> Outcome:
                            {"rise": 1})
         return Outcome({f"{part}_t90": printed["t90"]}, (), {"rise": 1})
     if part == "leak":
-        return outcome_of(sample.simulate("leak", values, work / name, parts=("leak",)))
+        return outcome_of(sample.simulate("leak", values, work / name, parts=("leak",), netlist=netlist))
     if part == "half":
-        # The half run feeds the stretch row alone, so an unsettled or failed one leaves no figure and no reason.
-        found = outcome_of(sample.simulate("half", values, work / name, parts=("half",)))
-        return Outcome(found.figures, (), found.runs)
+        # The half run feeds the stretch row alone, so in the loop an unsettled or failed one leaves no figure
+        # and no reason.
+        found = outcome_of(sample.simulate("half", values, work / name, parts=("half",), netlist=netlist))
+        return found if half_reasons else Outcome(found.figures, (), found.runs)
+    if not part.startswith("sample_"):
+        raise SizingError(f"no run named {part}")
     number = int(part.removeprefix("sample_"))
-    found = outcome_of(sample.simulate(part, values, work / name, corners=("tt",), parts=("dc",), mismatch=number))
+    found = outcome_of(sample.simulate(part, values, work / name, corners=("tt",), parts=("dc",), mismatch=number,
+                                       netlist=netlist))
     return Outcome(found.figures, found.reasons, {"mismatch": found.runs.get("dc", 0)})
 
 

@@ -296,7 +296,7 @@ def test_the_runs_on_a_netlist_keep_the_settling_rule(tmp_path, monkeypatch):
         return printed()
 
     monkeypatch.setattr(spice, "run", run)
-    found = evaluate.netlist_candidate("candidate", {}, tmp_path, tmp_path / "cell.spice")
+    found = synthesis.simulate_candidate("candidate", {}, tmp_path, tmp_path / "cell.spice")
     assert ("dc_tt_long", {"cycles": "2970"}) in made
     assert found.figures["dc_tt_vout"] == 1.2 and "dc_ss_cold_vout" not in found.figures
     assert found.reasons == ("dc_ss_cold unsettled after 2970 cycles",
@@ -312,23 +312,23 @@ def test_the_runs_on_a_netlist_give_the_loop_s_names(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", run)
     names = set()
     for part in synthesis.INCUMBENT_PARTS:
-        found = evaluate.netlist_part("incumbent", {}, tmp_path, part, tmp_path / "cell.spice")
+        found = evaluate.estimate_part("incumbent", {}, tmp_path, part, tmp_path / "cell.spice")
         assert found.reasons == ()
         names |= set(found.figures)
     assert {"rise_tt_t90", "rise_ss_cold_t90", "idis_tt", "idis_ff_hot", "half_tt_pce", "dc_tt_sample8_vout"} <= names
-    candidate = evaluate.netlist_candidate("candidate", {}, tmp_path, tmp_path / "cell.spice")
+    candidate = synthesis.simulate_candidate("candidate", {}, tmp_path, tmp_path / "cell.spice")
     assert candidate.reasons == () and {"dc_ff_hot_pce", "held_ss_cold_0.9", "t90_ss_cold"} <= set(candidate.figures)
 
 
 def test_a_bench_that_prints_no_figure_is_a_reason(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, corner, folder, parameters, netlist: printed())
-    found = evaluate.netlist_part("incumbent", {}, tmp_path, "rise_tt", tmp_path / "cell.spice")
+    found = evaluate.estimate_part("incumbent", {}, tmp_path, "rise_tt", tmp_path / "cell.spice")
     assert found.figures == {} and found.reasons[0].startswith("rise_tt gave no t90")
-    found = evaluate.netlist_part("incumbent", {}, tmp_path, "leak", tmp_path / "cell.spice")
+    found = evaluate.estimate_part("incumbent", {}, tmp_path, "leak", tmp_path / "cell.spice")
     assert found.reasons == ("leak_tt printed no idis", "leak_ff_hot printed no idis")
 
 
-@pytest.mark.slow
+@pytest.mark.manual
 def test_evaluate_runs_the_sized_point_on_ngspice(tmp_path, kit):
     done = command([sys.executable, "-m", "alevolt", "evaluate", str(SIZED), "--workers", "2",
                     "--work", str(tmp_path / "work")], PDK="ihp-sg13g2")

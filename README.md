@@ -179,6 +179,10 @@ cap_typ_mismatch and adds `.option seed=N`. The same run from Python is
 `spice.run(Path("benches/dc.sp"), "ss_cold", Path("build/by_hand/dc_ss_cold"), None, netlist)`, which
 writes this deck into the folder and returns the figures that it printed.
 
+The tests run the command on a stub in place of ngspice. The one test that runs the sized point on ngspice
+takes about a minute on two cores and stays outside CI, so run it by hand with `.venv/bin/python -m pytest
+-m manual tests`.
+
 ### Design parameters
 
 A design point is a TOML file with `cell = "rectifier3"` and a `[parameters]` table that gives every one
