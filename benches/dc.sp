@@ -41,12 +41,71 @@ Vhold_on hold_switch 0 {hold_on}
 Vhold held 0 {hold}
 Shold out held hold_switch 0 precharge_switch
 
+* Settling goals of every run: each of vout, o1 and o2 moves by at most settle_mv and settle_share
+* of its value between the last two windows, and PCE by at most settle_points. A run that misses
+* them runs once more from the same start with retry_factor times the cycles.
+.param settle_mv = 2
+.param settle_share = 0.005
+.param settle_points = 0.5
+.param retry_factor = 3
+.csparam settle_mv = {settle_mv}
+.csparam settle_share = {settle_share}
+.csparam settle_points = {settle_points}
+.csparam retry_factor = {retry_factor}
+
 .control
 set num_threads = 1
-let period = 1/frequency
-let stop = cycles*period
 save all @rload[i]
-tran $&step $&stop 0 $&step
+setplot const
+let period = 1/frequency
+let omega = 2*pi*frequency
+let state = vector(2)*0
+let state[1] = cycles
+
+* state[0] is 1 once a run has settled or the retry has run, state[1] the cycles of the next run
+dowhile const.state[0] eq 0
+  let stop = const.state[1]*const.period
+  tran $&step $&stop 0 $&step
+
+  * windows of whole cycles at the end of the run
+  let t3 = stop
+  let t2 = stop - window*const.period
+  let t1 = stop - 2*window*const.period
+  let pload = v(out)*v(out)/rload
+  let psource = -v(rfp)*i(vp) - v(rfn)*i(vn)
+  meas tran vout_last avg v(out) from=$&t2 to=$&t3
+  meas tran vout_before avg v(out) from=$&t1 to=$&t2
+  meas tran pload_last avg pload from=$&t2 to=$&t3
+  meas tran pload_before avg pload from=$&t1 to=$&t2
+  meas tran psource_last avg psource from=$&t2 to=$&t3
+  meas tran psource_before avg psource from=$&t1 to=$&t2
+  meas tran o1_last avg v(xdut.o1) from=$&t2 to=$&t3
+  meas tran o1_before avg v(xdut.o1) from=$&t1 to=$&t2
+  meas tran o2_last avg v(xdut.o2) from=$&t2 to=$&t3
+  meas tran o2_before avg v(xdut.o2) from=$&t1 to=$&t2
+  meas tran ihold_last avg i(vhold) from=$&t2 to=$&t3
+
+  let pce = 100*pload_last/psource_last
+  let vout_change = 1000*abs(vout_last - vout_before)
+  let o1_change = 1000*abs(o1_last - o1_before)
+  let o2_change = 1000*abs(o2_last - o2_before)
+  let pce_change = abs(pce - 100*pload_before/psource_before)
+
+  * each node's move as a share of its goal, the smaller of settle_mv and settle_share of its value
+  let share_mv = 1000*settle_share*abs(vout_last)
+  let vout_settling = 100*vout_change/(settle_mv*(settle_mv le share_mv) + share_mv*(settle_mv gt share_mv) + 1e-12)
+  let share_mv = 1000*settle_share*abs(o1_last)
+  let o1_settling = 100*o1_change/(settle_mv*(settle_mv le share_mv) + share_mv*(settle_mv gt share_mv) + 1e-12)
+  let share_mv = 1000*settle_share*abs(o2_last)
+  let o2_settling = 100*o2_change/(settle_mv*(settle_mv le share_mv) + share_mv*(settle_mv gt share_mv) + 1e-12)
+  let moved = (vout_settling gt 100) + (o1_settling gt 100) + (o2_settling gt 100) + (pce_change gt settle_points)
+  let cycles_run = const.state[1]
+  if moved eq 0 or const.state[1] gt cycles
+    let state[0] = 1
+  else
+    let state[1] = retry_factor*cycles
+  end
+end
 
 * waveform for the checks beside signoff, off in sign-off runs
 if raw > 0
@@ -54,41 +113,24 @@ if raw > 0
   write dc.raw v(out) v(rfp) v(rfn) i(vp) i(vn) @rload[i]
 end
 
-* windows of whole cycles at the end of the run
-let t3 = stop
-let t2 = stop - window*period
-let t1 = stop - 2*window*period
-let pload = v(out)*v(out)/rload
-let psource = -v(rfp)*i(vp) - v(rfn)*i(vn)
-meas tran vout_last avg v(out) from=$&t2 to=$&t3
-meas tran vout_before avg v(out) from=$&t1 to=$&t2
-meas tran pload_last avg pload from=$&t2 to=$&t3
-meas tran pload_before avg pload from=$&t1 to=$&t2
-meas tran psource_last avg psource from=$&t2 to=$&t3
-meas tran psource_before avg psource from=$&t1 to=$&t2
-meas tran o1_last avg v(xdut.o1) from=$&t2 to=$&t3
-meas tran o2_last avg v(xdut.o2) from=$&t2 to=$&t3
-meas tran ihold_last avg i(vhold) from=$&t2 to=$&t3
-
 * fundamental of the differential drive current
-let omega = 2*pi*frequency
 let idrive = (i(vn) - i(vp))/2
-let in_phase = idrive*sin(omega*time)
-let quadrature = idrive*cos(omega*time)
+let in_phase = idrive*sin(const.omega*time)
+let quadrature = idrive*cos(const.omega*time)
 meas tran conductance_part avg in_phase from=$&t2 to=$&t3
 meas tran susceptance_part avg quadrature from=$&t2 to=$&t3
 
 let vout = vout_last
-let pce = 100*pload_last/psource_last
+let o1 = o1_last
+let o2 = o2_last
 let pin = 1e6*psource_last
 let rin = 1e-3*2*amplitude/(2*conductance_part)
-let cin = 1e15*2*susceptance_part/(2*amplitude*omega)
+let cin = 1e15*2*susceptance_part/(2*amplitude*const.omega)
 let gain1 = o1_last
 let gain2 = o2_last - o1_last
 let gain3 = vout_last - o2_last
 let iout = 1e6*(ihold_last + vout_last/rload)
-let vout_change = 1000*abs(vout_last - vout_before)
-let pce_change = abs(pce - 100*pload_before/psource_before)
-print vout pce pin rin cin gain1 gain2 gain3 iout vout_change pce_change
+print vout pce pin rin cin gain1 gain2 gain3 o1 o2 iout vout_change o1_change o2_change pce_change
+print vout_settling o1_settling o2_settling cycles_run
 .endc
 .end

@@ -49,12 +49,20 @@ meas tran pload_last avg pload from=$&t2 to=$&t3
 meas tran pload_before avg pload from=$&t1 to=$&t2
 meas tran psource_last avg psource from=$&t2 to=$&t3
 meas tran psource_before avg psource from=$&t1 to=$&t2
+meas tran o1_last avg v(xdut.o1) from=$&t2 to=$&t3
+meas tran o1_before avg v(xdut.o1) from=$&t1 to=$&t2
+meas tran o2_last avg v(xdut.o2) from=$&t2 to=$&t3
+meas tran o2_before avg v(xdut.o2) from=$&t1 to=$&t2
 
 let vout = vout_last
 let pce = 100*pload_last/psource_last
 let pin = 1e6*psource_last
+let o1 = o1_last
+let o2 = o2_last
 let vout_change = 1000*abs(vout_last - vout_before)
+let o1_change = 1000*abs(o1_last - o1_before)
+let o2_change = 1000*abs(o2_last - o2_before)
 let pce_change = abs(pce - 100*pload_before/psource_before)
-print vout pce pin vout_change pce_change
+print vout pce pin o1 o2 vout_change o1_change o2_change pce_change
 .endc
 .end

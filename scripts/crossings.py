@@ -13,7 +13,6 @@ from alevolt.cli import ERRORS, fail  # noqa: E402
 from alevolt.spice import Corner, SimulationError  # noqa: E402
 
 WORK = spice.ROOT / "build" / "crossings"
-LONG_CYCLES = 2970
 
 # bcs is the kit's low MIM capacitance and wcs its high one
 CROSSINGS = (
@@ -44,13 +43,10 @@ def discharge_corners(crossings=CROSSINGS, low_supply=LOW_SUPPLY) -> list[Corner
 
 def dc(corner: Corner) -> str:
     printed = spice.run(sample.BENCHES / "dc.sp", corner, WORK / f"dc_{corner.name}")
-    cycles = 990
-    if not sample.settled(printed):
-        cycles = LONG_CYCLES
-        printed = spice.run(sample.BENCHES / "dc.sp", corner, WORK / f"dc_{corner.name}_long",
-                            {"cycles": str(cycles)})
+    if "cycles_run" not in printed:
+        raise SimulationError(f"the dc run at {corner.name} printed no cycles_run")
     verdict = "settled" if sample.settled(printed) else "not settled"
-    return (f"dc    {corner.name:18} {cycles:4} cycles  vout {printed['vout']:.4f} V  PCE {printed['pce']:6.2f} %  "
+    return (f"dc    {corner.name:18} {printed['cycles_run']:4.0f} cycles  vout {printed['vout']:.4f} V  PCE {printed['pce']:6.2f} %  "
             f"moved {printed['vout_change']:.3f} mV and {printed['pce_change']:.3f} points  {verdict}")
 
 
