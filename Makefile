@@ -28,6 +28,7 @@ update-views: views
 	cp $(BUILD)/lef/$(CELL).lef lef/$(CELL).lef
 
 test: $(VENV)/installed
+	@$(PYTHON) scripts/check_kit.py
 	$(PYTHON) -m pytest -q tests
 
 klayout-lvs: views

@@ -295,8 +295,9 @@ unbounded. Each rule is now part of the benches (doc/benches.rst).
      - The half deck starts from all nodes at 0 V, below its steady output,
        so an unsettled run reads low. The heavier loads of the in-loop rise
        estimate belong to the sizing loop, which is not built. Its runs will
-       start from all nodes at 0 V as well, and the case stands under
-       alevolt:sizing in signoff/pending.
+       start from all nodes at 0 V as well. The held runs of its load line
+       still start from the dc deck's precharge, and the case stands under
+       alevolt:heavy_load_start in signoff/pending.
      - fixed for half, not built for the sizing loop
      - The half runs in doc/results.rst. They end unsettled and low, and the
        stretch row misses.
@@ -488,3 +489,83 @@ is not a review by a fresh reader, but the case belongs with the others here.
        tests/test_leak_deck.py gives a negative a - b to the deck's own lines
        in both orders. Every sign-off run judges discharge_mismatch
        (doc/results.rst).
+
+Splitting the package
+---------------------
+
+Before we removed the import circles and split the sizing loop's module into a
+package of its own, one fresh reviewer read the requirement and our plan and
+nothing else. These are its findings and what we did with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - The log, the loop and the plot needed each other, so the planned split
+       made a new circle inside the package.
+     - high
+     - A bottom module of the package holds the settings, the targets, the
+       evaluations and the other pieces that the rest share.
+     - tests/test_imports.py
+   * - views.py and cli.py imported each other.
+     - high
+     - views.py parses its own arguments and no longer imports cli.py.
+     - tests/test_imports.py and tests/test_views.py
+   * - The log's file hashes would have found the repository root one folder
+       too low once the log moved into the package, so every file would read
+       as missing.
+     - high
+     - The log takes the root from the module that records the build.
+     - tests/test_synthesis.py resumes a log and refuses one whose file hash
+       differs.
+   * - The planned list of hashed files left out the new load-line module.
+     - high
+     - The log's header hashes it with the other modules of the loop.
+     - the list in the log module
+   * - The plan named the wrong users of the load line. The model uses it
+       and the evaluate command does not.
+     - medium
+     - The benches' check, the sampler, the fit and the model import it.
+     - tests/test_imports.py
+   * - An import inside the fit's reader was not in the plan.
+     - medium
+     - It moved to the top of its module.
+     - tests/test_imports.py
+   * - Thirteen scripts import the one-line failure from cli.py and some
+       import error classes from their old modules.
+     - medium
+     - The old modules keep importing those names, so the scripts run as
+       before.
+     - each script run once with --help
+   * - The sizing stub of the tests replaces the rectifier's problem by name,
+       which a plain import in cli.py would bypass.
+     - medium
+     - cli.py calls the problem through its module, and the stub patches
+       that module.
+     - tests/test_size_command.py
+   * - Gathering every error class into the tuple of one-line failures would
+       change exit codes, such as 1 for no feasible point.
+     - medium
+     - The tuple keeps its members, and each class keeps its base class.
+     - tests/test_size_command.py and tests/test_commands.py
+   * - The plan did not say how the import test resolves relative imports or
+       which imports inside a function it allows.
+     - medium
+     - The test resolves them to module names, counts a package's
+       __init__ as a module, and allows only matplotlib inside the plot, for
+       its load time.
+     - tests/test_imports.py
+   * - Old sizing logs will not resume across the change.
+     - low
+     - That already holds for any new commit, because the log's header names
+       its commit. doc/sizing.rst says so.
+     - tests/test_synthesis.py
+   * - Importing every command module at the top of cli.py makes a plain
+       draw load SciPy.
+     - low
+     - We accept it, as the price of having no imports inside functions.
+     - none needed

@@ -174,7 +174,7 @@ Neither changes a figure. tests/test_parasitics.py holds the estimate equal to
 the one recorded before these changes, at the starting size and the 16 range
 ends, with and without the cut layers. Most of the rest of the time is the
 estimate's region operations, and bringing it under 10 ms needs the estimate computed from the rectangles
-themselves, which is not done. The overrun stands under alevolt:sizing in
+themselves, which is not done. The overrun stands under alevolt:template_time in
 signoff/pending.
 
 A first look at the error

@@ -749,8 +749,8 @@ ss_cold is the slowest corner. This script runs leak at the corner's own
 
 The dc and half runs took a third longer in the second run, with only the leak
 deck changed between them, so they do not meet their budget reliably. The overruns are
-listed in signoff/pending under alevolt:sizing, since the sizing loop is what
-the budgets are for. The run lengths come from the settling study below.
+listed in signoff/pending under alevolt:dc_run_time, alevolt:half_run_time and
+alevolt:rise_run_time, since the sizing loop is what the budgets are for. The run lengths come from the settling study below.
 
 Settling at ss_cold
 -------------------
@@ -1018,7 +1018,7 @@ layers, its estimate and the model at tt over 100 runs, against the budget of
 10 ms for one template evaluation. The equations alone took 3.0 ms. At b6236b3,
 with the cut layers drawn, the same evaluation took 57.9 and 59.6 ms, and at
 9c8b898, before the model, the template and its estimate took 52.6 to 57.3 ms,
-16 ms of it the template and 43 ms the estimate's region operations. The overrun is listed under alevolt:sizing.
+16 ms of it the template and 43 ms the estimate's region operations. The overrun is listed under alevolt:template_time.
 
 Wire resistance
 ---------------

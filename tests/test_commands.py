@@ -40,6 +40,14 @@ def test_check_parasitics_names_the_missing_kit(tmp_path: Path, without_kit: dic
     one_line_failure(done, without_kit["message"])
 
 
+def test_make_test_stops_before_the_tests_without_the_kit(without_kit: dict):
+    # collect only, so that a check that let the tests start would not run them inside this one
+    done = run_without_kit(["make", "--no-print-directory", "test"], {**without_kit, "PYTEST_ADDOPTS": "--co"})
+    assert done.returncode == 2, done.stdout + done.stderr
+    assert done.stderr.splitlines()[0] == f"alevolt: {without_kit['message']}"
+    assert "pytest" not in done.stdout and "collected" not in done.stdout
+
+
 def test_a_test_that_needs_the_kit_fails_with_the_same_message(without_kit: dict):
     test = "tests/test_parasitics.py::test_drain_diffusion_by_hand"
     done = run_without_kit([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test], without_kit)

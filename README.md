@@ -11,21 +11,45 @@ The first block is `rectifier3`, a three-stage cross-coupled differential-drive 
 stage has two coupling MIM capacitors, a cross-coupled NMOS pair and a cross-coupled PMOS pair in its own
 n-well. Smoothing MIM capacitors hold o1, o2 and out.
 
-| port | direction | meaning |
-|---|---|---|
-| rfp | input | RF drive, positive phase, on the Metal5 bottom plates of the left coupling capacitors |
-| rfn | input | RF drive, negative phase, on the Metal5 bottom plates of the right coupling capacitors |
-| out | output | DC output on Metal4, also the n-well of stage 3 |
-| vss | ground | ground and substrate tie on Metal4 |
+| port | direction | meaning | pin layers in the LEF |
+|---|---|---|---|
+| rfp | input | RF drive, positive phase, on the bottom plates of the left coupling capacitors | Metal5 |
+| rfn | input | RF drive, negative phase, on the bottom plates of the right coupling capacitors | Metal5 |
+| out | output | DC output, also the n-well of stage 3 | Metal1 to Metal5 and TopMetal1, with a 36 x 36 um TopMetal1 plate |
+| vss | ground | ground and substrate tie | Metal1 to Metal5 |
 
 Nothing in the cell limits out, so the user has to clamp it. At ff_hot with the full drive, out rises to
 1.458 V with no load, and a clamp that holds it at 1.2 V has to take 35.1 uA. These figures come from
 `scripts/output_clamp.py` on the sized cell at commit 4737424, on 2026-12-25.
 
+The full drive is two 900 MHz sinusoids in antiphase, one on rfp and one on rfn, each 300 mV peak against
+vss, so 600 mV peak between them. The half drive is 150 mV peak each. The specification loads out with
+100 kOhm, and with 100 pF beside it for the rise.
+
 The cell is the point that `alevolt size` found (doc/sizing.rst), 24408 um2 in area. At tt its
 differential input is 7.01 kOhm in parallel with 291 fF at the full drive and 82.9 kOhm in parallel with
 266 fF at half drive, from `scripts/input_impedance.py` at the same commit. doc/results.rst gives every
 row of the specification at every corner.
+
+## Tools we need
+
+The machine needs Python 3.11, GNU make and patch, KLayout with `$PYTHON_EXE` for the kit's decks, ngspice
+for our own simulations, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the machine's tested sign-off
+command (`signoff help`). `signoff run signoff/rectifier.toml` is the project's sign-off. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
+`signoff/pending`. A command that finds no kit says so in
+one line. The Python packages are pinned in `requirements.txt`, and none had to be replaced.
+
+The kit's ngspice start-up file and its decks find the kit through `$PDK`, which a machine's default
+environment may set to another kit. Our commands set `PDK=ihp-sg13g2` for ngspice, the kit's KLayout LVS
+and `signoff extract` themselves. To run a bench or the kit's decks by hand, set it first, or ngspice stops
+with "psp103.osdi couldn't be loaded".
+
+    export PDK=ihp-sg13g2
+
+Our commands report a failure in one line that starts with `alevolt:`. They exit with 1 when a check
+misses and with 2 when the run could not be judged, for a bad design point, a missing tool or kit, or a
+stale build.
 
 ## Getting started
 
@@ -206,26 +230,6 @@ and moves the new views into build/ only once all of them are written, so a buil
 behind. Every command of ours that reads build/ refuses views of another design point, views changed
 since they were written, and a signoff run that judged other views. signoff names the files it read in
 `build/signoff/rectifier/report.json`.
-
-## Tools we need
-
-The machine needs Python 3.11, GNU make and patch, KLayout with `$PYTHON_EXE` for the kit's decks, ngspice
-for our own simulations, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the machine's tested sign-off
-command (`signoff help`). `signoff run signoff/rectifier.toml` is the project's sign-off. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
-`signoff/pending`. A command that finds no kit says so in
-one line. The Python packages are pinned in `requirements.txt`, and none had to be replaced.
-
-The kit's ngspice start-up file and its decks find the kit through `$PDK`, which a machine's default
-environment may set to another kit. Our commands set `PDK=ihp-sg13g2` for ngspice, the kit's KLayout LVS
-and `signoff extract` themselves. To run a bench or the kit's decks by hand, set it first, or ngspice stops
-with "psp103.osdi couldn't be loaded".
-
-    export PDK=ihp-sg13g2
-
-Our commands report a failure in one line that starts with `alevolt:`. They exit with 1 when a check
-misses and with 2 when the run could not be judged, for a bad design point, a missing tool or kit, or a
-stale build.
 
 ## Layout
 
