@@ -54,7 +54,7 @@ check-model: $(VENV)/installed
 # second simulations of PCE, t90 and idis, which read the figures of the last signoff run
 check-benches: $(VENV)/installed
 	$(PYTHON) -m alevolt.benchcheck
-	$(PYTHON) -m pytest -q -m slow tests
+	$(PYTHON) -m pytest -q -m slow --durations=0 tests
 
 clean:
 	rm -rf $(BUILD)
