@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise, fit, model, sample, spice
+from .errors import ModelCheckError
 from .provenance import ROOT
 
 FIT_POINTS = ROOT / "tests" / "cases" / "model_fit_points.csv"
@@ -16,10 +17,6 @@ WORK = ROOT / "build" / "check_model"
 BOUNDS = fit.BOUNDS
 RESIMULATED_VOUT = 0.001
 RESIMULATED_PCE = 0.1
-
-
-class ModelCheckError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)

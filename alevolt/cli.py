@@ -7,28 +7,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import checkmodel
 from . import design as design_module
-from . import extract, parasitics, spice, template, views
-from .design import DesignError
-from .parasitics import ParasiticError
-from .pdk import KitError
-from .processes import Stopped
-from .provenance import StaleBuild
-from .spice import SimulationError
+from . import evaluate, extract, fit, model, parasitics, processes, sample, spice, template, views
+from .errors import ERRORS, DeviceTableError, NoFeasiblePoint, SimulationError, SizingError, fail
+from .sizing import loop, problem
+from .sizing.common import MINIMUM_BUDGET, Settings
+from .sizing.log import Log, read_log
 
 EFFECT_VOUT = 0.020
 EFFECT_PCE = 2.0
-
-# Every command reports these in one line and exits with 2, the code for a run that could not be judged, or
-# with 128 and the signal's number when it was stopped.
-ERRORS = (DesignError, KitError, ParasiticError, SimulationError, StaleBuild, OSError, Stopped)
-
-
-def fail(error: Exception) -> int:
-    print(f"alevolt: {error}", file=sys.stderr)
-    if isinstance(error, Stopped):
-        return 128 + error.number
-    return 2
 
 
 def draw(arguments: argparse.Namespace) -> int:
@@ -78,8 +66,6 @@ def check_parasitics(arguments: argparse.Namespace) -> int:
 
 
 def sample_points(arguments: argparse.Namespace) -> int:
-    # imported here, as in check_model
-    from . import sample
     rows = sample.run_sample(arguments.points, arguments.seed, Path(arguments.out), Path(arguments.work),
                              arguments.workers, arguments.weak, arguments.pool)
     print(f"wrote {arguments.out}, {len(rows)} points, {sum(1 for row in rows if row['reasons'])} with a reason")
@@ -119,9 +105,6 @@ class Reporter:
 
 
 def size(arguments: argparse.Namespace) -> int:
-    # imported here, as in check_model
-    from . import processes, sample, synthesis
-    from .characterise import DeviceTableError
     if arguments.plain and not arguments.against:
         return fail(ValueError("--plain needs --against, the log of the combined loop to reach"))
     if not arguments.plain and not arguments.out:
@@ -129,22 +112,21 @@ def size(arguments: argparse.Namespace) -> int:
     if arguments.workers < 1:
         return fail(ValueError(f"--workers {arguments.workers} is below 1"))
     try:
-        logged = synthesis.read_log(Path(arguments.resume))[0] if arguments.resume else {}
+        logged = read_log(Path(arguments.resume))[0] if arguments.resume else {}
         seed = arguments.seed if arguments.seed is not None else int(logged.get("seed", 1))
         budget = arguments.budget if arguments.budget is not None else int(logged.get("budget", 120))
-    except synthesis.SizingError as error:
+    except SizingError as error:
         return fail(error)
     except ValueError:
         return fail(ValueError(f"{arguments.resume} names a seed or budget that is not a whole number"))
     if seed < 0:
         return fail(ValueError(f"--seed {seed} is below 0"))
-    if not arguments.plain and budget < synthesis.MINIMUM_BUDGET:
-        return fail(ValueError(f"--budget {budget} is below {synthesis.MINIMUM_BUDGET}, the points of the starting "
-                               "hypercube"))
+    if not arguments.plain and budget < MINIMUM_BUDGET:
+        return fail(ValueError(f"--budget {budget} is below {MINIMUM_BUDGET}, the points of the starting hypercube"))
 
     out, log_path, work = sizing_paths(arguments.out or f"build/size/plain_seed{seed}.toml", arguments.log,
                                        arguments.resume, arguments.work)
-    settings = synthesis.Settings(budget=budget, seed=seed)
+    settings = Settings(budget=budget, seed=seed)
     spice.ready(None)
     command = " ".join(["alevolt", *sys.argv[1:]]) if sys.argv[1:2] == ["size"] else "alevolt size"
     first_line = f"Made by {command}, at commit {sample.commit()}, seed {seed}"
@@ -153,21 +135,21 @@ def size(arguments: argparse.Namespace) -> int:
     try:
         against = Path(arguments.against) if arguments.plain else None
         if against is not None:
-            settings, area, runs = synthesis.plain_settings(settings, against)
-        log = synthesis.Log(log_path, settings, bool(arguments.resume), command, against=against)
+            settings, area, runs = loop.plain_settings(settings, against)
+        log = Log(log_path, settings, bool(arguments.resume), command, against=against)
         with processes.pool(arguments.workers) as executor:
             if against is not None:
-                synthesis.size_plain(synthesis.rectifier_problem(), settings, executor, work, log, area, runs,
-                                     reporter.line, reporter.tick)
+                loop.size_plain(problem.rectifier_problem(), settings, executor, work, log, area, runs,
+                                reporter.line, reporter.tick)
                 return 0
-            synthesis.size(synthesis.rectifier_problem(), settings, executor, work, log, out, first_line,
-                           log_path.with_suffix(".png"), reporter.line, reporter.tick)
+            loop.size(problem.rectifier_problem(), settings, executor, work, log, out, first_line,
+                      log_path.with_suffix(".png"), reporter.line, reporter.tick)
             return 0
-    except synthesis.NoFeasiblePoint as error:
+    except NoFeasiblePoint as error:
         reporter.close()
         fail(error)
         return 1
-    except (synthesis.SizingError, DeviceTableError) as error:
+    except (SizingError, DeviceTableError) as error:
         reporter.close()
         return fail(error)
     finally:
@@ -181,9 +163,6 @@ def sizing_paths(out: str, log: str | None, resume: str | None, work: str | None
 
 
 def check_model(arguments: argparse.Namespace) -> int:
-    # imported here, because the model reads our benches' arithmetic, whose module reads this one
-    from . import checkmodel, fit, model
-    from .characterise import DeviceTableError
     try:
         factors, found, current = checkmodel.check(Path(arguments.fit), Path(arguments.check), arguments.resimulate)
     except (fit.FitError, checkmodel.ModelCheckError, DeviceTableError, model.ModelError) as error:
@@ -209,12 +188,8 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
 
     drawing = commands.add_parser("draw", help="write the GDS, LEF and LVS netlist of a design point",
-                                  description="Write the views of a design point into BUILD, replacing those there.")
-    drawing.add_argument("design", nargs="?", default="designs/rectifier3.toml",
-                         help="design point (default designs/rectifier3.toml)")
-    drawing.add_argument("build", nargs="?", default="build", help="folder for gds/, lef/ and spice/ (default build)")
-    drawing.add_argument("--estimate", action="store_true",
-                         help="also write spice/CELL_estimate.spice, the netlist with the in-loop estimate")
+                                  description=views.DESCRIPTION)
+    views.add_arguments(drawing)
     drawing.set_defaults(run=draw)
 
     checking = commands.add_parser("check-parasitics", help="compare the in-loop estimate with Magic",
@@ -274,9 +249,7 @@ def main(argv: list[str] | None = None) -> int:
     sizing.add_argument("--work", default=None, help="folder for the runs, one a point (default build/size/NAME)")
     sizing.set_defaults(run=size)
 
-    # imported here, because evaluate imports this module
-    from .evaluate import add_parser
-    add_parser(commands)
+    evaluate.add_parser(commands)
 
     arguments = parser.parse_args(argv)
     try:

@@ -7,11 +7,9 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
+from .errors import DesignError
+
 STAGES = 3
-
-
-class DesignError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)

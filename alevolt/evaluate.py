@@ -14,13 +14,14 @@ from pathlib import Path
 from typing import Callable
 
 from . import design as design_module
-from . import processes, provenance, sample, spice, synthesis, template, views
-from .cli import ERRORS, fail
+from . import processes, provenance, sample, spice, template, views
+from .errors import ERRORS, EvaluationError, fail
 from .parasitics import toml_value
 from .pdk import kit_environment
 from .provenance import ROOT
+from .sizing import common, problem
+from .sizing.common import Outcome
 from .spice import LIMITS
-from .synthesis import Outcome
 
 CONFIG = ROOT / "signoff" / "rectifier.toml"
 CELL = "rectifier3"
@@ -30,10 +31,6 @@ INCUMBENT = "incumbent"
 LOOP_FIGURES = {"dc": sample.DC_FIGURES, "half": ("vout", "pce"), "leak": ("idis",), "rise": ("t90",)}
 # what a run writes under --work, emptied before the next run
 WRITTEN = (CANDIDATE, INCUMBENT, "views", "extracted", "signoff", "extract.toml")
-
-
-class EvaluationError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -109,7 +106,7 @@ def planned(row: Row, corner: str, number: int) -> bool:
     """Whether the loop runs this place: leak at tt and ff_hot, half and the mismatch samples at tt."""
     if row.bench == CELL:
         return True
-    if corner not in synthesis.CORNERS:
+    if corner not in common.CORNERS:
         return False
     if number or row.bench == "half":
         return corner == "tt"
@@ -147,9 +144,9 @@ def rows(limits: Path = LIMITS) -> list[Row]:
         unknown = set(row.corners) - set(corners)
         if unknown:
             raise EvaluationError(f"{limits}: row {name} names corner {sorted(unknown)[0]}, which is not defined")
-        if row.samples and row.samples != synthesis.SAMPLES:
+        if row.samples and row.samples != common.SAMPLES:
             raise EvaluationError(f"{limits}: row {name} asks for {row.samples} samples, and the loop runs "
-                                  f"{synthesis.SAMPLES}")
+                                  f"{common.SAMPLES}")
         if "statistic" in entry:
             raise EvaluationError(f"{limits}: row {name} judges a statistic of its samples, which the loop does not")
         if set(entry.get("at", {})) - ({"temp"} if row.bench == "leak" else set()):
@@ -237,7 +234,7 @@ def judge(row: Row, outcomes: dict[str, Outcome], area: float) -> Judged:
             cells.append(Cell(corner, number, figures[name]))
         else:
             cells.append(Cell(corner, number, None, reason(outcomes, job, label)))
-    return Judged(row, tuple(cells), synthesis.target(source(row, *row.places()[0])[0]))
+    return Judged(row, tuple(cells), common.target(source(row, *row.places()[0])[0]))
 
 
 def number(value: float) -> str:
@@ -294,7 +291,7 @@ def notes(judged: list[Judged], outcomes: dict[str, Outcome]) -> list[str]:
     t90 = outcomes[CANDIDATE].figures.get("t90_ss_cold")
     if t90 is not None:
         lines.append(f"The load line at ss_cold gives a t90 of {number(t90)} us, against the loop's target of "
-                     f"{synthesis.T90_TARGET:g} us.")
+                     f"{common.T90_TARGET:g} us.")
     for job, outcome in outcomes.items():
         for text in outcome.reasons:
             if text not in told:
@@ -327,14 +324,14 @@ def verdict(judged: list[Judged], outcomes: dict[str, Outcome]) -> tuple[str, in
 class Simulators:
     candidate: Callable[[str, dict, Path], Outcome]
     part: Callable[[str, dict, Path, str], Outcome]
-    parts: tuple[str, ...] = synthesis.INCUMBENT_PARTS
+    parts: tuple[str, ...] = problem.INCUMBENT_PARTS
 
 
 def estimate_part(name: str, values: dict, work: Path, part: str, netlist: Path | None = None) -> Outcome:
-    return synthesis.simulate_part(name, values, work, part, netlist, half_reasons=True)
+    return problem.simulate_part(name, values, work, part, netlist, half_reasons=True)
 
 
-ESTIMATE = Simulators(synthesis.simulate_candidate, estimate_part)
+ESTIMATE = Simulators(problem.simulate_candidate, estimate_part)
 
 
 def extract_config(cell: str, drawn: Path, written: Path, config: Path = CONFIG) -> Path:
@@ -384,7 +381,7 @@ def extracted_netlist(design_path: str, work: Path) -> Path:
 
 
 def on_extracted(netlist: Path) -> Simulators:
-    return Simulators(partial(synthesis.simulate_candidate, netlist=netlist), partial(estimate_part, netlist=netlist))
+    return Simulators(partial(problem.simulate_candidate, netlist=netlist), partial(estimate_part, netlist=netlist))
 
 
 def clear(work: Path) -> None:

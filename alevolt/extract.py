@@ -16,7 +16,8 @@ from pathlib import Path
 import klayout.db as db
 
 from .design import STAGES
-from .pdk import KIT, KitError, kit_tech
+from .errors import KitError
+from .pdk import KIT, kit_tech
 from .template import Template
 
 # Magic's type groups and our layers, from the substrate up

@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from . import design, extract, hooke_jeeves, model, template
-from .benchcheck import HELD_SHARES, held_outputs
 from .characterise import DeviceTable
+from .errors import FitError
+from .loadline import HELD_SHARES, held_outputs
+from .sample import columns
 
 # factors searched by Hooke-Jeeves, in log space; the discharge factor is fitted apart in closed form
 SEARCHED = ("divider", "switch", "pump", "reverse", "parasitic")
@@ -25,10 +27,6 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 BOUNDS = {"vout": 0.050, "gain": 0.030, "pce": 5.0, "t90": 0.20, "idis": 2.0}
 # a share of each held-output current of the load line, the bound of t90 that it sets
 LOAD_LINE = 0.20
-
-
-class FitError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -48,7 +46,6 @@ class Point:
 
 def read_points(path: Path) -> list[Point]:
     """Points of a CSV that alevolt sample wrote; an empty figure is one that its run did not give."""
-    from .sample import columns
     if not path.is_file():
         raise FitError(f"no sample points at {path}")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]

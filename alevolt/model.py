@@ -19,10 +19,11 @@ from pathlib import Path
 
 
 from . import characterise, spice
-from .benchcheck import HELD_SHARES, load_line_t90
 from .design import STAGES, Design
+from .errors import KitError, ModelError
 from .extract import Estimate
-from .pdk import KIT, KitError, kit_tech
+from .loadline import HELD_SHARES, load_line_t90
+from .pdk import KIT, kit_tech
 
 FREQUENCY = 900e6
 FULL_DRIVE = 0.3
@@ -30,10 +31,6 @@ HALF_DRIVE = 0.15
 LOAD = 100e3
 ITERATIONS = 200
 TOLERANCE = 1e-9
-
-
-class ModelError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)

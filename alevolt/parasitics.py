@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import design as design_module
 from . import extract, provenance, template
+from .errors import ParasiticError
 from .pdk import kit_environment, kit_tech
 from .spice import ROOT
 
@@ -22,10 +23,6 @@ RELATIVE_BOUND = 0.20
 ABSOLUTE_BOUND = 2e-15
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnua]?)f?$", re.I)
-
-
-class ParasiticError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)

@@ -7,12 +7,10 @@ Where the template draws wider than the minimum, the constant says so by its nam
 import os
 from pathlib import Path
 
+from .errors import KitError
+
 
 KIT = "ihp-sg13g2"
-
-
-class KitError(RuntimeError):
-    pass
 
 
 def kit_tech() -> Path:

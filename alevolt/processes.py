@@ -10,17 +10,13 @@ from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
 from typing import Iterator
 
+from .errors import Stopped
+
 PR_SET_PDEATHSIG = 1
 
 # Loaded here, so that a child between fork and exec only makes the call and imports nothing.
 _libc = ctypes.CDLL(None, use_errno=True)
 _prctl = _libc.prctl
-
-
-class Stopped(Exception):
-    def __init__(self, number: int):
-        super().__init__(f"stopped by {signal.Signals(number).name}")
-        self.number = number
 
 
 def end_with_parent(number: int = signal.SIGTERM) -> None:

@@ -9,16 +9,13 @@ from pathlib import Path
 
 from . import design as design_module
 from .design import Design
+from .errors import StaleBuild
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "rectifier3.toml"
 BUILD = ROOT / "build"
 RECORD = "design_point.json"
 SIGNOFF_RUN = BUILD / "signoff" / "rectifier"
-
-
-class StaleBuild(RuntimeError):
-    pass
 
 
 def parameters(design: Design) -> dict[str, float | int]:

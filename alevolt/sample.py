@@ -14,9 +14,9 @@ from pathlib import Path
 from scipy.stats import qmc
 
 from . import design, extract, processes, spice, template
-from .benchcheck import HELD_SHARES, held_outputs, load_line_t90
+from .errors import SimulationError
+from .loadline import HELD_SHARES, held_outputs, load_line_t90
 from .provenance import ROOT
-from .spice import SimulationError
 
 BENCHES = ROOT / "benches"
 HASHED = ("benches/dc.sp", "benches/half.sp", "benches/leak.sp", "alevolt/template.py", "alevolt/extract.py")

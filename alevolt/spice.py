@@ -11,17 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from . import processes
-from .pdk import KitError, kit_environment, kit_tech
+from .errors import KitError, SimulationError
+from .pdk import kit_environment, kit_tech
 from .provenance import ROOT, SIGNOFF_RUN
 
 LIMITS = ROOT / "signoff" / "rectifier.limits.toml"
 SIGNOFF_NETLIST = SIGNOFF_RUN / "netlists" / "rectifier3.spice"
 FIGURE = re.compile(r"^(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 PARAMETER = re.compile(r"^\.param (\w+) = .*$", re.M)
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)

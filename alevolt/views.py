@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import argparse
 import os
 import sys
 import tempfile
@@ -13,6 +14,7 @@ from . import design as design_module
 from . import extract, provenance
 from . import template as template_module
 from .design import Design
+from .errors import ERRORS, fail
 from .pdk import LAYERS
 from .template import Template
 
@@ -20,6 +22,7 @@ PIN_LAYERS = {"rfp": "Metal5", "rfn": "Metal5", "out": "Metal4", "vss": "Metal4"
 DIRECTIONS = {"rfp": "INPUT", "rfn": "INPUT", "out": "OUTPUT", "vss": "INOUT"}
 USES = {"rfp": "SIGNAL", "rfn": "SIGNAL", "out": "POWER", "vss": "GROUND"}
 ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+DESCRIPTION = "Write the views of a design point into BUILD, replacing those there."
 
 
 def micrometres(value: float) -> str:
@@ -131,10 +134,24 @@ def write(design_path: str, build: str, estimate: bool = False) -> list[Path]:
     return [root / name for name in names]
 
 
-def main(argv: list[str] | None = None) -> int:
-    from .cli import main as alevolt
+def add_arguments(parser: argparse.ArgumentParser) -> None:
+    parser.add_argument("design", nargs="?", default="designs/rectifier3.toml",
+                        help="design point (default designs/rectifier3.toml)")
+    parser.add_argument("build", nargs="?", default="build", help="folder for gds/, lef/ and spice/ (default build)")
+    parser.add_argument("--estimate", action="store_true",
+                        help="also write spice/CELL_estimate.spice, the netlist with the in-loop estimate")
 
-    return alevolt(["draw", *(sys.argv[1:] if argv is None else argv)])
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m alevolt.views", description=DESCRIPTION)
+    add_arguments(parser)
+    arguments = parser.parse_args(argv)
+    try:
+        for path in write(arguments.design, arguments.build, estimate=arguments.estimate):
+            print(f"wrote {path}")
+    except ERRORS as error:
+        return fail(error)
+    return 0
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ simulated point, decides which candidates are worth a simulation.
 The loop
 --------
 
-The loop is in alevolt/synthesis.py. It works in the parameter box of the
+The loop is in alevolt/sizing/loop.py. It works in the parameter box of the
 README with every parameter normalised to its range, and every point it
 simulates or predicts lies on the parameters' grid.
 

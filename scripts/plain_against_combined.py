@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from alevolt import synthesis  # noqa: E402
+from alevolt.errors import SizingError  # noqa: E402
+from alevolt.sizing.log import progress  # noqa: E402
 
 COMMITTED = Path(__file__).resolve().parents[1] / "doc" / "logs" / "sizing"
 
@@ -31,13 +32,13 @@ def main() -> int:
     try:
         for entry in entries:
             label, path = entry.split("=", 1)
-            points = synthesis.progress(Path(path))
+            points = progress(Path(path))
             style = "-" if label.startswith("combined") else "--"
             upper.step([runs for runs, _, _ in points], [shortfall for _, shortfall, _ in points], style,
                        where="post", label=label)
             lower.step([runs for runs, _, _ in points], [area for _, _, area in points], style, where="post",
                        label=label)
-    except (synthesis.SizingError, ValueError) as error:
+    except (SizingError, ValueError) as error:
         print(f"alevolt: {error}", file=sys.stderr)
         return 2
     upper.set_yscale("log")

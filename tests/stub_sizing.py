@@ -4,8 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-from alevolt import cli, processes, synthesis
-from alevolt.synthesis import Outcome, Problem
+import alevolt.sizing.problem
+from alevolt import cli, processes
+from alevolt.errors import FitFailed
+from alevolt.sizing.common import Outcome, Problem
 
 PIDS = Path(os.environ["STUB_PIDS"])
 
@@ -21,7 +23,7 @@ def incumbent(name, values, work, part):
 
 
 def fit(evaluations, incumbent, delta, previous):
-    raise synthesis.FitFailed("a stub has no model")
+    raise FitFailed("a stub has no model")
 
 
 def derive(values, figures):
@@ -33,5 +35,5 @@ def problem():
 
 
 if __name__ == "__main__":
-    synthesis.rectifier_problem = problem
+    alevolt.sizing.problem.rectifier_problem = problem
     sys.exit(cli.main(sys.argv[1:]))

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alevolt import benchcheck, spice
+from alevolt import benchcheck, loadline, spice
 from alevolt.spice import SimulationError
 
 
@@ -82,17 +82,17 @@ def test_quasi_static_t90_of_a_linear_source():
     currents = [(voc - v) / rs for v in voltages]
     level = voc * r / (rs + r)
     tau = c * rs * r / (rs + r)
-    assert benchcheck.quasi_static_t90(voltages, currents, c, r, level) == pytest.approx(tau * np.log(10), rel=1e-3)
+    assert loadline.quasi_static_t90(voltages, currents, c, r, level) == pytest.approx(tau * np.log(10), rel=1e-3)
 
 
 def test_quasi_static_t90_needs_three_points():
     with pytest.raises(SimulationError, match="three"):
-        benchcheck.quasi_static_t90([0.1, 0.5], [1e-5, 5e-6], 100e-12, 100e3, 1.0)
+        loadline.quasi_static_t90([0.1, 0.5], [1e-5, 5e-6], 100e-12, 100e3, 1.0)
 
 
 def test_quasi_static_t90_fails_when_out_cannot_reach_the_threshold():
     with pytest.raises(SimulationError, match="does not charge"):
-        benchcheck.quasi_static_t90([0.1, 0.5, 0.9], [1e-6, 1e-6, 1e-6], 100e-12, 100e3, 1.0)
+        loadline.quasi_static_t90([0.1, 0.5, 0.9], [1e-6, 1e-6, 1e-6], 100e-12, 100e3, 1.0)
 
 
 def ascii_raw(values: str, points: int = 2) -> str:
@@ -143,12 +143,12 @@ def test_figures_parse_only_name_equals_number():
 def test_steady_level_of_a_linear_source():
     voltages = [0.1, 0.7, 1.3]
     currents = [(1.8 - v) / 30e3 for v in voltages]
-    assert benchcheck.steady_level(voltages, currents, 100e3) == pytest.approx(1.8 * 100 / 130, rel=1e-6)
+    assert loadline.steady_level(voltages, currents, 100e3) == pytest.approx(1.8 * 100 / 130, rel=1e-6)
 
 
 def test_steady_level_needs_a_crossing():
     with pytest.raises(SimulationError, match="meets the load 0 times"):
-        benchcheck.steady_level([0.1, 0.5, 0.9], [-1e-6, -1e-6, -1e-6], 100e3)
+        loadline.steady_level([0.1, 0.5, 0.9], [-1e-6, -1e-6, -1e-6], 100e3)
 
 
 def values_file(tmp_path: Path, text: str) -> Path:

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from alevolt import evaluate, provenance, spice, synthesis
+from alevolt import evaluate, provenance, spice
 from alevolt.evaluate import EvaluationError
-from alevolt.synthesis import Outcome
+from alevolt.sizing import common, problem
+from alevolt.sizing.common import Outcome
 
 from project import ROOT, command
 
@@ -23,7 +24,7 @@ FIGURES = {
     "t90_ss_cold": 8.1, "idis_tt": 2.08, "idis_ff_hot": 10.03,
     "rise_tt_t90": 3.98, "rise_ss_cold_t90": 8.29, "rise_ff_hot_t90": 2.15,
     "half_tt_vout": 0.41, "half_tt_pce": 5.3,
-    **{f"dc_tt_sample{number}_vout": 1.3655 + 0.0001 * number for number in range(1, synthesis.SAMPLES + 1)},
+    **{f"dc_tt_sample{number}_vout": 1.3655 + 0.0001 * number for number in range(1, common.SAMPLES + 1)},
 }
 
 
@@ -64,7 +65,7 @@ class Stub:
         return self.outcome(evaluate.CANDIDATE)
 
     def part(self, name, values, work, part):
-        assert name == evaluate.INCUMBENT and part in synthesis.INCUMBENT_PARTS
+        assert name == evaluate.INCUMBENT and part in problem.INCUMBENT_PARTS
         return self.outcome(part)
 
     def simulators(self) -> evaluate.Simulators:
@@ -114,7 +115,7 @@ def test_the_table_of_the_sized_point_holds_every_row(tmp_path):
         f"{1.3655 + 0.0001 * number:.5g}" for number in range(1, 9)) + " V" in lines
     assert "The load line at ss_cold gives a t90 of 8.1 us, against the loop's target of 45 us." in lines
     assert lines[-1] == "Every row with a limit is met, 6 of them."
-    assert sorted(stub.calls) == sorted([evaluate.CANDIDATE, *synthesis.INCUMBENT_PARTS])
+    assert sorted(stub.calls) == sorted([evaluate.CANDIDATE, *problem.INCUMBENT_PARTS])
 
 
 @pytest.mark.parametrize("name, value, row", [
@@ -296,7 +297,7 @@ def test_the_runs_on_a_netlist_keep_the_settling_rule(tmp_path, monkeypatch):
         return printed()
 
     monkeypatch.setattr(spice, "run", run)
-    found = synthesis.simulate_candidate("candidate", {}, tmp_path, tmp_path / "cell.spice")
+    found = problem.simulate_candidate("candidate", {}, tmp_path, tmp_path / "cell.spice")
     assert ("dc_tt_long", {"cycles": "2970"}) in made
     assert found.figures["dc_tt_vout"] == 1.2 and "dc_ss_cold_vout" not in found.figures
     assert found.reasons == ("dc_ss_cold unsettled after 2970 cycles",
@@ -311,12 +312,12 @@ def test_the_runs_on_a_netlist_give_the_loop_s_names(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", run)
     names = set()
-    for part in synthesis.INCUMBENT_PARTS:
+    for part in problem.INCUMBENT_PARTS:
         found = evaluate.estimate_part("incumbent", {}, tmp_path, part, tmp_path / "cell.spice")
         assert found.reasons == ()
         names |= set(found.figures)
     assert {"rise_tt_t90", "rise_ss_cold_t90", "idis_tt", "idis_ff_hot", "half_tt_pce", "dc_tt_sample8_vout"} <= names
-    candidate = synthesis.simulate_candidate("candidate", {}, tmp_path, tmp_path / "cell.spice")
+    candidate = problem.simulate_candidate("candidate", {}, tmp_path, tmp_path / "cell.spice")
     assert candidate.reasons == () and {"dc_ff_hot_pce", "held_ss_cold_0.9", "t90_ss_cold"} <= set(candidate.figures)
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from alevolt import synthesis
+from alevolt.errors import FitFailed
+from alevolt.sizing import common
 
 from project import ROOT, command, one_line_failure
 
@@ -71,8 +72,8 @@ def test_a_budget_or_count_below_its_limit_is_refused_in_one_line(tmp_path: Path
 def test_the_least_budgets_of_the_help_are_the_loop_s():
     done = command([sys.executable, "-m", "alevolt", "size", "--help"])
     text = " ".join(done.stdout.split())
-    assert f"at least {synthesis.MINIMUM_BUDGET};" in text
-    assert f"a model round needs {synthesis.Settings().least_useful}" in text
+    assert f"at least {common.MINIMUM_BUDGET};" in text
+    assert f"a model round needs {common.Settings().least_useful}" in text
 
 
 @pytest.mark.parametrize("budget, told, unused", [(12, True, True), (16, True, False), (17, False, False)])
@@ -80,7 +81,7 @@ def test_a_budget_too_small_for_a_model_round_is_named(tmp_path: Path, budget: i
     from test_synthesis import Stub, sized
 
     lines = []
-    sizing, _ = sized(Stub(), tmp_path, synthesis.Settings(budget=budget, seed=3, generations=4), lines=lines)
+    sizing, _ = sized(Stub(), tmp_path, common.Settings(budget=budget, seed=3, generations=4), lines=lines)
     assert any("the least that reaches a model round" in line for line in lines) == told
     assert any(line.startswith("round ") for line in lines) != told
     assert any("the model was never used" in line for line in lines) == unused
@@ -92,10 +93,10 @@ def test_a_run_whose_fit_never_succeeds_says_why_the_model_was_not_used(tmp_path
 
     class Unfitted(Stub):
         def fit(self, evaluations, incumbent, delta, previous):
-            raise synthesis.FitFailed("9 points with settled dc runs, fewer than twice the 5 factors")
+            raise FitFailed("9 points with settled dc runs, fewer than twice the 5 factors")
 
     lines = []
-    sized(Unfitted(), tmp_path, synthesis.Settings(budget=40, seed=3, generations=4), lines=lines)
+    sized(Unfitted(), tmp_path, common.Settings(budget=40, seed=3, generations=4), lines=lines)
     assert "the model was never used: no fit (9 points with settled dc runs" in lines[-1]
 
 

@@ -5,8 +5,12 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from alevolt import design, model, synthesis
-from alevolt.synthesis import Evaluation, Outcome, Problem, Settings, Sizing
+from alevolt import design, fit, model
+from alevolt.errors import NoFeasiblePoint, SizingError
+from alevolt.sizing import common, loop, problem
+from alevolt.sizing.common import Evaluation, Outcome, Problem, Settings
+from alevolt.sizing.log import Log, log_rows, progress, reference, source
+from alevolt.sizing.loop import Sizing
 
 SETTINGS = Settings(budget=40, seed=3, generations=4)
 
@@ -19,7 +23,7 @@ def truth(values):
     """An analytic stand-in for the runs: vout rises with the finger width, area with the coupling MIM."""
     share = unit(values)
     vout = 0.8 + 0.6 * share["finger_width"] + 0.2 * share["coupling_side"]
-    figures = {f"dc_{corner}_{name}": value for corner in synthesis.CORNERS
+    figures = {f"dc_{corner}_{name}": value for corner in common.CORNERS
                for name, value in (("vout", vout), ("pce", 40.0))}
     figures["t90_ss_cold"] = 10.0
     return figures
@@ -41,22 +45,22 @@ class Stub:
 
     def candidate(self, name, values, work):
         with self.lock:
-            self.calls[synthesis.key(values)] = self.calls.get(synthesis.key(values), 0) + 1
+            self.calls[common.key(values)] = self.calls.get(common.key(values), 0) + 1
         if self.failing is not None and self.failing(values):
             return Outcome({}, ("dc_tt failed: ngspice error in point",), {"dc": 1})
         figures = truth(values)
-        for corner in synthesis.CORNERS:
+        for corner in common.CORNERS:
             figures[f"dc_{corner}_vout"] += self.vout_offset
         return Outcome(figures, (), {"dc": 3, "held": 3})
 
     def incumbent(self, name, values, work, part):
         if part == "rise":
-            return Outcome({f"rise_{corner}_t90": 12.0 for corner in synthesis.CORNERS}, (), {"rise": 3})
+            return Outcome({f"rise_{corner}_t90": 12.0 for corner in common.CORNERS}, (), {"rise": 3})
         if part == "leak":
             return Outcome({"idis_tt": 5.0, "idis_ff_hot": 20.0}, (), {"leak": 2})
         vout = truth(values)["dc_tt_vout"] + self.vout_offset
-        figures = {f"dc_tt_sample{sample}_vout": vout for sample in range(1, synthesis.SAMPLES + 1)}
-        return Outcome(figures, (), {"mismatch": synthesis.SAMPLES})
+        figures = {f"dc_tt_sample{sample}_vout": vout for sample in range(1, common.SAMPLES + 1)}
+        return Outcome(figures, (), {"mismatch": common.SAMPLES})
 
     def fit(self, evaluations, incumbent, delta, previous):
         def predict(values):
@@ -79,12 +83,12 @@ class Stub:
 
 def sized(stub, tmp_path, settings=SETTINGS, resume=False, lines=None, name="log.csv"):
     lines = [] if lines is None else lines
-    log = synthesis.Log(tmp_path / name, settings, resume)
+    log = Log(tmp_path / name, settings, resume)
     with ThreadPoolExecutor(2) as executor:
         sizing = Sizing(stub.problem(), executor, tmp_path / "runs", log, settings, lines.append)
         try:
             return sizing, sizing.run()
-        except synthesis.NoFeasiblePoint:
+        except NoFeasiblePoint:
             return sizing, None
 
 
@@ -100,8 +104,8 @@ def passing():
     figures = truth({"finger_width": 5.0, "fingers": 1, "pmos_offset": 0, "length": 0.13, "length_ratio": 1.0,
                      "coupling_side": 10.0, "smoothing_side": 5.0})
     figures.update({"area": 20000.0, "ci_minutes": 30.0, "idis_tt": 5.0, "idis_ff_hot": 5.0})
-    figures.update({f"rise_{corner}_t90": 10.0 for corner in synthesis.CORNERS})
-    figures.update({f"dc_tt_sample{sample}_vout": 1.2 for sample in range(1, synthesis.SAMPLES + 1)})
+    figures.update({f"rise_{corner}_t90": 10.0 for corner in common.CORNERS})
+    figures.update({f"dc_tt_sample{sample}_vout": 1.2 for sample in range(1, common.SAMPLES + 1)})
     return figures
 
 
@@ -155,7 +159,7 @@ def test_smaller_shortfall_then_smaller_area_then_higher_half_pce_rank_first_in_
 def test_the_loop_returns_a_feasible_simulated_point(tmp_path):
     sizing, best = sized(Stub(), tmp_path)
     assert best is not None and best.feasible and best.complete and best.source == "simulated"
-    assert best.figures["dc_tt_vout"] >= synthesis.VOUT_TARGET
+    assert best.figures["dc_tt_vout"] >= common.VOUT_TARGET
     assert best.figures["area"] < 25000
 
 
@@ -178,19 +182,19 @@ def test_counts_hold_and_most_evaluations_are_on_the_model(tmp_path):
     assert sizing.model_share() >= 0.75
     complete = sum(evaluation.complete for evaluation in sizing.cache.values())
     assert sizing.runs() == {"dc": 3 * sizing.candidates, "held": 3 * sizing.candidates, "leak": 2 * complete,
-                             "mismatch": synthesis.SAMPLES * complete, "rise": 3 * complete}
+                             "mismatch": common.SAMPLES * complete, "rise": 3 * complete}
     assert any(line.startswith("generation ") for line in lines)
 
 
 def test_a_cached_point_is_simulated_once(tmp_path):
     stub = Stub()
-    values = synthesis.snap(np.full(len(design.PARAMETERS), 0.5))
-    log = synthesis.Log(tmp_path / "log.csv", SETTINGS)
+    values = common.snap(np.full(len(design.PARAMETERS), 0.5))
+    log = Log(tmp_path / "log.csv", SETTINGS)
     with ThreadPoolExecutor(2) as executor:
         sizing = Sizing(stub.problem(), executor, tmp_path, log, SETTINGS, lambda line: None)
         sizing.simulate([values, values], "test")
         sizing.simulate([values], "test")
-    assert stub.calls == {synthesis.key(values): 1}
+    assert stub.calls == {common.key(values): 1}
     assert sizing.candidates == 1
 
 
@@ -199,7 +203,7 @@ def test_delta_never_drops_below_its_floor(tmp_path):
     sizing, _ = sized(Stub(wrong=0.5), tmp_path, lines=lines)
     deltas = [float(found) for found in re.findall(r"delta ([0-9.]+)", "\n".join(lines))]
     assert any("a miss" in line for line in lines)
-    assert deltas and min(deltas) >= round(synthesis.grid_floor(), 4)
+    assert deltas and min(deltas) >= round(fit.grid_floor(), 4)
 
 
 def test_the_same_seed_gives_the_same_result_twice(tmp_path):
@@ -216,7 +220,7 @@ def test_a_failed_run_is_infeasible_with_its_reason(tmp_path):
     sizing, best = sized(Stub(failing=failing), tmp_path)
     failed = [evaluation for evaluation in sizing.cache.values() if failing(evaluation.values)]
     assert failed and all(not evaluation.feasible for evaluation in failed)
-    assert all("dc_tt failed" in "; ".join(synthesis.misses_of(evaluation)) for evaluation in failed)
+    assert all("dc_tt failed" in "; ".join(common.misses_of(evaluation)) for evaluation in failed)
     assert best is not None and not failing(best.values)
 
 
@@ -233,7 +237,7 @@ def test_an_interrupted_log_resumes_to_the_same_result(tmp_path):
     assert again.values == best.values
     assert (tmp_path / "cut.csv").read_text() == text
     rows = cut - first_row(lines)
-    logged = {synthesis.key(evaluation.values) for evaluation in whole.evaluations[:rows]
+    logged = {common.key(evaluation.values) for evaluation in whole.evaluations[:rows]
               if evaluation.source == "simulated"}
     assert not logged & set(stub.calls)
 
@@ -250,7 +254,7 @@ def whole_log(tmp_path):
 def resumed(tmp_path, text, settings=SETTINGS):
     path = tmp_path / "bad.csv"
     path.write_bytes(text) if isinstance(text, bytes) else path.write_text(text)
-    return synthesis.Log(path, settings, resume=True)
+    return Log(path, settings, resume=True)
 
 
 def edited(text, old, new):
@@ -268,17 +272,17 @@ def test_a_log_resumes_under_its_own_header(tmp_path):
     (Settings(budget=41, seed=3, generations=4), "budget 40 in the log, 41 in this run"),
 ])
 def test_a_log_of_another_seed_or_budget_names_both(tmp_path, settings, message):
-    with pytest.raises(synthesis.SizingError, match=message):
+    with pytest.raises(SizingError, match=message):
         resumed(tmp_path, whole_log(tmp_path), settings)
 
 
 def test_a_log_of_another_commit_or_file_names_what_differs(tmp_path):
     text = whole_log(tmp_path)
-    commit = synthesis.source()["commit"]
-    with pytest.raises(synthesis.SizingError, match=f"commit 0000000 in the log, {commit} in this run"):
+    commit = source()["commit"]
+    with pytest.raises(SizingError, match=f"commit 0000000 in the log, {commit} in this run"):
         resumed(tmp_path, edited(text, f"# commit: {commit}", "# commit: 0000000"))
-    digest = synthesis.source()["sha256 benches/leak.sp"]
-    with pytest.raises(synthesis.SizingError, match="sha256 benches/leak.sp 0+ in the log"):
+    digest = source()["sha256 benches/leak.sp"]
+    with pytest.raises(SizingError, match="sha256 benches/leak.sp 0+ in the log"):
         resumed(tmp_path, edited(text, digest, "0" * 64))
 
 
@@ -288,7 +292,7 @@ def test_a_log_with_edited_figures_is_refused(tmp_path):
     row = first_row(lines) + 2
     assert '""dc_tt_vout"": ' in lines[row]
     lines[row] = re.sub(r'""dc_tt_vout"": [-0-9.e]+', '""dc_tt_vout"": 1.5', lines[row])
-    with pytest.raises(synthesis.SizingError, match="row 2 does not match its check"):
+    with pytest.raises(SizingError, match="row 2 does not match its check"):
         resumed(tmp_path, "".join(lines))
 
 
@@ -297,7 +301,7 @@ def test_a_truncated_last_row_is_named_with_the_advice_to_drop_it(tmp_path):
     lines = text.splitlines(keepends=True)
     last = len(lines) - first_row(lines) - 1
     for cut in (30, len(lines[-1]) - 1):
-        with pytest.raises(synthesis.SizingError, match=f"the last row, {last}, .*delete that line and resume again"):
+        with pytest.raises(SizingError, match=f"the last row, {last}, .*delete that line and resume again"):
             resumed(tmp_path, "".join(lines[:-1]) + lines[-1][:cut])
 
 
@@ -307,7 +311,7 @@ def test_a_truncated_last_row_is_named_with_the_advice_to_drop_it(tmp_path):
     ("point,vout\n1,2\n", "first line is not '# alevolt size log'"),
 ])
 def test_an_empty_non_utf8_or_foreign_log_is_refused(tmp_path, content, message):
-    with pytest.raises(synthesis.SizingError, match=message):
+    with pytest.raises(SizingError, match=message):
         resumed(tmp_path, content)
 
 
@@ -315,17 +319,17 @@ def test_a_garbled_row_or_a_missing_log_fails(tmp_path):
     lines = whole_log(tmp_path).splitlines()
     row = first_row(lines) + 3
     lines[row] = lines[row].replace(",", ";", 3)
-    with pytest.raises(synthesis.SizingError, match="row 3"):
+    with pytest.raises(SizingError, match="row 3"):
         resumed(tmp_path, "\n".join(lines) + "\n")
-    with pytest.raises(synthesis.SizingError, match="no sizing log"):
-        synthesis.Log(tmp_path / "missing.csv", SETTINGS, resume=True)
+    with pytest.raises(SizingError, match="no sizing log"):
+        Log(tmp_path / "missing.csv", SETTINGS, resume=True)
 
 
 def test_no_feasible_point_exits_non_zero_and_writes_no_design(tmp_path):
     lines = []
-    log = synthesis.Log(tmp_path / "log.csv", SETTINGS)
-    with ThreadPoolExecutor(2) as executor, pytest.raises(synthesis.NoFeasiblePoint, match="no simulated point"):
-        synthesis.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs", log,
+    log = Log(tmp_path / "log.csv", SETTINGS)
+    with ThreadPoolExecutor(2) as executor, pytest.raises(NoFeasiblePoint, match="no simulated point"):
+        loop.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs", log,
                        tmp_path / "sized.toml", "made by a test", tmp_path / "cost.png", lines.append)
     assert not (tmp_path / "sized.toml").exists()
     assert (tmp_path / "cost.png").read_bytes()[:4] == b"\x89PNG"
@@ -333,9 +337,9 @@ def test_no_feasible_point_exits_non_zero_and_writes_no_design(tmp_path):
 
 
 def test_a_feasible_run_writes_its_design_and_plot(tmp_path):
-    log = synthesis.Log(tmp_path / "log.csv", SETTINGS)
+    log = Log(tmp_path / "log.csv", SETTINGS)
     with ThreadPoolExecutor(2) as executor:
-        synthesis.size(Stub().problem(), SETTINGS, executor, tmp_path / "runs", log, tmp_path / "sized.toml",
+        loop.size(Stub().problem(), SETTINGS, executor, tmp_path / "runs", log, tmp_path / "sized.toml",
                        "Made by alevolt size --seed 3", tmp_path / "cost.png", lambda line: None)
     assert (tmp_path / "sized.toml").read_text().startswith("# Made by alevolt size --seed 3\n")
     assert design.load(tmp_path / "sized.toml").cell == "rectifier3"
@@ -344,25 +348,25 @@ def test_a_feasible_run_writes_its_design_and_plot(tmp_path):
 
 def test_predicted_ci_time_of_the_first_layout_is_the_timed_run():
     values = {"fingers": 10, "pmos_offset": 10}
-    minutes = synthesis.ci_minutes(values, {"rise_tt_t90": 4.2375, "rise_ss_cold_t90": 8.7120,
+    minutes = problem.ci_minutes(values, {"rise_tt_t90": 4.2375, "rise_ss_cold_t90": 8.7120,
                                             "rise_ff_hot_t90": 2.1948})
     assert minutes == pytest.approx(2358 / 60, rel=0.01)
-    doubled = synthesis.ci_minutes({"fingers": 20, "pmos_offset": 20}, {"t90_ss_cold": 8.7120})
+    doubled = problem.ci_minutes({"fingers": 20, "pmos_offset": 20}, {"t90_ss_cold": 8.7120})
     assert doubled > minutes + 20
-    assert synthesis.ci_minutes(values, {}) is None
+    assert problem.ci_minutes(values, {}) is None
 
 
 def test_a_row_of_the_runs_becomes_figures_reasons_and_counts():
     row = {"point": "point_3", "finger_width": "1", "dc_tt_vout": "1.25", "dc_tt_pce": "", "t90_ss_cold": "5.5",
            "reasons": "dc_ss_cold unsettled after 2970 cycles; held_0.5 failed: ngspice error",
            "runs": "dc=4 held=2"}
-    found = synthesis.outcome_of(row)
+    found = problem.outcome_of(row)
     assert found.figures == {"dc_tt_vout": 1.25, "t90_ss_cold": 5.5}
     assert found.reasons == ("dc_ss_cold unsettled after 2970 cycles", "held_0.5 failed: ngspice error")
     assert found.runs == {"dc": 4, "held": 2}
-    assert synthesis.outcome_of({"point": "point_4", "reasons": "", "runs": ""}) == Outcome()
+    assert problem.outcome_of({"point": "point_4", "reasons": "", "runs": ""}) == Outcome()
     with pytest.raises(ValueError):
-        synthesis.outcome_of({"point": "point_5", "dc_tt_vout": "1.2 V", "reasons": "", "runs": ""})
+        problem.outcome_of({"point": "point_5", "dc_tt_vout": "1.2 V", "reasons": "", "runs": ""})
 
 
 def test_a_mismatch_sample_reads_the_kit_mismatch_sections_with_its_seed(kit):
@@ -376,26 +380,26 @@ def test_a_mismatch_sample_reads_the_kit_mismatch_sections_with_its_seed(kit):
 
 
 def test_the_model_predicts_every_candidate_figure_of_the_starting_size(kit):
-    equations = synthesis.RectifierModel()
+    equations = problem.RectifierModel()
     values = {name: getattr(design.load("designs/rectifier3_start.toml"), name) for name in design.PARAMETERS}
-    factors = {corner: model.Factors() for corner in synthesis.CORNERS}
+    factors = {corner: model.Factors() for corner in common.CORNERS}
     figures = equations.predict(values, factors)
-    assert set(synthesis.CANDIDATE_FIGURES) <= set(figures)
+    assert set(common.CANDIDATE_FIGURES) <= set(figures)
     assert figures["area"] == pytest.approx(19817.9, abs=0.1)
     assert figures["dc_tt_vout"] > figures["dc_ss_cold_vout"] > 0
 
 
 def test_numpy_figures_give_a_readable_log(tmp_path):
-    log = synthesis.Log(tmp_path / "log.csv", SETTINGS)
+    log = Log(tmp_path / "log.csv", SETTINGS)
     figures = {name: np.float64(value) for name, value in passing().items()}
     log.record(Evaluation(0, "model", "model", evaluation({}).values, figures))
-    rows = synthesis.log_rows(tmp_path / "log.csv")
-    assert float(rows[0]["cost"]) == pytest.approx(20000 / synthesis.AREA_TARGET - 1)
+    rows = log_rows(tmp_path / "log.csv")
+    assert float(rows[0]["cost"]) == pytest.approx(20000 / common.AREA_TARGET - 1)
 
 
 def plain_run(tmp_path, area, runs, name="plain.csv"):
     settings = Settings(budget=10 * runs, seed=3, plain=True)
-    log = synthesis.Log(tmp_path / name, settings)
+    log = Log(tmp_path / name, settings)
     with ThreadPoolExecutor(2) as executor:
         sizing = Sizing(Stub().problem(), executor, tmp_path / "runs", log, settings, lambda line: None)
         return sizing, sizing.plain(area, runs)
@@ -409,7 +413,7 @@ def test_plain_evolution_stops_at_the_first_feasible_point_within_two_percent(tm
 
 
 def test_plain_evolution_stops_at_ten_times_the_runs():
-    found = synthesis.Plain(area=1000.0, runs=30)
+    found = loop.Plain(area=1000.0, runs=30)
     assert found.limit == 300
 
 
@@ -420,7 +424,7 @@ def test_plain_evolution_that_never_gets_there_stops_after_the_batch_that_passes
 
 
 def test_a_point_just_past_two_percent_does_not_count():
-    found = synthesis.Plain(area=20000.0, runs=100)
+    found = loop.Plain(area=20000.0, runs=100)
     inside = evaluation({**passing(), "area": 20400.0})
     past = evaluation({**passing(), "area": 20401.0})
     assert found.close_enough(inside) and not found.close_enough(past)
@@ -428,47 +432,47 @@ def test_a_point_just_past_two_percent_does_not_count():
 
 
 def test_ratio_of_unequal_counts_in_both_orders():
-    assert synthesis.ratio(300, 100) == "3.00"
-    assert synthesis.ratio(100, 300) == "0.33"
-    assert synthesis.ratio(None, 100) == "more than 10"
-    with pytest.raises(synthesis.SizingError):
-        synthesis.ratio(10, 0)
+    assert loop.ratio(300, 100) == "3.00"
+    assert loop.ratio(100, 300) == "0.33"
+    assert loop.ratio(None, 100) == "more than 10"
+    with pytest.raises(SizingError):
+        loop.ratio(10, 0)
 
 
 def test_the_reference_is_the_least_feasible_area_and_every_run_of_the_log(tmp_path):
     sizing, best = sized(Stub(), tmp_path)
-    area, runs = synthesis.reference(tmp_path / "log.csv")
+    area, runs = reference(tmp_path / "log.csv")
     assert area == pytest.approx(best.figures["area"])
     assert runs == sum(sizing.runs().values())
 
 
 def test_a_missing_garbled_plain_or_infeasible_reference_log_fails(tmp_path):
-    with pytest.raises(synthesis.SizingError, match="no sizing log"):
-        synthesis.reference(tmp_path / "missing.csv")
+    with pytest.raises(SizingError, match="no sizing log"):
+        reference(tmp_path / "missing.csv")
     sized(Stub(), tmp_path)
     lines = (tmp_path / "log.csv").read_text().splitlines()
     row = first_row(lines) + 2
     (tmp_path / "garbled.csv").write_text("\n".join([*lines[:row], lines[row][:40], *lines[row + 1:]]) + "\n")
-    with pytest.raises(synthesis.SizingError, match="row 2"):
-        synthesis.reference(tmp_path / "garbled.csv")
+    with pytest.raises(SizingError, match="row 2"):
+        reference(tmp_path / "garbled.csv")
     plain_run(tmp_path, area=1000.0, runs=10, name="plain.csv")
-    with pytest.raises(synthesis.SizingError, match="plain"):
-        synthesis.reference(tmp_path / "plain.csv")
-    log = synthesis.Log(tmp_path / "short.csv", SETTINGS)
-    with ThreadPoolExecutor(2) as executor, pytest.raises(synthesis.NoFeasiblePoint):
-        synthesis.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs", log,
+    with pytest.raises(SizingError, match="plain"):
+        reference(tmp_path / "plain.csv")
+    log = Log(tmp_path / "short.csv", SETTINGS)
+    with ThreadPoolExecutor(2) as executor, pytest.raises(NoFeasiblePoint):
+        loop.size(Stub(vout_offset=-0.5).problem(), SETTINGS, executor, tmp_path / "runs", log,
                        tmp_path / "short.toml", "made by a test", None, lambda line: None)
-    with pytest.raises(synthesis.SizingError, match="no feasible point"):
-        synthesis.reference(tmp_path / "short.csv")
+    with pytest.raises(SizingError, match="no feasible point"):
+        reference(tmp_path / "short.csv")
 
 
 def test_progress_gives_the_shortfall_until_the_first_feasible_point_and_then_the_area(tmp_path):
     sizing, best = sized(Stub(), tmp_path)
-    steps = synthesis.progress(tmp_path / "log.csv")
-    area, runs = synthesis.reference(tmp_path / "log.csv")
+    steps = progress(tmp_path / "log.csv")
+    area, runs = reference(tmp_path / "log.csv")
     assert steps[-1] == (runs, None, area)
     first = next(number for number, (_, _, found) in enumerate(steps) if found is not None)
     assert all(shortfall is None for _, shortfall, _ in steps[first:])
     assert [found for _, _, found in steps[first:]] == sorted((found for _, _, found in steps[first:]), reverse=True)
-    with pytest.raises(synthesis.SizingError, match="no sizing log"):
-        synthesis.progress(tmp_path / "missing.csv")
+    with pytest.raises(SizingError, match="no sizing log"):
+        progress(tmp_path / "missing.csv")
