@@ -115,8 +115,10 @@ def simulate(name: str, values: dict[str, float | int], work: Path,
         label = f"dc_{corner}_sample{mismatch}" if mismatch else f"dc_{corner}"
         conditions = replace(spice.corners()[corner], sample=mismatch)
         printed = run(label, "dc.sp", conditions)
-        if printed is not None and printed.get("cycles_run", 0) > spice.parameter((BENCHES / "dc.sp").read_text(),
-                                                                                "cycles"):
+        if printed is not None and "cycles_run" not in printed:
+            reasons.append(f"{label} printed no cycles_run")
+            printed = None
+        if printed is not None and printed["cycles_run"] > spice.parameter((BENCHES / "dc.sp").read_text(), "cycles"):
             runs["dc"] += 1
         if printed is not None and not settled(printed):
             reasons.append(f"{label} unsettled after {printed['cycles_run']:.0f} cycles")

@@ -21,12 +21,15 @@ high in a run of the design review. Windows are counted in whole RF cycles.
      - rows
      - figures it prints
    * - dc.sp
-     - dc_output, pce, dc_output_mismatch
+     - dc_output, pce, dc_output_mismatch, and the settling rows of
+       signoff/rectifier.toml
      - vout (V), pce (%), pin (uW), rin (kOhm) and cin (fF) at 900 MHz,
-       gain1 to gain3 (V), iout (uA), vout_change (mV), pce_change (points)
+       gain1 to gain3, o1 and o2 (V), iout (uA), vout_change, o1_change and
+       o2_change (mV), pce_change (points), vout_settling, o1_settling and
+       o2_settling (% of the goal), cycles_run
    * - half.sp
      - pce_half (stretch)
-     - vout, pce, pin, vout_change, pce_change
+     - vout, pce, pin, o1, o2, vout_change, o1_change, o2_change, pce_change
    * - leak.sp
      - discharge
      - idis, idis_least and idis_found (nA), ab_min and ab_max (V)
@@ -43,11 +46,19 @@ voltages for the first 2 ns and then open. The precharge never comes from a
 predicted output. Started from below, a run that has not quite settled can only
 read low.
 
-The run lasts 990 cycles. vout and PCE come from the last window of 60 cycles,
-and vout_change and pce_change are their moves since the window before. Goals
-in signoff/rectifier.toml hold them under 2 mV and 0.5 points at every corner.
-PCE is the mean power into the load over the mean power that both sources
-deliver in the same window.
+The run lasts 990 cycles. vout, o1, o2 and PCE come from the last window of
+60 cycles, and vout_change, o1_change, o2_change and pce_change are their moves
+since the window before. A run has settled when each of vout, o1 and o2 moved
+by at most 2 mV and 0.5 % of its value, and PCE by at most 0.5 points. The
+deck checks this itself, and when its first run has not settled it runs once
+more from the same start for 2970 cycles and prints that run, whether it
+settled or not. cycles_run says which. vout_settling, o1_settling and
+o2_settling give each node's move as a share of its goal, and the settling
+rows of signoff/rectifier.toml hold them and pce_change within their goals at
+every corner and on the mismatch samples. The sampler, the sizing loop and
+``alevolt evaluate`` use the same rule (alevolt/sample.py). PCE is the mean
+power into the load over the mean power that both sources deliver in the same
+window.
 
 The input impedance is that of the differential port. We take the in-phase and
 quadrature parts of the fundamental of the differential drive current over the

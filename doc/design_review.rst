@@ -43,10 +43,11 @@ will cover it.
      - Short runs start from a fixed precharge below the limit, with out at
        0.8 V. Each dc and half run prints how far vout and PCE moved over its
        last two windows, and a goal bounds that change for dc.
-     - The settling goals of signoff/rectifier.toml, which read each row's
-       figure at tt alone, so they bound only tt. At ss_cold the sized cell's
-       dc run moves 0.644 points of PCE in its last window, over the goal's
-       0.5. That miss stands in signoff/pending under alevolt:dc_settling
+     - The settling rows of signoff/rectifier.toml, which hold the moves of
+       vout, o1, o2 and PCE at every corner and on the mismatch samples. The
+       goals that they replaced read each row's figure at tt alone, and at
+       ss_cold the sized cell's 990-cycle run moved 0.644 points of PCE. The
+       dc deck now runs once more at 2970 cycles, where it settles
        (doc/results.rst). At ss_cold the starting size's dc run from below
        and the rise deck's level run from above bracket the output within
        1 mV.

@@ -10,14 +10,19 @@ names the run that made it.
 The sized cell
 --------------
 
-Run: ``PDK=ihp-sg13g2 signoff run signoff/rectifier.toml`` on the views of
-commit b256cb8 on 2026-12-26, on 8 otherwise idle cores. Its checks took
-421 s, of which 401 s in the spec check, against 440 s on 6 cores at commit
-4737424 before the row discharge_mismatch and the resting test of the leak
-deck. DRC, LVS, extraction, the LEF, the rebuilt views and the settling goals
-passed, and all four faults were caught. The rows over samples give the least
-and the greatest of the 8 samples. ``make klayout-lvs`` at commit 4737424
-matched 21 devices, 12 nets and 4 ports, and the views have not changed since.
+Run: ``PDK=ihp-sg13g2 taskset -c 4-7 signoff run signoff/rectifier.toml`` with
+the benches and configuration of commit 444a324, on 2026-12-26, on 4 cores
+while two CI runs used the other four. It ended SIGNOFF PASS. Its spec check
+took 691 s. DRC, LVS, extraction, the LEF and the rebuilt views passed, every
+row including the settling rows was met, and all four faults were caught. The
+rows over samples give the least and the greatest of the 8 samples. ``make
+klayout-lvs`` at commit 4737424 matched 21 devices, 12 nets and 4 ports, and
+the views have not changed since.
+
+The spec check took 440 s on 6 cores at commit 4737424, and 401 s on 8 idle
+cores at commit b256cb8, which added the row discharge_mismatch and the resting
+test of the leak deck. Commit 444a324 added the settling rows and the dc deck's
+second run at 2970 cycles, which the dc run at ss_cold now takes.
 
 .. list-table::
    :header-rows: 1
@@ -31,13 +36,13 @@ matched 21 devices, 12 nets and 4 ports, and the views have not changed since.
    * - dc_output (V)
      - at least 1.0
      - 1.3659
-     - 1.1363
+     - 1.1429
      - 1.3654
      - met
    * - pce (%)
      - at least 30
      - 72.7
-     - 66.4
+     - 68.4
      - 53.6
      - met
    * - discharge (nA), at 27 C
@@ -76,6 +81,24 @@ matched 21 devices, 12 nets and 4 ports, and the views have not changed since.
      - 0.019
      - 21.5
      - missed
+   * - dc_settling_vout, o1 and o2 (% of the goal)
+     - at most 100
+     - 2.7, 1.3, 2.4
+     - 0.05, 0.015, 0.035
+     - 0, 0, 0.01
+     - met
+   * - dc_settling_pce (points)
+     - at most 0.5
+     - 0.125
+     - 0.113
+     - 0.040
+     - met
+   * - the same on the 8 samples at tt
+     - as above
+     - 2.55 to 2.8, 1.24 to 1.36, 2.21 to 2.41, and 0.123 to 0.125 points
+     -
+     -
+     - met
 
 Margins
 ~~~~~~~
@@ -93,9 +116,9 @@ binding row has it.
      - margin
    * - dc_output
      - ss_cold
-     - 1.1363 V
+     - 1.1429 V
      - at least 1.0 V
-     - 13.6 %
+     - 14.3 %
    * - pce
      - ff_hot
      - 53.6 %
@@ -133,9 +156,8 @@ binding row has it.
      - missed by 29.98 points
 
 The margin is the distance to the limit as a share of the limit. dc_output at
-ss_cold has the least, 13.6 %. The dc run there had not settled to our goal of
-0.5 points in its 990 cycles, which the next section explains, and it rises
-from below, so the settled output is higher.
+ss_cold has the least, 14.3 %, from the dc run's second run of 2970 cycles,
+since its first run of 990 cycles had not settled (next section).
 
 The discharge under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -297,20 +319,21 @@ from the runs that the finding describes, which we did not keep.
 Settling of the dc run at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The dc run at ss_cold moved 1.787 mV and 0.644 points of PCE over its last
-window, against our settling goals of 2 mV and 0.5 points. signoff passed the
-goals all the same, because a goal on a row without a limit reads the row's
-figure at its first corner, tt (0.054 mV and 0.125 points), and not the
-greatest over the corners as signoff/rectifier.toml and the design review
-assumed. So the goals have held only tt since they were written. That is our
-configuration's fault and not signoff's. We list it in signoff/pending under
-alevolt:dc_settling until the goals bound every corner and the cell meets them.
+Until commit 444a324, the settling moves of the dc run were rows without a
+limit with goals beside them, and a goal on such a row reads the row's figure
+at its first corner, tt, alone. So the goals held only tt. At ss_cold the
+990-cycle run had moved 1.787 mV and 0.644 points of PCE over its last window,
+against goals of 2 mV and 0.5 points, and sign-off's figures there read 6.6 mV
+and 2.0 points low. That was our configuration's fault and not signoff's.
 
-The same dc run at ss_cold, 2970 cycles long, settled with moves of 0.001 mV
-and 0.113 points, at 1.1429 V and 68.42 % (``taskset -c 0-3 .venv/bin/python
-scripts/settled_runs.py 4`` at commit 4737424 on 2026-12-25). The settled
-margin of dc_output at ss_cold is therefore 14.3 %, and sign-off's 990-cycle
-figure reads 6.6 mV and 2.0 points low.
+The settling figures are now rows of our own with a max, at every corner and
+on the 8 mismatch samples at tt, for vout, o1, o2 and PCE. The dc deck checks
+the same goals itself and, when its first run misses one, runs once more from
+the same start at 2970 cycles. In the sign-off run above, the run at ss_cold
+took that second run and settled with moves of 0.05 % of its goal on vout and
+0.113 points of PCE, at 1.1429 V and 68.42 %. These are the figures that
+``scripts/settled_runs.py`` had found at 2970 cycles at commit 4737424. Every
+other run settled in its 990 cycles.
 
 The stretch row
 ~~~~~~~~~~~~~~~
@@ -456,7 +479,8 @@ Magic's netlist against the loop's estimate
 The loop judged the cell on the estimate netlist (doc/sizing.rst), and
 sign-off on Magic's extraction with capacitance only. The loop's dc runs at
 ss_cold come from its run of 2970 cycles, since the 990-cycle run had not
-settled there, while sign-off's come from 990 cycles.
+settled there. Sign-off's come from 990 cycles in the run at commit 4737424
+that this table compares.
 
 .. list-table::
    :header-rows: 1
@@ -521,6 +545,26 @@ Ports and clamp
      - 1.458 V
    * - current into a 1.2 V clamp at ff_hot
      - 35.1 uA
+
+The dc bench gives the input at full drive at every corner. These figures come
+from the dc runs of the sign-off run at the top of this section, on Magic's
+netlist. At tt they agree with the script's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - full drive, differential port
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rin (kOhm)
+     - 7.01
+     - 9.43
+     - 5.18
+   * - cin (fF)
+     - 291
+     - 269
+     - 321
 
 Specification at the starting size
 ----------------------------------

@@ -282,7 +282,8 @@ def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
 
 def printed(vout=1.2, change=0.1, **more):
     return {"vout": vout, "pce": 60.0, "pin": 1.0, "gain1": 0.4, "gain2": 0.4, "gain3": 0.4, "iout": 5.0,
-            "vout_change": change, "pce_change": 0.1, **more}
+            "o1": 0.4, "o2": 0.8, "vout_change": change, "o1_change": 0.1, "o2_change": 0.1, "pce_change": 0.1,
+            "cycles_run": 2970 if change > 2 else 990, **more}
 
 
 def test_the_runs_on_a_netlist_keep_the_settling_rule(tmp_path, monkeypatch):
@@ -290,7 +291,9 @@ def test_the_runs_on_a_netlist_keep_the_settling_rule(tmp_path, monkeypatch):
 
     def run(deck, corner, folder, parameters, netlist):
         made.append((folder.name, parameters))
-        if folder.name in ("dc_tt", "dc_ss_cold", "dc_ss_cold_long"):
+        if folder.name == "dc_tt":
+            return printed(cycles_run=2970)
+        if folder.name == "dc_ss_cold":
             return printed(change=2.5)
         if folder.name == "dc_ff_hot":
             raise spice.SimulationError("ngspice exited with code 1 in dc_ff_hot")
@@ -298,7 +301,8 @@ def test_the_runs_on_a_netlist_keep_the_settling_rule(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", run)
     found = problem.simulate_candidate("candidate", {}, tmp_path, tmp_path / "cell.spice")
-    assert ("dc_tt_long", {"cycles": "2970"}) in made
+    assert not [name for name, _ in made if name.startswith("dc_") and name.endswith("_long")]
+    assert found.runs["dc"] == 5
     assert found.figures["dc_tt_vout"] == 1.2 and "dc_ss_cold_vout" not in found.figures
     assert found.reasons == ("dc_ss_cold unsettled after 2970 cycles",
                              "dc_ff_hot failed: ngspice exited with code 1 in dc_ff_hot")

@@ -134,7 +134,7 @@ long drive-off hold at tt and ff_hot, which also gives the latching pulse and th
 
 The dc bench also prints the input impedance of the differential port at 900 MHz as a parallel R and C
 (`rin` and `cin`), which the matching network needs. doc/benches.rst explains how it is taken, and
-doc/results.rst gives it at every corner.
+doc/results.rst gives it at every corner for the sized cell.
 
 ### Figures of one point
 
