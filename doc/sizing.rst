@@ -96,8 +96,8 @@ The log and its resume
 The loop writes every evaluation to its log as it makes it, one CSV row a line.
 The header names the command, the commit, the method, the seed, the budget and
 the SHA-256 of every file that can change a row: the four decks, the template,
-the estimate, the model, its fit, the device table and the loop's own two
-modules. The last column of each row is a check over its other fields.
+the estimate, the model, its fit, the load line, the device table, the
+sampler and the four modules of the loop in alevolt/sizing/. The last column of each row is a check over its other fields.
 
 A resumed run must find the same method, seed, budget, commit and hashes, and
 otherwise it stops and names each entry that differs, with the log's value and
