@@ -31,13 +31,16 @@ test: $(VENV)/installed
 	@$(PYTHON) scripts/check_kit.py
 	$(PYTHON) -m pytest -q tests
 
-klayout-lvs: views
-	$(PYTHON) scripts/klayout_lvs.py --layout $(BUILD)/gds/$(CELL).gds --netlist $(BUILD)/spice/$(CELL).spice \
-		--cell $(CELL) --run-dir $(BUILD)/klayout_lvs
+# The checks of build/ judge the point drawn there, which alevolt.provenance names, and draw nothing.
+DRAWN = $(PYTHON) -m alevolt.provenance $(BUILD)
+
+klayout-lvs: $(VENV)/installed
+	point=$$($(DRAWN)) && $(PYTHON) scripts/klayout_lvs.py --layout $(BUILD)/gds/$(CELL).gds \
+		--netlist $(BUILD)/spice/$(CELL).spice --cell $(CELL) --run-dir $(BUILD)/klayout_lvs --point "$$point"
 
 # in-loop estimate against Magic, net by net and in the dc bench at tt
-check-parasitics: views
-	$(PYTHON) -m alevolt check-parasitics --effect $(DESIGN)
+check-parasitics: $(VENV)/installed
+	point=$$($(DRAWN)) && $(PYTHON) -m alevolt check-parasitics --effect "$$point"
 
 # time of one template evaluation with its estimate, a figure to read and not a gate
 bench: $(VENV)/installed
@@ -53,7 +56,7 @@ check-model: $(VENV)/installed
 
 # second simulations of PCE, t90 and idis, which read the figures of the last signoff run
 check-benches: $(VENV)/installed
-	$(PYTHON) -m alevolt.benchcheck
+	point=$$($(DRAWN)) && $(PYTHON) -m alevolt.benchcheck --design "$$point"
 	$(PYTHON) -m pytest -q -m slow --durations=0 tests
 
 clean:

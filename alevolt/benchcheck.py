@@ -370,6 +370,7 @@ def main(argv: list[str] | None = None) -> int:
     if arguments.workers < 1:
         parser.error("--workers must be at least 1")
     work = arguments.work
+    print(f"design point {arguments.design}")
     try:
         figures = inputs(arguments.design, arguments.values)
         with processes.pool(arguments.workers) as pool:

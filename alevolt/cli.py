@@ -53,6 +53,7 @@ def compare_effect(estimate: dict[str, float], magic: dict[str, float]) -> list[
 
 def check_parasitics(arguments: argparse.Namespace) -> int:
     rows = parasitics.check(Path(arguments.design))
+    print(f"design point {arguments.design}")
     print(parasitics.table(rows))
     row = parasitics.worst(rows)
     print(f"worst net {row.net}: {row.error * 1e15:+.2f} fF against a bound of {row.bound * 1e15:.2f} fF")

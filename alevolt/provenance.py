@@ -2,14 +2,16 @@
 
 from __future__ import annotations
 
+import argparse
 import hashlib
 import json
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_module
 from .design import Design
-from .errors import StaleBuild
+from .errors import DesignError, StaleBuild, fail
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "rectifier3.toml"
@@ -112,3 +114,26 @@ def require_signoff_run(design_path: str | Path = DESIGN, build: Path = BUILD,
             raise StaleBuild(f"the last signoff run judged another build/{name} than that of {design_path}; "
                              "run signoff run again")
     return record
+
+
+def drawn(build: Path = BUILD) -> str:
+    """The design point whose views build/ holds, after checking that they are as it wrote them."""
+    record = read_record(build)
+    require_views(record.design, build)
+    return record.design
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m alevolt.provenance",
+                                     description="Print the design point whose views BUILD holds.")
+    parser.add_argument("build", nargs="?", default=str(BUILD), help="folder of the views (default build)")
+    arguments = parser.parse_args(argv)
+    try:
+        print(drawn(Path(arguments.build)))
+    except (StaleBuild, DesignError, OSError) as error:
+        return fail(error)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -233,6 +233,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--run-dir", type=Path, required=True, help="directory for the LVS outputs")
     parser.add_argument("--python", default=os.environ.get("PYTHON_EXE", ""), help="Python with klayout for the kit deck")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""), help="kit root directory")
+    parser.add_argument("--point", default=None, help="design point that the layout was drawn from, named in the result")
     args = parser.parse_args(argv)
 
     try:
@@ -243,7 +244,7 @@ def main(argv: list[str] | None = None) -> int:
 
     ambiguous = f" ({comparison.ambiguous_nets} ambiguous)" if comparison.ambiguous_nets else ""
     print(
-        f"klayout_lvs: {comparison.cell} matches, with {count(comparison.devices, 'device')}, "
+        f"klayout_lvs: {comparison.cell}{f' of {args.point}' if args.point else ''} matches, with {count(comparison.devices, 'device')}, "
         f"{count(comparison.nets, 'net')}{ambiguous} and {count(comparison.ports, 'port')} paired"
     )
     return EXIT_MATCH

@@ -152,3 +152,22 @@ def test_size_refuses_a_missing_reference_log_in_one_line(tmp_path: Path, kit):
     done = command([sys.executable, "-m", "alevolt", "size", "--plain", "--against", str(tmp_path / "missing.csv"),
                     "--log", str(tmp_path / "plain.csv"), "--work", str(tmp_path / "runs")])
     one_line_failure(done, "no sizing log at")
+
+
+def test_the_drawn_point_is_named_and_a_changed_view_fails(tmp_path: Path):
+    build = tmp_path / "build"
+    assert command([sys.executable, "-m", "alevolt", "draw", str(DESIGN), str(build)]).returncode == 0
+    done = command([sys.executable, "-m", "alevolt.provenance", str(build)])
+    assert done.returncode == 0 and done.stdout.strip() == str(DESIGN)
+    with open(build / "lef" / "rectifier3.lef", "a") as stream:
+        stream.write("# edited\n")
+    one_line_failure(command([sys.executable, "-m", "alevolt.provenance", str(build)]), "changed after it was written")
+    one_line_failure(command([sys.executable, "-m", "alevolt.provenance", str(tmp_path / "empty")]), "is missing")
+
+
+@pytest.mark.parametrize("target", ["klayout-lvs", "check-parasitics", "check-benches"])
+def test_the_checks_of_build_draw_nothing_and_take_the_drawn_point(target: str):
+    done = command(["make", "--no-print-directory", "-n", target, "DESIGN=designs/other.toml"])
+    assert done.returncode == 0, done.stderr
+    assert "alevolt.views" not in done.stdout and "designs/other.toml" not in done.stdout
+    assert "-m alevolt.provenance build" in done.stdout

@@ -65,6 +65,11 @@ that LVS catches a drawing fault. `make DESIGN=other.toml` draws another point. 
 the netlist and the LEF into `netlist/` and `lef/`, where they are committed. `make klayout-lvs` runs the
 kit's KLayout LVS on the built GDS against that netlist.
 
+The targets that check what build/ holds, `make klayout-lvs`, `make check-parasitics` and `make
+check-benches`, draw nothing. They judge the point that build/ was drawn from and name it, so after `make
+DESIGN=other.toml` they check other.toml. `.venv/bin/python -m alevolt.provenance` prints that point, and
+fails in one line when build/ holds no views or a view changed after it was drawn.
+
 `.venv/bin/alevolt draw --estimate` also writes `build/spice/rectifier3_estimate.spice`, the netlist with
 the in-loop parasitic estimate of `alevolt/extract.py`, which the sizing loop will simulate. Beside the
 wiring capacitance it carries each gate's resistance and the via stack between each coupling MIM and its
