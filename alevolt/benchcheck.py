@@ -45,7 +45,8 @@ LATCH_NODES = ("o1", "o2", "a1", "b1", "a2", "b2", "a3", "b3")
 RESTART_SETTLING = 1e-9
 DROOP_CAPACITANCE = 100e-12
 
-SHORT_DC = {"cycles": "240", "window": "40"}
+# Short dc runs for the checks, which compare two runs of the same length and so need no retry.
+SHORT_DC = {"cycles": "240", "window": "40", "retries": "0"}
 
 
 @dataclass(frozen=True)
@@ -125,8 +126,10 @@ def check_step(work: Path, deck: Path = BENCHES / "dc.sp") -> list[Comparison]:
 def check_waveform(work: Path, deck: Path = BENCHES / "dc.sp") -> Comparison:
     folder = work / "waveform"
     printed = spice.run(deck, "tt", folder, {**SHORT_DC, "raw": "1"})
+    if "cycles_run" not in printed:
+        raise SimulationError(f"the dc run in {folder} printed no cycles_run")
     period = 1 / spice.parameter(deck.read_text(), "frequency")
-    stop = int(SHORT_DC["cycles"]) * period
+    stop = printed["cycles_run"] * period
     start = stop - int(SHORT_DC["window"]) * period
     second = pce_from_waveform(spice.read_raw(folder / "dc.raw"), start, stop)
     return absolute("dc.pce from the waveform", printed["pce"], second, WAVEFORM_PCE_POINTS, "points")

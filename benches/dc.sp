@@ -43,15 +43,17 @@ Shold out held hold_switch 0 precharge_switch
 
 * Settling goals of every run: each of vout, o1 and o2 moves by at most settle_mv and settle_share
 * of its value between the last two windows, and PCE by at most settle_points. A run that misses
-* them runs once more from the same start with retry_factor times the cycles.
+* them runs once more from the same start with retry_factor times the cycles, unless retries = 0.
 .param settle_mv = 2
 .param settle_share = 0.005
 .param settle_points = 0.5
 .param retry_factor = 3
+.param retries = 1
 .csparam settle_mv = {settle_mv}
 .csparam settle_share = {settle_share}
 .csparam settle_points = {settle_points}
 .csparam retry_factor = {retry_factor}
+.csparam retries = {retries}
 
 .control
 set num_threads = 1
@@ -59,10 +61,11 @@ save all @rload[i]
 setplot const
 let period = 1/frequency
 let omega = 2*pi*frequency
-let state = vector(2)*0
+let state = vector(3)*0
 let state[1] = cycles
 
-* state[0] is 1 once a run has settled or the retry has run, state[1] the cycles of the next run
+* state[0] is 1 once a run has settled or no retry is left, state[1] the cycles of the next run and
+* state[2] the runs made
 dowhile const.state[0] eq 0
   let stop = const.state[1]*const.period
   tran $&step $&stop 0 $&step
@@ -100,7 +103,8 @@ dowhile const.state[0] eq 0
   let o2_settling = 100*o2_change/(settle_mv*(settle_mv le share_mv) + share_mv*(settle_mv gt share_mv) + 1e-12)
   let moved = (vout_settling gt 100) + (o1_settling gt 100) + (o2_settling gt 100) + (pce_change gt settle_points)
   let cycles_run = const.state[1]
-  if moved eq 0 or const.state[1] gt cycles
+  let state[2] = const.state[2] + 1
+  if moved eq 0 or const.state[2] gt retries
     let state[0] = 1
   else
     let state[1] = retry_factor*cycles
