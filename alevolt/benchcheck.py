@@ -116,16 +116,16 @@ def row_value(values: Path, row: str, where: str) -> float:
         raise SimulationError(f"{values}: row {row} at {where} reads '{found[0]}', not a number") from None
 
 
-def check_step(work: Path, deck: Path = BENCHES / "dc.sp") -> list[Comparison]:
-    coarse = spice.run(deck, "tt", work / "step_50ps", SHORT_DC)
-    fine = spice.run(deck, "tt", work / "step_10ps", {**SHORT_DC, "step": "10p"})
+def check_step(work: Path, deck: Path = BENCHES / "dc.sp", netlist: Path = spice.SIGNOFF_NETLIST) -> list[Comparison]:
+    coarse = spice.run(deck, "tt", work / "step_50ps", SHORT_DC, netlist)
+    fine = spice.run(deck, "tt", work / "step_10ps", {**SHORT_DC, "step": "10p"}, netlist)
     return [absolute("dc.pce at 10 ps", coarse["pce"], fine["pce"], STEP_PCE_POINTS, "points"),
             absolute("dc.vout at 10 ps", 1000 * coarse["vout"], 1000 * fine["vout"], STEP_VOUT_MV, "mV")]
 
 
-def check_waveform(work: Path, deck: Path = BENCHES / "dc.sp") -> Comparison:
+def check_waveform(work: Path, deck: Path = BENCHES / "dc.sp", netlist: Path = spice.SIGNOFF_NETLIST) -> Comparison:
     folder = work / "waveform"
-    printed = spice.run(deck, "tt", folder, {**SHORT_DC, "raw": "1"})
+    printed = spice.run(deck, "tt", folder, {**SHORT_DC, "raw": "1"}, netlist)
     if "cycles_run" not in printed:
         raise SimulationError(f"the dc run in {folder} printed no cycles_run")
     period = 1 / spice.parameter(deck.read_text(), "frequency")
@@ -135,12 +135,14 @@ def check_waveform(work: Path, deck: Path = BENCHES / "dc.sp") -> Comparison:
     return absolute("dc.pce from the waveform", printed["pce"], second, WAVEFORM_PCE_POINTS, "points")
 
 
-def quasi_static_rise(work: Path, vout: float, deck: Path = BENCHES / "dc.sp") -> float:
+def quasi_static_rise(work: Path, vout: float, deck: Path = BENCHES / "dc.sp",
+                      netlist: Path = spice.SIGNOFF_NETLIST) -> float:
     """t90 in us at ss_cold from the load line at three held outputs around the dc bench's vout."""
     voltages = held_outputs(vout)
     currents = []
     for voltage in voltages:
-        printed = spice.run(deck, "ss_cold", work / f"held_{voltage:.4f}", {"hold": str(voltage), "hold_on": "1"})
+        printed = spice.run(deck, "ss_cold", work / f"held_{voltage:.4f}", {"hold": str(voltage), "hold_on": "1"},
+                            netlist)
         currents.append(printed["iout"] * 1e-6)
     return 1e6 * load_line_t90(voltages, currents)
 

@@ -182,7 +182,13 @@ the run's values.csv, so that it never simulates for a run it must refuse.
      - a factor of 2, and idis at least the settled current
 
 Each check has planted copies of the benches in tests/faults, which the slow
-tests in tests/test_bench_faults.py apply to a copy. The step check cannot see
+tests in tests/test_bench_faults.py apply to a copy. The planted copies of the
+dc and rise decks only ask whether our check catches them, so they run on the
+estimate netlist of the signed-off point, which simulates faster than Magic's
+per-finger netlist (doc/results.rst, CI time), beside a run of the sound deck
+on the same netlist that the check must pass. The leak deck's planted copies need Magic's netlist,
+because they are compared with the hold on it or find a saddle of its own
+mismatch samples. The step check cannot see
 a wrong sign of the source power, because both of its runs share it. That case
 stays in as an expected failure. A planted copy of the leak deck whose
 operating points start without their nodeset finds the metastable state and

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alevolt import benchcheck, provenance, spice
+from alevolt import benchcheck, design, provenance, sample, spice
 from alevolt.design import DesignError
 from alevolt.provenance import StaleBuild
 from alevolt.spice import SimulationError
@@ -37,6 +37,14 @@ def signed_off() -> None:
         provenance.require_signoff_run(CELL)
     except (StaleBuild, DesignError) as error:
         pytest.fail(f"alevolt: {error}", pytrace=False)
+
+
+@pytest.fixture(scope="module")
+def estimate(tmp_path_factory) -> Path:
+    """The estimate netlist of the signed-off point. A planted fault whose only question is whether our check
+    catches it runs on this netlist, which simulates faster than Magic's per-finger one."""
+    point = design.load(CELL)
+    return sample.draw("estimate", provenance.parameters(point), tmp_path_factory.mktemp("estimate"))
 
 
 @pytest.fixture
@@ -66,31 +74,34 @@ def caught(check) -> bool:
     return not all(comparison.passed for comparison in comparisons)
 
 
-def quasi_static(folder: Path) -> float:
-    vout = benchcheck.row_value(benchcheck.VALUES, "dc_output", "ss_cold")
-    return benchcheck.quasi_static_rise(folder, vout)
+def test_waveform_check_passes_the_deck_on_the_estimate(tmp_path: Path, estimate: Path):
+    assert not caught(lambda: benchcheck.check_waveform(tmp_path / "work", ROOT / "benches" / "dc.sp", estimate))
 
 
-def test_waveform_check_catches_the_source_sign(tmp_path: Path):
+def test_waveform_check_catches_the_source_sign(tmp_path: Path, estimate: Path):
     benches = planted(tmp_path, "dc_source_sign")
-    assert caught(lambda: benchcheck.check_waveform(tmp_path / "work", benches / "dc.sp"))
+    assert caught(lambda: benchcheck.check_waveform(tmp_path / "work", benches / "dc.sp", estimate))
 
 
-def test_waveform_check_catches_the_load_resistance(tmp_path: Path):
+def test_waveform_check_catches_the_load_resistance(tmp_path: Path, estimate: Path):
     benches = planted(tmp_path, "dc_load_resistance")
-    assert caught(lambda: benchcheck.check_waveform(tmp_path / "work", benches / "dc.sp"))
+    assert caught(lambda: benchcheck.check_waveform(tmp_path / "work", benches / "dc.sp", estimate))
 
 
 @pytest.mark.xfail(strict=True, reason="both steps run the same wrong arithmetic, so a finer step cannot see it")
-def test_step_check_catches_the_source_sign(tmp_path: Path):
+def test_step_check_catches_the_source_sign(tmp_path: Path, estimate: Path):
     benches = planted(tmp_path, "dc_source_sign")
-    assert caught(lambda: benchcheck.check_step(tmp_path / "work", benches / "dc.sp"))
+    assert caught(lambda: benchcheck.check_step(tmp_path / "work", benches / "dc.sp", estimate))
 
 
-def test_t90_check_catches_the_load_resistance(tmp_path: Path):
+def test_t90_check_catches_the_load_resistance(tmp_path: Path, estimate: Path):
+    vout = benchcheck.row_value(benchcheck.VALUES, "dc_output", "ss_cold")
+    second = benchcheck.quasi_static_rise(tmp_path / "held", vout, netlist=estimate)
+    sound = spice.run(ROOT / "benches" / "rise.sp", "ss_cold", tmp_path / "rise", netlist=estimate)
+    assert not caught(lambda: benchcheck.check_t90(sound["t90"], second))
     benches = planted(tmp_path, "rise_load_resistance")
-    printed = spice.run(benches / "rise.sp", "ss_cold", tmp_path / "rise")
-    assert caught(lambda: benchcheck.check_t90(printed["t90"], quasi_static(tmp_path / "held")))
+    printed = spice.run(benches / "rise.sp", "ss_cold", tmp_path / "planted", netlist=estimate)
+    assert caught(lambda: benchcheck.check_t90(printed["t90"], second))
 
 
 def test_hold_check_catches_the_current_sign(tmp_path: Path, held):
