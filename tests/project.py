@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 # the hand-picked starting size, whose figures the tests pin, and the cell that make builds
 DESIGN = ROOT / "designs" / "rectifier3_start.toml"
@@ -71,3 +73,14 @@ def one_line_failure(done: subprocess.CompletedProcess[str], text: str, code: in
     assert len(lines) == 1, done.stderr
     assert lines[0].startswith("alevolt: ") and text in lines[0], lines[0]
     return lines[0]
+
+
+def deck_block(deck: Path, first: str, last: str) -> str:
+    """The lines of a deck from the one that starts with `first` up to the one that starts with `last`, which
+    the block holds too, so that a test can run a deck's own arithmetic on values of its choice."""
+    text = deck.read_text()
+    start = text.find(first)
+    end = text.find(last, max(start, 0))
+    if start < 0 or end < 0:
+        pytest.fail(f"{deck} has no block from '{first.strip()}' to '{last.strip()}'")
+    return text[start:text.index("\n", end) + 1]

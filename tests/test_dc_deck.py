@@ -6,7 +6,7 @@ import pytest
 
 from alevolt import spice
 
-from project import ROOT
+from project import ROOT, deck_block
 
 DC = ROOT / "benches" / "dc.sp"
 GOALS = {"settle_mv": 2, "settle_share": 0.005, "settle_points": 0.5}
@@ -14,12 +14,7 @@ GOALS = {"settle_mv": 2, "settle_share": 0.005, "settle_points": 0.5}
 
 def settling_lines() -> str:
     """The lines of the dc deck that turn the measured moves into the settling figures and the retry's test."""
-    text = DC.read_text()
-    start = text.find("  * each node's move as a share of its goal")
-    end = text.find("  let cycles_run")
-    if start < 0 or end < start:
-        pytest.fail(f"{DC} has no block from the settling comment to 'let cycles_run'")
-    return text[start:end]
+    return deck_block(DC, "  * each node's move as a share of its goal", "  let moved = ")
 
 
 def settling(tmp_path: Path, measured: dict[str, float]) -> dict[str, float]:

@@ -6,19 +6,14 @@ import pytest
 
 from alevolt import spice
 
-from project import ROOT
+from project import ROOT, deck_block
 
 LEAK = ROOT / "benches" / "leak.sp"
 
 
 def stage_lines() -> str:
     """The lines of the leak deck that turn the measured a - b of the stages into ab_min and ab_max."""
-    text = LEAK.read_text()
-    start = text.find("let ab[0] = ab1\n")
-    end = text.find("print ab_min ab_max\n")
-    if start < 0 or end < start:
-        pytest.fail(f"{LEAK} has no block from 'let ab[0] = ab1' to 'print ab_min ab_max'")
-    return text[start:end + len("print ab_min ab_max\n")]
+    return deck_block(LEAK, "let ab[0] = ab1\n", "print ab_min ab_max\n")
 
 
 def run_stage_lines(tmp_path: Path, differences: list[float]) -> str:
