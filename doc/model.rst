@@ -265,20 +265,37 @@ Fit and check
 ``alevolt sample`` simulates a fixed-seed Latin hypercube of the box on the
 estimate netlist: dc at the three corners, half at tt, dc with out held at
 0.1, 0.5 and 0.9 of its level at ss_cold for the load line, and leak at tt and
-ff_hot at 27 C. A dc or half run that has not settled after the bench's 990
-cycles gets one more try at 2970, and a run that still moves is left empty with
-its reason. The fit points are 48 of seed 1, in
+ff_hot at 27 C. A run has settled when vout, o1 and o2 each moved by at most
+2 mV and 0.5 % of its value over the last window, and PCE by at most 0.5
+points. The dc deck gives a run that has not settled after 990 cycles one more
+try at 2970 itself, the sampler does the same for a half run, and a run that
+still moves is left empty with its reason. The fit points are 48 of seed 1, in
 tests/cases/model_fit_points.csv, and the check points 16 of seed 2, in
 tests/cases/model_check_points.csv, 8 of them at ss_cold with stage 3 under
 0.2 V. Both CSVs hold the hash of each deck, the template and the estimate.
 
-Run: ``taskset -c 2-5 .venv/bin/alevolt sample --points 48 --seed 1 --workers 4``
-and ``--points 16 --seed 2 --weak 4 --pool 64``, into those files, on
-2026-12-25. They started at commit 3d6c92e and took about 16 and 6 minutes on
-four cores. The commit in the files is the one at which each was written,
-670edc7, with the same decks, template and estimate. 18 fit points and 6
-check points have at least one run that did not settle, mostly dc at ss_cold,
-and one fit point has a load line that never meets its load.
+Run: ``PDK=ihp-sg13g2 taskset -c 0,1,4,5,6 .venv/bin/alevolt sample --points
+48 --seed 1 --workers 5`` and ``--points 16 --seed 2 --weak 4 --pool 64``, into
+those files, on 2026-12-26. They took about 12 and 13 minutes on five cores
+while other runs of ours used the other three. The commit in the files is the
+one at which each was written, cfab66c.
+
+We sampled the points again because the leak deck gained its resting test and
+the dc deck its settling on o1 and o2 and its own retry. The points of commit
+670edc7, made with the decks before, are those that doc/logs/points/ compares
+with these (``scripts/compare_points.py``). 45 of the 48 fit points and 15 of
+the 16 check points differ. The settling on o1 and o2 newly finds 37 half runs
+at tt unsettled, since o1 at half drive is small and 0.5 % of it is a tight
+goal, and 9 dc runs among the fit points and 3 among the check points, among
+them check point 2_9 at tt, whose output had collapsed to 38 mV. Check point
+2_14 at ss_cold, whose output collapsed to 2.6 mV with stage 3 reversed, still
+counts as settled. Over its last window o1 moved by 0.66 mV and o2 by 0.13 mV,
+about 0.01 V/us, within their goals of 1.03 and 1.83 mV. Other dc and held runs that now take the
+2970-cycle retry give other figures, and the mended leak deck gives other
+discharge figures on most points. 20 fit points and 7 check points have a dc
+run that did not settle, and one fit point, 1_26, has a load line that never
+meets its load. The model issue samples these points again with the longer
+runs that the rule needs.
 
 ``alevolt.fit`` fits the divider, switch, pump, reverse and parasitic factors
 of one corner by Hooke-Jeeves in log space, within a factor of 150 either way.
@@ -293,9 +310,10 @@ points, predicts every check point and compares it with the bounds of the
 plan. tests/test_fit.py shows that the fit recovers planted factors within 1 %
 from points that the model itself made.
 
-Run: ``taskset -c 2 .venv/bin/python -m alevolt check-model --resimulate 2`` at
-commit d326fd3 on 2026-12-25, 73 s on one core. It simulated check points 2_0
-and 2_1 again at tt, and both read as in the CSV.
+Run: ``PDK=ihp-sg13g2 taskset -c 4-7 .venv/bin/python -m alevolt check-model
+--resimulate 2`` on the points of commit cfab66c, on 2026-12-26. It simulated
+check points 2_0 and 2_1 again at tt, and both read as in the CSV. Its output
+is doc/logs/points/check_model.txt.
 
 .. list-table::
    :header-rows: 1
@@ -308,26 +326,26 @@ and 2_1 again at tt, and both read as in the CSV.
      - parasitic
      - discharge
    * - tt
-     - 0.612
-     - 8.51
-     - 42.2
-     - 0.0067
-     - 0.766
-     - 0.497
+     - 0.548
+     - 8.49
+     - 46.8
+     - 50.6
+     - 0.714
+     - 0.458
    * - ss_cold
-     - 0.619
-     - 9.31
-     - 119.7
+     - 0.593
+     - 9.48
+     - 124.9
      - 0.0067
-     - 0.462
+     - 0.449
      - 1
    * - ff_hot
-     - 0.576
-     - 8.64
-     - 44.2
+     - 0.582
+     - 8.60
+     - 43.9
      - 0.0067
-     - 1.367
-     - 0.0516
+     - 1.381
+     - 0.0393
 
 The largest error of each figure over the check points:
 
@@ -342,39 +360,39 @@ The largest error of each figure over the check points:
      - check points past the bound
    * - vout
      - 50 mV
-     - 170 mV (2_8)
-     - 290 mV (2_4)
-     - 159 mV (2_11)
-     - 17 of 40 runs
+     - 177 mV (2_8)
+     - 279 mV (2_4)
+     - 157 mV (2_11)
+     - 17 of 37 runs
    * - each stage's gain
      - 30 mV
-     - 101 mV (2_9)
+     - 73 mV (2_8)
      - 362 mV (2_14)
-     - 63 mV (2_11)
-     - 41 of 120
+     - 62 mV (2_11)
+     - 37 of 111
    * - PCE
      - 5 points
-     - 10.4 (2_7)
-     - 18.7 (2_4)
+     - 9.9 (2_7)
+     - 18.1 (2_4)
      - 24.1 (2_7)
-     - 15 of 40
+     - 15 of 37
    * - t90
      - 20 %
      -
-     - 53 % (2_7)
+     - 57 % (2_7)
      -
-     - 2 of 11
+     - 2 of 10
    * - discharge
      - a factor of 2
-     - 1.83 (2_8)
+     - 1.99 (2_8)
      -
-     - 1.92 (2_7)
+     - 1.58 (2_5)
      - none of 32
 
 Every figure but the discharge misses its bound at some point, and each miss
 stays in as a listed miss under alevolt:model_error in signoff/pending. The
 whole table of each point is what ``make check-model`` prints. The fit pushes
-the pump factor to 42 at tt and 120 at ss_cold and the reverse factor to the
+the pump factor to 47 at tt and 125 at ss_cold and the reverse factor to either
 end of its range, so the equations lack a mechanism rather than a scale. A
 stage's output resistance is tens of times the charge pump's 1/(2 f C), and
 the first look above shows the same: a stage loses about 0.1 V more than its
