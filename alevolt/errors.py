@@ -64,6 +64,10 @@ class EvaluationError(RuntimeError):
     pass
 
 
+class DeviceLookupError(RuntimeError):
+    pass
+
+
 # Every command reports these in one line and exits with 2, the code for a run that could not be judged, or
 # with 128 and the signal's number when it was stopped.
 ERRORS = (DesignError, KitError, ParasiticError, SimulationError, StaleBuild, OSError, Stopped)
