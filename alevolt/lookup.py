@@ -18,7 +18,7 @@ from .provenance import ROOT
 
 WORK = ROOT / "build" / "lookup"
 KINDS = ("nmos", "pmos")
-WIDTHS = (0.6, 2.0, 5.0)
+WIDTHS = (0.6, 1.0, 2.0, 5.0)
 LENGTHS = 13
 GATE = tuple(round(-0.8 + 0.02 * step, 2) for step in range(111))
 DRAIN = (0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.15, 0.2, 0.3, 0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.5)
