@@ -259,6 +259,91 @@ far too small, since it reads PCE near 90 % where ngspice reads 21 to 73 %, so
 the loss terms need more than factors, which the fit issue will show. We did
 not fit anything here.
 
+The switches' current
+---------------------
+
+The cycle-averaged model needs each switch's channel current at its own gate,
+drain and bulk voltages along the whole cycle, forward and reverse. We take it
+from a lookup of the kit's own channel current, PSP's ``ids`` and not the
+terminal current, which ``python -m alevolt.lookup`` (``make lookup``) sweeps
+in ngspice into build/lookup/. The lookup is never committed. Its generator is,
+and so is a small fixture of it in tests/cases/lookup/, which ``python -m
+alevolt.lookup --fixture`` makes.
+
+One finger of each kind sits at each of 13 lengths from 0.13 um, the shortest
+NMOS of the box, to 3 um, the longest PMOS that length_ratio allows, evenly
+on a log scale. The grid holds VGS from -0.8 to 1.4 V in 20 mV steps, VDS at
+16 values from 5 mV to 1.5 V, denser at low VDS, and VSB from -0.4 to 1.5 V in
+0.1 V steps. A PMOS is swept as the mirror image of an NMOS, so its voltages
+are magnitudes and a negative VSB puts its well below its source. The sweep
+runs at finger widths of 0.6, 1, 2 and 5 um, at tt, ss_cold and ff_hot and at
+ff at 27 C for the discharge. Each file holds ln(ids / (1 - exp(-VDS/UT))) of
+one kind at one corner, which is smooth over the grid and stays finite as VDS
+goes to zero.
+
+``lookup.Lookup.current`` gives the current of many devices in one call, each
+with its own length and finger width. It interpolates linearly in VGS, VDS,
+VSB and the log of the length, and the current per um linearly in 1/W between
+the two nearest widths. With VDS below zero the drain and the source swap roles.
+A device outside the grid's widths or lengths fails, and a voltage beyond the
+grid is held at its edge.
+
+The plan named widths of 0.6, 2 and 5 um. With those three, the device check
+below missed at ss_cold by 5.9 % in the reverse charge and 5.5 % in the peak
+current of stage 3's NMOS, whose 1 um fingers lie between 0.6 and 2 um. With
+1 um added, its largest error fell to 3.0 %, so the lookup keeps the fourth
+width. It takes 95 s to make on 2 cores and 57 MB in build/.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 4,5 .venv/bin/python -m alevolt.lookup
+--workers 2`` at commit 72d8495 on 2026-12-26, while a CI run used two other
+cores.
+
+Device checks
+~~~~~~~~~~~~~
+
+``python -m alevolt.devicecheck`` (``make check-devices``) runs the dc bench at
+the starting size on the estimate netlist at tt and ss_cold with 128 points a
+cycle, and samples the gate, drain, source and bulk voltages and the channel
+current of all 12 switches at 32 phases of the last cycle. From those voltages
+the lookup gives each device's current, times its count of fingers. The charge
+that each device carries each way in a cycle must agree within 5 % of its whole
+charge per cycle, and its peak current within 5 % of the simulated peak. A
+second check runs one device of 12 fingers of 5 um at three biases in ngspice
+and compares it with twelve single fingers from the lookup, within 1 %. It
+takes a width, a length and biases on the grid's nodes, so that it judges how
+the fingers add up and not the interpolation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - tt
+     - ss_cold
+     - bound
+   * - forward charge, NMOS and PMOS
+     - 1.06 % and 0.01 %
+     - 0.65 % and 0.00 %
+     - 5 %
+   * - reverse charge, NMOS and PMOS
+     - 2.33 % and 1.30 %
+     - 3.04 % and 2.15 %
+     - 5 %
+   * - peak current, NMOS and PMOS
+     - 2.18 % and 1.21 %
+     - 2.48 % and 1.69 %
+     - 5 %
+   * - 12 fingers against 12 x 1, NMOS and PMOS
+     - 0.00 % and 0.00 %
+     -
+     - 1 %
+
+Each figure is the largest over the devices of its kind. Every comparison
+passes, and the largest is stage 2's NMOS at ss_cold. The run took 19 s on 2
+cores. Its whole output is doc/logs/lookup/devicecheck.txt.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 4,5 .venv/bin/python -m alevolt.devicecheck``
+at commit 72d8495 on 2026-12-26, on the lookup of the run above.
+
 Fit and check
 -------------
 
