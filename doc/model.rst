@@ -292,7 +292,7 @@ The plan named widths of 0.6, 2 and 5 um. With those three, the device check
 below missed at ss_cold by 5.9 % in the reverse charge and 5.5 % in the peak
 current of stage 3's NMOS, whose 1 um fingers lie between 0.6 and 2 um. With
 1 um added, its largest error fell to 3.0 %, so the lookup keeps the fourth
-width. It takes 95 s to make on 2 cores and 57 MB in build/.
+width. It takes 95 s to make on 2 cores and 59 MB in build/.
 
 Run: ``PDK=ihp-sg13g2 taskset -c 4,5 .venv/bin/python -m alevolt.lookup
 --workers 2`` at commit 72d8495 on 2026-12-26, while a CI run used two other
