@@ -98,3 +98,87 @@ def test_missing_curves_fail(tmp_path: Path):
     (tmp_path / "curves_0").write_text("v-sweep nmos pmos\n0 1e-9\n")
     with pytest.raises(DeviceTableError):
         characterise.read_curves(tmp_path / "curves_0")
+
+
+def test_gate_charge_table_is_the_one_the_deck_gives(tmp_path: Path, kit):
+    table = characterise.load_gate_charge()
+    corner = spice.corners()["tt"]
+    for length in characterise.lengths():
+        folder = tmp_path / f"tt_{length:g}"
+        spice.run(characterise.DECK, corner, folder, {"length": f"{length:g}"}, netlist=None)
+        gate, charges = characterise.read_gate_charge(folder / "gate_charge")
+        for device in characterise.DEVICES:
+            for swing in characterise.GATE_SWINGS:
+                simulated = characterise.large_signal_capacitance(gate, charges[device], swing) / length
+                assert table.capacitance(device, "tt", length, swing) == pytest.approx(simulated, rel=1e-4), \
+                    "the committed gate charge table is not the one that make characterise writes"
+
+
+def test_gate_charge_table_interpolates_between_lengths_and_swings():
+    table = characterise.load_gate_charge()
+    low, high = table.lengths[1], table.lengths[2]
+    middle = math.sqrt(low * high)
+    expected = (table.capacitance("pmos", "ss_cold", low, 0.9) + table.capacitance("pmos", "ss_cold", high, 0.9)) / 2
+    assert table.capacitance("pmos", "ss_cold", middle, 0.9) == pytest.approx(expected, rel=1e-6)
+    first, second = table.capacitance("nmos", "tt", low, 0.6), table.capacitance("nmos", "tt", low, 0.9)
+    assert table.capacitance("nmos", "tt", low, 0.75) == pytest.approx((first + second) / 2)
+
+
+@pytest.mark.parametrize("device, corner, length, swing, message", [
+    ("nmos", "tt", 0.37, 0.2, "gate swing of 0.2 V lies outside"),
+    ("nmos", "tt", 5.0, 0.6, "length 5 um lies outside"),
+    ("nmos", "nokit", 0.37, 0.6, "no nmos at nokit"),
+])
+def test_gate_charge_table_refuses_what_it_does_not_hold(device, corner, length, swing, message):
+    with pytest.raises(DeviceTableError, match=message):
+        characterise.load_gate_charge().capacitance(device, corner, length, swing)
+
+
+def test_missing_gate_charge_table_fails(tmp_path: Path):
+    with pytest.raises(DeviceTableError, match="no gate charge table"):
+        characterise.load_gate_charge(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:-1], "every length and gate swing"),
+    (lambda lines: [*lines[:-1], lines[-1] + "\n" + lines[-1].replace(",1.2,", ",1.5,")], "every length and gate"),
+    (lambda lines: [*lines[:3], lines[3].replace("e-1", "x-1"), *lines[4:]], "not a device"),
+    (lambda lines: [*lines[:3], lines[3].rsplit(",", 1)[0] + ",", *lines[4:]], "not a device"),
+    (lambda lines: [*lines[:3], lines[3].rsplit(",", 1)[0], *lines[4:]], "not a device"),
+    (lambda lines: [*lines[:3], lines[3].rsplit(",", 1)[0] + ",nan", *lines[4:]], "not a positive number"),
+    (lambda lines: [*lines[:3], lines[3].rsplit(",", 1)[0] + ",-1e-14", *lines[4:]], "not a positive number"),
+    (lambda lines: [lines[0], lines[1].replace("gate_swing_V", "gate_V"), *lines[2:]], "columns"),
+])
+def test_garbled_gate_charge_table_fails_in_one_line(tmp_path: Path, edit, message: str):
+    lines = characterise.GATE_CHARGE.read_text().splitlines()
+    path = tmp_path / "gate_charge.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(DeviceTableError, match=message) as caught:
+        characterise.load_gate_charge(path)
+    assert "\n" not in str(caught.value)
+
+
+RAMP = "time gate nmos pmos\n" + "".join(f"{index * 1e-9:g} {index * 0.1:g} {index * 1e-16:g} {index * 1e-16:g}\n"
+                                          for index in range(13))
+
+
+@pytest.mark.parametrize("text, message", [
+    (RAMP.replace("1e-15", "nan"), "not numbers"),
+    (RAMP.replace("1e-15", "one"), "not numbers"),
+    ("time gate nmos\n0 0 0\n1 1.2 1e-15\n", "four columns"),
+    ("".join(RAMP.splitlines(keepends=True)[:-1]), "not from 0 to 1.2 V"),
+    (RAMP.replace(" 0.3 ", " 0.1 "), "does not rise"),
+    (RAMP.replace(" 9e-16 ", " -9e-16 "), "not positive"),
+])
+def test_garbled_ramp_fails(tmp_path: Path, text: str, message: str):
+    path = tmp_path / "gate_charge"
+    path.write_text(text)
+    with pytest.raises(DeviceTableError, match=message):
+        gate, charges = characterise.read_gate_charge(path)
+        for swing in characterise.GATE_SWINGS:
+            characterise.large_signal_capacitance(gate, charges["nmos"], swing)
+
+
+def test_missing_ramp_fails(tmp_path: Path):
+    with pytest.raises(DeviceTableError, match="no gate charge of the ramp"):
+        characterise.read_gate_charge(tmp_path / "gate_charge")
