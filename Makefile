@@ -60,9 +60,12 @@ $(BUILD)/lookup/nmos_tt.npz: $(VENV)/installed alevolt/lookup.py
 
 lookup: $(BUILD)/lookup/nmos_tt.npz
 
-# the lookup against ngspice along the switching waveforms and on a device of many fingers
+# the lookup against ngspice along the switching waveforms and on a device of many fingers, and the
+# gates' large-signal capacitance against a hand calculation; both run, and the worse exit code stands
 check-devices: lookup
-	$(PYTHON) -m alevolt.devicecheck
+	status=0; $(PYTHON) -m alevolt.devicecheck || status=$$?; \
+	$(PYTHON) -m alevolt.gate_capacitance || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	exit $$status
 
 # second simulations of PCE, t90 and idis, which read the figures of the last signoff run
 check-benches: $(VENV)/installed

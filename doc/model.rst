@@ -344,6 +344,38 @@ cores. Its whole output is doc/logs/lookup/devicecheck.txt.
 Run: ``PDK=ihp-sg13g2 taskset -c 4,5 .venv/bin/python -m alevolt.devicecheck``
 at commit 72d8495 on 2026-12-26, on the lookup of the run above.
 
+The gates' large-signal capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The device table keeps its EKV parameters for the hand calculation. Beside it,
+data/gate_charge.csv holds each kind's large-signal gate capacitance against
+gate voltage, Qg(VG) / (VG W L) at 0.3, 0.6, 0.9 and 1.2 V, at every corner and
+length of the table. ``make characterise`` takes it from a 12 ns gate ramp from
+0 to 1.2 V with source, drain and bulk at 0 V, whose gate current it
+integrates, because the kit's PSP gives capacitances but no gate charge at an
+operating point. Integrating the small-signal gate capacitance over 121 DC
+points instead agreed within 0.03 %, in a trial that we did not keep. The
+device table came out byte for byte as before. At 1.2 V the large-signal value
+lies between 0.86 and 1.14 times the table's small-signal one.
+
+``python -m alevolt.gate_capacitance`` compares the step of the gate charge of
+an NMOS of 1 x 0.37 um at tt from 0.9 to 1.2 V with a hand calculation from the
+kit's model card, within 10 %. The oxide capacitance of 15.41 fF/um2 (TOXO
+2.2404 nm) times the channel area of 1.01 x 0.2974 um, after WOT, DWQ, LAP and
+DLQ, gives 4.630 fF. The overlaps give 0.916 fF (LOV 29.42 nm on each side)
+and the outer fringe 0.396 fF (CFRW), 5.942 fF in all. ngspice gives 4.998 fF,
+15.9 % less, so the check misses and stands under alevolt:model_error. The
+model card lowers the capacitance of the inverted channel below that of the
+physical oxide. In trials that we did not keep, turning off its quantum
+correction (QMC = 0) brought the simulated value to 5.524 fF (-7.0 %), and
+turning off the gate depletion as well to 5.619 fF (-5.4 %). Without the
+fringe term the hand calculation gives 5.546 fF and the check would pass at
+-9.9 %, but the model carries that fringe, so we keep it in.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 6,7 .venv/bin/python -m alevolt.characterise``
+and ``.venv/bin/python -m alevolt.gate_capacitance`` at commit 8811420 on
+2026-12-26. The characterisation took 5.0 to 5.4 s.
+
 Fit and check
 -------------
 
