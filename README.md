@@ -81,7 +81,11 @@ bench` prints the time of one evaluation of the template, its estimate and the m
 never fails on time.
 
 `make characterise` runs the kit's lv transistors through `benches/characterise/` at every corner and
-writes the device table `data/device_table.csv`, which is committed. The hand-equation model of
+writes the device table `data/device_table.csv` and the gates' large-signal capacitance
+`data/gate_charge.csv`, which are committed. `make lookup` sweeps one finger of each kind over its gate,
+drain and bulk voltages into `build/lookup/`, about 60 MB made in under two minutes on 2 cores and never
+committed, and `make check-devices` compares that lookup and the gate capacitance with ngspice. The
+hand-equation model of
 `alevolt/model.py` reads it and predicts the gain of each stage, vout, PCE, the load line and the discharge
 from a design point and its estimate (doc/model.rst). `.venv/bin/alevolt sample` simulates a fixed-seed
 Latin hypercube of the parameter box on the estimate netlist and writes the figures to a CSV, and `make
