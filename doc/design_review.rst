@@ -570,3 +570,112 @@ nothing else. These are its findings and what we did with each.
      - low
      - We accept it, as the price of having no imports inside functions.
      - none needed
+
+The cycle-averaged model
+------------------------
+
+Before we replaced the resistive stage model, one fresh reviewer read the
+model issue's requirement and our plan for it and nothing else. These are its
+findings. The last column says what stands today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - The plan never looked for the short-channel error of the node
+       capacitance. The gate charge table is normalised per W L, although
+       at short lengths most of it is overlap and fringe, which grow with W
+       alone. It is interpolated in log length, and it was taken with no VSB.
+       The estimate also counts the gate poly over the channel, which the
+       device model already carries.
+     - high
+     - Split each gate's charge into a part per W L and a part per W from the
+       table's lengths, place the W part by the device's terminals, drop the
+       poly over the channel from the estimate, and check the result on the
+       point whose node read 928 fF against 843 fF before fitting.
+     - not yet
+   * - A finite-difference Jacobian on six unknowns, with the lookup's
+       positions found again in every call, cannot reach well under 1 ms a
+       candidate.
+     - high
+     - Perturb unknowns that do not share a residual together, use the
+       half-cycle symmetry of each pair, find each device's length and width
+       positions once, and time the batch on the full lookup.
+     - not yet
+   * - Batching a generation would make differential evolution update its
+       population deferred instead of immediately, so the same seed would
+       search differently, and three factors instead of five would lower the
+       count of points that a fit needs from 10 to 6.
+     - high
+     - Keep immediate updating with batches of one, and keep the fit's point
+       count at 10 by name.
+     - not yet
+   * - The lookup is made into build/ and neither CI nor the loop made it.
+       The test fixture holds tt alone.
+     - high
+     - ``make lookup`` builds it, and CI runs it before the device checks.
+       The fixture gains the other corners when the model's tests need them.
+     - ``make lookup`` and .ci/run
+   * - One device outside the lookup's grid raises for the whole batch.
+     - medium
+     - Mask such candidates before the call and give them their status.
+     - not yet
+   * - The discharge as the off current of stage 3 alone does not describe
+       the latched state, in which the current flows through all three
+       stages in series.
+     - medium
+     - Solve a DC point at zero drive with out at vdd, a and b apart and a
+       latched start, on the tt and ff at 27 C grids.
+     - not yet
+   * - The load residual was ambiguous, and the mean of the two sides would
+       make each stage carry twice the load.
+     - medium
+     - The sum of the two sides' cycle means equals out / R.
+     - not yet
+   * - The node capacitance depends on the gate's voltage window, which
+       depends on the solution.
+     - medium
+     - Take the gates' charge over the window that the solution gives and
+       update the amplitude inside the Newton loop.
+     - not yet
+   * - The fit's box, the report of a factor on its bound, the penalty for a
+       point that does not converge and the factors of the discharge corner
+       were left open.
+     - medium
+     - State the boxes in volts and as a scale in doc/model.rst, print each
+       factor that ends on a bound, give a finite penalty, and say which
+       factors the discharge uses.
+     - not yet
+   * - The sampler never applies the settling rule to the held runs, does
+       not count settled points per corner, would lengthen sign-off's runs if
+       the deck took two retries, and counts one retry only.
+     - medium
+     - Pass the longer retries from the sampler alone, check the held runs,
+       stop on both counts and count every retry.
+     - not yet
+   * - check-model's handling of a miss was not stated.
+     - medium
+     - A bound exceeded stays a listed miss under alevolt:model_error, and
+       CI goes on.
+     - .ci/run, as today
+   * - The second simulation named neither its point nor its bounds, and the
+       device check judges the lookup at simulated voltages, not the model's
+       solution.
+     - low
+     - Compare the model's solved Va1 and stage 1's charges with the
+       waveform at a named point, within 10 mV and 5 %.
+     - not yet
+   * - Replacing the model breaks its tests, the hand calculation in the
+       documents and the loop's start from the old factors.
+     - low
+     - Replace each with the new model's.
+     - not yet
+   * - The model's speed leaves out the template and its estimate, about
+       45 ms a point.
+     - low
+     - Say so beside the model's time.
+     - not yet
