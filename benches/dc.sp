@@ -43,7 +43,8 @@ Shold out held hold_switch 0 precharge_switch
 
 * Settling goals of every run: each of vout, o1 and o2 moves by at most settle_mv and settle_share
 * of its value between the last two windows, and PCE by at most settle_points. A run that misses
-* them runs once more from the same start with retry_factor times the cycles, unless retries = 0.
+* them runs again from the same start, retries times at most, each time with retry_factor times the
+* cycles of the run before.
 .param settle_mv = 2
 .param settle_share = 0.005
 .param settle_points = 0.5
@@ -107,7 +108,7 @@ dowhile const.state[0] eq 0
   if moved eq 0 or const.state[2] gt retries
     let state[0] = 1
   else
-    let state[1] = retry_factor*cycles
+    let state[1] = retry_factor*const.state[1]
   end
 end
 
