@@ -96,7 +96,8 @@ def resimulate(check: list[fit.Point], count: int, work: Path = WORK) -> list[st
     if len(chosen) < count:
         raise ModelCheckError(f"only {len(chosen)} check points have a settled dc run at tt")
     for point in chosen:
-        row = sample.simulate(f"resimulated_{point.name}", point.parameters(), work, corners=("tt",), parts=("dc",))
+        row = sample.simulate(f"resimulated_{point.name}", point.parameters(), work, corners=("tt",), parts=("dc",),
+                              retries=sample.SAMPLE_RETRIES)
         if not row.get("dc_tt_vout"):
             raise ModelCheckError(f"the dc run at tt of {point.name} gave no figures: {row['reasons']}")
         vout, pce = float(row["dc_tt_vout"]), float(row["dc_tt_pce"])

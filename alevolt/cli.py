@@ -68,8 +68,11 @@ def check_parasitics(arguments: argparse.Namespace) -> int:
 
 def sample_points(arguments: argparse.Namespace) -> int:
     rows = sample.run_sample(arguments.points, arguments.seed, Path(arguments.out), Path(arguments.work),
-                             arguments.workers, arguments.weak, arguments.pool)
-    print(f"wrote {arguments.out}, {len(rows)} points, {sum(1 for row in rows if row['reasons'])} with a reason")
+                             arguments.workers, arguments.weak, arguments.pool, arguments.settled)
+    counts = ", ".join(f"{number} at {corner}" for corner, number in sample.settled_points(rows).items())
+    print(f"wrote {arguments.out}, {len(rows)} points, {sum(1 for row in rows if row['reasons'])} with a reason, "
+          f"settled {counts}, {sample.weak_points(rows)} of them at ss_cold with a stage 3 under "
+          f"{sample.WEAK_STAGE} V")
     return 0
 
 
@@ -211,8 +214,11 @@ def main(argv: list[str] | None = None) -> int:
     sampling.add_argument("--points", type=int, default=48, help="points of the hypercube (default 48)")
     sampling.add_argument("--seed", type=int, default=1, help="seed of the hypercube (default 1)")
     sampling.add_argument("--weak", type=int, default=0,
-                          help="go on drawing until this many points have a stage 3 under 0.2 V at ss_cold")
-    sampling.add_argument("--pool", type=int, default=None, help="points the hypercube holds for --weak")
+                          help="go on drawing until this many points settled at ss_cold have a stage 3 under 0.2 V "
+                               "there")
+    sampling.add_argument("--settled", type=int, default=0,
+                          help="go on drawing until this many points have all their runs settled at each corner")
+    sampling.add_argument("--pool", type=int, default=None, help="points the hypercube holds for --weak and --settled")
     sampling.add_argument("--out", default="build/sample/points.csv", help="CSV to write")
     sampling.add_argument("--work", default="build/sample/runs", help="folder for the runs, one a point")
     sampling.add_argument("--workers", type=int, default=2, help="points simulated at a time")

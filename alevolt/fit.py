@@ -62,10 +62,38 @@ def read_points(path: Path) -> list[Point]:
                        if name not in ("point", "reasons", *design.PARAMETERS) and value != ""}
         except ValueError:
             raise FitError(f"{path}: point {row['point']} holds a value that is not a number") from None
+        left_out = withheld(row["reasons"], f"{path}: point {row['point']}")
+        figures = {name: value for name, value in figures.items() if not name.startswith(left_out)}
         points.append(Point(row["point"], values, figures))
     if not points:
         raise FitError(f"{path} holds no points")
     return points
+
+
+def withheld(reasons: str, where: str) -> tuple[str, ...]:
+    """Beginnings of the names of the figures that the runs named in `reasons` would have given.
+
+    alevolt sample leaves those figures empty already. We leave them out here as well, so that no figure of a
+    run that failed or did not settle enters the fit or the check, whoever wrote the CSV.
+    """
+    result: list[str] = []
+    for reason in (reason for reason in reasons.split("; ") if reason):
+        label = reason.split()[0]
+        if label == "not":
+            result.append("")
+        elif label == "dc_ss_cold":
+            result += ["dc_ss_cold_", "held_ss_cold_", "t90_ss_cold"]
+        elif label.startswith("held_"):
+            result += [f"held_ss_cold_{label.removeprefix('held_')}", "t90_ss_cold"]
+        elif label == "t90":
+            result.append("t90_ss_cold")
+        elif label in ("dc_tt", "dc_ff_hot", "half_tt"):
+            result.append(f"{label}_")
+        elif label in ("leak_tt", "leak_ff_hot"):
+            result.append(f"idis_{label.removeprefix('leak_')}")
+        else:
+            raise FitError(f"{where} gives a reason for a run that alevolt sample does not make: {reason}")
+    return tuple(result)
 
 
 def grid_floor() -> float:

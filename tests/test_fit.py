@@ -113,3 +113,42 @@ def test_errors_name_each_figure_by_its_kind(kit):
     found = checkmodel.errors(points, equations, {corner: planted for corner in fit.CORNERS})
     assert {error.kind for error in found} == {"vout", "pce", "gain", "idis"}
     assert all(error.passed for error in found if error.kind != "idis")
+
+
+SS_COLD = {"dc_ss_cold_vout": "0.9", "held_ss_cold_0.1": "30", "held_ss_cold_0.5": "20", "t90_ss_cold": "8"}
+
+
+@pytest.mark.parametrize("reasons, kept", [
+    ("", {"dc_tt_vout", "dc_ss_cold_vout", "held_ss_cold_0.1", "held_ss_cold_0.5", "t90_ss_cold", "idis_tt"}),
+    ("dc_ss_cold unsettled after 8910 cycles", {"dc_tt_vout", "idis_tt"}),
+    ("held_0.5 unsettled after 8910 cycles, so no t90", {"dc_tt_vout", "dc_ss_cold_vout", "held_ss_cold_0.1",
+                                                          "idis_tt"}),
+    ("dc_tt unsettled after 8910 cycles; leak_tt printed no idis", {"dc_ss_cold_vout", "held_ss_cold_0.1",
+                                                                     "held_ss_cold_0.5", "t90_ss_cold"}),
+    ("t90 not found: no root", {"dc_tt_vout", "dc_ss_cold_vout", "held_ss_cold_0.1", "held_ss_cold_0.5",
+                                "idis_tt"}),
+    ("not drawn: off the grid", set()),
+])
+def test_figures_of_a_run_named_in_the_reasons_are_left_out(tmp_path: Path, reasons, kept):
+    figures = row(dc_tt_vout="1.3", idis_tt="20", **SS_COLD)
+    path = written(tmp_path, [{**figures, "reasons": reasons}])
+    assert set(fit.read_points(path)[0].figures) == kept
+
+
+def test_a_reason_for_a_run_that_sample_does_not_make_fails(tmp_path: Path):
+    path = written(tmp_path, [{**row(dc_tt_vout="1.3"), "reasons": "rise_tt failed: no t90"}])
+    with pytest.raises(fit.FitError, match="point 4_0 gives a reason for a run that alevolt sample does not make"):
+        fit.read_points(path)
+
+
+def test_resimulation_gives_the_dc_run_the_retries_of_the_sample(monkeypatch, tmp_path: Path):
+    asked = []
+
+    def simulate(name, values, work, **options):
+        asked.append(options)
+        return {"dc_tt_vout": "1.3", "dc_tt_pce": "40", "reasons": ""}
+
+    monkeypatch.setattr(sample, "simulate", simulate)
+    point = fit.Point("2_0", {}, {"dc_tt_vout": 1.3, "dc_tt_pce": 40.0})
+    assert checkmodel.resimulate([point], 1, tmp_path) == ["2_0"]
+    assert asked == [{"corners": ("tt",), "parts": ("dc",), "retries": sample.SAMPLE_RETRIES}]
