@@ -465,13 +465,47 @@ variants with each other here and not with sign-off.
 CI time
 ~~~~~~~
 
-Run: ``taskset -c 4,7 .ci/run`` on a fresh clone of commit f115e3d with an
-empty HOME, on 2026-12-25, while sizing runs of ours used four other cores.
-It ended green in 34 min 22 s, with ``signoff run`` ending SIGNOFF PASS (the
-lock had nothing to compare in the clone) and its spec check taking 802 s.
-The loop predicted 36.1 minutes for the whole run from the estimate's rise
-times, and 36.0 minutes from sign-off's, with 787 s of spec check. The budget
-is 60 minutes on 2 cores.
+Run: ``HOME=/tmp/cihome3 taskset -c 0,1 .ci/run`` on a fresh clone of commit
+34d363f with an empty HOME, on 2026-12-26, while a second CI run, two helpers'
+simulations and our own runs used the other six cores. It ended green in
+38 min 5 s against the budget of 60 minutes on 2 cores, with ``signoff run``
+ending SIGNOFF PASS (the lock had nothing to compare in the clone). .ci/run now
+prints the time of each part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - time
+   * - make, with the fresh environment
+     - 16 s
+   * - make test
+     - 97 s
+   * - make klayout-lvs
+     - 4 s
+   * - signoff run, of it the spec check
+     - 1255 s, 1240 s
+   * - make check-parasitics
+     - 67 s
+   * - make check-benches, of it the slow tests
+     - 777 s, 397 s
+   * - check-model
+     - 68 s
+   * - the whole run
+     - 2285 s
+
+The spec check took 802 s at commit f115e3d and 1240 s here. It gained the 16
+leak runs of discharge_mismatch with their resting tests, the dc run at ss_cold
+that now runs again at 2970 cycles, and the load of the other cores. The slow
+tests took 653 s in a run at commit 0eef86d and 397 s here, since the planted
+dc and rise decks run on the estimate netlist (doc/benches.rst). The
+longest slow test is the restart against the continuous run, 104 s, and the
+four that run the leak deck on a mismatch sample or beside the hold take 50 to
+56 s each.
+
+Earlier, a run at commit f115e3d on 2026-12-25 took 34 min 22 s, while the
+loop predicted 36.1 minutes from the estimate's rise times and 36.0 minutes
+from sign-off's, with 787 s of spec check.
 
 Magic's netlist against the loop's estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
