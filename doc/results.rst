@@ -497,7 +497,8 @@ prints the time of each part.
 The spec check took 802 s at commit f115e3d and 1240 s here. It gained the 16
 leak runs of discharge_mismatch with their resting tests, the dc run at ss_cold
 that now runs again at 2970 cycles, and the load of the other cores. The slow
-tests took 653 s in a run at commit 0eef86d and 397 s here, since the planted
+tests took 653 s in the fresh-clone run at commit 0eef86d that the repairs
+issue reports, and 397 s here, since the planted
 dc and rise decks run on the estimate netlist (doc/benches.rst). The
 longest slow test is the restart against the continuous run, 104 s, and the
 four that run the leak deck on a mismatch sample or beside the hold take 50 to
