@@ -518,3 +518,295 @@ MIMs fall off in a way the equations do not follow. Making the equations fit is
 the work that remains before the loop can use the model. CI runs check-model on
 these CSVs, and since alevolt:model_error stands in signoff/pending, an
 exceeded bound prints a listed miss and CI goes on.
+
+Node capacitance at short channels
+----------------------------------
+
+The cycle-averaged prototype missed vout at one point by 56 to 67 mV, and it
+put that point's node at 928 fF against 843 fF from its simulated amplitude.
+We measured the switching nodes of ten points to see which part of the node
+capacitance an estimate gets wrong at short channels.
+
+``scripts/node_capacitance.py`` draws each point's estimate netlist, runs the
+dc bench's circuit at tt with its own control section, and keeps the last of
+990 cycles at 128 points. It makes no retry, as the bench would for a run
+that has not settled. The amplitude Â of each switching node is the
+magnitude of its fundamental, and it implies the node capacitance
+Cn = Cc (A / Â - 1), with A the drive's fundamental and Cc the coupling MIM
+from the model's ``mim_capacitance``. The same run saves the current through
+each gate, drain and via stack resistor, each device's channel current, and
+PSP's gate-drain overlap capacitance and drain junction capacitance along the
+cycle. So we get each simulated part of the node's charge on the same
+fundamental: the gates on the node, the drains on the node less their channel
+current, and the MIM's own current. The capacitive part of the MIM's current
+agrees with the implied figure within 3.3 fF at every node.
+
+Beside these the script adds up the parts that an estimate would give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - how the script takes it
+   * - wiring
+     - ``extract.estimate``'s sum over the net's capacitances, as the model
+       reads it
+   * - a-b again
+     - the wiring between a and b once more, since b swings against a
+   * - gates, table
+     - data/gate_charge.csv per W L, interpolated in log length, along each
+       gate's simulated voltage against its source
+   * - gates, split
+     - the same table as charge per W, interpolated linearly in L between its
+       two nearest lengths, which is a part per W L and a part per W
+   * - overlaps to the other node
+     - the gate-drain overlap of the gates on the node once more, because the
+       table holds it with the drain at 0 V and here the drain is the other node
+   * - drain overlaps and junctions
+     - PSP's cgdol against the gate (the other node) and cjd against the bulk
+       of the drains on the node, along the simulated voltages
+   * - poly over Activ
+     - the estimate's capacitance of the net less that of the same template
+       with its GatPoly cut back off Activ
+
+"From the parts" is wiring, gates from the table, drain overlaps and
+junctions. "Mended" is the same with a-b again, the overlaps to the other node
+and the split table. The table below gives node a1 of each point. The other
+five nodes of a point imply within 2.9 % of a1 at 0.14 to 0.25 um, within
+4.4 % at the starting size and 2_12, and within 8.3 % at 2_5, whose third
+stage reads lowest. Every part is in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - NMOS and PMOS length (um)
+     - Cn implied (fF)
+     - from the parts (fF)
+     - mended (fF)
+     - wiring
+     - a-b again
+     - gates, table and split
+     - gates, simulated
+     - overlaps to the other node
+     - drain overlaps and junctions
+     - drains, simulated
+     - poly over Activ
+   * - 1_6
+     - 0.14, 0.37
+     - 374.4
+     - 337.2 (-9.9 %)
+     - 399.2 (+6.6 %)
+     - 80.8
+     - 25.1
+     - 162.8, 162.2
+     - 166.4
+     - 37.5
+     - 75.0, 18.7
+     - 101.9
+     - 12.4
+   * - 2_4
+     - 0.15, 0.32
+     - 246.7
+     - 206.3 (-16.4 %)
+     - 251.0 (+1.7 %)
+     - 88.3
+     - 28.9
+     - 77.2, 76.4
+     - 77.8
+     - 16.5
+     - 33.0, 7.8
+     - 48.6
+     - 4.7
+   * - 1_37
+     - 0.16, 0.30
+     - 55.6
+     - 42.6 (-23.4 %)
+     - 51.7 (-7.0 %)
+     - 21.3
+     - 5.4
+     - 11.4, 11.2
+     - 16.2
+     - 3.9
+     - 7.8, 2.2
+     - 11.6
+     - 1.0
+   * - 1_14
+     - 0.18, 0.27
+     - 232.6
+     - 199.5 (-14.2 %)
+     - 233.2 (+0.3 %)
+     - 52.3
+     - 13.8
+     - 95.7, 94.7
+     - 100.4
+     - 20.8
+     - 41.7, 9.8
+     - 62.0
+     - 6.7
+   * - 1_15
+     - 0.18, 0.20
+     - 1362.2
+     - 1249.8 (-8.3 %)
+     - 1483.5 (+8.9 %)
+     - 251.7
+     - 76.8
+     - 577.3, 566.7
+     - 612.2
+     - 167.5
+     - 335.0, 85.8
+     - 421.8
+     - 56.7
+   * - 2_7
+     - 0.21, 0.41
+     - 466.7
+     - 389.5 (-16.5 %)
+     - 471.4 (+1.0 %)
+     - 146.5
+     - 53.8
+     - 171.0, 170.2
+     - 169.2
+     - 29.0
+     - 58.0, 13.9
+     - 94.5
+     - 8.8
+   * - 2_8
+     - 0.25, 0.42
+     - 843.6
+     - 771.2 (-8.6 %)
+     - 901.6 (+6.9 %)
+     - 154.1
+     - 45.8
+     - 392.9, 388.4
+     - 414.6
+     - 89.2
+     - 178.3, 45.9
+     - 229.3
+     - 32.4
+   * - starting size
+     - 0.30, 0.30
+     - 179.8
+     - 150.6 (-16.2 %)
+     - 181.1 (+0.7 %)
+     - 58.8
+     - 19.3
+     - 62.4, 61.7
+     - 63.4
+     - 11.9
+     - 23.8, 5.6
+     - 37.3
+     - 3.6
+   * - 2_12
+     - 0.53, 0.94
+     - 405.4
+     - 312.9 (-22.8 %)
+     - 372.4 (-8.1 %)
+     - 117.4
+     - 45.9
+     - 160.3, 159.7
+     - 165.9
+     - 14.2
+     - 28.4, 6.7
+     - 73.4
+     - 4.3
+   * - 2_5
+     - 0.99, 1.35
+     - 431.4
+     - 299.0 (-30.7 %)
+     - 355.0 (-17.7 %)
+     - 121.1
+     - 44.9
+     - 149.0, 148.5
+     - 181.6
+     - 11.6
+     - 23.1, 5.8
+     - 81.5
+     - 2.2
+
+Run: ``PDK=ihp-sg13g2 taskset -c 0,1 .venv/bin/python
+scripts/node_capacitance.py --workers 2`` at commit 02065d6 on 2026-12-26,
+about 2 minutes on 2 cores. Every figure of this section comes from that run,
+whose whole output is doc/logs/node_capacitance/node_capacitance.txt. The
+points are check and fit points of tests/cases/ as committed at c83aeb9, and
+the starting size.
+
+Point 2_8 implies 843.6 fF at a1 and 838 to 846 fF at its other nodes, so it
+is very likely the prototype's point, although the prototype is not in the
+repository and we cannot say what its 928 fF counted.
+
+What the three suspects amount to
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate charge table is normalised per W L and interpolated in log length.
+At the table's own lengths that loses nothing, because W L times the table
+gives back the charge of the characterised device whatever its split. Between
+lengths it does, and the split table moves the gates by 0.2 to 10.6 fF, 0.1 to
+0.8 % of the node, the most at 1_15. It also moves them down, while the
+simulated gates lie above both at every point but 2_7. The part per W is less
+than the reviewer feared. At 0.6 V it is 40 to 47 % of the NMOS's charge at
+0.14 to 0.18 um and 18 to 27 % of the PMOS's at those points, so at short
+channels the overlaps and fringe are not most of the gate.
+
+The poly over Activ is 1.0 to 56.7 fF, 0.5 to 4.2 % of the node, the most
+at 1_15 and 2_8 with their many wide fingers. It is a double count, since the
+device model already carries the gate over its channel, but it sits in the
+estimate netlist as much as in the model's sum. So it makes the estimate
+netlist's node larger than the extracted cell's, and it opens no gap between
+the model and the runs that it is fitted to.
+
+None of the three explains the gap. The present model's gates, the device
+table's small-signal value at 1.2 V times W L, read 1.2 to 2.0 times the
+simulated gates at every point, 837.5 against 414.6 fF at 2_8, because the
+gates never get near 1.2 V.
+
+Where the estimate goes wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The present model counts the wiring and the gates only, and leaves out the
+drains on the node, which are 18 to 31 % of the simulated node at every point.
+Their overlaps to the other node and their junctions make 76 to 100 % of the
+simulated drains at 0.14 to 0.30 um and 35 to 48 % at 0.53 and 0.99 um, where
+the drains' own channel charge against the other node's gate grows with L.
+
+Even with the drains, the parts that an estimate adds fall 8 to 23 % short at
+0.14 to 0.25 um and 23 to 31 % at 0.53 and 0.99 um. The shortfall is the
+charge between a and b. The a-b wiring and the overlap of each gate on the
+node to its drain, which is the other node, see twice the swing of either,
+since b swings against a, and a sum of capacitances to a quiet node counts
+them once.
+
+With a-b again, the overlaps to the other node and the split table, the mended
+sum lands within -7.0 to +8.9 % at the short channels and +0.7 % at the
+starting size. It overshoots at 1_15, 2_8 and 1_6, and there the excess is in
+the gates. The table's charge and the overlaps to the other node read 16 to
+22 % above the simulated gates at every point from 0.14 to 0.30 um but 1_37,
+and 12 % below at 0.99 um. At 2_8 that is 482.1 against 414.6 fF, and it
+leaves the mended node 58 fF high, which by the divider puts Â 3.4 % low. The
+table holds each gate's charge with its drain on its source, while here the
+drain is the other node and swings against the gate. We have not
+characterised the gate charge that way, so why the table overstates the
+short gates stays open. 1_37, with one finger a device, is the exception, its
+gates 6 % above the table's parts, which we did not explain either.
+
+What we propose
+~~~~~~~~~~~~~~~
+
+The mend lands with the model and changes neither extract.py nor the sampled
+points.
+
+#. Count the wiring between a and b twice.
+#. Add the drains on the node, their junctions from the estimate's as, ad, ps
+   and pd and their gate-drain overlaps twice, and add the overlaps of the
+   gates on the node to the other node once more.
+#. Read the gate charge table as charge per W, linearly in L between its
+   lengths, which is exact at its lengths and costs nothing.
+#. Drop the poly over Activ from the estimate, together with the points'
+   next sampling, since it changes the estimate netlist.
+#. Characterise the gate charge with the drain driven against the gate along
+   the switching waveform, so that the gates' share at short channels and the
+   drains' channel charge at long ones come from the device model.
+
+Steps 1 to 3 give the mended column above, within 9 % at every short-channel
+point. Step 4 lowers the node by the poly column in the netlist and in the sum
+alike, and we did not run a netlist without it. Step 5 is the one that would
+close the remaining 6 to 9 % at 1_6, 2_8 and 1_15, and it has not been run.
