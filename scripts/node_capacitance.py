@@ -148,10 +148,17 @@ def resistor(name: str) -> str:
     return f"i(@r.xdut.{name.lower()}[i])"
 
 
-def run(name: str, values: dict) -> dict:
-    folder = WORK / name
-    netlist = sample.draw(name, values, folder)
+def run(name: str, values: dict, without_poly: bool = False) -> dict:
     point = design.from_mapping({"cell": "rectifier3", "parameters": values}, name)
+    if without_poly:
+        folder = WORK / f"{name}_without_poly"
+        folder.mkdir(parents=True, exist_ok=True)
+        cell = clipped(template.build(point, cuts=False))
+        netlist = folder / "estimate.spice"
+        netlist.write_text(extract.simulation_netlist(cell, extract.estimate(cell)))
+    else:
+        folder = WORK / name
+        netlist = sample.draw(name, values, folder)
     found = devicecheck.devices(netlist)
     nets = sorted({net for device in found for net in (device.drain, device.gate, device.source)} | set(point.nets))
     vectors = [node(net) for net in nets]
@@ -165,7 +172,7 @@ def run(name: str, values: dict) -> dict:
     spice.run(folder / "nodes.sp", CORNER, folder / "run", netlist=netlist, circuit=DC)
     period = 1 / spice.parameter(DC.read_text(), "frequency")
     sampled = last_cycle(spice.read_raw(folder / "run" / "nodes.raw"), period)
-    return {"name": name, "values": values,
+    return {"name": name, "values": values, "without poly": without_poly,
             "stages": [stage_parts(point, sampled, stage) for stage in range(1, STAGES + 1)]}
 
 
@@ -239,6 +246,8 @@ def estimated(result: dict) -> None:
     values = result["values"]
     point = design.from_mapping({"cell": "rectifier3", "parameters": values}, result["name"])
     cell = template.build(point, cuts=False)
+    if result["without poly"]:
+        cell = clipped(cell)
     estimate, without = extract.estimate(cell), extract.estimate(clipped(cell))
     table = characterise.load()
     charge = characterise.load_gate_charge()
@@ -303,11 +312,14 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--points", nargs="+", choices=sorted(POINTS), default=list(POINTS))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--without-poly", action="store_true",
+                        help="simulate netlists whose estimate leaves out the GatPoly over Activ")
     arguments = parser.parse_args(argv)
     try:
         spice.ready(None)
         with ProcessPoolExecutor(arguments.workers) as pool:
-            results = list(pool.map(run, arguments.points, [POINTS[name] for name in arguments.points]))
+            results = list(pool.map(run, arguments.points, [POINTS[name] for name in arguments.points],
+                                    [arguments.without_poly] * len(arguments.points)))
         for result in results:
             estimated(result)
     except ERRORS as error:
