@@ -752,7 +752,12 @@ at 1_15 and 2_8 with their many wide fingers. It is a double count, since the
 device model already carries the gate over its channel, but it sits in the
 estimate netlist as much as in the model's sum. So it makes the estimate
 netlist's node larger than the extracted cell's, and it opens no gap between
-the model and the runs that it is fitted to.
+the model and the runs that it is fitted to. We ran the same points again on
+netlists whose estimate leaves it out. The implied node fell by 1.2 to 69.5 fF,
+a little more than the poly column, because the cut poly also faces the other
+node less. At 2_8 it fell from 843.6 to 805.5 fF and the amplitude of a1 rose
+from 145.8 to 149.3 mV, at 1_15 from 1362.2 to 1292.7 fF and from 111.9 to
+115.6 mV.
 
 None of the three explains the gap. The present model's gates, the device
 table's small-signal value at 1.2 V times W L, read 1.2 to 2.0 times the
@@ -807,6 +812,13 @@ points.
    drains' channel charge at long ones come from the device model.
 
 Steps 1 to 3 give the mended column above, within 9 % at every short-channel
-point. Step 4 lowers the node by the poly column in the netlist and in the sum
-alike, and we did not run a netlist without it. Step 5 is the one that would
-close the remaining 6 to 9 % at 1_6, 2_8 and 1_15, and it has not been run.
+point. With step 4 as well, on the netlists without the poly, the mended sum
+reads -7.2 to +9.3 % against the implied node at the short channels, 385.2
+against 360.4 fF at 1_6, 245.0 against 240.8 fF at 2_4 and 861.9 against
+805.5 fF at 2_8. Step 5 is meant for the remaining 6.9 to 9.3 % at 1_6, 2_8
+and 1_15, and it has not been run, so we cannot yet say how much of it it
+closes.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 0,1 .venv/bin/python
+scripts/node_capacitance.py --workers 2 --without-poly`` at commit fbae4cc on
+2026-12-26, whose output is doc/logs/node_capacitance/without_poly.txt.
