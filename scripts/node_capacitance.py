@@ -197,7 +197,7 @@ def stage_parts(point: design.Design, sampled: dict[str, np.ndarray], stage: int
         def capacitance(current: np.ndarray) -> float:
             return (fundamental(current) / (1j * omega * swing)).real
 
-        # the MIM's current into the node closes the balance of the parts
+        # the MIM's current into the node, a check on the implied figure
         parts["through the MIM"] = capacitance(-vector(sampled, resistor(f"RstackCC{side}_{stage}")))
         transistors = [device for device in point.devices if device.kind != "mim"]
         gates = [device for device in transistors if device.terminals[1] == net]
