@@ -597,7 +597,10 @@ findings. The last column says what stands today.
        table's lengths, place the W part by the device's terminals, drop the
        poly over the channel from the estimate, and check the result on the
        point whose node read 928 fF against 843 fF before fitting.
-     - not yet
+     - The study in doc/model.rst, "Node capacitance at short channels",
+       measured each suspect on ten points. None explains the gap. The
+       present model's gates are too high, the drains are missing and the
+       charge between a and b counts once. The mend lands with the model.
    * - A finite-difference Jacobian on six unknowns, with the lookup's
        positions found again in every call, cannot reach well under 1 ms a
        candidate.
