@@ -504,6 +504,11 @@ longest slow test is the restart against the continuous run, 104 s, and the
 four that run the leak deck on a mismatch sample or beside the hold take 50 to
 56 s each.
 
+A second run, ``HOME=/tmp/cihome4 taskset -c 2,3 .ci/run`` on a fresh clone
+of commit 31fb5ad on 2026-12-26 under a similar load, added the lookup of the
+switches' current (87 s) and its device checks (21 s) and ended green in
+40 min 29 s. Its spec check took 1263 s.
+
 Earlier, a run at commit f115e3d on 2026-12-25 took 34 min 22 s, while the
 loop predicted 36.1 minutes from the estimate's rise times and 36.0 minutes
 from sign-off's, with 787 s of spec check.
