@@ -384,35 +384,81 @@ estimate netlist: dc at the three corners, half at tt, dc with out held at
 0.1, 0.5 and 0.9 of its level at ss_cold for the load line, and leak at tt and
 ff_hot at 27 C. A run has settled when vout, o1 and o2 each moved by at most
 2 mV and 0.5 % of its value over the last window, and PCE by at most 0.5
-points. The dc deck gives a run that has not settled after 990 cycles one more
-try at 2970 itself, the sampler does the same for a half run, and a run that
-still moves is left empty with its reason. The fit points are 48 of seed 1, in
-tests/cases/model_fit_points.csv, and the check points 16 of seed 2, in
-tests/cases/model_check_points.csv, 8 of them at ss_cold with stage 3 under
-0.2 V. Both CSVs hold the hash of each deck, the template and the estimate.
+points. A held run has out held, so it has settled when o1 and o2 moved within
+their goals.
 
-Run: ``PDK=ihp-sg13g2 taskset -c 0,1,4,5,6 .venv/bin/alevolt sample --points
-48 --seed 1 --workers 5`` and ``--points 16 --seed 2 --weak 4 --pool 64``, into
-those files, on 2026-12-26. They took about 12 and 13 minutes on five cores
-while other runs of ours used the other three. The commit in the files is the
-one at which each was written, cfab66c.
+The dc deck runs a run that has not settled again from the same start, with
+three times the cycles of the run before. The sampler asks it for two such
+retries, at 2970 and 8910 cycles, and gives a half run the same two itself.
+The sizing loop and sign-off keep the deck's one retry, which bounds their
+time. A run that still moves after 8910 cycles is left empty with its reason,
+and a held run that still moves leaves no t90.
 
-We sampled the points again because the leak deck gained its resting test and
-the dc deck its settling on o1 and o2 and its own retry. The points of commit
-670edc7, made with the decks before, are those that doc/logs/points/ compares
-with these (``scripts/compare_points.py``). 45 of the 48 fit points and 15 of
-the 16 check points differ. The settling on o1 and o2 newly finds 37 half runs
-at tt unsettled, since o1 at half drive is small and 0.5 % of it is a tight
-goal, and 9 dc runs among the fit points and 3 among the check points, among
-them check point 2_9 at tt, whose output had collapsed to 38 mV. Check point
-2_14 at ss_cold, whose output collapsed to 2.6 mV with stage 3 reversed, still
-counts as settled. Over its last window o1 moved by 0.66 mV and o2 by 0.13 mV,
-about 0.01 V/us, within their goals of 1.03 and 1.83 mV. Other dc and held runs that now take the
-2970-cycle retry give other figures, and the mended leak deck gives other
-discharge figures on most points. 20 fit points and 7 check points have a dc
-run that did not settle, and one fit point, 1_26, has a load line that never
-meets its load. The model issue samples these points again with the longer
-runs that the rule needs.
+We count a point as settled at a corner when its dc run there settled and no
+other run of that corner failed or moved. At ss_cold those are the held runs
+and the t90 that they give, and at tt and ff_hot the leak run. The half run
+counts at no corner, since neither the fit nor the check reads it. With
+``--settled N`` the sampler draws further points of the pool until N of them
+are settled at each corner, and with ``--weak N`` until N of those at ss_cold
+have a stage 3 under 0.2 V. It fails in one line when the pool runs out
+first.
+
+``fit.read_points`` leaves out every figure of a run that a point's reasons
+name, and with an unsettled dc run at ss_cold the load line as well, so no
+figure of a run that failed or moved enters the fit or the check. The fit and
+the check both work corner by corner and figure by figure, so a point still
+serves at the corners whose runs settled.
+
+The fit points are 48 of seed 1, in tests/cases/model_fit_points.csv, and the
+check points 16 of seed 2 from a pool of 64, in
+tests/cases/model_check_points.csv. Both CSVs hold the hash of each deck, the
+template and the estimate. The settled points of each file are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - points
+     - tt
+     - ss_cold
+     - ff_hot
+     - at ss_cold with stage 3 under 0.2 V
+   * - fit, 48
+     - 45
+     - 37
+     - 44
+     - 25
+   * - check, 16
+     - 13
+     - 12
+     - 15
+     - 9
+
+The first 16 points of the pool already held 12 settled points at each corner
+and 9 weak ones, so the sampler drew no more.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 4-7 .venv/bin/alevolt sample --points 48
+--seed 1 --workers 4`` and ``--points 16 --seed 2 --weak 6 --settled 12 --pool
+64``, into those files, one after the other on 2026-12-26. The fit points took
+28 minutes at commit ac32058 and the check points 10 minutes at commit 66cab86,
+which changed no deck and no code of the sampler. The check run then waited
+3 minutes more for the pool's points that had started ahead.
+
+We sampled the points again so that every run gets the longer try. The points
+of commit cfab66c, made with one retry, are those that doc/logs/points/
+compares with these (``scripts/compare_points.py``). 24 of the 48 fit points
+and 8 of the 16 check points differ, and no run that had settled before is
+unsettled now. Among the fit points 21 dc runs and 11 half runs settled with
+the third run, and among the check points 4 dc runs and 3 half runs. The
+load line of a point whose dc run at ss_cold now settled gives new figures, and
+so do the held runs of fit points 1_10 and 1_17 and check points 2_2 and 2_5,
+which now took the third run. No held run is left unsettled.
+
+Still unsettled after 8910 cycles are 16 dc runs on 13 fit points and 7 dc
+runs on 5 check points, besides 24 and 8 half runs. Check point 2_6 moves at
+every corner. The load line of fit points 1_0 and 1_26 and of check point 2_8
+never meets its load. Check point 2_9, whose dc run at ss_cold settled only
+now, has its output collapsed to 0.7 mV with stage 3 reversed by 0.48 V, and
+it counts as settled and weak.
 
 ``alevolt.fit`` fits the divider, switch, pump, reverse and parasitic factors
 of one corner by Hooke-Jeeves in log space, within a factor of 150 either way.
@@ -428,9 +474,10 @@ plan. tests/test_fit.py shows that the fit recovers planted factors within 1 %
 from points that the model itself made.
 
 Run: ``PDK=ihp-sg13g2 taskset -c 4-7 .venv/bin/python -m alevolt check-model
---resimulate 2`` on the points of commit cfab66c, on 2026-12-26. It simulated
-check points 2_0 and 2_1 again at tt, and both read as in the CSV. Its output
-is doc/logs/points/check_model.txt.
+--resimulate 2`` at commit 34ffbe6, on the points above, on 2026-12-26, in
+73 s. It simulated check points 2_0 and 2_1 again at tt with the sampler's two
+retries, and both read as in the CSV. Its output is
+doc/logs/points/check_model.txt.
 
 .. list-table::
    :header-rows: 1
@@ -443,25 +490,25 @@ is doc/logs/points/check_model.txt.
      - parasitic
      - discharge
    * - tt
-     - 0.548
-     - 8.49
-     - 46.8
-     - 50.6
-     - 0.714
+     - 0.613
+     - 8.45
+     - 42.4
+     - 0.0067
+     - 0.767
      - 0.458
    * - ss_cold
-     - 0.593
-     - 9.48
-     - 124.9
+     - 0.615
+     - 9.81
+     - 121.0
      - 0.0067
-     - 0.449
+     - 0.447
      - 1
    * - ff_hot
-     - 0.582
-     - 8.60
-     - 43.9
+     - 0.578
+     - 8.63
+     - 44.2
      - 0.0067
-     - 1.381
+     - 1.371
      - 0.0393
 
 The largest error of each figure over the check points:
@@ -477,28 +524,28 @@ The largest error of each figure over the check points:
      - check points past the bound
    * - vout
      - 50 mV
-     - 177 mV (2_8)
-     - 279 mV (2_4)
-     - 157 mV (2_11)
-     - 17 of 37 runs
+     - 170 mV (2_8)
+     - 278 mV (2_4)
+     - 158 mV (2_11)
+     - 18 of 41 runs
    * - each stage's gain
      - 30 mV
-     - 73 mV (2_8)
-     - 362 mV (2_14)
+     - 74 mV (2_4)
+     - 479 mV (2_9)
      - 62 mV (2_11)
-     - 37 of 111
+     - 46 of 123
    * - PCE
      - 5 points
-     - 9.9 (2_7)
+     - 10.4 (2_7)
      - 18.1 (2_4)
      - 24.1 (2_7)
-     - 15 of 37
+     - 14 of 41
    * - t90
      - 20 %
      -
-     - 57 % (2_7)
+     - 55 % (2_7)
      -
-     - 2 of 10
+     - 2 of 12
    * - discharge
      - a factor of 2
      - 1.99 (2_8)
@@ -508,16 +555,18 @@ The largest error of each figure over the check points:
 
 Every figure but the discharge misses its bound at some point, and each miss
 stays in as a listed miss under alevolt:model_error in signoff/pending. The
-whole table of each point is what ``make check-model`` prints. The fit pushes
-the pump factor to 47 at tt and 125 at ss_cold and the reverse factor to either
-end of its range, so the equations lack a mechanism rather than a scale. A
-stage's output resistance is tens of times the charge pump's 1/(2 f C), and
-the first look above shows the same: a stage loses about 0.1 V more than its
-output current times its resistances, and stage 3 at ss_cold and small coupling
-MIMs fall off in a way the equations do not follow. Making the equations fit is
-the work that remains before the loop can use the model. CI runs check-model on
-these CSVs, and since alevolt:model_error stands in signoff/pending, an
-exceeded bound prints a listed miss and CI goes on.
+whole table of each point is what ``make check-model`` prints. The largest gain
+error is check point 2_9 at ss_cold, whose collapsed output the model reads
+near zero at every stage, where ngspice has stage 3 reversed. The fit pushes
+the pump factor to 42 at tt and 121 at ss_cold and the reverse factor to the
+low end of its range at every corner, so the equations lack a mechanism rather
+than a scale. A stage's output resistance is tens of times the charge pump's
+1/(2 f C), and the first look above shows the same: a stage loses about 0.1 V
+more than its output current times its resistances, and stage 3 at ss_cold and
+small coupling MIMs fall off in a way the equations do not follow. Making the
+equations fit is the work that remains before the loop can use the model. CI
+runs check-model on these CSVs, and since alevolt:model_error stands in
+signoff/pending, an exceeded bound prints a listed miss and CI goes on.
 
 Node capacitance at short channels
 ----------------------------------
