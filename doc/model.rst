@@ -443,6 +443,15 @@ Run: ``PDK=ihp-sg13g2 taskset -c 4-7 .venv/bin/alevolt sample --points 48
 which changed no deck and no code of the sampler. The check run then waited
 3 minutes more for the pool's points that had started ahead.
 
+Before that, commit 34d363f had sampled the points of commit 670edc7 again
+with one retry, after the leak deck gained its resting test and the dc deck its
+settling on o1 and o2. Its doc/logs/points/ marks the points that this changed,
+45 of 48 fit points and 15 of 16 check points, most by the new settling of the
+half runs and by the mended leak deck's discharge. There, check point 2_9 at tt,
+whose output had collapsed to 38 mV, became unsettled, while check point 2_14
+at ss_cold, collapsed to 2.6 mV, still settled, since its o1 and o2 moved by
+0.66 and 0.13 mV over the last window, within their goals.
+
 We sampled the points again so that every run gets the longer try. The points
 of commit cfab66c, made with one retry, are those that doc/logs/points/
 compares with these (``scripts/compare_points.py``). 24 of the 48 fit points
