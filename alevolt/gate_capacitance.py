@@ -1,5 +1,5 @@
 """A device check of the gate charge run that the gate charge table comes from: the large-signal gate capacitance
-of one NMOS against the oxide, overlap and fringe capacitance of the kit's model card, worked out by hand.
+of one NMOS against a hand calculation of the oxide, overlap and fringe capacitance from the kit's model card.
 
 Over the whole swing from 0 V the channel holds no inversion charge below threshold, so Qg(1.2 V) / 1.2 V lies
 far under the capacitance of the oxide. The check therefore takes the step of the ramp from 0.9 to 1.2 V, where
