@@ -37,8 +37,7 @@ The machine needs Python 3.11, GNU make and patch, KLayout with `$PYTHON_EXE` fo
 for our own simulations, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the machine's tested sign-off
 command (`signoff help`). `signoff run signoff/rectifier.toml` is the project's sign-off. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
-`signoff/pending`. A command that finds no kit says so in
-one line. The Python packages are pinned in `requirements.txt`, and none had to be replaced.
+`signoff/pending`. A command that finds no kit says so in one line. The Python packages are pinned in `requirements.txt`, and none had to be replaced.
 
 The kit's ngspice start-up file and its decks find the kit through `$PDK`, which a machine's default
 environment may set to another kit. Our commands set `PDK=ihp-sg13g2` for ngspice, the kit's KLayout LVS
@@ -85,8 +84,7 @@ writes the device table `data/device_table.csv` and the gates' large-signal capa
 `data/gate_charge.csv`, which are committed. `make lookup` sweeps one finger of each kind over its gate,
 drain and bulk voltages into `build/lookup/`, about 60 MB made in under two minutes on 2 cores and never
 committed, and `make check-devices` compares that lookup and the gate capacitance with ngspice. The
-hand-equation model of
-`alevolt/model.py` reads it and predicts the gain of each stage, vout, PCE, the load line and the discharge
+hand-equation model of `alevolt/model.py` reads the device table and predicts the gain of each stage, vout, PCE, the load line and the discharge
 from a design point and its estimate (doc/model.rst). `.venv/bin/alevolt sample` simulates a fixed-seed
 Latin hypercube of the parameter box on the estimate netlist and writes the figures to a CSV, and `make
 check-model` fits the model's factors per corner on the committed fit points in `tests/cases/` and compares
