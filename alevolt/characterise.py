@@ -102,28 +102,30 @@ def body_effect(source_bulk: list[float], thresholds: list[float]) -> tuple[floa
     return float(gamma), float(phi)
 
 
-def read_curves(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+COUNTS = {3: "three", 4: "four"}
+
+
+def read_columns(path: Path, columns: int, what: str) -> np.ndarray:
+    """The numbers of a wrdata file of the deck below its header line, which must hold `columns` columns."""
     if not path.is_file():
-        raise DeviceTableError(f"no transfer curves at {path}")
+        raise DeviceTableError(f"no {what} at {path}")
     try:
         table = np.loadtxt(path, skiprows=1)
     except ValueError:
         raise DeviceTableError(f"{path} holds lines that are not numbers") from None
-    if table.ndim != 2 or table.shape[1] != 3:
-        raise DeviceTableError(f"{path} does not hold three columns")
+    if table.ndim != 2 or table.shape[1] != columns:
+        raise DeviceTableError(f"{path} does not hold {COUNTS.get(columns, columns)} columns")
+    return table
+
+
+def read_curves(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    table = read_columns(path, 3, "transfer curves")
     return table[:, 0], {"nmos": table[:, 1], "pmos": table[:, 2]}
 
 
 def read_gate_charge(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """The gate swing and the gate charge of each kind over the ramp of the gate charge run."""
-    if not path.is_file():
-        raise DeviceTableError(f"no gate charge of the ramp at {path}")
-    try:
-        table = np.loadtxt(path, skiprows=1)
-    except ValueError:
-        raise DeviceTableError(f"{path} holds lines that are not numbers") from None
-    if table.ndim != 2 or table.shape[1] != 4:
-        raise DeviceTableError(f"{path} does not hold four columns")
+    table = read_columns(path, 4, "gate charge of the ramp")
     gate = table[:, 1]
     if not np.all(np.isfinite(table)) or np.any(np.diff(gate) <= 0):
         raise DeviceTableError(f"{path} holds values that are not numbers or a gate that does not rise")
