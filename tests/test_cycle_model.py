@@ -55,6 +55,14 @@ def test_the_currents_of_one_stage_follow_the_lookup_at_its_phases(devices, fact
         assert found_p[0, 0, (phase + 16) % 32] == pytest.approx(second_p, rel=1e-9)
 
 
+def test_the_cycle_means_take_all_32_phases(devices):
+    voltages = (np.array([[0.46, 0.2]]), np.array([[0.30, 0.0]]), np.array([[0.58, 0.35]]), np.array([[0.22, 0.25]]))
+    every_n, every_p = switches(devices).currents(*voltages)
+    mean_n, mean_p = cycle_model.means(switches(devices), *voltages)
+    assert np.allclose(mean_n, every_n.mean(axis=-1), rtol=1e-12, atol=0)
+    assert np.allclose(mean_p, every_p.mean(axis=-1), rtol=1e-12, atol=0)
+
+
 def test_the_current_conducts_both_ways_over_a_cycle(devices):
     found_n, found_p = switches(devices).currents(np.array([[0.46]]), np.array([[0.30]]), np.array([[0.58]]),
                                                   np.array([[0.22]]))
