@@ -880,3 +880,158 @@ closes.
 Run: ``PDK=ihp-sg13g2 taskset -c 0,1 .venv/bin/python
 scripts/node_capacitance.py --workers 2 --without-poly`` at commit fbae4cc on
 2026-12-26, whose output is doc/logs/node_capacitance/without_poly.txt.
+
+Inputs of the cycle-averaged model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``alevolt/cycle_inputs.py`` turns a design point, its estimate and a corner
+into the inputs of the cycle-averaged model, and it carries steps 1 to 3 of
+the mend. ``inputs(point, corner)`` gives one candidate as arrays with a
+leading axis of 1, and ``stack`` puts many candidates along that axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - shape
+     - what it holds
+   * - coupling
+     - (n, 3), F
+     - each stage's coupling MIM from ``model.mim_capacitance`` at the
+       corner's capacitor section
+   * - node_gates
+     - (n, 3), F
+     - the gates on the switching node, from the gate charge table read as
+       charge per W and linear in L, over the gate's swing
+   * - node_other
+     - (n, 3), F
+     - the node's wiring with the a-b part twice, the drains' junctions, their
+       overlaps twice and the gates' overlaps to the other node once more
+   * - coupling_resistance
+     - (n, 3), ohm
+     - the estimate's stack resistance of the MIM plate net
+   * - nmos_length, nmos_finger_width, nmos_fingers, pmos_length,
+       pmos_finger_width, pmos_fingers
+     - (n,)
+     - the devices of ``Design``, the PMOS with fingers + pmos_offset and
+       length times length_ratio
+
+The node's capacitance depends on the window that its gates and drains see,
+which the model's solution sets. Without a solution we take the unloaded
+stage. Each stage adds twice its node amplitude, the nodes swing around the
+middle of its input and output, and the amplitude comes from the divider with
+the node itself, found by a fixed point at full drive. A caller that knows
+the stages' gains can pass them, and the gates and junctions are then read
+over that window. Of a stage's two nodes we take the larger, and of its two
+stacks the larger resistance, since they give the smaller amplitude and the
+larger loss.
+
+The study read the overlaps and junctions from PSP's operating point along
+simulated waveforms, which the loop cannot run for every candidate. So we
+take them from the kit's model card in sg13g2_moslv_parm.lib, with the
+corner's factors from cornerMOSlv.lib. The overlap is EPSROXO, LOV and TOXOVO
+with PSP's depletion of the overlap region by NOVO, plus the outer fringe
+CFRW. The junction is JUNCAP2's CJORBOT on the estimate's AD, CJORSTI on PD
+less the width and CJORGAT on the width (the card's SWJUNCAP is 3), each with
+its VBIR and grading. The junctions are taken at the card's reference
+temperature. In stage 1, over the unloaded window, node_other reads 0.0 to
+0.6 % above the study's sum at a1 of the wiring, a-b again and PSP's simulated
+overlaps and junctions, both taken from the two logs. A first version without
+the overlap's depletion read the gates' overlaps to the other node 10 to 16 %
+above the study's, and since the overlaps count three times we did not keep
+it.
+
+We compared Cn = node_gates + node_other with the larger node that the
+study's runs implied in each stage, at tt. The second window takes the gains
+of the same points' sampled dc runs at tt in tests/cases, which the sampler
+ran and not the study. The starting size has no sampled run. The errors are
+the least and greatest over the three stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - NMOS length (um)
+     - Cn implied, stage 1 (fF)
+     - Cn, unloaded, stage 1 (fF)
+     - error, unloaded
+     - error, sampled gains
+   * - 1_6
+     - 0.14
+     - 374.4
+     - 411.1
+     - +9.8 to +10.2 %
+     - +2.7 to +7.0 %
+   * - 2_4
+     - 0.15
+     - 246.7
+     - 256.3
+     - +3.9 to +4.9 %
+     - +1.7 to +2.8 %
+   * - 1_37
+     - 0.16
+     - 55.6
+     - 54.4
+     - -2.2 to -1.4 %
+     - -5.3 to -5.0 %
+   * - 1_14
+     - 0.18
+     - 232.6
+     - 238.6
+     - +2.6 to +3.5 %
+     - +0.4 to +1.3 %
+   * - 1_15
+     - 0.18
+     - 1362.2
+     - 1488.6
+     - +8.6 to +9.3 %
+     - +9.2 to +9.7 %
+   * - 2_7
+     - 0.21
+     - 466.7
+     - 484.9
+     - +3.9 to +5.6 %
+     - +1.5 to +2.6 %
+   * - 2_8
+     - 0.25
+     - 843.6
+     - 903.5
+     - +6.8 to +7.2 %
+     - +7.3 to +7.6 %
+   * - starting size
+     - 0.30
+     - 179.8
+     - 187.0
+     - +4.0 to +7.5 %
+     - no sampled run
+   * - 2_12
+     - 0.53
+     - 405.4
+     - 411.1
+     - +1.4 to +2.6 %
+     - -6.4 to -5.8 %
+   * - 2_5
+     - 0.99
+     - 431.4
+     - 425.2
+     - -1.4 to +5.6 %
+     - -15.1 to -7.6 %
+
+At the short channels the inputs reach -2.2 to +10.2 % over the unloaded
+window and -5.3 to +9.7 % over the sampled gains, against -7.0 to +8.9 % of
+the study's mend at a1 over the simulated waveforms. The excess sits in the
+gates, as in the study. At 1_6 the unloaded window reads the gates at 173.4
+fF against 162.6 fF over the sampled gains, because under load the gates
+swing less far above their sources. 1_15 and 2_8, whose outputs had
+collapsed, stay 7 to 10 % high over either window, which step 5 is meant to
+explain. At 0.53 and 0.99 um the unloaded window lands within -1.4 to +5.6 %
+because its gates read high, by about as much as the drains' channel charge
+that no part carries. Over the sampled gains the same points read -15.1 to -5.8 %,
+so we do not count the long channels as mended.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 5-7 .venv/bin/python -m
+alevolt.cycle_inputs`` at commit d0d2094 on 2026-12-26, 2 s on one core, whose output is doc/logs/node_capacitance/cycle_inputs.txt. It reads
+the implied nodes from doc/logs/node_capacitance/node_capacitance.txt and
+runs no ngspice. One call of ``inputs`` at the starting size with its
+estimate given took 14 ms a corner in a single timing, beside about 45 ms for the template
+and its estimate.
