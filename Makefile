@@ -7,7 +7,7 @@ HOST_PYTHON ?= python3.11
 
 VIEWS := $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-devices lookup bench characterise update-views clean
+.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-cycle-model check-devices lookup bench characterise update-views clean
 
 all: views
 
@@ -53,6 +53,10 @@ characterise: $(VENV)/installed
 # the fitted model against ngspice on the committed check points, two of them simulated again
 check-model: $(VENV)/installed
 	$(PYTHON) -m alevolt check-model --resimulate 2
+
+# the cycle-averaged model against ngspice on the check points, unfitted and fitted
+check-cycle-model: lookup
+	$(PYTHON) -m alevolt.cyclecheck
 
 # the lookup of the switches' channel current, made into build/lookup on first use and never committed
 $(BUILD)/lookup/nmos_tt.npz: $(VENV)/installed alevolt/lookup.py
