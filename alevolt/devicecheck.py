@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, lookup, processes, provenance, sample, spice
+from . import cycle_inputs, cycle_model, design, lookup, processes, provenance, sample, spice
 from .errors import ERRORS, DeviceLookupError, fail
 from .provenance import ROOT
 
@@ -125,14 +125,17 @@ class Comparison:
     error: float
     bound: float
     unit: str
+    # an error in the figure's own unit rather than as a share
+    absolute: bool = False
 
     @property
     def passed(self) -> bool:
         return bool(np.isfinite(self.error)) and self.error <= self.bound
 
     def line(self) -> str:
-        return (f"{self.name:44} {self.simulated:12.4e} {self.lookup:12.4e} {100 * self.error:8.2f} % "
-                f"{100 * self.bound:5.1f} % {self.unit:3} {'pass' if self.passed else 'MISS'}")
+        scale, sign = (1000, "m") if self.absolute else (100, "%")
+        return (f"{self.name:44} {self.simulated:12.4e} {self.lookup:12.4e} {scale * self.error:8.2f} {sign} "
+                f"{scale * self.bound:5.1f} {sign} {self.unit:3} {'pass' if self.passed else 'MISS'}")
 
 
 def compare_charge(label: str, simulated: Charge, predicted: Charge) -> list[Comparison]:
@@ -149,15 +152,58 @@ def compare_charge(label: str, simulated: Charge, predicted: Charge) -> list[Com
                        abs(predicted.peak - simulated.peak) / simulated.peak, PEAK_BOUND, "A")]
 
 
+# the second simulation of the cycle-averaged model: stage 1 at the starting size at tt
+MODEL_CORNER = "tt"
+MODEL_CHARGE_BOUND = 0.05
+MODEL_SWITCHING_BOUND = 0.010
+STAGE_ONE = ("XMN1_1", "XMP1_1")
+
+
+def check_model(sampled: dict[str, np.ndarray], found: list[Device], period: float,
+                lookups: Path = lookup.WORK) -> list[Comparison]:
+    """The model's cycle charge of stage 1's NMOS and PMOS and its Va against the same figures of the waveform.
+    Each charge counts against the device's whole charge per cycle, as in the lookup's check."""
+    point = design.load(START)
+    candidates = cycle_model.Candidates(**cycle_inputs.inputs(point, MODEL_CORNER))
+    solution = cycle_model.solve(candidates, lookup.load("nmos", MODEL_CORNER, lookups),
+                                 lookup.load("pmos", MODEL_CORNER, lookups))
+    if solution.status[0] != cycle_model.CONVERGED:
+        raise DeviceLookupError(f"the model's solve of the starting size at {MODEL_CORNER} ended {solution.status[0]}")
+    by_name = {device.name: device for device in found}
+    comparisons = []
+    for name, forward, reverse in ((STAGE_ONE[0], solution.nmos_forward, solution.nmos_reverse),
+                                   (STAGE_ONE[1], solution.pmos_forward, solution.pmos_reverse)):
+        if name not in by_name:
+            raise DeviceLookupError(f"the starting size has no {name}")
+        simulated = charge(bias(by_name[name], sampled)[3], period)
+        whole = simulated.forward + simulated.reverse
+        if not whole > 0:
+            raise DeviceLookupError(f"{name} carries no current in the simulation")
+        for way, model_value, simulated_value in (("forward", forward[0, 0], simulated.forward),
+                                                  ("reverse", reverse[0, 0], simulated.reverse)):
+            comparisons.append(Comparison(f"model {MODEL_CORNER} {name} {way} charge", simulated_value,
+                                          float(model_value), abs(float(model_value) - simulated_value) / whole,
+                                          MODEL_CHARGE_BOUND, "C"))
+    try:
+        switching = float(np.mean((sampled["v(xdut.a1)"] + sampled["v(xdut.b1)"]) / 2))
+    except KeyError as error:
+        raise DeviceLookupError(f"the waveform holds no {error.args[0]}") from None
+    comparisons.append(Comparison(f"model {MODEL_CORNER} stage 1 Va", switching, float(solution.switching[0, 0]),
+                                  abs(float(solution.switching[0, 0]) - switching), MODEL_SWITCHING_BOUND, "V",
+                                  absolute=True))
+    return comparisons
+
+
 def check_waveform(corner_name: str, work: Path, lookups: Path = lookup.WORK) -> list[Comparison]:
-    """Every switch of the starting size over the last cycle of its dc run on the estimate netlist."""
+    """Every switch of the starting size over the last cycle of its dc run on the estimate netlist, and at tt the
+    cycle-averaged model's stage 1 against the same run."""
     corner = spice.corners()[corner_name]
     folder = work / f"waveform_{corner_name}"
     netlist = sample.draw("start", provenance.parameters(design.load(START)), folder)
     found = devices(netlist)
     run = folder / "run"
     run.mkdir(parents=True, exist_ok=True)
-    (run / "devices.sp").write_text(save_lines(found))
+    (run / "devices.sp").write_text(save_lines(found) + ".save v(xdut.a1) v(xdut.b1)\n")
     spice.run(DEVICES_DECK, corner, run, netlist=netlist, circuit=DC)
     period = 1 / spice.parameter(DC.read_text(), "frequency")
     sampled = phase_samples(spice.read_raw(run / "devices.raw"), period)
@@ -169,6 +215,8 @@ def check_waveform(corner_name: str, work: Path, lookups: Path = lookup.WORK) ->
         comparisons += compare_charge(f"{corner_name} {device.name} ({device.kind}, {device.finger_width:g} x "
                                       f"{device.length:g} um, {device.fingers} fingers)",
                                       charge(simulated, period), charge(predicted, period))
+    if corner_name == MODEL_CORNER:
+        comparisons += check_model(sampled, found, period, lookups)
     return comparisons
 
 

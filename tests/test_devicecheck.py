@@ -82,3 +82,11 @@ def test_the_direction_of_the_channel_current_follows_vds():
     vgs, vds, vsb, current = devicecheck.bias(device, sampled)
     assert np.allclose(vgs, 0.4) and np.allclose(vds, [0.2, -0.2]) and np.allclose(vsb, 0)
     assert np.allclose(current, [3e-6, -2e-6])
+
+
+@pytest.mark.parametrize("difference, passed", [(0.0099, True), (0.0101, False)])
+def test_the_model_s_va_just_inside_and_just_past_its_bound(difference, passed):
+    comparison = Comparison("model tt stage 1 Va", 0.23, 0.23 + difference, difference,
+                            devicecheck.MODEL_SWITCHING_BOUND, "V", absolute=True)
+    assert comparison.passed is passed
+    assert f"{1000 * difference:8.2f} m" in comparison.line()
