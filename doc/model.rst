@@ -342,7 +342,10 @@ passes, and the largest is stage 2's NMOS at ss_cold. The run took 19 s on 2
 cores. Its whole output is doc/logs/lookup/devicecheck.txt.
 
 Run: ``PDK=ihp-sg13g2 taskset -c 4,5 .venv/bin/python -m alevolt.devicecheck``
-at commit 72d8495 on 2026-12-26, on the lookup of the run above.
+at commit 72d8495 on 2026-12-26, on the lookup of the run above. The same
+command at commit 9c1865e, which adds the second simulation of the
+cycle-averaged model below, gave the same figures, and its output is the one
+in doc/logs/lookup/.
 
 The gates' large-signal capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
