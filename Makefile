@@ -43,8 +43,9 @@ check-parasitics: $(VENV)/installed
 	point=$$($(DRAWN)) && $(PYTHON) -m alevolt check-parasitics --effect "$$point"
 
 # time of one template evaluation with its estimate, a figure to read and not a gate
-bench: $(VENV)/installed
+bench: lookup
 	$(PYTHON) scripts/bench_template.py
+	$(PYTHON) scripts/bench_cycle_model.py
 
 # the device table of the kit's lv transistors, which the model reads; data/device_table.csv is committed
 characterise: $(VENV)/installed

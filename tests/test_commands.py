@@ -11,6 +11,7 @@ from project import DESIGN, ROOT, command, fake_tool, one_line_failure, project_
 
 NO_KIT = "PDK_ROOT is not set, so the ihp-sg13g2 kit cannot be found"
 BENCH = ROOT / "scripts" / "bench_template.py"
+CYCLE_BENCH = ROOT / "scripts" / "bench_cycle_model.py"
 
 
 @pytest.fixture(params=["unset", "empty"])
@@ -171,3 +172,8 @@ def test_the_checks_of_build_draw_nothing_and_take_the_drawn_point(target: str):
     assert done.returncode == 0, done.stderr
     assert "alevolt.views" not in done.stdout and "designs/other.toml" not in done.stdout
     assert "-m alevolt.provenance build" in done.stdout
+
+
+def test_the_cycle_model_bench_names_a_missing_lookup(tmp_path: Path):
+    done = command([sys.executable, str(CYCLE_BENCH), "--runs", "1", "--lookup", str(tmp_path)])
+    one_line_failure(done, "no lookup at")

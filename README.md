@@ -77,6 +77,7 @@ cell with `signoff extract` and compares the estimate's capacitance with Magic's
 extracts the cell again with wire resistance, into `build/extracted/rectifier3_rc.spice`, and compares the
 dc bench at tt on the estimate with the same bench on that netlist. `make
 bench` prints the time of one evaluation of the template, its estimate and the model beside its budget, and
+the time of the cycle-averaged model on a batch of 14 candidates at three corners beside the plan's target. It
 never fails on time.
 
 `make characterise` runs the kit's lv transistors through `benches/characterise/` at every corner and
