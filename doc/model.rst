@@ -1038,3 +1038,113 @@ the implied nodes from doc/logs/node_capacitance/node_capacitance.txt and
 runs no ngspice. One call of ``inputs`` at the starting size with its
 estimate given took 14 ms a corner in a single timing, beside about 45 ms for the template
 and its estimate.
+
+The cycle-averaged model
+------------------------
+
+``alevolt/cycle_model.py`` is the model that the plan describes. In each stage
+the switching nodes a and b are Va + Â sin θ and Va - Â sin θ at 32 phases,
+where Â is the drive amplitude divided by the coupling MIM against the node
+capacitance of the inputs above. Each switch's channel current comes from the
+lookup at its own terminal voltages, forward and reverse, times its fingers.
+Two cycle means give each stage's equations. The NMOS charge that leaves a
+equals the PMOS charge that enters it, since no DC flows through a coupling
+MIM, and the two sides together carry the load current out / R, which flows
+through the three stages in series. Newton's method solves Va and the output of
+each stage, six unknowns, for many candidates in one array call, with the
+Jacobian by differences. A candidate gets a status, converged, not converged
+or outside the lookup, and one that fails never stops the others. PCE is the
+load power over the load power, the switches' mean dissipation and the loss in
+the coupling stacks' resistance. The same solve with out held gives a point
+of the load line, and with 0.15 V of drive the half drive. The model has three
+factors a corner, a threshold shift of each kind in volts and a scale on the
+gates' share of the node capacitance, which the check below fits by
+Hooke-Jeeves in the box of -0.1 to 0.1 V and 0.5 to 2.
+
+Against ngspice
+~~~~~~~~~~~~~~~
+
+``python -m alevolt.cyclecheck`` (``make check-cycle-model``) compares the
+model's vout, the gain of each stage and PCE with the dc runs of the settled
+check points at each corner, first with no factor and then with the factors
+fitted on the settled fit points. A point that does not converge counts as ten
+bounds off in the fit. The figures are the largest and the median error over
+13 check points at tt and ss_cold and 15 at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - tt, unfitted and fitted
+     - ss_cold, unfitted and fitted
+     - ff_hot, unfitted and fitted
+   * - vout, largest
+     - 50 mV
+     - 47 and 47 mV
+     - 117 and 51 mV
+     - 92 and 53 mV
+   * - vout, median
+     -
+     - 9 and 15 mV
+     - 7 and 6 mV
+     - 6 and 11 mV
+   * - each stage's gain, largest
+     - 30 mV
+     - 25 and 30 mV
+     - 479 and 479 mV
+     - 36 and 23 mV
+   * - each stage's gain, median
+     -
+     - 5 and 6 mV
+     - 12 and 10 mV
+     - 3 and 5 mV
+   * - PCE, largest
+     - 5 points
+     - 2.9 and 4.0
+     - 7.4 and 3.0
+     - 6.7 and 3.9
+   * - PCE, median
+     -
+     - 1.4 and 0.9
+     - 0.6 and 0.7
+     - 0.8 and 2.1
+
+The fitted factors are small, shifts of -0.016 to 0.004 V and gate scales of
+0.81 to 1.03, and none ends on its bound. With them the model misses vout by
+51 mV at ss_cold (check point 2_1) and 53 mV at ff_hot (2_14), and one gain at
+ss_cold by 0.48 V at check point 2_9, whose output has collapsed to 0.7 mV
+with stage 3 reversed. Every other figure meets its bound. The resistive model
+of the sections above missed by up to 0.28 V in vout, 0.48 V in a gain and 24
+points of PCE on the same points. The misses stand under alevolt:model_error in
+signoff/pending. The full output is doc/logs/model/cyclecheck.txt.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 5 .venv/bin/python -m alevolt.cyclecheck`` at
+commit c2ef0ca on 2026-12-26, 38 s on one core.
+
+The second simulation
+~~~~~~~~~~~~~~~~~~~~~
+
+At the starting size at tt, ``python -m alevolt.devicecheck`` also compares the
+model's solution of stage 1 with the waveform of the dc run that the lookup's
+check saves. The model's charge of MN1_1 and MP1_1 per cycle each way lies
+within 0.2 to 1.2 % of the device's whole charge against the bound of 5 %, and
+its Va1 of 231.75 mV within 0.01 mV of the mean of a1 and b1 over the cycle,
+against 10 mV (doc/logs/lookup/devicecheck.txt, at commit 9c1865e).
+
+Speed and what is left
+~~~~~~~~~~~~~~~~~~~~~~
+
+``scripts/bench_cycle_model.py``, which ``make bench`` runs, solved 14 fit
+points at the three corners in 40.5 ms, 2.90 ms a candidate, against the plan's
+target of well under 1 ms (``PDK=ihp-sg13g2 taskset -c 5 .venv/bin/python
+scripts/bench_cycle_model.py`` at commit c2ef0ca on 2026-12-26). One corner
+alone took 1.06 ms a candidate. The template and its estimate take about 45 ms
+a point beside it, so the loop would not speed up in step with the model. The
+time stands under alevolt:model_speed.
+
+The sizing loop, ``check-model`` and the t90 and discharge figures still use
+the resistive model. The load line of the new model is built, but its t90 is
+not yet compared with the sampled load lines, and its discharge is not built.
+The discharge needs a DC solve at zero drive with out at vdd and the stages
+latched, as the review found. These stand under alevolt:cycle_model.
