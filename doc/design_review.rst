@@ -608,7 +608,8 @@ findings. The last column says what stands today.
      - Perturb unknowns that do not share a residual together, use the
        half-cycle symmetry of each pair, find each device's length and width
        positions once, and time the batch on the full lookup.
-     - not yet
+     - Done in alevolt/cycle_model.py. ``make bench`` times it at 2.90 ms a
+       candidate, which stands under alevolt:model_speed (doc/model.rst).
    * - Batching a generation would make differential evolution update its
        population deferred instead of immediately, so the same seed would
        search differently, and three factors instead of five would lower the
@@ -626,7 +627,7 @@ findings. The last column says what stands today.
    * - One device outside the lookup's grid raises for the whole batch.
      - medium
      - Mask such candidates before the call and give them their status.
-     - not yet
+     - tests/test_cycle_model.py
    * - The discharge as the off current of stage 3 alone does not describe
        the latched state, in which the current flows through all three
        stages in series.
@@ -638,7 +639,7 @@ findings. The last column says what stands today.
        make each stage carry twice the load.
      - medium
      - The sum of the two sides' cycle means equals out / R.
-     - not yet
+     - tests/test_cycle_model.py checks the charge balance of each output
    * - The node capacitance depends on the gate's voltage window, which
        depends on the solution.
      - medium
@@ -652,14 +653,15 @@ findings. The last column says what stands today.
      - State the boxes in volts and as a scale in doc/model.rst, print each
        factor that ends on a bound, give a finite penalty, and say which
        factors the discharge uses.
-     - not yet
+     - ``python -m alevolt.cyclecheck`` for the first three. The discharge of
+       the new model is not built.
    * - The sampler never applies the settling rule to the held runs, does
        not count settled points per corner, would lengthen sign-off's runs if
        the deck took two retries, and counts one retry only.
      - medium
      - Pass the longer retries from the sampler alone, check the held runs,
        stop on both counts and count every retry.
-     - not yet
+     - tests/test_sample.py and the points of doc/model.rst, "Fit and check"
    * - check-model's handling of a miss was not stated.
      - medium
      - A bound exceeded stays a listed miss under alevolt:model_error, and
@@ -671,7 +673,8 @@ findings. The last column says what stands today.
      - low
      - Compare the model's solved Va1 and stage 1's charges with the
        waveform at a named point, within 10 mV and 5 %.
-     - not yet
+     - ``python -m alevolt.devicecheck`` at the starting size at tt
+       (doc/model.rst)
    * - Replacing the model breaks its tests, the hand calculation in the
        documents and the loop's start from the old factors.
      - low
@@ -681,4 +684,4 @@ findings. The last column says what stands today.
        45 ms a point.
      - low
      - Say so beside the model's time.
-     - not yet
+     - doc/model.rst, "Speed and what is left"
