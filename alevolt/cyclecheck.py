@@ -10,14 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cycle_inputs, cycle_model, design, fit, hooke_jeeves, lookup
+from . import cycle_inputs, cycle_model, design, fit, hooke_jeeves, loadline, lookup
 from .checkmodel import CHECK_POINTS, FIT_POINTS
 from .cycle_model import CONVERGED, Factors
-from .errors import ERRORS, DeviceLookupError, FitError, ModelCheckError, ModelError, fail
+from .errors import ERRORS, DeviceLookupError, FitError, ModelCheckError, ModelError, SimulationError, fail
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURES = ("vout", "gain1", "gain2", "gain3", "pce")
-BOUNDS = {"vout": fit.BOUNDS["vout"], "gain": fit.BOUNDS["gain"], "pce": fit.BOUNDS["pce"]}
+BOUNDS = {"vout": fit.BOUNDS["vout"], "gain": fit.BOUNDS["gain"], "pce": fit.BOUNDS["pce"], "t90": fit.BOUNDS["t90"]}
+T90_CORNER = "ss_cold"
 # The fit's box: a threshold shift of each kind in volts and the scale on the gates' share of the node.
 BOX = ((-0.1, 0.1), (-0.1, 0.1), (0.5, 2.0))
 FIRST_STEP = 0.02
@@ -41,7 +42,11 @@ class Error:
 
     @property
     def size(self) -> float:
-        return abs(self.predicted - self.simulated) if math.isfinite(self.predicted) else math.inf
+        if not math.isfinite(self.predicted):
+            return math.inf
+        if self.kind == "t90":
+            return abs(self.predicted - self.simulated) / self.simulated
+        return abs(self.predicted - self.simulated)
 
     @property
     def passed(self) -> bool:
@@ -83,6 +88,30 @@ def errors(corner: Corner, factors: Factors) -> list[Error]:
         for name in FIGURES:
             value = float(predicted[name]) if converged else math.inf
             result.append(Error(point.name, corner.name, name, point.figures[f"dc_{corner.name}_{name}"], value))
+    return result
+
+
+def t90_errors(corner: Corner, factors: Factors) -> list[Error]:
+    """t90 in us from the model's own load line, at the sampler's held shares of the model's vout, against the
+    sampler's t90 from the simulated load line."""
+    timed = [index for index, point in enumerate(corner.points) if "t90_ss_cold" in point.figures]
+    if corner.name != T90_CORNER or not timed:
+        return []
+    candidates = corner.candidates.subset(np.array(timed))
+    free = cycle_model.solve(candidates, corner.nmos, corner.pmos, factors=factors)
+    voltages = np.array([loadline.held_outputs(float(vout)) for vout in free.vout])
+    currents = np.column_stack([cycle_model.solve(candidates, corner.nmos, corner.pmos, held=voltages[:, column],
+                                                  factors=factors).current for column in range(voltages.shape[1])])
+    result = []
+    for row, index in enumerate(timed):
+        point = corner.points[index]
+        try:
+            t90 = 1e6 * loadline.load_line_t90(list(voltages[row]), list(currents[row]))
+        except (SimulationError, ValueError):
+            t90 = math.inf
+        if free.status[row] != CONVERGED or not np.all(np.isfinite(currents[row])):
+            t90 = math.inf
+        result.append(Error(point.name, corner.name, "t90", point.figures["t90_ss_cold"], t90))
     return result
 
 
@@ -137,8 +166,8 @@ def main(argv: list[str] | None = None) -> int:
             training = prepare(fit_points, name, arguments.lookup)
             checked = prepare(check_points, name, arguments.lookup)
             factors[name], on_bound[name] = fitted(training)
-            unfitted += errors(checked, Factors())
-            after += errors(checked, factors[name])
+            unfitted += errors(checked, Factors()) + t90_errors(checked, Factors())
+            after += errors(checked, factors[name]) + t90_errors(checked, factors[name])
     except (*ERRORS, DeviceLookupError, FitError, ModelCheckError, ModelError) as error:
         return fail(error)
 

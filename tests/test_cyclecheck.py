@@ -53,3 +53,9 @@ def test_a_point_without_settled_figures_is_left_out():
 def test_a_missing_point_file_fails_in_one_line(tmp_path: Path):
     done = command([sys.executable, "-m", "alevolt.cyclecheck", "--fit", str(tmp_path / "missing.csv")])
     one_line_failure(done, "no sample points at")
+
+
+@pytest.mark.parametrize("share, passed", [(0.199, True), (0.201, False)])
+def test_t90_counts_relative_to_the_simulated_t90(share, passed):
+    assert Error("2_0", "ss_cold", "t90", 10.0, 10.0 * (1 + share)).passed is passed
+    assert Error("2_0", "ss_cold", "t90", 10.0, 10.0 * (1 - share)).passed is passed
