@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import math
 import sys
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -105,9 +106,13 @@ def t90_errors(corner: Corner, factors: Factors) -> list[Error]:
     result = []
     for row, index in enumerate(timed):
         point = corner.points[index]
+        # A model output that has collapsed gives held outputs too close for the load line's quadratic, which
+        # numpy only warns of, so the warning counts as a t90 that the model cannot give.
         try:
-            t90 = 1e6 * loadline.load_line_t90(list(voltages[row]), list(currents[row]))
-        except (SimulationError, ValueError):
+            with warnings.catch_warnings():
+                warnings.simplefilter("error", np.exceptions.RankWarning)
+                t90 = 1e6 * loadline.load_line_t90(list(voltages[row]), list(currents[row]))
+        except (SimulationError, ValueError, np.exceptions.RankWarning):
             t90 = math.inf
         if free.status[row] != CONVERGED or not np.all(np.isfinite(currents[row])):
             t90 = math.inf

@@ -1109,18 +1109,31 @@ bounds off in the fit. The figures are the largest and the median error over
      - 1.4 and 0.9
      - 0.6 and 0.7
      - 0.8 and 2.1
+   * - t90, largest of the 11 points whose model output has not collapsed
+     - 20 %
+     -
+     - 8.8 and 13.6 %
+     -
 
 The fitted factors are small, shifts of -0.016 to 0.004 V and gate scales of
 0.81 to 1.03, and none ends on its bound. With them the model misses vout by
 51 mV at ss_cold (check point 2_1) and 53 mV at ff_hot (2_14), and one gain at
 ss_cold by 0.48 V at check point 2_9, whose output has collapsed to 0.7 mV
-with stage 3 reversed. Every other figure meets its bound. The resistive model
+with stage 3 reversed. At check point 2_14 at ss_cold, whose output ngspice
+puts at 2.6 mV, the model's output collapses to 0.1 mV, its held outputs fall
+together and its load line gives no t90, which counts as a miss. The model's
+t90 comes from its own load line at the sampler's held shares of its own vout,
+through the same quasi-static integration as the sampled t90. Every other
+figure meets its bound. The resistive model
 of the sections above missed by up to 0.28 V in vout, 0.48 V in a gain and 24
 points of PCE on the same points. The misses stand under alevolt:model_error in
 signoff/pending. The full output is doc/logs/model/cyclecheck.txt.
 
 Run: ``PDK=ihp-sg13g2 taskset -c 5 .venv/bin/python -m alevolt.cyclecheck`` at
-commit c2ef0ca on 2026-12-26, 38 s on one core.
+commit c2ef0ca on 2026-12-26, 38 s on one core, and again with the t90 added,
+41 s, whose output doc/logs/model/cyclecheck.txt holds. The t90 figures of the
+table come from the same functions at the same commit, with the collapsed point
+left out.
 
 The second simulation
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1144,7 +1157,7 @@ a point beside it, so the loop would not speed up in step with the model. The
 time stands under alevolt:model_speed.
 
 The sizing loop, ``check-model`` and the t90 and discharge figures still use
-the resistive model. The load line of the new model is built, but its t90 is
-not yet compared with the sampled load lines, and its discharge is not built.
+the resistive model. The new model's t90 is compared above, and its discharge
+is not built.
 The discharge needs a DC solve at zero drive with out at vdd and the stages
 latched, as the review found. These stand under alevolt:cycle_model.
