@@ -1130,7 +1130,7 @@ points of PCE on the same points. The misses stand under alevolt:model_error in
 signoff/pending. The full output is doc/logs/model/cyclecheck.txt.
 
 Run: ``PDK=ihp-sg13g2 taskset -c 5 .venv/bin/python -m alevolt.cyclecheck`` at
-commit c2ef0ca on 2026-12-26, 38 s on one core, and again with the t90 added,
+commit c2ef0ca on 2026-12-26, 38 s on one core, and again at commit 3301193,
 41 s, whose output doc/logs/model/cyclecheck.txt holds. The t90 figures of the
 table come from the same functions at the same commit, with the collapsed point
 left out.
