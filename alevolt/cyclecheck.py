@@ -12,13 +12,13 @@ from pathlib import Path
 import numpy as np
 
 from . import cycle_inputs, cycle_model, design, fit, hooke_jeeves, loadline, lookup
-from .checkmodel import CHECK_POINTS, FIT_POINTS
+from .checkmodel import CHECK_POINTS, FIT_POINTS, Error
 from .cycle_model import CONVERGED, Factors
 from .errors import ERRORS, DeviceLookupError, FitError, ModelCheckError, ModelError, SimulationError, fail
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURES = ("vout", "gain1", "gain2", "gain3", "pce")
-BOUNDS = {"vout": fit.BOUNDS["vout"], "gain": fit.BOUNDS["gain"], "pce": fit.BOUNDS["pce"], "t90": fit.BOUNDS["t90"]}
+BOUNDS = fit.BOUNDS
 T90_CORNER = "ss_cold"
 # The fit's box: a threshold shift of each kind in volts and the scale on the gates' share of the node.
 BOX = ((-0.1, 0.1), (-0.1, 0.1), (0.5, 2.0))
@@ -27,31 +27,6 @@ SMALLEST_STEP = 1e-4
 EVALUATIONS = 400
 # A point whose solve does not converge counts as this many bounds off in each figure of the fit's cost.
 PENALTY = 10.0
-
-
-@dataclass(frozen=True)
-class Error:
-    point: str
-    corner: str
-    figure: str
-    simulated: float
-    predicted: float
-
-    @property
-    def kind(self) -> str:
-        return "gain" if self.figure.startswith("gain") else self.figure
-
-    @property
-    def size(self) -> float:
-        if not math.isfinite(self.predicted):
-            return math.inf
-        if self.kind == "t90":
-            return abs(self.predicted - self.simulated) / self.simulated
-        return abs(self.predicted - self.simulated)
-
-    @property
-    def passed(self) -> bool:
-        return self.size <= BOUNDS[self.kind]
 
 
 @dataclass(frozen=True)
