@@ -34,6 +34,7 @@ SINE = np.sin(2 * np.pi * np.arange(PHASES) / PHASES)
 # two ends counted twice
 DISTINCT = np.arange(PHASES // 4, 3 * PHASES // 4 + 1)
 SHARE = np.where((DISTINCT == PHASES // 4) | (DISTINCT == 3 * PHASES // 4), 1, 2) / PHASES
+DISTINCT_SINE = SINE[DISTINCT]
 
 
 @dataclass(frozen=True)
@@ -125,13 +126,19 @@ class Table:
         il, fl = positions(np.log(grid.lengths), np.log(length))
         iw, fw = positions(-1 / grid.widths, -1 / width)
         widths = np.stack([iw, iw + 1], axis=1)
-        self.corners = (widths[:, :, None] * self.sizes[1] + np.stack([il, il + 1], axis=1)[:, None, :])
+        corners = (widths[:, :, None] * self.sizes[1] + np.stack([il, il + 1], axis=1)[:, None, :])
         self.length_share = np.stack([1 - fl, fl], axis=1)[:, None, :]
         self.scale = np.stack([1 - fw, fw], axis=1) * width[:, None] / grid.widths[widths] * fingers[:, None]
 
+        # where each cell's eight corners in VSB, VDS and VGS start, by candidate and width and length corner
+        _, _, sizes_b, sizes_d, sizes_g = self.sizes
+        step = np.arange(2)
+        offsets = ((step[:, None, None] * sizes_d + step[None, :, None]) * sizes_g + step).reshape(-1)
+        self.starts = offsets[:, None, None, None] + corners * (sizes_b * sizes_d * sizes_g)
+
     def subset(self, rows: np.ndarray) -> Table:
         chosen = copy.copy(self)
-        chosen.corners, chosen.length_share = self.corners[rows], self.length_share[rows]
+        chosen.starts, chosen.length_share = self.starts[:, rows], self.length_share[rows]
         chosen.scale = self.scale[rows]
         return chosen
 
@@ -147,16 +154,15 @@ class Table:
         grid = self.grid
         (ib, fb), (id_, fd), (ig, fg) = (positions(grid.bulk, bulk), positions(grid.drain, drain),
                                          positions(grid.gate, gate))
-        _, _, sizes_b, sizes_d, sizes_g = self.sizes
+        _, _, _, sizes_d, sizes_g = self.sizes
         inner = (ib * sizes_d + id_) * sizes_g + ig
-        # width and length corners by candidate, then the voltage corners by point
-        base = (self.corners[:, :, :, None] * (sizes_b * sizes_d * sizes_g) + inner[:, None, None, :])
-        logs = 0.0
-        for db, wb in ((0, 1 - fb), (1, fb)):
-            for dd, wd in ((0, 1 - fd), (1, fd)):
-                for dg, wg in ((0, 1 - fg), (1, fg)):
-                    offset = (db * sizes_d + dd) * sizes_g + dg
-                    logs = logs + (wb * wd * wg)[:, None, None, :] * self.flat[base + offset]
+
+        # all corners in one gather: voltage corner, candidate, width and length corner, point
+        corners = np.take(self.flat, self.starts[..., None] + inner[:, None, None, :])
+        weights = (np.stack([1 - fb, fb])[:, None, None] * np.stack([1 - fd, fd])[None, :, None]
+                   * np.stack([1 - fg, fg])[None, None, :]).reshape(8, count, 1, 1, -1)
+        # numpy sums over a leading axis one corner after the other, so the rounding is that of a plain loop
+        logs = np.sum(weights * corners, axis=0)
         logs = np.sum(self.length_share[..., None] * logs, axis=2)
         current = np.sum(self.scale[:, :, None] * np.exp(logs), axis=1)
         current = current * (1 - np.exp(-drain / self.thermal))
@@ -199,7 +205,7 @@ def load_current(unknowns: np.ndarray, held: np.ndarray | None) -> np.ndarray:
 
 def means(switches: Switches, switching, low, high, swing) -> tuple[np.ndarray, np.ndarray]:
     # device 2 of each pair sees device 1's voltages half a cycle later, so its mean is device 1's
-    nmos, pmos = switches.currents(switching, low, high, swing, SINE[DISTINCT])
+    nmos, pmos = switches.currents(switching, low, high, swing, DISTINCT_SINE)
     return nmos @ SHARE, pmos @ SHARE
 
 
@@ -221,11 +227,12 @@ def newton(switches: Switches, swing: np.ndarray, unknowns: np.ndarray,
         moving = unknowns[active]
         switching, low, high = node_voltages(moving, None if held is None else held[active])
 
-        # each stage's currents depend on its own Va, input and output alone, so the base and three calls with
-        # one of them moved in every stage at once give every column of the Jacobian
-        trials = np.repeat(np.stack([switching, low, high])[None], 4, axis=0)
-        for column in range(3):
-            trials[column + 1, column] += STEP
+        # each stage's currents depend on its own Va, input and output alone, its NMOS on Va and the input and
+        # its PMOS on Va and the output. The base, Va moved, and input and output moved together in every
+        # stage at once give every column of the Jacobian.
+        trials = np.repeat(np.stack([switching, low, high])[None], 3, axis=0)
+        trials[1, 0] += STEP
+        trials[2, 1:] += STEP
         nmos, pmos = means(switches.subset(active), *(np.moveaxis(trials[:, column], 0, 1) for column in range(3)),
                            swing[active, None])
         nmos, pmos = np.moveaxis(nmos, 1, 0), np.moveaxis(pmos, 1, 0)
@@ -239,15 +246,14 @@ def newton(switches: Switches, swing: np.ndarray, unknowns: np.ndarray,
         active, moving, nmos, pmos = active[going], moving[going], nmos[:, going], pmos[:, going]
 
         # Jacobian: stage k's Va is column k, its input o_k-1 (none for stage 1) and its output columns 3 to 5
-        slope_n, slope_p = (nmos[1:] - nmos[0]) / STEP, (pmos[1:] - pmos[0]) / STEP
+        (switching_n, input_n), (switching_p, output_p) = (nmos[1:] - nmos[0]) / STEP, (pmos[1:] - pmos[0]) / STEP
         jacobian = np.zeros((len(active), 6, 6))
-        columns = [stage, np.array([-1, 3, 4]), np.array([3, 4, 5 if held is None else -1])]
-        for which, column in enumerate(columns):
-            for k in stage:
-                if column[k] < 0:
-                    continue
-                jacobian[:, k, column[k]] += slope_n[which, :, k] - slope_p[which, :, k]
-                jacobian[:, STAGES + k, column[k]] += -2 * slope_p[which, :, k]
+        jacobian[:, stage, stage] = switching_n - switching_p
+        jacobian[:, STAGES + stage, stage] = -2 * switching_p
+        jacobian[:, stage[1:], stage[1:] + 2] = input_n[:, 1:]
+        outputs = stage if held is None else stage[:-1]
+        jacobian[:, outputs, outputs + 3] = -output_p[:, outputs]
+        jacobian[:, STAGES + outputs, outputs + 3] = -2 * output_p[:, outputs]
         jacobian[:, STAGES:, 5] -= 1 / LOAD if held is None else 1
 
         # a singular Jacobian fails its own candidate and leaves the batch's solve
