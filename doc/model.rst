@@ -1152,7 +1152,13 @@ Speed and what is left
 points at the three corners in 40.5 ms, 2.90 ms a candidate, against the plan's
 target of well under 1 ms (``PDK=ihp-sg13g2 taskset -c 5 .venv/bin/python
 scripts/bench_cycle_model.py`` at commit c2ef0ca on 2026-12-26). One corner
-alone took 1.06 ms a candidate. The template and its estimate take about 45 ms
+alone took 1.06 ms a candidate. Commit 019bbbc moves a stage's input and output
+in one Newton trial, since the NMOS sees only the one and the PMOS only the
+other, and gathers the lookup's corners once a call, with every figure the same
+to the bit. Three runs of the same command there gave 2.69 to 3.10 ms a
+candidate while CI runs used other cores. About two thirds of a solve goes to
+the lookup's calls, and a call for one candidate still takes about 0.17 ms of
+numpy's own cost, so the target needs fewer calls rather than cheaper ones. The template and its estimate take about 45 ms
 a point beside it, so the loop would not speed up in step with the model. The
 time stands under alevolt:model_speed.
 
