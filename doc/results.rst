@@ -509,6 +509,12 @@ of commit 31fb5ad on 2026-12-26 under a similar load, added the lookup of the
 switches' current (87 s) and its device checks (21 s) and ended green in
 40 min 29 s. Its spec check took 1263 s.
 
+The last run of the session, ``HOME=/tmp/cihome7 taskset -c 4,5 .ci/run`` on a
+fresh clone of commit 0e6dfdd on 2026-12-26, added the check of the
+cycle-averaged model (33 s) and ended green in 43 min 29 s while two other CI
+runs used four more cores. Its spec check took 1354 s and the slow tests with
+the bench checks 817 s.
+
 Earlier, a run at commit f115e3d on 2026-12-25 took 34 min 22 s, while the
 loop predicted 36.1 minutes from the estimate's rise times and 36.0 minutes
 from sign-off's, with 787 s of spec check.
