@@ -803,8 +803,8 @@ At the table's own lengths that loses nothing, because W L times the table
 gives back the charge of the characterised device whatever its split. Between
 lengths it does, and the split table moves the gates by 0.2 to 10.6 fF, 0.1 to
 0.8 % of the node, the most at 1_15. It also moves them down, while the
-simulated gates lie above both at every point but 2_7. The part per W is less
-than the reviewer feared. At 0.6 V it is 40 to 47 % of the NMOS's charge at
+simulated gates lie above both at every point but 2_7. The part per W is smaller
+than the design review's finding on the node capacitance supposed. At 0.6 V it is 40 to 47 % of the NMOS's charge at
 0.14 to 0.18 um and 18 to 27 % of the PMOS's at those points, so at short
 channels the overlaps and fringe are not most of the gate.
 

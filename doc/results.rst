@@ -465,9 +465,9 @@ variants with each other here and not with sign-off.
 CI time
 ~~~~~~~
 
-Run: ``HOME=/tmp/cihome3 taskset -c 0,1 .ci/run`` on a fresh clone of commit
-34d363f with an empty HOME, on 2026-12-26, while a second CI run, two helpers'
-simulations and our own runs used the other six cores. It ended green in
+Run: ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` on a fresh clone of commit
+34d363f, on 2026-12-26, while a second CI run and other simulations of ours
+used the other six cores. It ended green in
 38 min 5 s against the budget of 60 minutes on 2 cores, with ``signoff run``
 ending SIGNOFF PASS (the lock had nothing to compare in the clone). .ci/run now
 prints the time of each part.
@@ -504,13 +504,13 @@ longest slow test is the restart against the continuous run, 104 s, and the
 four that run the leak deck on a mismatch sample or beside the hold take 50 to
 56 s each.
 
-A second run, ``HOME=/tmp/cihome4 taskset -c 2,3 .ci/run`` on a fresh clone
+A second run, ``HOME=$(mktemp -d) taskset -c 2,3 .ci/run`` on a fresh clone
 of commit 31fb5ad on 2026-12-26 under a similar load, added the lookup of the
 switches' current (87 s) and its device checks (21 s) and ended green in
 40 min 29 s. Its spec check took 1263 s.
 
-The last run of the session, ``HOME=/tmp/cihome7 taskset -c 4,5 .ci/run`` on a
-fresh clone of commit 0e6dfdd on 2026-12-26, added the check of the
+A third run, ``HOME=$(mktemp -d) taskset -c 4,5 .ci/run`` on a fresh clone of
+commit 0e6dfdd on 2026-12-26, added the check of the
 cycle-averaged model (33 s) and ended green in 43 min 29 s while two other CI
 runs used four more cores. Its spec check took 1354 s and the slow tests with
 the bench checks 817 s.
