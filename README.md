@@ -83,7 +83,7 @@ never fails on time.
 `make characterise` runs the kit's lv transistors through `benches/characterise/` at every corner and
 writes the device table `data/device_table.csv` and the gates' large-signal capacitance
 `data/gate_charge.csv`, which are committed. `make lookup` sweeps one finger of each kind over its gate,
-drain and bulk voltages into `build/lookup/`, about 60 MB made in under two minutes on 2 cores and never
+drain and bulk voltages into `build/lookup/`, 59 MB made in 95 s on 2 cores (doc/model.rst) and never
 committed, and `make check-devices` compares that lookup and the gate capacitance with ngspice. The
 hand-equation model of `alevolt/model.py` reads the device table and predicts the gain of each stage, vout, PCE, the load line and the discharge
 from a design point and its estimate (doc/model.rst). `.venv/bin/alevolt sample` simulates a fixed-seed
@@ -154,7 +154,8 @@ the sizing loop's own runs on the point's estimate netlist. These are dc at the 
 loop's settling rule, the load line at ss_cold, the rise deck at each corner, the leak deck at tt and ff_hot
 at 27 C, the half-drive run at tt and the 8 mismatch samples at tt. They run in a pool of `--workers`
 processes (default 2), each with one ngspice thread and its own folder under `build/evaluate/NAME`. On
-two cores the sized cell takes a little over a minute.
+two cores the sized cell took 71 s (`alevolt evaluate designs/rectifier3_sized.toml --workers 2` at commit
+4a685bb on 2026-12-26).
 
 It then prints a table with a line for each row of `signoff/rectifier.limits.toml`.
 
@@ -178,8 +179,8 @@ With `--extracted` it draws the point into `build/evaluate/NAME_extracted/views`
 configuration names, so the command writes a copy of the cell's entry in `signoff/rectifier.toml` that
 names the drawn views, and build/ and its signoff run stay as they are. We run the decks with our own
 `spice.run` rather than `signoff sim`, since that keeps the loop's settling rule, its load line and the
-seeds of its mismatch samples without any translation. On two cores the sized cell takes about 15 minutes
-on Magic's netlist.
+seeds of its mismatch samples without any translation. On two cores the sized cell took 14 min 41 s
+on Magic's netlist, with the extraction (the same command with `--extracted`, at the same commit and date).
 
 The decks in `benches/` hold no models and no netlist. To run one by hand, put these lines after the deck's
 title line, as `alevolt/spice.py` does. The estimate netlist that the command simulated stays in
