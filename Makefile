@@ -7,7 +7,7 @@ HOST_PYTHON ?= python3.11
 
 VIEWS := $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-cycle-model check-devices lookup bench characterise update-views clean
+.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-devices lookup bench characterise update-views clean
 
 all: views
 
@@ -27,8 +27,10 @@ update-views: views
 	cp $(BUILD)/spice/$(CELL).spice netlist/$(CELL).spice
 	cp $(BUILD)/lef/$(CELL).lef lef/$(CELL).lef
 
+# The model's tests read the lookup, which is made on first use.
 test: $(VENV)/installed
 	@$(PYTHON) scripts/check_kit.py
+	@$(MAKE) --no-print-directory lookup
 	$(PYTHON) -m pytest -q tests
 
 # The checks of build/ judge the point drawn there, which alevolt.provenance names, and draw nothing.
@@ -51,13 +53,9 @@ bench: lookup
 characterise: $(VENV)/installed
 	$(PYTHON) -m alevolt.characterise
 
-# the fitted model against ngspice on the committed check points, two of them simulated again
-check-model: $(VENV)/installed
+# the model, unfitted and fitted, against ngspice on the committed check points, two of them simulated again
+check-model: lookup
 	$(PYTHON) -m alevolt check-model --resimulate 2
-
-# the cycle-averaged model against ngspice on the check points, unfitted and fitted
-check-cycle-model: lookup
-	$(PYTHON) -m alevolt.cyclecheck
 
 # the lookup of the switches' channel current, made into build/lookup on first use and never committed
 $(BUILD)/lookup/nmos_tt.npz: $(VENV)/installed alevolt/lookup.py

@@ -1,49 +1,35 @@
-"""The fitted model against ngspice on points that the fit never saw."""
+"""The cycle-averaged model fitted on the fit points and compared with ngspice on the check points."""
 
 from __future__ import annotations
 
-import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, fit, model, sample, spice
+from . import cyclecheck, discharge, fit, lookup, sample
+from .cyclecheck import BOUNDS, CHECK_POINTS, CORNERS, FIT_POINTS, Error, largest, median
+from .cycle_model import Factors
 from .errors import ModelCheckError
 from .provenance import ROOT
 
-FIT_POINTS = ROOT / "tests" / "cases" / "model_fit_points.csv"
-CHECK_POINTS = ROOT / "tests" / "cases" / "model_check_points.csv"
 WORK = ROOT / "build" / "check_model"
 
-BOUNDS = fit.BOUNDS
 RESIMULATED_VOUT = 0.001
 RESIMULATED_PCE = 0.1
 
+__all__ = ["BOUNDS", "CHECK_POINTS", "FIT_POINTS", "Error", "Report", "check", "largest", "median"]
 
-@dataclass(frozen=True)
-class Error:
-    point: str
-    corner: str
-    figure: str
-    simulated: float
-    predicted: float
 
-    @property
-    def kind(self) -> str:
-        return "gain" if self.figure.startswith("gain") else self.figure
-
-    @property
-    def size(self) -> float:
-        if self.kind == "t90":
-            return abs(self.predicted - self.simulated) / self.simulated
-        if self.kind == "idis":
-            if self.simulated <= 0 or self.predicted <= 0:
-                return math.inf
-            return max(self.predicted / self.simulated, self.simulated / self.predicted)
-        return abs(self.predicted - self.simulated)
+@dataclass
+class Report:
+    factors: dict[str, Factors] = field(default_factory=dict)
+    on_bound: dict[str, list[str]] = field(default_factory=dict)
+    unfitted: list[Error] = field(default_factory=list)
+    fitted: list[Error] = field(default_factory=list)
+    resimulated: list[str] = field(default_factory=list)
 
     @property
     def passed(self) -> bool:
-        return self.size <= BOUNDS[self.kind]
+        return all(error.passed for error in self.fitted)
 
 
 def current_hashes(path: Path) -> None:
@@ -57,36 +43,6 @@ def current_hashes(path: Path) -> None:
         changed = sorted(name for name in sample.hashes() if recorded.get(name) != sample.hashes()[name])
         raise ModelCheckError(f"{path} was sampled with other {', '.join(changed) or 'files'}; "
                               "run alevolt sample again")
-
-
-def errors(check: list[fit.Point], equations: dict[str, model.Model],
-           factors: dict[str, model.Factors]) -> list[Error]:
-    result = []
-    for point in check:
-        for corner in fit.CORNERS:
-            found = fit.predicted(equations[point.name], corner, factors[corner], point.figures)
-            for name, value in found.items():
-                if name.startswith("held"):
-                    continue
-                figure = "idis" if name.startswith("idis") else name.split("_")[-1]
-                result.append(Error(point.name, corner, figure, point.figures[name], value))
-        if "t90_ss_cold" in point.figures:
-            try:
-                t90 = 1e6 * equations[point.name].t90("ss_cold", factors["ss_cold"])
-            except (model.ModelError, spice.SimulationError):
-                t90 = math.inf
-            result.append(Error(point.name, "ss_cold", "t90", point.figures["t90_ss_cold"], t90))
-    return result
-
-
-def largest(found: list[Error]) -> dict[tuple[str, str], Error]:
-    """The largest error of each kind of figure at each corner, as a share of its bound."""
-    result: dict[tuple[str, str], Error] = {}
-    for error in found:
-        key = (error.kind, error.corner)
-        if key not in result or error.size / BOUNDS[error.kind] > result[key].size / BOUNDS[result[key].kind]:
-            result[key] = error
-    return result
 
 
 def resimulate(check: list[fit.Point], count: int, work: Path = WORK) -> list[str]:
@@ -110,13 +66,21 @@ def resimulate(check: list[fit.Point], count: int, work: Path = WORK) -> list[st
     return [point.name for point in chosen]
 
 
-def check(fit_path: Path = FIT_POINTS, check_path: Path = CHECK_POINTS, resimulated: int = 0) -> tuple[
-        dict[str, model.Factors], list[Error], list[str]]:
-    fitted, checked = fit.read_points(fit_path), fit.read_points(check_path)
+def check(fit_path: Path = FIT_POINTS, check_path: Path = CHECK_POINTS, resimulated: int = 0,
+          lookups: Path = lookup.WORK) -> Report:
+    fit_points, check_points = fit.read_points(fit_path), fit.read_points(check_path)
     for path in (fit_path, check_path):
         current_hashes(path)
-    table = characterise.load()
-    equations = fit.models(fitted + checked, table)
-    factors = {corner: fit.fit(fitted, equations, corner) for corner in fit.CORNERS}
-    current = resimulate(checked, resimulated) if resimulated else []
-    return factors, errors(checked, equations, factors), current
+    report = Report()
+    for corner in CORNERS:
+        training = cyclecheck.prepare(fit_points, corner, lookups)
+        checked = cyclecheck.prepare(check_points, corner, lookups)
+        report.factors[corner], report.on_bound[corner] = cyclecheck.fitted(training)
+        for factors, found in ((Factors(), report.unfitted), (report.factors[corner], report.fitted)):
+            found += cyclecheck.errors(checked, factors) + cyclecheck.t90_errors(checked, factors)
+    for corner in discharge.CORNERS:
+        report.unfitted += discharge.errors(check_points, corner, Factors(), lookups)
+        report.fitted += discharge.errors(check_points, corner, discharge.factors_of(report.factors, corner), lookups)
+    if resimulated:
+        report.resimulated = resimulate(check_points, resimulated)
+    return report

@@ -9,8 +9,9 @@ from pathlib import Path
 
 from . import checkmodel
 from . import design as design_module
-from . import evaluate, extract, fit, model, parasitics, processes, sample, spice, template, views
-from .errors import ERRORS, DeviceTableError, NoFeasiblePoint, SimulationError, SizingError, fail
+from . import evaluate, extract, parasitics, processes, sample, spice, template, views
+from .errors import (ERRORS, DeviceLookupError, DeviceTableError, FitError, ModelCheckError, ModelError,
+                     NoFeasiblePoint, SimulationError, SizingError, fail)
 from .sizing import loop, problem
 from .sizing.common import MINIMUM_BUDGET, Settings
 from .sizing.log import Log, read_log
@@ -168,23 +169,31 @@ def sizing_paths(out: str, log: str | None, resume: str | None, work: str | None
 
 def check_model(arguments: argparse.Namespace) -> int:
     try:
-        factors, found, current = checkmodel.check(Path(arguments.fit), Path(arguments.check), arguments.resimulate)
-    except (fit.FitError, checkmodel.ModelCheckError, DeviceTableError, model.ModelError) as error:
+        report = checkmodel.check(Path(arguments.fit), Path(arguments.check), arguments.resimulate)
+    except (*ERRORS, DeviceLookupError, DeviceTableError, FitError, ModelCheckError, ModelError) as error:
         return fail(error)
-    print("factors " + " ".join(f"{name:>9}" for name in fit.as_dict(model.Factors())))
-    for corner, chosen in factors.items():
-        print(f"{corner:7} " + " ".join(f"{value:9.4g}" for value in fit.as_dict(chosen).values()))
-    print(f"\n{'point':10} {'corner':8} {'figure':6} {'ngspice':>10} {'model':>10} {'error':>9}  verdict")
-    for error in found:
-        print(f"{error.point:10} {error.corner:8} {error.figure:6} {error.simulated:10.4g} {error.predicted:10.4g} "
-              f"{error.size:9.4g}  {'pass' if error.passed else 'MISS'}")
-    print(f"\n{'figure':6} {'corner':8} {'largest':>9} {'bound':>7} {'at point':>10}  verdict")
-    for (kind, corner), error in sorted(checkmodel.largest(found).items()):
-        print(f"{kind:6} {corner:8} {error.size:9.4g} {checkmodel.BOUNDS[kind]:7.3g} {error.point:>10}  "
-              f"{'pass' if error.passed else 'MISS'}")
-    if current:
-        print(f"\n{' and '.join(current)} read at tt as in the CSV, within 1 mV and 0.1 points")
-    return 0 if all(error.passed for error in found) else 1
+    print(f"{'corner':8} {'nmos shift':>11} {'pmos shift':>11} {'gate scale':>11}  on a bound")
+    for corner, chosen in report.factors.items():
+        print(f"{corner:8} {chosen.nmos_threshold:11.4f} {chosen.pmos_threshold:11.4f} "
+              f"{chosen.gate_capacitance:11.4f}  {', '.join(report.on_bound[corner]) or 'none'}")
+    print(f"\n{'point':10} {'corner':8} {'figure':6} {'ngspice':>10} {'unfitted':>10} {'fitted':>10} {'error':>9}  "
+          "verdict")
+    for before, after in zip(report.unfitted, report.fitted):
+        print(f"{after.point:10} {after.corner:8} {after.figure:6} {after.simulated:10.4g} {before.predicted:10.4g} "
+              f"{after.predicted:10.4g} {after.size:9.4g}  {'pass' if after.passed else 'MISS'}")
+    print(f"\n{'figure':6} {'corner':8} {'bound':>6} {'unfitted largest':>17} {'median':>8} "
+          f"{'fitted largest':>15} {'median':>8} {'at point':>9}  verdict")
+    worst_before, worst_after = checkmodel.largest(report.unfitted), checkmodel.largest(report.fitted)
+    for key in sorted(worst_after):
+        kind, corner = key
+        before, after = worst_before[key], worst_after[key]
+        print(f"{kind:6} {corner:8} {checkmodel.BOUNDS[kind]:6.3g} {before.size:17.4g} "
+              f"{checkmodel.median(report.unfitted, kind, corner):8.4g} {after.size:15.4g} "
+              f"{checkmodel.median(report.fitted, kind, corner):8.4g} {after.point:>9}  "
+              f"{'pass' if after.passed else 'MISS'}")
+    if report.resimulated:
+        print(f"\n{' and '.join(report.resimulated)} read at tt as in the CSV, within 1 mV and 0.1 points")
+    return 0 if report.passed else 1
 
 
 def main(argv: list[str] | None = None) -> int:

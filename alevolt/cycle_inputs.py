@@ -14,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, design, extract, fit, model, spice, template
+from . import characterise, design, extract, fit, spice, template
+from .cycle_model import FULL_DRIVE
 from .design import STAGES, Design
 from .errors import ERRORS, DeviceTableError, FitError, KitError, ModelError, ParasiticError, fail
 from .pdk import KIT, kit_tech
@@ -57,6 +58,27 @@ class Card:
     sidewall: tuple[float, float, float]
     gate_edge: tuple[float, float, float]
     gate_edge_in_perimeter: bool
+
+
+@lru_cache(maxsize=8)
+def mim_density(cap: str) -> tuple[float, float]:
+    """The kit's MIM area (F/um2) and edge (F/um) capacitance of one corner of its capacitor library."""
+    try:
+        models = kit_tech() / "ngspice" / "models"
+        corners, devices = (models / "cornerCAP.lib").read_text(), (models / "capacitors_mod.lib").read_text()
+    except OSError as error:
+        raise KitError(f"cannot read the {KIT} kit's {Path(error.filename).name}") from None
+    section = re.search(rf"^\.LIB cap_{cap}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
+    edge = re.search(r"^\.model cmim_core C .*CJSW=([\dEe.+-]+)", devices, re.M)
+    area = re.search(r"^\.param cap_carea\s*=\s*([\dEe.+*-]+)\s*$", section.group(1), re.M) if section else None
+    if area is None or edge is None:
+        raise KitError(f"the {KIT} kit's capacitor library gives no MIM capacitance for cap_{cap}")
+    return math.prod(float(factor) for factor in area.group(1).split("*")), float(edge.group(1))
+
+
+def mim_capacitance(side: float, cap: str) -> float:
+    area, edge = mim_density(cap)
+    return area * side * side + edge * 4 * side
 
 
 def evaluate(expression: str, names: dict[str, float]) -> float:
@@ -276,7 +298,7 @@ def node(point: Design, estimate: extract.Estimate, conditions: spice.Corner, st
 
 
 def inputs(point: Design, corner: str, estimate: extract.Estimate | None = None,
-           charge: characterise.GateCharge | None = None, drive: float = model.FULL_DRIVE,
+           charge: characterise.GateCharge | None = None, drive: float = FULL_DRIVE,
            gains: tuple[float, ...] | None = None) -> dict[str, np.ndarray]:
     """One candidate's inputs, each array with a leading axis of 1.
 
@@ -295,7 +317,7 @@ def inputs(point: Design, corner: str, estimate: extract.Estimate | None = None,
         estimate = extract.estimate(template.build(point, cuts=False))
     if charge is None:
         charge = characterise.load_gate_charge()
-    coupling = model.mim_capacitance(point.coupling_side, conditions.cap)
+    coupling = mim_capacitance(point.coupling_side, conditions.cap)
 
     rows = {name: [] for name in PER_STAGE}
     for stage in range(1, STAGES + 1):

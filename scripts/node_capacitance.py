@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from alevolt import characterise, design, devicecheck, extract, model, provenance, sample, spice, template  # noqa: E402
+from alevolt import characterise, cycle_inputs, design, devicecheck, extract, provenance, sample, spice, template  # noqa: E402
 from alevolt.design import STAGES  # noqa: E402
 from alevolt.errors import ERRORS, SimulationError, fail  # noqa: E402
 
@@ -185,7 +185,7 @@ def vector(sampled: dict[str, np.ndarray], name: str) -> np.ndarray:
 def stage_parts(point: design.Design, sampled: dict[str, np.ndarray], stage: int) -> dict:
     """Implied and simulated parts of both switching nodes of one stage, in F."""
     omega = 2 * np.pi * spice.parameter(DC.read_text(), "frequency")
-    coupling = model.mim_capacitance(point.coupling_side, spice.corners()[CORNER].cap)
+    coupling = cycle_inputs.mim_capacitance(point.coupling_side, spice.corners()[CORNER].cap)
     nets = point.stage_nets(stage)
     result = {}
     for side, (net, drive) in enumerate(((nets["a"], "rfp"), (nets["b"], "rfn")), start=1):

@@ -130,9 +130,9 @@ def test_every_argument_of_draw_has_help():
 def test_bench_prints_the_time_against_its_budget(kit):
     done = command([sys.executable, str(BENCH), "--runs", "3"])
     assert done.returncode == 0, done.stderr
-    assert re.fullmatch(r"one evaluation of the template, its estimate and the model at tt takes \d+\.\d ms, "
-                        r"the equations alone \d+\.\d ms, the median of 3 runs; its budget is 10 ms\n",
-                        done.stdout), done.stdout
+    assert re.fullmatch(r"one evaluation of the template, its estimate, the model's inputs and the model at 3 "
+                        r"corners with t90 takes \d+\.\d ms, the model's solves alone \d+\.\d ms, the median of 3 "
+                        r"runs; its budget is 10 ms\n", done.stdout), done.stdout
 
 
 def test_bench_budget_is_the_one_in_the_results():
@@ -174,6 +174,7 @@ def test_the_checks_of_build_draw_nothing_and_take_the_drawn_point(target: str):
     assert "-m alevolt.provenance build" in done.stdout
 
 
-def test_the_cycle_model_bench_names_a_missing_lookup(tmp_path: Path):
-    done = command([sys.executable, str(CYCLE_BENCH), "--runs", "1", "--lookup", str(tmp_path)])
+@pytest.mark.parametrize("bench", [BENCH, CYCLE_BENCH])
+def test_the_model_benches_name_a_missing_lookup(tmp_path: Path, bench: Path):
+    done = command([sys.executable, str(bench), "--runs", "1", "--lookup", str(tmp_path)])
     one_line_failure(done, "no lookup at")

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from alevolt import design, fit, model
+from alevolt import cycle_model, design, fit
 from alevolt.errors import NoFeasiblePoint, SizingError
 from alevolt.sizing import common, loop, problem
 from alevolt.sizing.common import Evaluation, Outcome, Problem, Settings
@@ -70,8 +70,8 @@ class Stub:
                     figures[name] += self.vout_offset + self.wrong
             if self.optimistic is not None and self.optimistic(values):
                 figures = {name: (1.5 if name.endswith("_vout") else value) for name, value in figures.items()}
-                return {**figures, **self.derive(values, figures), "area": 5000.0}
-            return {**figures, **self.derive(values, figures)}
+                return Outcome({**figures, **self.derive(values, figures), "area": 5000.0})
+            return Outcome({**figures, **self.derive(values, figures)})
         return predict, None
 
     def derive(self, values, figures):
@@ -382,11 +382,38 @@ def test_a_mismatch_sample_reads_the_kit_mismatch_sections_with_its_seed(kit):
 def test_the_model_predicts_every_candidate_figure_of_the_starting_size(kit):
     equations = problem.RectifierModel()
     values = {name: getattr(design.load("designs/rectifier3_start.toml"), name) for name in design.PARAMETERS}
-    factors = {corner: model.Factors() for corner in common.CORNERS}
-    figures = equations.predict(values, factors)
-    assert set(common.CANDIDATE_FIGURES) <= set(figures)
-    assert figures["area"] == pytest.approx(19817.9, abs=0.1)
-    assert figures["dc_tt_vout"] > figures["dc_ss_cold_vout"] > 0
+    factors = {corner: cycle_model.Factors() for corner in common.CORNERS}
+    found = equations.predict(values, factors)
+    assert set(common.CANDIDATE_FIGURES) <= set(found.figures) and found.reasons == ()
+    assert found.figures["area"] == pytest.approx(19817.9, abs=0.1)
+    assert found.figures["dc_tt_vout"] > found.figures["dc_ss_cold_vout"] > 0
+
+
+def test_a_candidate_that_the_model_cannot_solve_ranks_last(kit, monkeypatch):
+    equations = problem.RectifierModel()
+    start = {name: getattr(design.load("designs/rectifier3_start.toml"), name) for name in design.PARAMETERS}
+    batch = [start, {**start, "fingers": start["fingers"] + 4}, {**start, "coupling_side": 30.0},
+             {**start, "length": 0.4}]
+    factors = {corner: cycle_model.Factors() for corner in common.CORNERS}
+    solved = [equations.predict(values, factors) for values in batch]
+
+    # a deliberate fault: the candidate with 0.4 um channels gets no Newton step at all
+    solve, steps = cycle_model.solve, cycle_model.ITERATIONS
+
+    def planted(candidates, nmos, pmos, **options):
+        cycle_model.ITERATIONS = 0 if np.any(candidates.nmos_length == 0.4) else steps
+        try:
+            return solve(candidates, nmos, pmos, **options)
+        finally:
+            cycle_model.ITERATIONS = steps
+
+    monkeypatch.setattr(cycle_model, "solve", planted)
+    found = [equations.predict(values, factors) for values in batch]
+    assert [one.figures for one in found[:3]] == [one.figures for one in solved[:3]]
+    assert found[3].reasons and "dc_tt_vout" not in found[3].figures
+    shortfalls = [Evaluation(index, "model", "model", values, one.figures, one.reasons).shortfall
+                  for index, (values, one) in enumerate(zip(batch, found))]
+    assert shortfalls[3] == max(shortfalls) > max(shortfalls[:3])
 
 
 def test_numpy_figures_give_a_readable_log(tmp_path):

@@ -130,7 +130,7 @@ class Problem:
     candidate: Callable[[str, dict, Path], Outcome]
     incumbent: Callable[[str, dict, Path, str], Outcome]
     parts: tuple[str, ...]
-    fit: Callable[[list[Evaluation], Evaluation, float, object], tuple[Callable[[dict], dict], object]]
+    fit: Callable[[list[Evaluation], Evaluation, float, object], tuple[Callable[[dict], Outcome], object]]
     derive: Callable[[dict, dict], dict[str, float]]
 
 

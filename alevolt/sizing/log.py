@@ -15,8 +15,9 @@ from .common import NAMES, Evaluation, Outcome, Settings, key
 
 # Files whose change can change a logged row. A resumed run must find them as the log's header names them.
 LOGGED_FILES = ("benches/dc.sp", "benches/half.sp", "benches/leak.sp", "benches/rise.sp", "alevolt/template.py",
-                "alevolt/extract.py", "alevolt/model.py", "alevolt/fit.py", "alevolt/loadline.py",
-                "data/device_table.csv", "alevolt/sizing/common.py", "alevolt/sizing/log.py", "alevolt/sizing/loop.py",
+                "alevolt/extract.py", "alevolt/cycle_model.py", "alevolt/cycle_inputs.py", "alevolt/cyclecheck.py",
+                "alevolt/fit.py", "alevolt/loadline.py", "alevolt/lookup.py", "data/gate_charge.csv",
+                "alevolt/sizing/common.py", "alevolt/sizing/log.py", "alevolt/sizing/loop.py",
                 "alevolt/sizing/problem.py", "alevolt/sample.py")
 LOG_TITLE = "# alevolt size log"
 # header entries that a resumed run must match; the command may differ

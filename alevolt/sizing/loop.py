@@ -13,7 +13,7 @@ from scipy.stats import qmc
 
 from ..errors import FitFailed, NoFeasiblePoint, SizingError
 from ..fit import grid_floor
-from .common import NAMES, Evaluation, Outcome, Problem, Settings, describe, key, misses_of, normalised, snap
+from .common import CORNERS, NAMES, Evaluation, Outcome, Problem, Settings, describe, key, misses_of, normalised, snap
 from .log import Log, reference
 from .plot import plot
 
@@ -22,6 +22,7 @@ STALLED = 6
 
 # Prediction errors within which the model counts as right, those that check-model states.
 PREDICTION_BOUNDS = {"vout": 0.050, "pce": 5.0, "t90": 0.20}
+PREDICTED = (*(f"dc_{corner}_{figure}" for corner in CORNERS for figure in ("vout", "pce")), "t90_ss_cold")
 
 # Plain differential evolution stops within this share of the combined loop's area, or at this many
 # times its runs, and runs at most this many generations.
@@ -101,8 +102,9 @@ class Sizing:
         self.log.record(evaluation)
         return evaluation
 
-    def predicted(self, stage: str, values: dict, predict: Callable[[dict], dict]) -> Evaluation:
-        return self.add(Evaluation(len(self.evaluations), stage, "model", values, predict(values)))
+    def predicted(self, stage: str, values: dict, predict: Callable[[dict], Outcome]) -> Evaluation:
+        found = predict(values)
+        return self.add(Evaluation(len(self.evaluations), stage, "model", values, found.figures, found.reasons))
 
     def simulate(self, points: list[dict], stage: str) -> list[Evaluation]:
         """Simulate each point not yet in the cache, in the order given, and keep the incumbent current."""
@@ -188,7 +190,7 @@ class Sizing:
         self.simulate([snap(row) for row in unit], "start")
         self.report("start")
 
-    def model_search(self, predict: Callable[[dict], dict], round_number: int) -> list[dict]:
+    def model_search(self, predict: Callable[[dict], Outcome], round_number: int) -> list[dict]:
         """Differential evolution on the model inside the trust region; the best few of its last population."""
         centre = normalised(self.incumbent.values)
         low, high = np.clip(centre - self.delta, 0, 1), np.clip(centre + self.delta, 0, 1)
@@ -240,15 +242,16 @@ class Sizing:
         self.report("simulated generation")
 
     @staticmethod
-    def within(predicted: dict[str, float], simulated: Evaluation) -> bool:
-        """Whether the model predicted each of the point's dc figures and its t90 within its stated error."""
-        for name, value in predicted.items():
+    def within(predicted: Outcome, simulated: Evaluation) -> bool:
+        """Whether the model predicted each of the point's dc figures and its t90 within its stated error. A
+        figure that only one of the two gives is a miss."""
+        for name in PREDICTED:
             kind = "t90" if name == "t90_ss_cold" else name.split("_")[-1]
-            if kind not in PREDICTION_BOUNDS or not name.startswith(("dc_", "t90")):
+            if name not in predicted.figures and name not in simulated.figures:
                 continue
-            if name not in simulated.figures:
+            if name not in predicted.figures or name not in simulated.figures:
                 return False
-            error = abs(value - simulated.figures[name])
+            error = abs(predicted.figures[name] - simulated.figures[name])
             if kind == "t90":
                 error /= simulated.figures[name]
             if not error <= PREDICTION_BOUNDS[kind]:

@@ -5,8 +5,10 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from .. import characterise, design, extract, fit, model, sample, spice, template
-from ..errors import FitFailed, SimulationError, SizingError
+import numpy as np
+
+from .. import cycle_inputs, cycle_model, cyclecheck, design, extract, fit, lookup, sample, spice, template
+from ..errors import FitError, FitFailed, SizingError
 from .common import CORNERS, NAMES, SAMPLES, Evaluation, Outcome, Problem, key
 
 # Sign-off time of a candidate. In the timed 2-core CI run at fd3ef57 the spec check's 20 runs took
@@ -20,6 +22,9 @@ CI_CORES = 2
 # 3 corners, leak at 3 corners and the rise deck's level run at 3 corners
 FIXED_MICROSECONDS = 11 * 1.1 + 3 * 1.1 + 3 * 1.5 + 3 * 1.5
 RISE_STOP = 60.0
+# Points that a fit needs. The design review asked to keep the count that five factors needed, although the model
+# now has three a corner, so that the loop's trust region and its rounds stay as they were.
+FIT_POINTS = 10
 
 
 def instances(values: dict) -> int:
@@ -86,62 +91,78 @@ def simulate_part(name: str, values: dict, work: Path, part: str, netlist: Path 
 
 
 class RectifierModel:
-    """The fitted hand-equation model of rectifier3, with each point's template and estimate kept."""
+    """The cycle-averaged model of rectifier3 with its factors fitted in the loop, each point's area and the
+    model's inputs at every corner kept."""
 
-    def __init__(self):
-        self.table = characterise.load()
-        self.drawn: dict[tuple, tuple] = {}
+    def __init__(self, lookups: Path = lookup.WORK):
+        self.folder = lookups
+        self.lookups: dict[str, tuple[lookup.Lookup, lookup.Lookup]] = {}
+        self.drawn: dict[tuple, tuple[dict[str, cycle_model.Candidates], float]] = {}
 
-    def equations(self, values: dict):
+    def devices(self, corner: str) -> tuple[lookup.Lookup, lookup.Lookup]:
+        if corner not in self.lookups:
+            self.lookups[corner] = (lookup.load("nmos", corner, self.folder), lookup.load("pmos", corner, self.folder))
+        return self.lookups[corner]
+
+    def inputs(self, values: dict) -> tuple[dict[str, cycle_model.Candidates], float]:
         if key(values) not in self.drawn:
             point = design.from_mapping({"cell": "rectifier3", "parameters": values})
             cell = template.build(point, cuts=False)
-            self.drawn[key(values)] = (model.Model(point, extract.estimate(cell), self.table), cell.area_um2)
+            estimate = extract.estimate(cell)
+            candidates = {corner: cycle_model.Candidates(**cycle_inputs.inputs(point, corner, estimate))
+                          for corner in CORNERS}
+            self.drawn[key(values)] = (candidates, cell.area_um2)
         return self.drawn[key(values)]
 
     def derive(self, values: dict, figures: dict[str, float]) -> dict[str, float]:
-        derived = {"area": self.equations(values)[1]}
+        derived = {"area": self.inputs(values)[1]}
         minutes = ci_minutes(values, figures)
         if minutes is not None:
             derived["ci_minutes"] = minutes
         return derived
 
-    def predict(self, values: dict, factors: dict) -> dict[str, float]:
-        equations, area = self.equations(values)
-        figures = {"area": area}
+    def predict(self, values: dict, factors: dict[str, cycle_model.Factors]) -> Outcome:
+        """The model's figures of one candidate. A corner whose solve does not converge gives no figures and a
+        reason, so the candidate ranks as a failed run with every figure of that corner missing."""
+        candidates, _ = self.inputs(values)
+        figures, reasons = {}, []
         for corner in CORNERS:
-            try:
-                operation = equations.solve(corner, factors=factors[corner])
-            except model.ModelError:
+            nmos, pmos = self.devices(corner)
+            solution = cycle_model.solve(candidates[corner], nmos, pmos, factors=factors[corner])
+            if solution.status[0] != cycle_model.CONVERGED:
+                reasons.append(f"the model at {corner}: {solution.status[0]}")
                 continue
-            figures[f"dc_{corner}_vout"] = operation.vout
-            figures[f"dc_{corner}_pce"] = operation.pce
-        try:
-            figures["t90_ss_cold"] = 1e6 * equations.t90("ss_cold", factors["ss_cold"])
-        except (model.ModelError, SimulationError):
-            pass
+            figures[f"dc_{corner}_vout"] = float(solution.vout[0])
+            figures[f"dc_{corner}_pce"] = 100 * float(solution.pce[0])
+        if "dc_ss_cold_vout" in figures:
+            found = cyclecheck.t90(candidates["ss_cold"], *self.devices("ss_cold"), factors["ss_cold"])[0]
+            if math.isfinite(found):
+                figures["t90_ss_cold"] = float(found)
         figures.update(self.derive(values, figures))
-        return {name: float(value) for name, value in figures.items()}
+        return Outcome(figures, tuple(reasons))
 
     def fit(self, evaluations: list[Evaluation], incumbent: Evaluation, delta: float, previous):
-        """Factors of each corner fitted on the simulated points within delta of the best one."""
+        """The factors of each corner, fitted on the simulated points within delta of the best one."""
         usable = [evaluation for evaluation in evaluations
-                  if all(f"dc_{corner}_vout" in evaluation.figures for corner in CORNERS)]
-        if len(usable) < 2 * len(fit.SEARCHED):
-            raise FitFailed(f"{len(usable)} points with settled dc runs, fewer than twice the "
-                            f"{len(fit.SEARCHED)} factors")
+                  if all(f"dc_{corner}_{name}" in evaluation.figures for corner in CORNERS
+                         for name in cyclecheck.FIGURES)]
+        if len(usable) < FIT_POINTS:
+            raise FitFailed(f"{len(usable)} points with settled dc runs, fewer than the fit's {FIT_POINTS}")
         points = {evaluation.key: fit.Point(str(evaluation.key), {name: float(value) for name, value in
                                                                  evaluation.values.items()}, evaluation.figures)
                   for evaluation in usable}
         centre = incumbent if incumbent.key in points else min(usable, key=Evaluation.rank)
-        near, _ = fit.neighbours(list(points.values()), points[centre.key], delta, len(fit.SEARCHED))
-        equations = {point.name: self.equations(point.parameters())[0] for point in near}
+        near, _ = fit.neighbours(list(points.values()), points[centre.key], delta, FIT_POINTS)
         factors = {}
         for corner in CORNERS:
-            start = previous[corner] if previous else model.Factors()
+            rows = [self.inputs(point.parameters())[0][corner] for point in near]
+            stacked = cycle_model.Candidates(**{name: np.concatenate([getattr(row, name) for row in rows])
+                                                for name in cycle_inputs.KEYS})
+            points_of_corner = cyclecheck.Corner(corner, near, stacked, *self.devices(corner))
+            start = previous[corner] if previous else cycle_model.Factors()
             try:
-                factors[corner] = fit.fit(near, equations, corner, start)
-            except fit.FitError as error:
+                factors[corner], _ = cyclecheck.fitted(points_of_corner, start)
+            except FitError as error:
                 raise FitFailed(str(error)) from None
         return (lambda values: self.predict(values, factors)), factors
 
