@@ -1,4 +1,4 @@
-"""The kit's channel current of one finger of each lv device on a grid of its terminal voltages."""
+"""The kit's channel and gate currents of one finger of each lv device on a grid of its terminal voltages."""
 
 from __future__ import annotations
 
@@ -26,7 +26,15 @@ BULK = tuple(round(-0.4 + 0.1 * step, 1) for step in range(20))
 # ln(ids / (1 - exp(-VDS/UT))) of a current at or below this floor stands for the floor, so that a
 # device that is fully off stays finite
 FLOOR = 1e-30
+# The gate currents change sign, so we store asinh(i / GATE_FLOOR). Well above the floor that is the log of the
+# magnitude with its sign, and through zero it is linear.
+GATE_FLOOR = 1e-18
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+# PSP's channel current, and its gate current into the source and into the drain. Each holds the overlap and
+# gate-channel parts. We leave out the gate-bulk part, which only flows with the channel in accumulation.
+QUANTITIES = ("ids", "igs", "igd")
+# the stored forms of the three, in each corner's file
+STORED = ("values", "gate_source", "gate_drain")
 
 
 def lengths() -> list[float]:
@@ -48,16 +56,18 @@ def thermal_voltage(temperature: float) -> float:
 
 def deck(width: float, lengths_um: list[float], gate=GATE, drain=DRAIN, bulk=BULK) -> str:
     """A deck that sweeps one finger of every length of each kind over the grid. Every NMOS has its source at
-    0 V and its bulk at -VSB, and every PMOS the mirror image, so one set of sources drives them all."""
+    0 V and its bulk at -VSB, and every PMOS the mirror image, so one set of sources drives them all. The run
+    writes every device's ids, then every device's igs, then every device's igd."""
     lines = ["lv devices over VGS, VDS and VSB for the lookup", "",
              "Vgn gn 0 0", "Vdn dn 0 0", "Vbn bn 0 0",
              "Egp gp 0 gn 0 -1", "Edp dp 0 dn 0 -1", "Ebp bp 0 bn 0 -1"]
-    saves = []
+    devices = []
     for kind, (drain_node, gate_node, bulk_node) in (("nmos", ("dn", "gn", "bn")), ("pmos", ("dp", "gp", "bp"))):
         for index, length in enumerate(lengths_um):
             name = f"x{kind}{index}"
             lines.append(f"{name} {drain_node} {gate_node} 0 {bulk_node} sg13_lv_{kind} w={width:g}u l={length:g}u ng=1")
-            saves.append(f"@n.{name}.nsg13_lv_{kind}[ids]")
+            devices.append(f"@n.{name}.nsg13_lv_{kind}")
+    saves = [f"{device}[{quantity}]" for quantity in QUANTITIES for device in devices]
     step = round(gate[1] - gate[0], 6)
     lines += ["", ".control", "set num_threads = 1", "set wr_singlescale", "set appendwrite", "option numdgt = 8",
               "save " + " ".join(saves)]
@@ -72,7 +82,8 @@ def deck(width: float, lengths_um: list[float], gate=GATE, drain=DRAIN, bulk=BUL
 
 @dataclass(frozen=True)
 class Grid:
-    """ln(ids / (1 - exp(-VDS/UT))) of one kind at one corner, over width, length, VSB, VDS and VGS."""
+    """ln(ids / (1 - exp(-VDS/UT))) of one kind at one corner, over width, length, VSB, VDS and VGS, and in
+    the same shape asinh(i / GATE_FLOOR) of the gate current into the source and into the drain."""
     kind: str
     corner: str
     temperature: float
@@ -82,6 +93,8 @@ class Grid:
     drain: np.ndarray
     gate: np.ndarray
     values: np.ndarray
+    gate_source: np.ndarray
+    gate_drain: np.ndarray
 
     def check(self, source: str) -> None:
         axes = {"widths": self.widths, "lengths": self.lengths, "bulk": self.bulk, "drain": self.drain,
@@ -89,27 +102,30 @@ class Grid:
         for name, axis in axes.items():
             if axis.ndim != 1 or len(axis) < 2 or not np.all(np.diff(axis) > 0):
                 raise DeviceLookupError(f"{source}: the axis {name} is not a rising list of at least two values")
-        if self.values.shape != tuple(len(axis) for axis in axes.values()):
-            raise DeviceLookupError(f"{source}: the currents have the shape {self.values.shape}, not that of the axes")
-        if not np.all(np.isfinite(self.values)):
-            raise DeviceLookupError(f"{source}: the currents hold values that are not numbers")
+        shape = tuple(len(axis) for axis in axes.values())
+        for name in STORED:
+            values = getattr(self, name)
+            if values.shape != shape:
+                raise DeviceLookupError(f"{source}: the array {name} has the shape {values.shape}, not the axes'")
+            if not np.all(np.isfinite(values)):
+                raise DeviceLookupError(f"{source}: the array {name} holds values that are not numbers")
 
 
-def read_currents(path: Path, devices: int, gate=GATE, drain=DRAIN, bulk=BULK) -> np.ndarray:
-    """ids of every device, shaped (device, VSB, VDS, VGS), from the deck's appended wrdata blocks."""
+def read_currents(path: Path, columns: int, gate=GATE, drain=DRAIN, bulk=BULK) -> np.ndarray:
+    """Every saved current, shaped (column, VSB, VDS, VGS), from the deck's appended wrdata blocks."""
     if not path.is_file():
         raise DeviceLookupError(f"no currents at {path}")
     try:
         table = np.loadtxt(path)
     except ValueError:
         raise DeviceLookupError(f"{path} holds lines that are not numbers") from None
-    expected = (len(bulk) * len(drain) * len(gate), devices + 1)
+    expected = (len(bulk) * len(drain) * len(gate), columns + 1)
     if table.shape != expected:
         raise DeviceLookupError(f"{path} holds {table.shape[0]} rows of {table.shape[1] if table.ndim == 2 else 0} "
                            f"columns, not {expected[0]} of {expected[1]}")
     if not np.allclose(table[:len(gate), 0], gate, atol=1e-6):
         raise DeviceLookupError(f"{path} does not sweep the gate over the grid")
-    return table[:, 1:].T.reshape(devices, len(bulk), len(drain), len(gate))
+    return table[:, 1:].T.reshape(columns, len(bulk), len(drain), len(gate))
 
 
 def log_current(currents: np.ndarray, drain: np.ndarray, temperature: float) -> np.ndarray:
@@ -117,9 +133,17 @@ def log_current(currents: np.ndarray, drain: np.ndarray, temperature: float) -> 
     return np.log(np.maximum(currents, FLOOR) / factor[:, None])
 
 
+def scaled_gate_current(currents: np.ndarray) -> np.ndarray:
+    return np.arcsinh(currents / GATE_FLOOR)
+
+
+def unscaled_gate_current(scaled: np.ndarray) -> np.ndarray:
+    return GATE_FLOOR * np.sinh(scaled)
+
+
 def sweep(folder: Path, corner: spice.Corner, width: float, lengths_um: list[float], gate=GATE, drain=DRAIN,
-          bulk=BULK) -> dict[str, np.ndarray]:
-    """The log currents of both kinds at one corner and width, shaped (length, VSB, VDS, VGS)."""
+          bulk=BULK) -> dict[str, dict[str, np.ndarray]]:
+    """The stored forms of both kinds' currents at one corner and width, each shaped (length, VSB, VDS, VGS)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run" / "currents.txt").unlink(missing_ok=True)
     text = deck(width, lengths_um, gate, drain, bulk)
@@ -127,11 +151,14 @@ def sweep(folder: Path, corner: spice.Corner, width: float, lengths_um: list[flo
     source = folder / "lookup.sp"
     source.write_text(f"{title}\n{body}")
     spice.run(source, corner, folder / "run", netlist=None)
-    currents = read_currents(folder / "run" / "currents.txt", 2 * len(lengths_um), gate, drain, bulk)
     count = len(lengths_um)
+    currents = read_currents(folder / "run" / "currents.txt", len(QUANTITIES) * 2 * count, gate, drain, bulk)
+    channel, gate_source, gate_drain = np.split(currents, len(QUANTITIES))
     drain = np.array(drain)
-    return {"nmos": log_current(currents[:count], drain, corner.temp),
-            "pmos": log_current(currents[count:], drain, corner.temp)}
+    return {kind: {"values": log_current(channel[devices], drain, corner.temp),
+                   "gate_source": scaled_gate_current(gate_source[devices]),
+                   "gate_drain": scaled_gate_current(gate_drain[devices])}
+            for kind, devices in (("nmos", slice(None, count)), ("pmos", slice(count, None)))}
 
 
 @dataclass(frozen=True)
@@ -158,21 +185,23 @@ def build(work: Path = WORK, workers: int = 2, axes: Axes | None = None, runs: P
     axes = axes or full_axes()
     runs = runs or work / "runs"
     found = {name: corners()[name] for name in axes.corners}
-    results: dict[tuple[str, float], dict[str, np.ndarray]] = {}
+    results: dict[tuple[str, float], dict[str, dict[str, np.ndarray]]] = {}
     with processes.pool(workers) as pool:
         futures = {pool.submit(sweep, runs / f"{name}_w{width:g}", corner, width, list(axes.lengths),
                                axes.gate, axes.drain, axes.bulk): (name, width)
                    for name, corner in found.items() for width in axes.widths}
         for future in as_completed(futures):
             results[futures[future]] = future.result()
+    made_by = f"python -m alevolt.lookup{' --fixture' if axes == FIXTURE_AXES else ''} at commit {commit()}"
     written = []
     for name, corner in found.items():
         for kind in KINDS:
-            values = np.stack([results[(name, width)][kind] for width in axes.widths]).astype(np.float32)
+            stored = {field: np.stack([results[(name, width)][kind][field]
+                                       for width in axes.widths]).astype(np.float32) for field in STORED}
             path = work / f"{kind}_{name}.npz"
-            np.savez(path, made_by=np.array(f"python -m alevolt.lookup{' --fixture' if axes == FIXTURE_AXES else ''}"
-                                             f" at commit {commit()}"), temperature=corner.temp, widths=np.array(axes.widths), lengths=np.array(axes.lengths),
-                     bulk=np.array(axes.bulk), drain=np.array(axes.drain), gate=np.array(axes.gate), values=values)
+            np.savez(path, made_by=np.array(made_by), temperature=corner.temp, widths=np.array(axes.widths),
+                     lengths=np.array(axes.lengths), bulk=np.array(axes.bulk), drain=np.array(axes.drain),
+                     gate=np.array(axes.gate), **stored)
             written.append(path)
     return written
 
@@ -186,7 +215,8 @@ def load_grid(path: Path) -> Grid:
     try:
         with np.load(path) as data:
             grid = Grid(kind, corner, float(data["temperature"]), data["widths"], data["lengths"], data["bulk"],
-                        data["drain"], data["gate"], data["values"].astype(np.float64))
+                        data["drain"], data["gate"], data["values"].astype(np.float64), data["gate_source"],
+                        data["gate_drain"])
     except KeyError as error:
         raise DeviceLookupError(f"{path} has no {error.args[0]}") from None
     except (OSError, ValueError) as error:
@@ -203,13 +233,15 @@ def positions(axis: np.ndarray, values: np.ndarray) -> tuple[np.ndarray, np.ndar
 
 
 class Lookup:
-    """The channel current of many devices at once, each with its own length and finger width."""
+    """The channel and gate currents of many devices at once, each with its own length and finger width."""
 
     def __init__(self, grid: Grid):
         self.grid = grid
         self.thermal = thermal_voltage(grid.temperature)
 
-    def forward(self, length, width, vgs, vds, vsb) -> np.ndarray:
+    def per_um(self, tables: tuple[np.ndarray, ...], unscaled, length, width, vgs, vds, vsb) -> tuple[np.ndarray, ...]:
+        """Each table's current per um of finger width, interpolated in its stored form over log length, VSB,
+        VDS and VGS, and then in the current itself over 1/W."""
         grid = self.grid
         length, width, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float)
                                                               for value in (length, width, vgs, vds, vsb)))
@@ -222,26 +254,45 @@ class Lookup:
         # currents per um interpolate linearly in 1/W, which the axis runs down
         iw, fw = positions(-1 / grid.widths, -1 / width)
         (ib, fb), (id_, fd), (ig, fg) = positions(grid.bulk, vsb), positions(grid.drain, vds), positions(grid.gate, vgs)
-        per_um = 0.0
-        for dw, ww in ((0, 1 - fw), (1, fw)):
-            logs = 0.0
-            for dl, wl in ((0, 1 - fl), (1, fl)):
-                for db, wb in ((0, 1 - fb), (1, fb)):
-                    for dd, wd in ((0, 1 - fd), (1, fd)):
-                        for dg, wg in ((0, 1 - fg), (1, fg)):
-                            logs = logs + wl * wb * wd * wg * grid.values[iw + dw, il + dl, ib + db, id_ + dd, ig + dg]
-            per_um = per_um + ww * np.exp(logs) / grid.widths[iw + dw]
-        return per_um * width * (1 - np.exp(-np.maximum(vds, 0) / self.thermal))
+        found = []
+        for table in tables:
+            per_um = 0.0
+            for dw, ww in ((0, 1 - fw), (1, fw)):
+                form = 0.0
+                for dl, wl in ((0, 1 - fl), (1, fl)):
+                    for db, wb in ((0, 1 - fb), (1, fb)):
+                        for dd, wd in ((0, 1 - fd), (1, fd)):
+                            for dg, wg in ((0, 1 - fg), (1, fg)):
+                                form = form + wl * wb * wd * wg * table[iw + dw, il + dl, ib + db, id_ + dd, ig + dg]
+                per_um = per_um + ww * unscaled(form) / grid.widths[iw + dw]
+            found.append(per_um * width)
+        return tuple(found)
+
+    def forward(self, length, width, vgs, vds, vsb) -> np.ndarray:
+        per_um, = self.per_um((self.grid.values,), np.exp, length, width, vgs, vds, vsb)
+        return per_um * (1 - np.exp(-np.maximum(vds, 0) / self.thermal))
 
     def current(self, length, width, vgs, vds, vsb) -> np.ndarray:
         """ids from drain to source (for a PMOS in magnitudes, from source to drain), forward and reverse.
         Voltages beyond the grid are held at its edges."""
-        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-        reverse = vds < 0
-        # with the drain below the source the two swap roles: the gate and bulk voltages count from the drain
-        gate = np.where(reverse, vgs - vds, vgs)
-        bulk = np.where(reverse, vsb + vds, vsb)
-        return np.where(reverse, -1, 1) * self.forward(length, width, gate, np.abs(vds), bulk)
+        reverse, vgs, vds, vsb = forward_voltages(vgs, vds, vsb)
+        return np.where(reverse, -1, 1) * self.forward(length, width, vgs, vds, vsb)
+
+    def gate_current(self, length, width, vgs, vds, vsb) -> tuple[np.ndarray, np.ndarray]:
+        """The gate current into the source and into the drain (for a PMOS in the mirror image, from the source
+        and from the drain into the gate), forward and reverse. Voltages beyond the grid are held at its edges."""
+        reverse, vgs, vds, vsb = forward_voltages(vgs, vds, vsb)
+        source, drain = self.per_um((self.grid.gate_source, self.grid.gate_drain), unscaled_gate_current, length,
+                                    width, vgs, vds, vsb)
+        return np.where(reverse, drain, source), np.where(reverse, source, drain)
+
+
+def forward_voltages(vgs, vds, vsb) -> tuple[np.ndarray, ...]:
+    """Which devices conduct in reverse, and the VGS, VDS and VSB of the grid for each."""
+    vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+    reverse = vds < 0
+    # with the drain below the source the two swap roles: the gate and bulk voltages count from the drain
+    return reverse, np.where(reverse, vgs - vds, vgs), np.abs(vds), np.where(reverse, vsb + vds, vsb)
 
 
 def load(kind: str, corner: str, work: Path = WORK) -> Lookup:

@@ -25,6 +25,19 @@ def test_a_grid_node_gives_its_own_current(nmos):
     assert float(found) == pytest.approx(expected, rel=1e-9)
 
 
+def test_a_grid_node_gives_the_swept_gate_current(nmos):
+    # igs and igd that ngspice wrote for the fixture's NMOS of 2 um by 0.13 um at tt
+    source, drain = nmos.gate_current(0.13, 2.0, vgs=0.9, vds=0.1, vsb=0.0)
+    assert float(source) == pytest.approx(4.38504559e-12, rel=1e-6)
+    assert float(drain) == pytest.approx(3.59971632e-12, rel=1e-6)
+
+
+def test_reverse_conduction_swaps_the_gate_current_between_source_and_drain(nmos):
+    forward = nmos.gate_current(0.2, 1.0, vgs=0.9 - (-0.3), vds=0.3, vsb=0.2 + (-0.3))
+    reverse = nmos.gate_current(0.2, 1.0, vgs=0.9, vds=-0.3, vsb=0.2)
+    assert np.allclose(reverse, forward[::-1], rtol=1e-12, atol=0)
+
+
 def test_the_current_per_um_is_linear_in_one_over_the_width(nmos):
     grid = nmos.grid
     at = (grid.lengths[1], grid.gate[18], grid.drain[3], grid.bulk[1])
@@ -84,12 +97,20 @@ def test_a_lookup_with_a_missing_axis_or_a_garbled_value_fails(tmp_path, drop, v
         lookup.load("nmos", "tt", tmp_path)
 
 
+LOAD = "import sys\nfrom alevolt import lookup, errors\n" \
+       "try:\n    lookup.load('nmos', 'tt', __import__('pathlib').Path(sys.argv[1]))\n" \
+       "except errors.DeviceLookupError as error:\n    sys.exit(errors.fail(error))\n"
+
+
 def test_a_missing_lookup_fails_in_one_line(tmp_path):
-    code = "import sys\nfrom alevolt import lookup, errors\n" \
-           "try:\n    lookup.load('nmos', 'tt', __import__('pathlib').Path(sys.argv[1]))\n" \
-           "except errors.DeviceLookupError as error:\n    sys.exit(errors.fail(error))\n"
-    done = command([sys.executable, "-c", code, str(tmp_path)])
+    done = command([sys.executable, "-c", LOAD, str(tmp_path)])
     one_line_failure(done, "no lookup at")
+
+
+def test_a_lookup_without_the_gate_current_fails_in_one_line(tmp_path):
+    copy_of_fixture(tmp_path, "gate_drain")
+    done = command([sys.executable, "-c", LOAD, str(tmp_path)])
+    one_line_failure(done, "has no gate_drain")
 
 
 def test_the_currents_of_a_run_must_fill_the_grid(tmp_path):
@@ -111,4 +132,4 @@ def test_the_deck_sweeps_every_length_of_both_kinds():
     text = lookup.deck(2.0, [0.13, 0.5], (0.0, 0.1, 0.2), (0.1, 0.5), (0.0, 0.4))
     assert text.count(" sg13_lv_nmos w=2u") == 2 and text.count(" sg13_lv_pmos w=2u") == 2
     assert text.count("dc vgn 0 0.2 0.1") == 4
-    assert "@n.xpmos1.nsg13_lv_pmos[ids]" in text
+    assert "@n.xpmos1.nsg13_lv_pmos[ids]" in text and "@n.xnmos0.nsg13_lv_nmos[igd]" in text
