@@ -34,6 +34,8 @@ SMALLEST_CURRENT = 1e-21
 NOT_LATCHED = "not latched"
 # a and b of every stage, then o1 and o2
 UNKNOWNS = 3 * STAGES - 1
+# a device's terminals, along the last axis of its currents
+DRAIN, GATE, SOURCE = 0, 1, 2
 
 
 @dataclass(frozen=True)
@@ -60,16 +62,46 @@ def held_vdd(vdd) -> float:
     return value
 
 
-def device_currents(nmos: Table, pmos: Table, factors: Factors, a: np.ndarray, b: np.ndarray, low: np.ndarray,
+@dataclass(frozen=True)
+class Devices:
+    """One kind's devices of every candidate, with their channel current from a Table and their gate current
+    from the lookup."""
+    table: Table
+    lookup: lookup.Lookup
+    length: np.ndarray
+    width: np.ndarray
+    fingers: np.ndarray
+
+    @classmethod
+    def of(cls, found: lookup.Lookup, length: np.ndarray, width: np.ndarray, fingers: np.ndarray) -> Devices:
+        return cls(Table(found, length, width, fingers), found, length, width, fingers)
+
+    def subset(self, rows: np.ndarray) -> Devices:
+        return Devices(self.table.subset(rows), self.lookup, self.length[rows], self.width[rows], self.fingers[rows])
+
+    def terminals(self, vgs: np.ndarray, vds: np.ndarray, vsb: np.ndarray, threshold: float) -> np.ndarray:
+        """The whole devices' currents into the nodes at their drain, gate and source, shaped like the voltages
+        with the terminals last, for an NMOS. A PMOS gives the mirror image."""
+        channel = self.table.current(vgs - threshold, vds, vsb)
+
+        # The fitted threshold shift moves the channel current only. The tunnelling follows the voltage across
+        # the oxide, so the gate current takes the voltages as they are.
+        length, width, fingers = (np.reshape(value, (-1,) + (1,) * (np.ndim(vgs) - 1))
+                                  for value in (self.length, self.width, self.fingers))
+        gate_source, gate_drain = (fingers * value for value in self.lookup.gate_current(length, width, vgs, vds, vsb))
+        return np.stack([gate_drain - channel, -(gate_source + gate_drain), channel + gate_source], axis=-1)
+
+
+def device_currents(nmos: Devices, pmos: Devices, factors: Factors, a: np.ndarray, b: np.ndarray, low: np.ndarray,
                     high: np.ndarray) -> tuple[np.ndarray, ...]:
-    """MN1 and MN2 from drain to source, MP1 and MP2 from source to drain, shaped like the voltages. Every NMOS
-    has its bulk on vss and every PMOS its well on its source."""
+    """The currents into the nodes at the drain, gate and source of MN1, MN2, MP1 and MP2, each shaped like the
+    voltages with the terminals last. Every NMOS has its bulk on vss and every PMOS its well on its source."""
     gates = np.stack([b, a], axis=1)
     drains = np.stack([a, b], axis=1)
     low, high = low[:, None], high[:, None]
-    nmos_current = nmos.current(gates - low - factors.nmos_threshold, drains - low,
-                                np.broadcast_to(low, drains.shape))
-    pmos_current = pmos.current(high - gates - factors.pmos_threshold, high - drains, np.zeros_like(drains))
+    nmos_current = nmos.terminals(gates - low, drains - low, np.broadcast_to(low, drains.shape), factors.nmos_threshold)
+    # a PMOS drives its nodes with the currents of its mirror image turned round
+    pmos_current = -pmos.terminals(high - gates, high - drains, np.zeros_like(drains), factors.pmos_threshold)
     return nmos_current[:, 0], nmos_current[:, 1], pmos_current[:, 0], pmos_current[:, 1]
 
 
@@ -83,22 +115,24 @@ def node_voltages(unknowns: np.ndarray, vdd: float) -> tuple[np.ndarray, np.ndar
 
 
 def balances(first_n, second_n, first_p, second_p) -> tuple[np.ndarray, np.ndarray]:
-    """The current into each node, in the order of the unknowns, and the larger of the currents meeting there."""
+    """The current into each node, in the order of the unknowns, and the largest of the currents meeting there."""
     count = len(first_n)
-    stage_n, stage_p = first_n + second_n, first_p + second_p
-    switching = np.stack([first_p - first_n, second_p - second_n], axis=2).reshape(count, -1)
-    switching_scale = np.stack([np.maximum(abs(first_p), abs(first_n)),
-                                np.maximum(abs(second_p), abs(second_n))], axis=2).reshape(count, -1)
-    into = np.concatenate([switching, stage_n[:, 1:] - stage_p[:, :-1]], axis=1)
-    scale = np.concatenate([switching_scale, np.maximum(abs(stage_n[:, 1:]), abs(stage_p[:, :-1]))], axis=1)
-    return into, np.maximum(scale, SMALLEST_CURRENT)
+
+    # the four terminals at each node
+    at_a = np.stack([first_n[..., DRAIN], first_p[..., DRAIN], second_n[..., GATE], second_p[..., GATE]])
+    at_b = np.stack([second_n[..., DRAIN], second_p[..., DRAIN], first_n[..., GATE], first_p[..., GATE]])
+    at_outputs = np.stack([first_n[:, 1:, SOURCE], second_n[:, 1:, SOURCE], first_p[:, :-1, SOURCE],
+                           second_p[:, :-1, SOURCE]])
+    terminals = np.concatenate([np.stack([at_a, at_b], axis=3).reshape(4, count, -1), at_outputs], axis=2)
+
+    return np.sum(terminals, axis=0), np.maximum(np.max(np.abs(terminals), axis=0), SMALLEST_CURRENT)
 
 
-def trial_currents(nmos: Table, pmos: Table, factors: Factors, unknowns: np.ndarray,
+def trial_currents(nmos: Devices, pmos: Devices, factors: Factors, unknowns: np.ndarray,
                    vdd: float) -> tuple[np.ndarray, ...]:
-    """The four device currents with trials along the second axis: the base, then a, b, and the input and output
-    together moved by STEP in every stage at once. An NMOS depends on its input alone and a PMOS on its output
-    alone, so the last trial gives both slopes."""
+    """The four devices' currents with trials along the second axis: the base, then a, b, and the input and
+    output together moved by STEP in every stage at once. An NMOS depends on its input alone and a PMOS on its
+    output alone, so the last trial gives both slopes."""
     moved = [np.repeat(value[:, None], 4, axis=1) for value in node_voltages(unknowns, vdd)]
     moved[0][:, 1] += STEP
     moved[1][:, 2] += STEP
@@ -109,31 +143,20 @@ def trial_currents(nmos: Table, pmos: Table, factors: Factors, unknowns: np.ndar
 
 def jacobian(trials: tuple[np.ndarray, ...]) -> np.ndarray:
     """d(current into node) / d(unknown), nodes and unknowns in the same order."""
-    first_n, second_n, first_p, second_p = ((value[:, 1:] - value[:, :1]) / STEP for value in trials)
-    total_n, total_p = first_n + second_n, first_p + second_p
-    result = np.zeros((len(first_n), UNKNOWNS, UNKNOWNS))
+    slopes = [(value[:, 1:] - value[:, :1]) / STEP for value in trials]
+    result = np.zeros((len(slopes[0]), UNKNOWNS, UNKNOWNS))
     for stage in range(STAGES):
         a, b = 2 * stage, 2 * stage + 1
         low = 2 * STAGES + stage - 1 if stage > 0 else None
         high = 2 * STAGES + stage if stage < STAGES - 1 else None
 
-        # a and b of this stage
-        for row, nmos, pmos in ((a, first_n, first_p), (b, second_n, second_p)):
-            result[:, row, a] = pmos[:, 0, stage] - nmos[:, 0, stage]
-            result[:, row, b] = pmos[:, 1, stage] - nmos[:, 1, stage]
-            if low is not None:
-                result[:, row, low] = -nmos[:, 2, stage]
-            if high is not None:
-                result[:, row, high] = pmos[:, 2, stage]
-
-        # the output, into the next stage's NMOS and out of this stage's PMOS
-        if high is not None:
-            following = stage + 1
-            result[:, high, 2 * following] = total_n[:, 0, following]
-            result[:, high, 2 * following + 1] = total_n[:, 1, following]
-            result[:, high, a] = -total_p[:, 0, stage]
-            result[:, high, b] = -total_p[:, 1, stage]
-            result[:, high, high] = total_n[:, 2, following] - total_p[:, 2, stage]
+        # the nodes at the drain, gate and source of MN1, MN2, MP1 and MP2, None for vss and out
+        for slope, nodes in zip(slopes, ((a, b, low), (b, a, low), (a, b, high), (b, a, high))):
+            supply = nodes[SOURCE]
+            for terminal, node in enumerate(nodes):
+                for trial, unknown in enumerate((a, b, supply)):
+                    if node is not None and unknown is not None:
+                        result[:, node, unknown] += slope[:, trial, stage, terminal]
     return result
 
 
@@ -153,7 +176,7 @@ def latched_start(count: int, vdd: float) -> np.ndarray:
     return np.tile(row, (count, 1))
 
 
-def newton(nmos: Table, pmos: Table, factors: Factors, vdd: float,
+def newton(nmos: Devices, pmos: Devices, factors: Factors, vdd: float,
            unknowns: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """The unknowns after at most ITERATIONS damped Newton steps, the current into each node, and which
     candidates were solved. A candidate stops once it is solved, so its result does not depend on its batch."""
@@ -207,16 +230,16 @@ def solve(candidates: Candidates, nmos: lookup.Lookup, pmos: lookup.Lookup, vdd,
         return Discharge(status=status, **result)
 
     within = candidates.subset(chosen)
-    nmos_table = Table(nmos, within.nmos_length, within.nmos_finger_width, within.nmos_fingers)
-    pmos_table = Table(pmos, within.pmos_length, within.pmos_finger_width, within.pmos_fingers)
+    nmos_devices = Devices.of(nmos, within.nmos_length, within.nmos_finger_width, within.nmos_fingers)
+    pmos_devices = Devices.of(pmos, within.pmos_length, within.pmos_finger_width, within.pmos_fingers)
 
     # a caller's np.seterr(all="raise") must not turn one candidate's overflow into a raise for the batch
     with np.errstate(all="ignore"):
-        unknowns, found, solved = newton(nmos_table, pmos_table, factors, vdd, latched_start(len(within), vdd))
-        trials = trial_currents(nmos_table, pmos_table, factors, unknowns, vdd)
+        unknowns, found, solved = newton(nmos_devices, pmos_devices, factors, vdd, latched_start(len(within), vdd))
+        trials = trial_currents(nmos_devices, pmos_devices, factors, unknowns, vdd)
         gains = latch_gains(jacobian(trials))
     a, b, _, high = node_voltages(unknowns, vdd)
-    stage_currents = trials[2][:, 0] + trials[3][:, 0]
+    stage_currents = -(trials[2][:, 0, :, SOURCE] + trials[3][:, 0, :, SOURCE])
 
     latched = np.all(gains < 1, axis=1)
     status[chosen] = np.where(solved, np.where(latched, CONVERGED, NOT_LATCHED), NOT_CONVERGED)

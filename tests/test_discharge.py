@@ -34,21 +34,38 @@ MIXED = {"nmos_fingers": [10, 4, 30], "pmos_fingers": [20, 6, 10], "pmos_length"
 def test_the_balance_of_stage_2_follows_the_lookup(devices, factors):
     nmos, pmos = devices
     a1, b1, a2, b2, a3, b3, o1, o2 = unknowns = np.array([0.37, 0.03, 0.78, 0.42, 1.19, 0.81, 0.40, 0.80])
-    tables = (Table(nmos, np.array([0.3]), np.array([1.0]), np.array([10])),
-              Table(pmos, np.array([0.3]), np.array([1.0]), np.array([20])))
-    found, _ = discharge.balances(*discharge.device_currents(*tables, factors,
+    kinds = (discharge.Devices.of(nmos, np.array([0.3]), np.array([1.0]), np.array([10])),
+             discharge.Devices.of(pmos, np.array([0.3]), np.array([1.0]), np.array([20])))
+    found, _ = discharge.balances(*discharge.device_currents(*kinds, factors,
                                                              *discharge.node_voltages(unknowns[None], VDD)))
 
-    def nmos_current(gate, drain, source):
-        return 10 * float(nmos.current(0.3, 1.0, gate - source - factors.nmos_threshold, drain - source, source))
+    # the channel current, then the gate current into the source and into the drain
+    def nmos_currents(gate, drain, source):
+        voltages = (gate - source, drain - source, source)
+        channel = nmos.current(0.3, 1.0, voltages[0] - factors.nmos_threshold, *voltages[1:])
+        return [10 * float(value) for value in (channel, *nmos.gate_current(0.3, 1.0, *voltages))]
 
-    def pmos_current(gate, drain, source):
-        return 20 * float(pmos.current(0.3, 1.0, source - gate - factors.pmos_threshold, source - drain, 0.0))
+    # the mirror image: the gate current comes from the source and from the drain
+    def pmos_currents(gate, drain, source):
+        voltages = (source - gate, source - drain, 0.0)
+        channel = pmos.current(0.3, 1.0, voltages[0] - factors.pmos_threshold, *voltages[1:])
+        return [20 * float(value) for value in (channel, *pmos.gate_current(0.3, 1.0, *voltages))]
 
-    assert found[0, 2] == pytest.approx(pmos_current(b2, a2, o2) - nmos_current(b2, a2, o1), rel=1e-9)
-    assert found[0, 3] == pytest.approx(pmos_current(a2, b2, o2) - nmos_current(a2, b2, o1), rel=1e-9)
-    into_o1 = nmos_current(b2, a2, o1) + nmos_current(a2, b2, o1) - pmos_current(b1, a1, o1) - pmos_current(a1, b1, o1)
+    first_n, second_n = nmos_currents(b2, a2, o1), nmos_currents(a2, b2, o1)
+    first_p, second_p = pmos_currents(b2, a2, o2), pmos_currents(a2, b2, o2)
+    into_a2 = (first_p[0] - first_p[2] - first_n[0] + first_n[2] + second_p[1] + second_p[2]
+               - second_n[1] - second_n[2])
+    into_b2 = (second_p[0] - second_p[2] - second_n[0] + second_n[2] + first_p[1] + first_p[2]
+               - first_n[1] - first_n[2])
+    assert found[0, 2] == pytest.approx(into_a2, rel=1e-9)
+    assert found[0, 3] == pytest.approx(into_b2, rel=1e-9)
+
+    # o1 feeds stage 2's NMOS sources and stage 1's PMOS sources
+    stage_1 = [pmos_currents(b1, a1, o1), pmos_currents(a1, b1, o1)]
+    into_o1 = sum(device[0] + device[1] for device in (first_n, second_n)) - sum(device[0] + device[1]
+                                                                                for device in stage_1)
     assert found[0, 6] == pytest.approx(into_o1, rel=1e-9)
+    assert into_a2 != pytest.approx(first_p[0] - first_n[0], rel=1e-6)
 
 
 def test_the_same_current_flows_through_every_stage(devices):
@@ -56,7 +73,7 @@ def test_the_same_current_flows_through_every_stage(devices):
     assert list(solution.status) == [CONVERGED] * 3
     assert np.allclose(solution.stage_currents, solution.current[:, None], rtol=1e-6, atol=0)
     assert np.all(solution.current > 0) and np.all(np.diff(solution.outputs, axis=1) > 0)
-    assert np.all(np.abs(solution.a - solution.b)[:, -1] > 0.8)
+    assert np.all(np.abs(solution.a - solution.b)[:, -1] > 0.7)
 
 
 def test_a_candidate_just_outside_the_lookup_gets_its_status(devices):
