@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from alevolt import characterise, cycle_inputs, cycle_model, cyclecheck, design, extract, fit  # noqa: E402
+from alevolt import characterise, cycle_inputs, cycle_model, cyclecheck, extract, fit  # noqa: E402
 from alevolt import hooke_jeeves, lookup, template  # noqa: E402
 from alevolt.cycle_model import CONVERGED, Factors  # noqa: E402
 from alevolt.errors import (ERRORS, DeviceLookupError, DeviceTableError, FitError, ModelCheckError,  # noqa: E402
@@ -101,12 +101,8 @@ def settle(candidates: cycle_model.Candidates, solve: Callable, rebuild: Callabl
     return Settled(candidates, passes, ends)
 
 
-def design_of(point: fit.Point) -> design.Design:
-    return design.from_mapping({"cell": "rectifier3", "parameters": point.parameters()}, point.name)
-
-
 def sources(corner: cyclecheck.Corner) -> Sources:
-    designs = [design_of(point) for point in corner.points]
+    designs = [cyclecheck.design_of(point) for point in corner.points]
     estimates = [extract.estimate(template.build(one, cuts=False)) for one in designs]
     return Sources(corner, designs, estimates, characterise.load_gate_charge())
 
