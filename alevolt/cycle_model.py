@@ -4,6 +4,7 @@ at once."""
 from __future__ import annotations
 
 import copy
+from collections.abc import Sequence
 from dataclasses import dataclass, fields
 
 import numpy as np
@@ -22,6 +23,8 @@ ITERATIONS = 40
 TOLERANCE = 1e-10
 STEP = 1e-5
 LARGEST_STEP = 0.1
+# a Jacobian whose condition number reaches this counts as singular
+CONDITION = 1e14
 
 CONVERGED = "converged"
 NOT_CONVERGED = "not converged"
@@ -35,6 +38,9 @@ SINE = np.sin(2 * np.pi * np.arange(PHASES) / PHASES)
 DISTINCT = np.arange(PHASES // 4, 3 * PHASES // 4 + 1)
 SHARE = np.where((DISTINCT == PHASES // 4) | (DISTINCT == 3 * PHASES // 4), 1, 2) / PHASES
 DISTINCT_SINE = SINE[DISTINCT]
+# what the trials with Va moved and with the input and output moved add to VGS, VDS and VSB, by terminal,
+# kind and trial
+TRIAL_SHIFTS = STEP * np.array([[[0, 1, -1], [0, -1, 1]], [[0, 1, -1], [0, -1, 1]], [[0, 0, 1], [0, 0, 0]]])
 
 
 @dataclass(frozen=True)
@@ -115,58 +121,145 @@ class Solution:
 
 class Table:
     """One kind's lookup for the length and finger width of each candidate. It finds their positions in the grid
-    once, so that the Newton loop interpolates only in VGS, VDS and VSB, and gives what Lookup.current gives."""
+    once, so that the Newton loop interpolates only in VGS, VDS and VSB, and gives what Lookup.current gives.
+    Tables of both kinds and of several corners stack into one, which serves all their rows in one call."""
 
     def __init__(self, lookup: Lookup, length: np.ndarray, width: np.ndarray, fingers: np.ndarray):
         grid = lookup.grid
-        self.grid = grid
-        self.thermal = lookup.thermal
-        self.flat = grid.values.reshape(-1)
-        self.sizes = grid.values.shape
+        values = np.ascontiguousarray(grid.values)
         il, fl = positions(np.log(grid.lengths), np.log(length))
         iw, fw = positions(-1 / grid.widths, -1 / width)
-        widths = np.stack([iw, iw + 1], axis=1)
-        corners = (widths[:, :, None] * self.sizes[1] + np.stack([il, il + 1], axis=1)[:, None, :])
-        self.length_share = np.stack([1 - fl, fl], axis=1)[:, None, :]
-        self.scale = np.stack([1 - fw, fw], axis=1) * width[:, None] / grid.widths[widths] * fingers[:, None]
+        steps = np.array(values.strides) // values.itemsize
+        self.shape = values.shape
+        self.axes = tuple(Axis(axis) for axis in (grid.bulk, grid.drain, grid.gate))
+        self.steps = steps[2:]
+        self.sources = [values.reshape(-1)]
+        self.source = np.zeros(len(length), dtype=int)
+        self.find_runs()
+        self.starts = iw * steps[0] + il * steps[1]
+        self.length_share = fl
+        self.scale = np.stack([1 - fw, fw]) * width / grid.widths[np.stack([iw, iw + 1])] * fingers
+        self.thermal = np.full(len(length), lookup.thermal)
 
-        # where each cell's eight corners in VSB, VDS and VGS start, by candidate and width and length corner
-        _, _, sizes_b, sizes_d, sizes_g = self.sizes
-        step = np.arange(2)
-        offsets = ((step[:, None, None] * sizes_d + step[None, :, None]) * sizes_g + step).reshape(-1)
-        self.starts = offsets[:, None, None, None] + corners * (sizes_b * sizes_d * sizes_g)
+        # the 32 corners of a cell, in the order they are interpolated: length, VGS, VDS, VSB and width
+        order = np.indices((2,) * 5).reshape(5, -1)
+        self.offsets = (steps[[1, 4, 3, 2, 0]] @ order).reshape((2,) * 5 + (1,))
+
+    @staticmethod
+    def stack(tables: Sequence[Table]) -> Table:
+        """One table of the rows of all, in their order."""
+        first = tables[0]
+        for table in tables[1:]:
+            if table.shape != first.shape or any(not np.array_equal(mine.values, theirs.values)
+                                                 for mine, theirs in zip(first.axes, table.axes)):
+                raise ModelError("lookups solved together must share their grid, and these differ in its shape or "
+                                 "in their VSB, VDS or VGS axes")
+        stacked = copy.copy(first)
+        stacked.sources = [source for table in tables for source in table.sources]
+        counts = np.cumsum([0] + [len(table.sources) for table in tables[:-1]])
+        stacked.source = np.concatenate([table.source + count for table, count in zip(tables, counts)])
+        for name in ("starts", "length_share", "thermal"):
+            setattr(stacked, name, np.concatenate([getattr(table, name) for table in tables]))
+        stacked.scale = np.concatenate([table.scale for table in tables], axis=1)
+        stacked.find_runs()
+        return stacked
 
     def subset(self, rows: np.ndarray) -> Table:
         chosen = copy.copy(self)
-        chosen.starts, chosen.length_share = self.starts[:, rows], self.length_share[rows]
-        chosen.scale = self.scale[rows]
+        chosen.source, chosen.starts = self.source[rows], self.starts[rows]
+        chosen.length_share, chosen.thermal = self.length_share[rows], self.thermal[rows]
+        chosen.scale = self.scale[:, rows]
+        chosen.find_runs()
         return chosen
+
+    def find_runs(self) -> None:
+        """Where each run of rows that read one part of the table begins, and where the last ends."""
+        self.edges = np.concatenate([[0], np.flatnonzero(np.diff(self.source)) + 1, [len(self.source)]])
 
     def current(self, vgs: np.ndarray, vds: np.ndarray, vsb: np.ndarray) -> np.ndarray:
         """The whole device's current, candidates along the first axis of the voltages."""
-        shape = vgs.shape
-        count = shape[0]
-        vgs, vds, vsb = (np.reshape(value, (count, -1)) for value in (vgs, vds, vsb))
+        shape = np.shape(vgs)
+        return np.reshape(self.trials(*(np.reshape(value, (shape[0], 1, -1)) for value in (vgs, vds, vsb))), shape)
+
+    def trials(self, vgs: np.ndarray, vds: np.ndarray, vsb: np.ndarray) -> np.ndarray:
+        """The current at voltages shaped (candidate, trial, point), each trial a small step from the first.
+        Where a trial lies in the same cell of the grid as the first, it interpolates in the first's corners."""
         reverse = vds < 0
         gate = np.where(reverse, vgs - vds, vgs)
         bulk = np.where(reverse, vsb + vds, vsb)
         drain = np.abs(vds)
-        grid = self.grid
-        (ib, fb), (id_, fd), (ig, fg) = (positions(grid.bulk, bulk), positions(grid.drain, drain),
-                                         positions(grid.gate, gate))
-        _, _, _, sizes_d, sizes_g = self.sizes
-        inner = (ib * sizes_d + id_) * sizes_g + ig
+        (ib, fb), (id_, fd), (ig, fg) = (axis.place(value) for axis, value in zip(self.axes, (bulk, drain, gate)))
+        cell = self.starts[:, None, None] + ib * self.steps[0] + id_ * self.steps[1] + ig
+        count, _, points = cell.shape
+        corners = self.gather(self.offsets + cell[:, 0].reshape(-1), self.edges * points)
+        logs = interpolate(corners.reshape(corners.shape[:5] + (count, 1, points)), self.length_share[:, None, None],
+                           (fg, fd, fb))
 
-        # all corners in one gather: voltage corner, candidate, width and length corner, point
-        corners = np.take(self.flat, self.starts[..., None] + inner[:, None, None, :])
-        weights = (np.stack([1 - fb, fb])[:, None, None] * np.stack([1 - fd, fd])[None, :, None]
-                   * np.stack([1 - fg, fg])[None, None, :]).reshape(8, count, 1, 1, -1)
-        # numpy sums over a leading axis one corner after the other, so the rounding is that of a plain loop
-        logs = np.sum(weights * corners, axis=0)
-        logs = np.sum(self.length_share[..., None] * logs, axis=2)
-        current = np.sum(self.scale[:, :, None] * np.exp(logs), axis=1)
-        current = current * (1 - np.exp(-drain / self.thermal))
-        return np.reshape(np.where(reverse, -current, current), shape)
+        # the few trials that step into another cell
+        moved = np.nonzero(cell != cell[:, :1])
+        if len(moved[0]):
+            corners = self.gather(self.offsets + cell[moved], np.searchsorted(moved[0], self.edges))
+            logs[(slice(None), *moved)] = interpolate(corners, self.length_share[moved[0]],
+                                                      (fg[moved], fd[moved], fb[moved]))
+
+        np.exp(logs, out=logs)
+        logs *= self.scale[:, :, None, None]
+        current = logs[0] + logs[1]
+        decay = np.exp(drain * (-1 / self.thermal)[:, None, None])
+        current *= 1 - decay
+        return np.negative(current, out=current, where=reverse)
+
+    def gather(self, index: np.ndarray, bounds: np.ndarray) -> np.ndarray:
+        """The grid values at index. Its last axis holds points of the rows in their order, and bounds gives
+        where each run of rows begins along it and where the last ends."""
+        if len(self.sources) == 1:
+            return np.take(self.sources[0], index)
+        found = np.empty(index.shape)
+        for begin, end, row in zip(bounds[:-1], bounds[1:], self.edges):
+            found[..., begin:end] = np.take(self.sources[self.source[row]], index[..., begin:end])
+        return found
+
+
+def interpolate(corners: np.ndarray, length_share: np.ndarray, fractions: tuple[np.ndarray, ...]) -> np.ndarray:
+    """The log currents at both widths from the corners of their cells, over length, VGS, VDS and VSB in turn.
+    Length comes first, as all trials of a candidate share it."""
+    logs = corners
+    for fraction in (length_share, *fractions):
+        logs = logs[0] + fraction * (logs[1] - logs[0])
+    return logs
+
+
+class Axis:
+    """One voltage axis of the grid. On an evenly spaced axis a place takes arithmetic rather than a search."""
+
+    def __init__(self, values: np.ndarray):
+        self.values = values
+        self.last = len(values) - 2
+        self.ramp = np.arange(len(values), dtype=float)
+        self.per_volt = (len(values) - 1) / (values[-1] - values[0])
+        self.even = np.max(np.abs(np.diff(values) * self.per_volt - 1)) < 1e-9
+
+    def place(self, value: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """The lower grid index and the fraction towards the next, with values held at the ends of the axis."""
+        if self.even:
+            position = (np.clip(value, self.values[0], self.values[-1]) - self.values[0]) * self.per_volt
+        else:
+            position = np.interp(value, self.values, self.ramp)
+        # fmin rather than minimum, so that a voltage that is not a number gives a current that is not one either
+        index = np.fmin(position, self.last).astype(np.intp)
+        return index, position - index
+
+
+def terminals(switching: np.ndarray, low: np.ndarray, high: np.ndarray, swing: np.ndarray, sine: np.ndarray,
+              nmos_threshold, pmos_threshold) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """VGS, VDS and VSB of each stage's MN1 and then of its MP1 at each phase, the phases last. The bulk of
+    every NMOS is vss and every PMOS has its own well on its source."""
+    a = switching[..., None] + swing[..., None] * sine
+    b = switching[..., None] - swing[..., None] * sine
+    low, high = low[..., None], high[..., None]
+    return (np.concatenate([b - low - nmos_threshold, high - b - pmos_threshold]),
+            np.concatenate([a - low, high - a]),
+            np.concatenate([np.broadcast_to(low, a.shape), np.zeros(a.shape)]))
 
 
 @dataclass(frozen=True)
@@ -181,20 +274,30 @@ class Switches:
     def currents(self, switching: np.ndarray, low: np.ndarray, high: np.ndarray, swing: np.ndarray,
                  sine: np.ndarray = SINE) -> tuple[np.ndarray, np.ndarray]:
         """MN1's current out of a and MP1's current into a at each phase, shaped like the voltages with the
-        phases last. The bulk of every NMOS is vss and every PMOS has its own well on its source."""
-        a = switching[..., None] + swing[..., None] * sine
-        b = switching[..., None] - swing[..., None] * sine
-        low, high = np.broadcast_to(low[..., None], a.shape), np.broadcast_to(high[..., None], a.shape)
-        nmos = self.nmos.current(b - low - self.factors.nmos_threshold, a - low, low)
-        pmos = self.pmos.current(high - b - self.factors.pmos_threshold, high - a, np.zeros_like(a))
-        return nmos, pmos
+        phases last."""
+        both = Table.stack([self.nmos, self.pmos])
+        current = both.current(*terminals(switching, low, high, swing, sine, self.factors.nmos_threshold,
+                                          self.factors.pmos_threshold))
+        return current[:len(switching)], current[len(switching):]
+
+
+def cycle(table: Table, switching: np.ndarray, low: np.ndarray, high: np.ndarray, swing: np.ndarray,
+          thresholds: np.ndarray) -> np.ndarray:
+    """MN1's and MP1's current at the distinct phases, shaped (kind, candidate, trial, stage, phase): at the
+    voltages, with Va moved by STEP, and with the input and output moved by STEP. The table holds the NMOS
+    rows and then the PMOS rows, and thresholds the two kinds' shifts by candidate."""
+    count = len(switching)
+    voltages = terminals(switching, low, high, swing, DISTINCT_SINE, thresholds[0, :, None, None],
+                         thresholds[1, :, None, None])
+    current = table.trials(*(np.reshape(np.reshape(value, (2, count, 1, -1)) + shift[:, None, :, None],
+                                        (2 * count, 3, -1)) for value, shift in zip(voltages, TRIAL_SHIFTS)))
+    return np.reshape(current, (2, count, 3, STAGES, len(DISTINCT)))
 
 
 def node_voltages(unknowns: np.ndarray, held: np.ndarray | None) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Va, the input and the output of each stage, from Va1..3, o1, o2 and either out or the held current."""
     switching = unknowns[:, :STAGES]
-    out = unknowns[:, 5] if held is None else held
-    outputs = np.stack([unknowns[:, 3], unknowns[:, 4], out], axis=1)
+    outputs = unknowns[:, STAGES:] if held is None else np.column_stack([unknowns[:, 3:5], held])
     low = np.concatenate([np.zeros((len(unknowns), 1)), outputs[:, :2]], axis=1)
     return switching, low, outputs
 
@@ -203,74 +306,102 @@ def load_current(unknowns: np.ndarray, held: np.ndarray | None) -> np.ndarray:
     return unknowns[:, 5] / LOAD if held is None else unknowns[:, 5]
 
 
-def means(switches: Switches, switching, low, high, swing) -> tuple[np.ndarray, np.ndarray]:
-    # device 2 of each pair sees device 1's voltages half a cycle later, so its mean is device 1's
-    nmos, pmos = switches.currents(switching, low, high, swing, DISTINCT_SINE)
-    return nmos @ SHARE, pmos @ SHARE
-
-
 def residuals(nmos: np.ndarray, pmos: np.ndarray, load: np.ndarray) -> np.ndarray:
     return np.concatenate([nmos - pmos, -2 * pmos - load[:, None]], axis=1)
 
 
-def newton(switches: Switches, swing: np.ndarray, unknowns: np.ndarray,
-           held: np.ndarray | None) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """The unknowns after at most ITERATIONS damped Newton steps, their residuals, and which candidates failed.
-    A candidate stops moving once its residuals are within TOLERANCE, so its result does not depend on the
-    batch it came in."""
+def newton(table: Table, thresholds: np.ndarray, swing: np.ndarray, unknowns: np.ndarray,
+           held: np.ndarray | None) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    """The unknowns after at most ITERATIONS damped Newton steps, their residuals, which candidates failed, and
+    the currents at the distinct phases where each stopped. A candidate stops moving once its residuals are
+    within TOLERANCE, so its result does not depend on the batch it came in."""
     count = len(unknowns)
     failed = np.zeros(count, dtype=bool)
     found = np.full((count, 6), np.nan)
+    currents = np.full((2, count, STAGES, len(DISTINCT)), np.nan)
     active = np.arange(count)
-    stage = np.arange(STAGES)
+    whole = table
     for iteration in range(ITERATIONS + 1):
         moving = unknowns[active]
-        switching, low, high = node_voltages(moving, None if held is None else held[active])
-
-        # each stage's currents depend on its own Va, input and output alone, its NMOS on Va and the input and
-        # its PMOS on Va and the output. The base, Va moved, and input and output moved together in every
-        # stage at once give every column of the Jacobian.
-        trials = np.repeat(np.stack([switching, low, high])[None], 3, axis=0)
-        trials[1, 0] += STEP
-        trials[2, 1:] += STEP
-        nmos, pmos = means(switches.subset(active), *(np.moveaxis(trials[:, column], 0, 1) for column in range(3)),
-                           swing[active, None])
-        nmos, pmos = np.moveaxis(nmos, 1, 0), np.moveaxis(pmos, 1, 0)
-        found[active] = residuals(nmos[0], pmos[0], load_current(moving, None if held is None else held[active]))
-        failed[active] |= ~np.all(np.isfinite(found[active]), axis=1) | ~np.all(np.isfinite(moving), axis=1)
+        fixed = None if held is None else held[active]
+        switching, low, high = node_voltages(moving, fixed)
+        phases = cycle(table, switching, low, high, swing[active], thresholds[:, active])
+        currents[:, active] = phases[:, :, 0]
+        nmos, pmos = phases @ SHARE
+        residual = residuals(nmos[:, 0], pmos[:, 0], load_current(moving, fixed))
+        found[active] = residual
 
         # a candidate stops once it is solved or has failed
-        going = ~failed[active] & ~np.all(np.abs(found[active]) <= TOLERANCE, axis=1)
-        if iteration == ITERATIONS or not np.any(going):
+        finite = np.isfinite(np.concatenate([residual, moving], axis=1)).all(axis=1)
+        failed[active] = ~finite
+        going = finite & (np.abs(residual).max(axis=1) > TOLERANCE)
+        if iteration == ITERATIONS or not going.any():
             break
-        active, moving, nmos, pmos = active[going], moving[going], nmos[:, going], pmos[:, going]
-
-        # Jacobian: stage k's Va is column k, its input o_k-1 (none for stage 1) and its output columns 3 to 5
-        (switching_n, input_n), (switching_p, output_p) = (nmos[1:] - nmos[0]) / STEP, (pmos[1:] - pmos[0]) / STEP
-        jacobian = np.zeros((len(active), 6, 6))
-        jacobian[:, stage, stage] = switching_n - switching_p
-        jacobian[:, STAGES + stage, stage] = -2 * switching_p
-        jacobian[:, stage[1:], stage[1:] + 2] = input_n[:, 1:]
-        outputs = stage if held is None else stage[:-1]
-        jacobian[:, outputs, outputs + 3] = -output_p[:, outputs]
-        jacobian[:, STAGES + outputs, outputs + 3] = -2 * output_p[:, outputs]
-        jacobian[:, STAGES:, 5] -= 1 / LOAD if held is None else 1
+        active, moving, residual = active[going], moving[going], residual[going]
+        slopes = jacobian(nmos[going], pmos[going], held)
 
         # a singular Jacobian fails its own candidate and leaves the batch's solve
-        usable = np.all(np.isfinite(jacobian), axis=(1, 2))
-        if np.any(usable):
-            usable[usable] &= np.linalg.cond(jacobian[usable]) < 1e14
+        usable = np.isfinite(slopes).all(axis=(1, 2))
+        if usable.any():
+            usable[usable] = well_conditioned(slopes[usable])
         failed[active[~usable]] = True
-        active, moving, jacobian = active[usable], moving[usable], jacobian[usable]
+        active, moving, slopes, residual = active[usable], moving[usable], slopes[usable], residual[usable]
         if not len(active):
             break
-        step = np.linalg.solve(jacobian, -found[active][..., None])[..., 0]
+        step = np.linalg.solve(slopes, -residual[..., None])[..., 0]
+        table = whole.subset(np.concatenate([active, active + count]))
 
         # damping: no voltage moves by more than LARGEST_STEP in one step
         volts = step if held is None else step[:, :5]
-        largest = np.max(np.abs(volts), axis=1)
+        largest = np.abs(volts).max(axis=1)
         unknowns[active] = moving + np.minimum(1, LARGEST_STEP / np.maximum(largest, 1e-30))[:, None] * step
-    return unknowns, found, failed
+    return unknowns, found, failed, currents
+
+
+def jacobian(nmos: np.ndarray, pmos: np.ndarray, held: np.ndarray | None) -> np.ndarray:
+    """The derivatives of the residuals by the unknowns from the cycle means of the trials, trials on the second
+    axis. Stage k's Va is column k, and its input o_k-1 (none for stage 1) and its output are columns 3 to 5.
+    Each stage's currents depend on its own Va, input and output alone, its NMOS on Va and the input and its
+    PMOS on Va and the output, so the two moved trials give every column."""
+    switching_n, input_n = (nmos[:, 1] - nmos[:, 0]) / STEP, (nmos[:, 2] - nmos[:, 0]) / STEP
+    switching_p, output_p = (pmos[:, 1] - pmos[:, 0]) / STEP, (pmos[:, 2] - pmos[:, 0]) / STEP
+    outputs = STAGES if held is None else STAGES - 1
+    rows, columns = PLACES[outputs]
+    found = np.zeros((len(nmos), 6, 6))
+    found[:, rows, columns] = np.concatenate(
+        [switching_n - switching_p, -2 * switching_p, input_n[:, 1:], -output_p[:, :outputs],
+         -2 * output_p[:, :outputs]], axis=1)
+    found[:, STAGES:, 5] -= 1 / LOAD if held is None else 1
+    return found
+
+
+def places(outputs: int) -> tuple[np.ndarray, np.ndarray]:
+    """The rows and columns of the Jacobian's entries in the order jacobian lists them, with the first `outputs`
+    stage outputs unknown."""
+    stage = np.arange(STAGES)
+    return (np.concatenate([stage, STAGES + stage, stage[1:], stage[:outputs], STAGES + stage[:outputs]]),
+            np.concatenate([stage, stage, stage[1:] + 2, stage[:outputs] + 3, stage[:outputs] + 3]))
+
+
+PLACES = {outputs: places(outputs) for outputs in (STAGES - 1, STAGES)}
+
+
+def well_conditioned(matrices: np.ndarray) -> np.ndarray:
+    """Whether the condition number of each matrix lies below CONDITION. The product of the Frobenius norms of
+    a matrix and its inverse bounds the condition number from above and costs far less than the singular values,
+    which we take only where that bound comes near the limit."""
+    try:
+        inverse = np.linalg.inv(matrices)
+        bound = np.sqrt(np.sum(matrices ** 2, axis=(1, 2)) * np.sum(inverse ** 2, axis=(1, 2)))
+    except np.linalg.LinAlgError:
+        bound = np.full(len(matrices), np.inf)
+    # the margin of two covers the rounding of the inverse
+    found = bound < CONDITION / 2
+    unsure = ~found
+    if unsure.any():
+        singular = np.linalg.svd(matrices[unsure], compute_uv=False)
+        found[unsure] = singular[:, 0] / singular[:, -1] < CONDITION
+    return found
 
 
 def inside(lookup: Lookup, length: np.ndarray, width: np.ndarray) -> np.ndarray:
@@ -294,70 +425,98 @@ def start(swing: np.ndarray, held: np.ndarray | None) -> np.ndarray:
 def solve(candidates: Candidates, nmos: Lookup, pmos: Lookup, amplitude: float = FULL_DRIVE,
           held: np.ndarray | None = None, factors: Factors = Factors()) -> Solution:
     """The steady state of each candidate at one corner, into 100 kOhm or with out held at `held`."""
-    count = len(candidates)
+    return solve_corners([(candidates, nmos, pmos, factors)], amplitude, None if held is None else [held])[0]
+
+
+def solve_corners(groups: Sequence[tuple[Candidates, Lookup, Lookup, Factors]], amplitude: float = FULL_DRIVE,
+                  held: Sequence[np.ndarray] | None = None) -> list[Solution]:
+    """What solve gives each group of candidates with its own corner's lookups and factors, and with held one
+    array of held outputs a group, from one Newton solve of all groups together."""
     if not (np.isfinite(amplitude) and amplitude > 0):
         raise ModelError(f"the drive amplitude is {amplitude!r} V, not a number above zero")
     if held is not None:
-        held = np.asarray(held, dtype=float)
-        if held.shape != (count,) or not np.all(np.isfinite(held)):
-            raise ModelError(f"the held outputs have the shape {held.shape} or hold values that are not numbers; "
-                             f"they must be {count} numbers")
+        if len(held) != len(groups):
+            raise ModelError(f"{len(held)} arrays of held outputs for {len(groups)} groups of candidates")
+        held = [held_outputs(value, len(candidates)) for value, (candidates, *_) in zip(held, groups)]
+    chosen = [inside(nmos, candidates.nmos_length, candidates.nmos_finger_width)
+              & inside(pmos, candidates.pmos_length, candidates.pmos_finger_width)
+              for candidates, nmos, pmos, _ in groups]
+    within = [(candidates if np.all(rows) else candidates.subset(rows), nmos, pmos, factors)
+              for (candidates, nmos, pmos, factors), rows in zip(groups, chosen) if np.any(rows)]
+    found = {}
+    if within:
+        found = evaluate(within, amplitude,
+                         None if held is None else np.concatenate([value[rows] for value, rows in zip(held, chosen)]))
 
-    chosen = (inside(nmos, candidates.nmos_length, candidates.nmos_finger_width)
-              & inside(pmos, candidates.pmos_length, candidates.pmos_finger_width))
-    result = {field.name: np.full(count if field.name in PER_CANDIDATE else (count, 6) if field.name == "residuals"
-                                  else (count, STAGES), np.nan)
-              for field in fields(Solution) if field.name != "status"}
-    status = np.full(count, OUTSIDE, dtype=object)
-    if np.any(chosen):
-        within = candidates.subset(chosen)
-        found = evaluate(within, nmos, pmos, amplitude, None if held is None else held[chosen], factors)
+    # each group's share of the rows, with nothing for those outside
+    solutions = []
+    first = 0
+    for (candidates, *_), rows in zip(groups, chosen):
+        count = len(candidates)
+        result = {field.name: np.full(count if field.name in PER_CANDIDATE else (count, 6)
+                                      if field.name == "residuals" else (count, STAGES), np.nan)
+                  for field in fields(Solution) if field.name != "status"}
+        result["status"] = np.full(count, OUTSIDE, dtype=object)
+        last = first + np.count_nonzero(rows)
         for name, value in found.items():
-            if name == "status":
-                status[chosen] = value
-            else:
-                result[name][chosen] = value
-    return Solution(status=status, **result)
+            result[name][rows] = value[first:last]
+        first = last
+        solutions.append(Solution(**result))
+    return solutions
 
 
-def evaluate(candidates: Candidates, nmos: Lookup, pmos: Lookup, amplitude: float, held: np.ndarray | None,
-             factors: Factors) -> dict[str, np.ndarray]:
-    switches = Switches(Table(nmos, candidates.nmos_length, candidates.nmos_finger_width, candidates.nmos_fingers),
-                        Table(pmos, candidates.pmos_length, candidates.pmos_finger_width, candidates.pmos_fingers),
-                        factors)
-    node = factors.gate_capacitance * candidates.node_gates + candidates.node_other
-    swing = amplitude * candidates.coupling / (candidates.coupling + node)
+def held_outputs(held, count: int) -> np.ndarray:
+    held = np.asarray(held, dtype=float)
+    if held.shape != (count,) or not np.all(np.isfinite(held)):
+        raise ModelError(f"the held outputs have the shape {held.shape} or hold values that are not numbers; "
+                         f"they must be {count} numbers")
+    return held
+
+
+def evaluate(groups: list[tuple[Candidates, Lookup, Lookup, Factors]], amplitude: float,
+             held: np.ndarray | None) -> dict[str, np.ndarray]:
+    table = Table.stack([Table(nmos, candidates.nmos_length, candidates.nmos_finger_width, candidates.nmos_fingers)
+                         for candidates, nmos, _, _ in groups]
+                        + [Table(pmos, candidates.pmos_length, candidates.pmos_finger_width, candidates.pmos_fingers)
+                           for candidates, _, pmos, _ in groups])
+    coupling = np.concatenate([candidates.coupling for candidates, *_ in groups])
+    resistance = np.concatenate([candidates.coupling_resistance for candidates, *_ in groups])
+    node = np.concatenate([factors.gate_capacitance * candidates.node_gates + candidates.node_other
+                           for candidates, _, _, factors in groups])
+    swing = amplitude * coupling / (coupling + node)
+    counts = [len(candidates) for candidates, *_ in groups]
+    thresholds = np.repeat([[factors.nmos_threshold for *_, factors in groups],
+                            [factors.pmos_threshold for *_, factors in groups]], counts, axis=1)
 
     # a caller's np.seterr(all="raise") must not turn one candidate's overflow into a raise for the batch
     with np.errstate(all="ignore"):
-        return figures(candidates, switches, swing, amplitude, held)
+        return figures(table, thresholds, coupling, resistance, swing, amplitude, held)
 
 
-def figures(candidates: Candidates, switches: Switches, swing: np.ndarray, amplitude: float,
-            held: np.ndarray | None) -> dict[str, np.ndarray]:
-    unknowns, found, failed = newton(switches, swing, start(swing, held), held)
+def figures(table: Table, thresholds: np.ndarray, coupling: np.ndarray, resistance: np.ndarray, swing: np.ndarray,
+            amplitude: float, held: np.ndarray | None) -> dict[str, np.ndarray]:
+    unknowns, found, failed, (nmos_current, pmos_current) = newton(table, thresholds, swing, start(swing, held), held)
     converged = ~failed & np.all(np.abs(found) <= TOLERANCE, axis=1)
 
-    # figures at the solution
+    # figures at the solution, whose currents the last Newton step left
     switching, low, high = node_voltages(unknowns, held)
     current = load_current(unknowns, held)
-    nmos_current, pmos_current = switches.currents(switching, low, high, swing)
     period = 1 / FREQUENCY
-    heat = (np.mean(nmos_current * (switching[..., None] + swing[..., None] * SINE - low[..., None]), axis=-1)
-            + np.mean(pmos_current * (high[..., None] - switching[..., None] - swing[..., None] * SINE), axis=-1))
+    a = switching[..., None] + swing[..., None] * DISTINCT_SINE
+    heat = (nmos_current * (a - low[..., None]) + pmos_current * (high[..., None] - a)) @ SHARE
     dissipation = 2 * np.sum(heat, axis=1)
-    coupling_current = 2 * np.pi * FREQUENCY * candidates.coupling * (amplitude - swing)
+    coupling_current = 2 * np.pi * FREQUENCY * coupling * (amplitude - swing)
     # two MIMs a stage, each carrying the fundamental, whose mean square is half its amplitude squared
-    coupling_loss = np.sum(candidates.coupling_resistance * coupling_current ** 2, axis=1)
+    coupling_loss = np.sum(resistance * coupling_current ** 2, axis=1)
     load_power = high[:, -1] * current
     return {
         "status": np.where(converged, CONVERGED, NOT_CONVERGED).astype(object),
         "switching": switching, "outputs": high, "gains": high - low, "vout": high[:, -1], "current": current,
         "swing": swing,
-        "nmos_forward": np.mean(np.maximum(nmos_current, 0), axis=-1) * period,
-        "nmos_reverse": np.mean(np.maximum(-nmos_current, 0), axis=-1) * period,
-        "pmos_forward": np.mean(np.maximum(pmos_current, 0), axis=-1) * period,
-        "pmos_reverse": np.mean(np.maximum(-pmos_current, 0), axis=-1) * period,
+        "nmos_forward": np.maximum(nmos_current, 0) @ SHARE * period,
+        "nmos_reverse": np.maximum(-nmos_current, 0) @ SHARE * period,
+        "pmos_forward": np.maximum(pmos_current, 0) @ SHARE * period,
+        "pmos_reverse": np.maximum(-pmos_current, 0) @ SHARE * period,
         "load_power": load_power, "dissipation": dissipation, "coupling_loss": coupling_loss,
         "pce": load_power / (load_power + dissipation + coupling_loss), "residuals": found,
     }

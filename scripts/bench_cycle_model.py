@@ -1,5 +1,5 @@
-"""Median time of the cycle-averaged model on a batch of candidates at the three corners, a figure that never
-fails on time."""
+"""Median time of the cycle-averaged model on a batch of candidates at the three corners, solved a corner at a
+time and all three in one call, a figure that never fails on time."""
 
 import argparse
 import statistics
@@ -35,19 +35,26 @@ def main(argv: list[str] | None = None) -> int:
                                                              point.name), corner) for point in points]
             batches.append((cycle_model.Candidates(**cycle_inputs.stack(rows)),
                             lookup.load("nmos", corner, arguments.lookup), lookup.load("pmos", corner, arguments.lookup)))
-        times = []
+        groups = [(candidates, nmos, pmos, cycle_model.Factors()) for candidates, nmos, pmos in batches]
+        times = {"a corner at a time": [], "all corners in one call": []}
         for _ in range(arguments.runs):
             start = time.perf_counter()
             for candidates, nmos, pmos in batches:
                 cycle_model.solve(candidates, nmos, pmos)
-            times.append(time.perf_counter() - start)
+            times["a corner at a time"].append(time.perf_counter() - start)
+
+            start = time.perf_counter()
+            cycle_model.solve_corners(groups)
+            times["all corners in one call"].append(time.perf_counter() - start)
     except (*ERRORS, DeviceLookupError, FitError, ModelError) as error:
         return fail(error)
 
-    whole = statistics.median(times)
-    print(f"the cycle-averaged model solves {len(points)} candidates at {len(CORNERS)} corners in {1000 * whole:.1f} ms, "
-          f"{1000 * whole / len(points):.2f} ms a candidate, the median of {arguments.runs} runs; the plan asks for "
-          f"well under {TARGET_MS:g} ms a candidate")
+    for way, found in times.items():
+        whole = statistics.median(found)
+        print(f"the cycle-averaged model solves {len(points)} candidates at {len(CORNERS)} corners, {way}, in "
+              f"{1000 * whole:.1f} ms, {1000 * whole / len(points):.2f} ms a candidate, the median of "
+              f"{arguments.runs} runs")
+    print(f"the plan asks for well under {TARGET_MS:g} ms a candidate")
     return 0
 
 

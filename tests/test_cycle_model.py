@@ -1,4 +1,5 @@
 import time
+from dataclasses import fields, replace
 
 import numpy as np
 import pytest
@@ -56,11 +57,27 @@ def test_the_currents_of_one_stage_follow_the_lookup_at_its_phases(devices, fact
 
 
 def test_the_cycle_means_take_all_32_phases(devices):
-    voltages = (np.array([[0.46, 0.2]]), np.array([[0.30, 0.0]]), np.array([[0.58, 0.35]]), np.array([[0.22, 0.25]]))
+    voltages = (np.array([[0.46, 0.2, 0.5]]), np.array([[0.30, 0.0, 0.4]]), np.array([[0.58, 0.35, 0.7]]),
+                np.array([[0.22, 0.25, 0.2]]))
     every_n, every_p = switches(devices).currents(*voltages)
-    mean_n, mean_p = cycle_model.means(switches(devices), *voltages)
+    both = cycle_model.Table.stack([switches(devices).nmos, switches(devices).pmos])
+    mean_n, mean_p = cycle_model.cycle(both, *voltages, np.zeros((2, 1)))[:, :, 0] @ cycle_model.SHARE
     assert np.allclose(mean_n, every_n.mean(axis=-1), rtol=1e-12, atol=0)
     assert np.allclose(mean_p, every_p.mean(axis=-1), rtol=1e-12, atol=0)
+
+
+def test_a_trial_that_steps_into_the_next_cell_takes_that_cells_current(devices):
+    # the fixture's grid has VGS lines 0.1 V apart and a VDS line at 0.1 V
+    nmos, _ = devices
+    table = cycle_model.Table(nmos, np.array([0.3]), np.array([1.0]), np.array([10]))
+    vgs = np.array([[[0.3 - 4e-6, 0.25]] * 3]) + np.array([0, 1e-5, -1e-5])[None, :, None]
+    vds = np.array([[[0.4, 0.1 - 4e-6]] * 3]) + np.array([0, 1e-5, 1e-5])[None, :, None]
+    vsb = np.full(vgs.shape, 0.2)
+    found = table.trials(vgs, vds, vsb)
+    for trial in range(3):
+        alone = table.current(vgs[:, trial], vds[:, trial], vsb[:, trial])
+        assert np.allclose(found[:, trial], alone, rtol=1e-12, atol=0)
+        assert np.allclose(found[0, trial], 10 * nmos.current(0.3, 1.0, vgs[0, trial], vds[0, trial], 0.2), rtol=1e-9)
 
 
 def test_the_current_conducts_both_ways_over_a_cycle(devices):
@@ -168,25 +185,75 @@ def test_a_failed_jacobian_stays_with_its_own_candidate(devices, monkeypatch, fa
                        coupling=np.array([[1.0], [1.0], [0.8], [1.0]]) * np.full((4, 3), COUPLING))
     alone = [cycle_model.solve(sizes.subset(np.array([index])), *devices) for index in (0, 3)]
     planted_swing = 0.3 * 0.8 * COUPLING / (0.8 * COUPLING + 800e-15)
-    means = cycle_model.means
+    cycle = cycle_model.cycle
 
     # the third candidate, known by its smaller coupling MIM, gets currents that are not numbers or that
     # no voltage moves
-    def planted(switches, switching, low, high, swing):
-        nmos, pmos = means(switches, switching, low, high, swing)
-        chosen = np.isclose(swing[:, 0, 0], planted_swing, rtol=1e-9)
+    def planted(table, switching, low, high, swing, thresholds):
+        phases = cycle(table, switching, low, high, swing, thresholds)
+        chosen = np.isclose(swing[:, 0], planted_swing, rtol=1e-9)
         if fault == "not numbers":
-            nmos[chosen] = np.nan
+            phases[0, chosen] = np.nan
         else:
-            nmos[chosen], pmos[chosen] = 1e-6, 1e-6
-        return nmos, pmos
+            phases[:, chosen] = 1e-6
+        return phases
 
-    monkeypatch.setattr(cycle_model, "means", planted)
+    monkeypatch.setattr(cycle_model, "cycle", planted)
     solution = cycle_model.solve(sizes, *devices)
     assert list(solution.status) == [CONVERGED, OUTSIDE, NOT_CONVERGED, CONVERGED]
     for index, single in zip((0, 3), alone):
         assert solution.vout[index] == pytest.approx(single.vout[0], rel=1e-12)
         assert solution.pce[index] == pytest.approx(single.pce[0], rel=1e-12)
+
+
+def corner_groups(devices) -> list[tuple]:
+    nmos, pmos = devices
+    return [(candidates(2, nmos_fingers=[10, 4], pmos_length=[0.3, 0.45]), nmos, pmos, Factors()),
+            (candidates(3, pmos_fingers=[20, 8, 30]), nmos, pmos,
+             Factors(nmos_threshold=0.04, pmos_threshold=-0.02, gate_capacitance=1.3))]
+
+
+def assert_same(found: cycle_model.Solution, alone: cycle_model.Solution) -> None:
+    for field in fields(cycle_model.Solution):
+        if field.name == "status":
+            assert list(getattr(found, field.name)) == list(getattr(alone, field.name))
+        else:
+            np.testing.assert_allclose(getattr(found, field.name), getattr(alone, field.name), rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("held", [None, [np.array([0.5, 0.4]), np.array([0.3, 0.6, 0.5])]])
+def test_a_solve_of_several_corners_gives_each_group_its_own_solve(devices, held):
+    groups = corner_groups(devices)
+    together = cycle_model.solve_corners(groups, held=held)
+    assert len(together) == len(groups)
+    for index, (found, (sizes, nmos, pmos, factors)) in enumerate(zip(together, groups)):
+        alone = cycle_model.solve(sizes, nmos, pmos, held=None if held is None else held[index], factors=factors)
+        assert np.all(alone.status == CONVERGED)
+        assert_same(found, alone)
+
+
+def test_a_candidate_outside_the_lookup_in_one_group_leaves_the_others_solved(devices):
+    nmos, pmos = devices
+    groups = corner_groups(devices)
+    groups[0] = (candidates(2, nmos_finger_width=[1.0, 5.0]), nmos, pmos, Factors())
+    groups.append((candidates(1, pmos_length=[0.6]), nmos, pmos, Factors()))
+    first, second, third = cycle_model.solve_corners(groups)
+    assert list(first.status) == [CONVERGED, OUTSIDE] and list(third.status) == [OUTSIDE]
+    assert np.isnan(first.pce[1]) and np.isnan(third.pce[0])
+    assert_same(second, cycle_model.solve(*groups[1][:3], factors=groups[1][3]))
+    assert first.vout[0] == pytest.approx(cycle_model.solve(candidates(1), nmos, pmos).vout[0], rel=1e-12)
+
+
+def test_lookups_of_other_voltage_axes_are_not_solved_together(devices):
+    nmos, pmos = devices
+    shifted = lookup.Lookup(replace(nmos.grid, gate=nmos.grid.gate + 0.05))
+    with pytest.raises(ModelError, match="axes"):
+        cycle_model.solve_corners([(candidates(1), nmos, pmos, Factors()), (candidates(1), shifted, pmos, Factors())])
+
+
+def test_a_solve_of_several_corners_takes_one_array_of_held_outputs_a_group(devices):
+    with pytest.raises(ModelError, match="held outputs for 2 groups"):
+        cycle_model.solve_corners(corner_groups(devices), held=[np.array([0.5, 0.4])])
 
 
 def test_a_candidate_that_needs_more_steps_than_the_count_is_not_converged(devices, monkeypatch):
