@@ -106,8 +106,9 @@ def t90(candidates: cycle_model.Candidates, nmos: lookup.Lookup, pmos: lookup.Lo
     free = cycle_model.solve(candidates, nmos, pmos, factors=factors)
     voltages = np.array([loadline.held_outputs(float(vout)) if math.isfinite(vout) else [math.nan] * 3
                          for vout in free.vout])
-    currents = np.column_stack([cycle_model.solve(candidates, nmos, pmos, held=np.nan_to_num(voltages[:, column]),
-                                                  factors=factors).current for column in range(voltages.shape[1])])
+    groups = [(candidates, nmos, pmos, factors)] * voltages.shape[1]
+    held = [np.nan_to_num(voltages[:, column]) for column in range(voltages.shape[1])]
+    currents = np.column_stack([found.current for found in cycle_model.solve_corners(groups, held=held)])
     result = np.full(len(candidates), math.inf)
     for row in range(len(candidates)):
         if free.status[row] != CONVERGED or not np.all(np.isfinite(currents[row])):

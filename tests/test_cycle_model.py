@@ -297,7 +297,6 @@ def test_garbled_factors_fail(changes, message):
         Factors(**changes)
 
 
-@pytest.mark.skipif(not (lookup.WORK / "nmos_tt.npz").is_file(), reason="no full lookup in build/lookup")
 def test_fourteen_candidates_on_the_full_lookup():
     nmos, pmos = lookup.load("nmos", "tt"), lookup.load("pmos", "tt")
     rng = np.random.default_rng(1)

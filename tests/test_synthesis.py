@@ -398,16 +398,16 @@ def test_a_candidate_that_the_model_cannot_solve_ranks_last(kit, monkeypatch):
     solved = [equations.predict(values, factors) for values in batch]
 
     # a deliberate fault: the candidate with 0.4 um channels gets no Newton step at all
-    solve, steps = cycle_model.solve, cycle_model.ITERATIONS
+    solve, steps = cycle_model.solve_corners, cycle_model.ITERATIONS
 
-    def planted(candidates, nmos, pmos, **options):
-        cycle_model.ITERATIONS = 0 if np.any(candidates.nmos_length == 0.4) else steps
+    def planted(groups, *arguments, **options):
+        cycle_model.ITERATIONS = 0 if any(np.any(group[0].nmos_length == 0.4) for group in groups) else steps
         try:
-            return solve(candidates, nmos, pmos, **options)
+            return solve(groups, *arguments, **options)
         finally:
             cycle_model.ITERATIONS = steps
 
-    monkeypatch.setattr(cycle_model, "solve", planted)
+    monkeypatch.setattr(cycle_model, "solve_corners", planted)
     found = [equations.predict(values, factors) for values in batch]
     assert [one.figures for one in found[:3]] == [one.figures for one in solved[:3]]
     assert found[3].reasons and "dc_tt_vout" not in found[3].figures

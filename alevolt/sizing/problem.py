@@ -126,9 +126,9 @@ class RectifierModel:
         reason, so the candidate ranks as a failed run with every figure of that corner missing."""
         candidates, _ = self.inputs(values)
         figures, reasons = {}, []
-        for corner in CORNERS:
-            nmos, pmos = self.devices(corner)
-            solution = cycle_model.solve(candidates[corner], nmos, pmos, factors=factors[corner])
+        solutions = cycle_model.solve_corners([(candidates[corner], *self.devices(corner), factors[corner])
+                                               for corner in CORNERS])
+        for corner, solution in zip(CORNERS, solutions):
             if solution.status[0] != cycle_model.CONVERGED:
                 reasons.append(f"the model at {corner}: {solution.status[0]}")
                 continue
