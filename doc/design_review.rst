@@ -401,14 +401,15 @@ the first layout, and ran one NMOS threshold sweep.
        about 0.59 V lies near threshold. A loss written in overdrive is
        undefined there, and one factor per corner cannot fit both stages.
      - high
-     - alevolt/model.py writes the switch conductance in the EKV form, which
-       holds from weak to strong inversion, with each stage's own source-bulk
-       voltage from the device table (doc/model.rst).
-     - tests/test_model.py gives a finite, positive gain for stage 3 at
-       ss_cold with its gate swing at threshold. ``alevolt check-model``
-       compares each stage's gain with ngspice on check points that the fit
-       never saw, at least 4 of them at ss_cold with stage 3 under 0.2 V
+     - The first model wrote the switch conductance in the EKV form. The
+       cycle-averaged model that replaced it takes each switch's current from
+       the lookup of the kit's channel current at its own gate, drain and
+       bulk voltages along the cycle, so stage 3 sees its own source-bulk
+       voltage and conducts in weak inversion as the kit's model does
        (doc/model.rst).
+     - ``alevolt check-model`` compares each stage's gain with ngspice on
+       check points that the fit never saw, 9 of them at ss_cold with stage
+       3 under 0.2 V (doc/model.rst).
    * - The fit and the search covered different regions. A round without
        progress could shrink delta to nothing and leave the factors fitted to
        one point. In raw units one finger outweighed the whole length range.
@@ -608,8 +609,10 @@ findings. The last column says what stands today.
      - Perturb unknowns that do not share a residual together, use the
        half-cycle symmetry of each pair, find each device's length and width
        positions once, and time the batch on the full lookup.
-     - Done in alevolt/cycle_model.py. ``make bench`` times it at 2.90 ms a
-       candidate, which stands under alevolt:model_speed (doc/model.rst).
+     - Done in alevolt/cycle_model.py, which now also solves the three
+       corners in one call. ``make bench`` times it at 1.17 to 1.30 ms a
+       candidate, which stands under alevolt:model_speed (doc/model.rst,
+       Speed).
    * - Batching a generation would make differential evolution update its
        population deferred instead of immediately, so the same seed would
        search differently, and three factors instead of five would lower the
@@ -617,7 +620,9 @@ findings. The last column says what stands today.
      - high
      - Keep immediate updating with batches of one, and keep the fit's point
        count at 10 by name.
-     - not yet
+     - The loop's differential evolution keeps immediate updating and calls
+       the model one candidate at a time, and alevolt/sizing/problem.py names
+       the fit's count FIT_POINTS, 10.
    * - The lookup is made into build/ and neither CI nor the loop made it.
        The test fixture holds tt alone.
      - high
@@ -634,7 +639,9 @@ findings. The last column says what stands today.
      - medium
      - Solve a DC point at zero drive with out at vdd, a and b apart and a
        latched start, on the tt and ff at 27 C grids.
-     - not yet
+     - alevolt/discharge.py with tests/test_discharge.py, and ``alevolt
+       check-model`` against the leak bench (doc/model.rst, The discharge
+       against the leak bench).
    * - The load residual was ambiguous, and the mean of the two sides would
        make each stage carry twice the load.
      - medium
@@ -645,7 +652,9 @@ findings. The last column says what stands today.
      - medium
      - Take the gates' charge over the window that the solution gives and
        update the amplitude inside the Newton loop.
-     - not yet
+     - Measured first with scripts/node_window.py. The solved window made
+       the model worse at long channels, so the unloaded window stays
+       (doc/model.rst, The node window from the solution).
    * - The fit's box, the report of a factor on its bound, the penalty for a
        point that does not converge and the factors of the discharge corner
        were left open.
@@ -653,8 +662,8 @@ findings. The last column says what stands today.
      - State the boxes in volts and as a scale in doc/model.rst, print each
        factor that ends on a bound, give a finite penalty, and say which
        factors the discharge uses.
-     - ``python -m alevolt.cyclecheck`` for the first three. The discharge of
-       the new model is not built.
+     - ``alevolt check-model`` for the first three. The discharge takes the
+       threshold shifts fitted at tt and ff_hot (doc/model.rst, The fit).
    * - The sampler never applies the settling rule to the held runs, does
        not count settled points per corner, would lengthen sign-off's runs if
        the deck took two retries, and counts one retry only.
@@ -679,9 +688,43 @@ findings. The last column says what stands today.
        documents and the loop's start from the old factors.
      - low
      - Replace each with the new model's.
-     - not yet
+     - The resistive model and its tests are removed. doc/model.rst gives the
+       new hand calculation, tests/test_cycle_model.py holds the model to it,
+       and each round of the loop starts its fit from the last round's
+       factors.
    * - The model's speed leaves out the template and its estimate, about
        45 ms a point.
      - low
      - Say so beside the model's time.
      - doc/model.rst, "Speed and what is left"
+
+Review of the cycle-averaged model, the claim study, the views and the rule scripts
+-----------------------------------------------------------------------------------
+
+A third review of the plan, after the model was rebuilt on paper as a
+cycle-averaged one, found five cases. The rows of the cases whose parts are
+built stand here, and the others come with their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - One candidate whose Newton solution does not converge raised inside
+       the batched call, scipy passed the exception on, and ``alevolt size``
+       ended with no result.
+     - medium
+     - ``cycle_model.solve`` gives each candidate a status and never raises
+       inside a batch. In the loop a candidate that does not converge gives no
+       figures of that corner and a reason, so it ranks as a failed run with
+       the largest shortfall, and a simulated point that the model could not
+       predict counts as a miss of the round.
+     - tests/test_cycle_model.py plants currents that are not numbers, or
+       that no voltage moves, in one candidate of a batch of four, which then
+       does not converge while the others solve as they do alone.
+       tests/test_synthesis.py plants a candidate that the model cannot solve
+       among three that it can, and checks that the others keep their figures
+       and the planted one gets the largest shortfall.

@@ -1,263 +1,167 @@
 Model
 =====
 
-The sizing loop will spend most of its evaluations on a model of rectifier3
-instead of ngspice. alevolt/model.py computes, from a design point, its in-loop
-estimate, the device table and a corner, the gain of each stage, vout and PCE
-at full and half drive into 100 kOhm, the output current at a held output
-(the load line, which gives t90), and the settled discharge. Every term carries
-a fitting factor per corner. The sections up to the first look use factors
-of 1, and the last one fits them and checks the fit on points it never saw.
+The sizing loop spends most of its evaluations on a model of rectifier3
+instead of ngspice. alevolt/cycle_model.py follows each stage's four switches
+along one drive cycle, with their currents from a lookup of the kit's own
+channel current, and gives for a design point, its in-loop estimate and a
+corner the gain of each stage, vout and PCE into 100 kOhm, the current at a
+held output (the load line, which gives t90) and the same at half drive.
+alevolt/discharge.py solves the latched stages with the drive off for the
+discharge. The model has three factors a corner, which the loop fits on its
+simulated points and ``alevolt check-model`` fits on the committed fit points.
+
+Our first model wrote each stage as twice its node amplitude less the output
+current times a resistance. It missed ngspice by up to 0.28 V in vout, 0.48 V
+in a gain and 24 points of PCE on the check points, and its factors ran to
+their clamps. The section "Sizing loop" of the architecture says why, and we
+removed it. Its hand calculation, its first look at the error and its fitted
+factors are in this file's history before commit f6747b2.
 
 Equations
 ---------
 
-Each stage is a cross-coupled pair of inverters whose switching nodes a and b
-hang on the coupling MIMs. The MIM of capacitance C divides the drive amplitude
-A against the capacitance of its switching node, Cn, which is the node's wiring
-from the estimate and the gates of the two devices that it drives:
+In stage k the switching nodes are a = Va + Â sin θ and b = Va - Â sin θ, at
+32 phase points θ = 2π j / 32. Â is the drive amplitude A divided by the
+coupling MIM Cc against the node capacitance,
 
 .. math::
 
-   a_k = A \frac{C}{C + k_\mathrm{div} C_n}
+   \hat{A} = A \frac{C_c}{C_c + s_g C_g + C_o}
 
-Without load a stage adds 2 a_k. Under the output current I it adds less, by
-I times its output resistance, the charge pump's 1/(2 f C) and the on
-resistance of one NMOS and one PMOS in series:
+where Cg is the gates' share of the node, Co the rest (the wiring with the
+a-b part twice, the drains' junctions and overlaps), both from the model's
+inputs below, and s_g the fitted gate scale. MN1 has its drain on a, its gate
+on b and its source on the stage's input, and MP1 its drain on a, its gate on
+b and its source and well on the stage's output. Each device's current at each
+phase is the lookup's at its own VGS, VDS and VSB, with the kind's fitted
+threshold shift taken off VGS, times its fingers. The NMOS bulk is vss, so an
+NMOS of stage 2 or 3 sees its input as VSB. MN2 and MP2 see at θ what MN1 and
+MP1 see at θ + π, so they carry the same cycle mean, and a and b at θ and
+π - θ are the same, so a mean needs only 17 distinct phases.
+
+No DC flows through a coupling MIM, so over a cycle the NMOS charge that leaves
+a equals the PMOS charge that enters it. The two sides of a stage together
+carry the load current, which flows through the three stages in series. With
+the cycle means of MN1 and MP1 written as In,k and Ip,k, each stage gives two
+equations,
 
 .. math::
 
-   \Delta V_k = 2 a_k - (I + I_{\mathrm{rev},k})
-   \left( \frac{k_\mathrm{pump}}{2 f C} + k_\mathrm{sw} \left( \frac{1}{g_n} + \frac{1}{g_p} \right) \right)
+   \overline{I_{n,k}} - \overline{I_{p,k}} = 0, \qquad
+   2 \overline{I_{p,k}} = \frac{V_\mathrm{out}}{R_L}
 
-The gate of a switch swings 2 a_k against its source. Each switch conductance
-is written in the EKV form, which holds from weak to strong inversion, with the
-threshold VT, slope factor n and specific current Is per square that the device
-table gives at the device's length and its own source-bulk voltage. The NMOS
-of stage k has its source on the stage input and its bulk on vss, so its VSB is
-the stage's input voltage. The PMOS has source and well on the stage output.
+for six unknowns, Va of each stage, o1, o2 and out. Newton's method solves
+them with its Jacobian by differences, for many candidates in one array call.
+A stage's NMOS sees only Va and the stage's input, and its PMOS only Va and the
+stage's output, so one trial that moves every Va and one that moves every
+input and output give the whole Jacobian. No voltage moves more than 0.1 V a
+step, and a candidate is solved when every residual is within 0.1 nA. It gets
+a status, converged, not converged after 40 steps or outside the lookup, and a
+candidate that fails never stops the others.
+
+PCE is the load power over the load power, the switches' mean dissipation
+(each device's current times its drain-source voltage, averaged over the
+cycle) and the loss in each coupling stack's resistance R, which carries the
+current ω Cc (A - Â):
 
 .. math::
 
-   v = \frac{V_{GS} - V_T(V_{SB})}{2 n U_T}, \qquad
-   g = I_s \frac{W}{L} \frac{\ln(1 + e^{v}) }{U_T (1 + e^{-v})}
+   \mathrm{PCE} = \frac{P_L}{P_L + P_\mathrm{switches} + \sum_k R_k \left(\omega C_c (A - \hat{A}_k)\right)^2}
 
-In strong inversion this is the familiar beta (VGS - VT), and in weak
-inversion it falls off exponentially, so stage 3 at ss_cold, which switches
-near its threshold, keeps a finite and positive gain. I_rev,k is the
-current of the off devices at zero gate-source voltage, Is (W/L) ln(1 + exp(-VT
-/ (2 n UT)))^2 for each kind, times k_rev, which flows back across the stage.
+With out held instead of loaded, the same solve gives the current that the
+cell delivers at that output, a point of the load line. t90 comes from the
+load line at 0.1, 0.5 and 0.9 of the model's own vout through the same
+quasi-static integration into 100 pF and 100 kOhm as the sampled t90. A
+model output that has collapsed gives held outputs too close together for the
+load line, and then the model gives no t90. The half drive is the same solve at
+0.15 V.
 
-The three stages share one output current, which is vout over the load, or
-the unknown when the output is held. The stage voltages set each NMOS's VSB,
-so the model solves them together by a fixed-point iteration of at most 200
-steps and stops with an error when they do not converge.
+In the sizing loop, a candidate whose solve does not converge at a corner gets
+no figures of that corner and a reason. It ranks as a failed run, with each
+missing figure counted as a whole target missed, and a simulated point that the
+model could not predict counts as a miss of the model's round.
+tests/test_synthesis.py plants such a candidate among three that the model
+solves and checks that it gets the largest shortfall.
 
-PCE is the load power over the load power and three losses: conduction,
-(I + I_rev,k)^2 times the stage's output resistance, the reverse current
-times the stage voltage, and the parasitic loss of the node current through
-each coupling stack's resistance from the estimate, (2 pi f Cn a_k)^2 R_stack
-times k_par. The discharge is the off-current of stage 3's NMOS and PMOS at zero
-gate-source voltage, times k_dis. t90 comes from the held-output currents at
-0.1, 0.5 and 0.9 of vout through the same quasi-static integration as the
-check of the rise bench.
+The discharge
+~~~~~~~~~~~~~
 
-Device table
-------------
-
-``make characterise`` runs benches/characterise/mos.sp, one device of each kind
-1 um wide, at tt, ss_cold and ff_hot, at seven lengths from 0.13 to 3.0 um on
-a log scale (the NMOS box and the longest PMOS that length_ratio allows) and at
-VSB of 0, 0.3, 0.6, 0.9 and 1.2 V. It writes data/device_table.csv. The
-slope factor comes from the steepest subthreshold slope of the saturated
-transfer curve, the threshold is the gate voltage where gm n UT / Id falls to
-0.5 / ln 2, which is the EKV point of zero normalised overdrive, and the
-specific current is the current there over ln(2)^2. The body factor and surface
-potential come from a fit of the threshold over VSB, and the gate capacitance
-from a 1 MHz run with the gate at 1.2 V.
-
-Run: ``make characterise`` at commit 000a88e on 2026-12-25, 5 s on one core.
-A few rows at 0.37 um:
-
-.. list-table::
-   :header-rows: 1
-
-   * - device and corner
-     - VT at VSB 0 and 1.2 V
-     - n at VSB 0
-     - Is per square
-     - gate capacitance
-   * - NMOS, tt
-     - 0.295, 0.409 V
-     - 1.254
-     - 918 nA
-     - 11.2 fF/um2
-   * - NMOS, ss_cold
-     - 0.388, 0.503 V
-     - 1.187
-     - 621 nA
-     - 11.4 fF/um2
-   * - NMOS, ff_hot
-     - 0.200, 0.319 V
-     - 1.260
-     - 1028 nA
-     - 11.3 fF/um2
-   * - PMOS, tt
-     - 0.387, 0.552 V
-     - 1.283
-     - 319 nA
-     - 10.0 fF/um2
-   * - PMOS, ss_cold
-     - 0.462, 0.624 V
-     - 1.253
-     - 243 nA
-     - 9.9 fF/um2
-   * - PMOS, ff_hot
-     - 0.306, 0.474 V
-     - 1.317
-     - 413 nA
-     - 10.3 fF/um2
-
-A second method checks the threshold. tests/test_characterise.py reruns the deck
-at tt and compares each threshold at VSB 0 with the intercept of the steepest
-tangent to the square root of the current. The two differ by 0.6 to 46 mV over
-the seven lengths and both devices, the PMOS most, and the test's bound is
-50 mV. At ff_hot the table is taken at 85 C, while the discharge row runs at
-27 C, which k_dis will have to carry.
+With the drive off and out held at vdd, the stages latch. In each stage one
+of a and b sits near the output and the other near the input, and the current
+that the held source delivers flows through all three stages in series.
+alevolt/discharge.py solves that DC point for many candidates at once, with
+eight unknowns, a and b of each stage, o1 and o2, and a current balance at
+each. It starts from the latched state that the leak bench's second start
+uses, with o1 and o2 at thirds of vdd, and runs damped Newton steps of at most
+0.05 V. By symmetry every latch direction gives the same current. A point
+whose latch has a loop gain of 1 or more in any stage is a saddle, which the
+status names as not latched. The discharge runs on the lookup's tt grid for
+tt and on its ff grid at 27 C for ff_hot, since the leak bench runs ff_hot's
+process at 27 C, and it takes the threshold shifts fitted at tt and ff_hot.
 
 Hand calculation
 ----------------
 
-At the starting size at tt, from the estimate and the device table:
+At the starting size at tt, stage 1 works out by hand from its inputs and the
+lookup. The coupling MIM of 40 um is 2406.4 fF. The node holds 67.34 fF of
+gates and 119.63 fF of the rest, so the divider gives Â1 = 0.3 V x 2406.4 /
+(2406.4 + 186.97) = 278.37 mV. The model's solution puts Va1 at 231.75 mV and
+o1 at 446.08 mV. At four of the 32 phases the devices then see these
+voltages, and their currents are ten NMOS fingers or twenty PMOS fingers of 1
+x 0.3 um from ``Lookup.current``.
 
 .. list-table::
    :header-rows: 1
 
-   * - term
-     - by hand
-     - model
-   * - coupling MIM, 1.5 fF/um2 x 1600 um2 + 0.04 fF/um x 160 um
-     - 2406.4 fF
-     - 2406.4 fF
-   * - charge pump, 1 / (2 x 900 MHz x 2406.4 fF)
-     - 230.87 Ohm
-     - 230.87 Ohm
-   * - a1: 58.79 fF of wiring, 3 um2 of NMOS gate at 11.71 fF/um2, 6 um2 of PMOS
-       gate at 10.29 fF/um2
-     - 155.66 fF
-     - 155.66 fF
-   * - amplitude of a1, 0.3 V x 2406.4 / (2406.4 + 155.66)
-     - 0.2818 V
-     - 0.2818 V
-   * - NMOS at VGS 0.5635 V, VT 0.3145 V, n 1.264, Is 868 nA x 33.3: v = 3.81
-     - 238.5 Ohm
-     - 238.5 Ohm
-   * - PMOS at VSG 0.5635 V, VT 0.3943 V, n 1.313, Is 330 nA x 66.7: v = 2.49
-     - 494.3 Ohm
-     - 494.3 Ohm
-   * - gain of stage 1, 2 x 0.2818 V - 16.39 uA x (230.9 + 732.8) Ohm
-     - 0.5478 V
-     - 0.5478 V
+   * - phase
+     - a, b (mV)
+     - MN1, VGS and VDS (mV)
+     - MN1 current
+     - MP1, VSG and VSD (mV)
+     - MP1 current
+   * - 0
+     - 231.75, 231.75
+     - 231.75, 231.75
+     - 0.662 uA
+     - 214.33, 214.33
+     - 0.066 uA
+   * - 8 (θ = π/2)
+     - 510.12, -46.62
+     - -46.62, 510.12
+     - 0.23 nA
+     - 492.70, -64.04
+     - -56.58 uA
+   * - 16 (θ = π)
+     - 231.75, 231.75
+     - 231.75, 231.75
+     - 0.662 uA
+     - 214.33, 214.33
+     - 0.066 uA
+   * - 24 (θ = 3π/2)
+     - -46.62, 510.12
+     - 510.12, -46.62
+     - -90.40 uA
+     - -64.04, 492.70
+     - 0.02 nA
 
-tests/test_model.py holds the model to these figures within 0.5 %.
+A current below zero flows the device's reverse way, here from the input into
+a and from a into o1. Near its peak a device conducts backwards, with VDS of
+some tens of millivolts, and it carries 14 times the mean. ngspice's peaks
+along the dc bench's waveform at the same point were 90.31 uA for MN1_1 and
+56.64 uA for MP1_1 (doc/logs/lookup/devicecheck.txt). Over the cycle both
+means come to -6.534 uA, half of the load current 1.3067 V / 100 kOhm. The
+load takes 17.08 uW, the switches dissipate 5.40 uW and the coupling stacks
+0.97 uW, so PCE is 72.8 %.
 
-Speed
------
+tests/test_cycle_model.py holds the model's currents at phases 0, 5, 13 and 24
+of one stage to the lookup's values by hand within 1e-9, with and without
+threshold shifts, and MN2 and MP2 to MN1 and MP1 half a cycle later. It also
+holds the swing, the coupling loss, the load power and PCE to their hand
+calculation.
 
-The loop will evaluate the template, its estimate and the equations for every
-model point. ``make bench`` at commit f34f41f gave a median of 45.5 to 46.4 ms
-for one such evaluation at tt, of which the equations took 3.0 ms, against the
-plan's 10 ms (doc/results.rst). For the loop the template leaves out its cut
-layers, which are 8716 of its 9731 shapes and which the estimate never reads,
-and the estimate skips the pairs of shapes whose bounding boxes cannot touch.
-Neither changes a figure. tests/test_parasitics.py holds the estimate equal to
-the one recorded before these changes, at the starting size and the 16 range
-ends, with and without the cut layers. Most of the rest of the time is the
-estimate's region operations, and bringing it under 10 ms needs the estimate computed from the rectangles
-themselves, which is not done. The overrun stands under alevolt:template_time in
-signoff/pending.
-
-A first look at the error
--------------------------
-
-Run: ``taskset -c 2-5 .venv/bin/python scripts/model_first_look.py --workers 4``
-at commit bd4eca9 on 2026-12-25. The dc bench ran on the estimate netlist of
-each point, beside the model with every factor at 1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - point, corner
-     - gains simulated (V)
-     - gains of the model (V)
-     - vout, simulated and model (V)
-     - PCE, simulated and model (%)
-   * - starting size, tt
-     - 0.447, 0.443, 0.425
-     - 0.548, 0.546, 0.544
-     - 1.315, 1.638
-     - 73.1, 94.6
-   * - starting size, ss_cold
-     - 0.419, 0.374, 0.164
-     - 0.538, 0.535, 0.527
-     - 0.957, 1.600
-     - 55.9, 92.9
-   * - starting size, ff_hot
-     - 0.443, 0.446, 0.446
-     - 0.553, 0.553, 0.552
-     - 1.335, 1.657
-     - 59.0, 94.8
-   * - fingers 20, pmos_offset 20, tt
-     - 0.440, 0.440, 0.430
-     - 0.523, 0.522, 0.521
-     - 1.310, 1.566
-     - 67.4, 89.7
-   * - fingers 20, pmos_offset 20, ss_cold
-     - 0.417, 0.375, 0.161
-     - 0.512, 0.509, 0.500
-     - 0.953, 1.521
-     - 53.0, 88.0
-   * - length 0.6, tt
-     - 0.399, 0.398, 0.390
-     - 0.518, 0.516, 0.514
-     - 1.187, 1.548
-     - 65.9, 89.1
-   * - length 0.6, ss_cold
-     - 0.318, 0.317, 0.277
-     - 0.504, 0.501, 0.494
-     - 0.912, 1.499
-     - 52.1, 87.1
-   * - coupling_side 20, tt
-     - 0.330, 0.319, 0.248
-     - 0.448, 0.446, 0.441
-     - 0.897, 1.334
-     - 62.8, 90.7
-   * - coupling_side 20, ss_cold
-     - 0.191, 0.100, 0.030
-     - 0.405, 0.392, 0.352
-     - 0.321, 1.149
-     - 21.5, 79.5
-   * - finger_width 2.5, coupling_side 60, tt
-     - 0.480, 0.483, 0.482
-     - 0.560, 0.560, 0.559
-     - 1.445, 1.679
-     - 59.8, 89.7
-   * - finger_width 2.5, coupling_side 60, ss_cold
-     - 0.481, 0.475, 0.396
-     - 0.555, 0.553, 0.550
-     - 1.352, 1.658
-     - 69.2, 89.1
-
-The script prints ff_hot for every point as well. The unfitted model reads
-every gain about 0.1 V high, so a stage loses more than its output current
-times the resistances. The switches conduct only near the peaks of the swing,
-so the charge of a cycle passes in a fraction of it, which the factor on the
-charge pump and switch terms will have to carry. The model misses the fall of
-the later stages at ss_cold and with small coupling MIMs, where the body effect
-and a gate swing near threshold cut stage 3 to 0.03 to 0.16 V. Its losses are
-far too small, since it reads PCE near 90 % where ngspice reads 21 to 73 %, so
-the loss terms need more than factors, which the fit issue will show. We did
-not fit anything here.
+Run: the figures above come from ``cycle_model.solve`` and ``Lookup.current``
+on the lookup of commit 8ce9dde, at commit 3cf871a on 2026-12-26.
 
 The switches' current
 ---------------------
@@ -266,7 +170,9 @@ The cycle-averaged model needs each switch's channel current at its own gate,
 drain and bulk voltages along the whole cycle, forward and reverse. We take it
 from a lookup of the kit's own channel current, PSP's ``ids`` and not the
 terminal current, which ``python -m alevolt.lookup`` (``make lookup``) sweeps
-in ngspice into build/lookup/. The lookup is never committed. Its generator is,
+in ngspice into build/lookup/. The same sweep records each device's gate
+current into its source and into its drain, PSP's ``igs`` and ``igd``, which
+only the discharge reads. The lookup is never committed. Its generator is,
 and so is a small fixture of it in tests/cases/lookup/, which ``python -m
 alevolt.lookup --fixture`` makes.
 
@@ -279,7 +185,8 @@ are magnitudes and a negative VSB puts its well below its source. The sweep
 runs at finger widths of 0.6, 1, 2 and 5 um, at tt, ss_cold and ff_hot and at
 ff at 27 C for the discharge. Each file holds ln(ids / (1 - exp(-VDS/UT))) of
 one kind at one corner, which is smooth over the grid and stays finite as VDS
-goes to zero.
+goes to zero, and the two gate currents as asinh(i / 1 aA), which is their log
+magnitude with its sign and stays linear through zero, where they change sign.
 
 ``lookup.Lookup.current`` gives the current of many devices in one call, each
 with its own length and finger width. It interpolates linearly in VGS, VDS,
@@ -292,11 +199,13 @@ The plan named widths of 0.6, 2 and 5 um. With those three, the device check
 below missed at ss_cold by 5.9 % in the reverse charge and 5.5 % in the peak
 current of stage 3's NMOS, whose 1 um fingers lie between 0.6 and 2 um. With
 1 um added, its largest error fell to 3.0 %, so the lookup keeps the fourth
-width. It takes 95 s to make on 2 cores and 59 MB in build/.
+width. With the gate currents it takes 118 s to make on 2 cores and 170 MB in
+build/, besides 710 MB of the sweep's own output in build/lookup/runs.
 
-Run: ``PDK=ihp-sg13g2 taskset -c 4,5 .venv/bin/python -m alevolt.lookup
---workers 2`` at commit 72d8495 on 2026-12-26, while a CI run used two other
-cores.
+Run: ``PDK=ihp-sg13g2 taskset -c 0,1 .venv/bin/python -m alevolt.lookup
+--workers 2`` at commit 8ce9dde on 2026-12-26. Its channel currents are the
+same to the bit as those of the lookup made at commit 72d8495 without the gate
+currents, in 95 s.
 
 Device checks
 ~~~~~~~~~~~~~
@@ -378,6 +287,70 @@ fringe term the hand calculation gives 5.546 fF and the check would pass at
 Run: ``PDK=ihp-sg13g2 taskset -c 6,7 .venv/bin/python -m alevolt.characterise``
 and ``.venv/bin/python -m alevolt.gate_capacitance`` at commit 8811420 on
 2026-12-26. The characterisation took 5.0 to 5.4 s.
+
+The device table
+----------------
+
+The first model read its switches from EKV parameters, which we keep in a
+device table for hand calculations and for the node capacitance study below.
+``make characterise`` runs benches/characterise/mos.sp, one device of each kind
+1 um wide, at tt, ss_cold and ff_hot, at seven lengths from 0.13 to 3.0 um on
+a log scale (the NMOS box and the longest PMOS that length_ratio allows) and at
+VSB of 0, 0.3, 0.6, 0.9 and 1.2 V. It writes data/device_table.csv. The
+slope factor comes from the steepest subthreshold slope of the saturated
+transfer curve, the threshold is the gate voltage where gm n UT / Id falls to
+0.5 / ln 2, which is the EKV point of zero normalised overdrive, and the
+specific current is the current there over ln(2)^2. The body factor and surface
+potential come from a fit of the threshold over VSB, and the gate capacitance
+from a 1 MHz run with the gate at 1.2 V.
+
+Run: ``make characterise`` at commit 000a88e on 2026-12-25, 5 s on one core.
+A few rows at 0.37 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device and corner
+     - VT at VSB 0 and 1.2 V
+     - n at VSB 0
+     - Is per square
+     - gate capacitance
+   * - NMOS, tt
+     - 0.295, 0.409 V
+     - 1.254
+     - 918 nA
+     - 11.2 fF/um2
+   * - NMOS, ss_cold
+     - 0.388, 0.503 V
+     - 1.187
+     - 621 nA
+     - 11.4 fF/um2
+   * - NMOS, ff_hot
+     - 0.200, 0.319 V
+     - 1.260
+     - 1028 nA
+     - 11.3 fF/um2
+   * - PMOS, tt
+     - 0.387, 0.552 V
+     - 1.283
+     - 319 nA
+     - 10.0 fF/um2
+   * - PMOS, ss_cold
+     - 0.462, 0.624 V
+     - 1.253
+     - 243 nA
+     - 9.9 fF/um2
+   * - PMOS, ff_hot
+     - 0.306, 0.474 V
+     - 1.317
+     - 413 nA
+     - 10.3 fF/um2
+
+A second method checks the threshold. tests/test_characterise.py reruns the deck
+at tt and compares each threshold at VSB 0 with the intercept of the steepest
+tangent to the square root of the current. The two differ by 0.6 to 46 mV over
+the seven lengths and both devices, the PMOS most, and the test's bound is
+50 mV. At ff_hot the table is taken at 85 C.
 
 Fit and check
 -------------
@@ -472,113 +445,199 @@ never meets its load. Check point 2_9, whose dc run at ss_cold settled only
 now, has its output collapsed to 0.7 mV with stage 3 reversed by 0.48 V, and
 it counts as settled and weak.
 
-``alevolt.fit`` fits the divider, switch, pump, reverse and parasitic factors
-of one corner by Hooke-Jeeves in log space, within a factor of 150 either way.
-Its cost is the sum of squared errors of vout, each stage's gain and PCE, each
-over its bound (50 mV, 30 mV and 5 points), and of the load line's currents,
-each over 20 % of itself. Errors relative to each figure's own value, which we
-tried first, let the points whose output collapses to a few millivolts
-outweigh all others, and the largest vout error on the check points was then
-0.71 V at ss_cold (check-model at commit e883204). The discharge factor is the geometric mean of the ratios of
-simulated to modelled discharge. ``alevolt check-model`` fits on all the fit
-points, predicts every check point and compares it with the bounds of the
-plan. tests/test_fit.py shows that the fit recovers planted factors within 1 %
-from points that the model itself made.
+The fit
+~~~~~~~
 
-Run: ``PDK=ihp-sg13g2 taskset -c 4-7 .venv/bin/python -m alevolt check-model
---resimulate 2`` at commit 34ffbe6, on the points above, on 2026-12-26, in
-73 s. It simulated check points 2_0 and 2_1 again at tt with the sampler's two
-retries, and both read as in the CSV. Its output is
-doc/logs/points/check_model.txt.
+The model has three factors a corner, a threshold shift of each kind in
+volts, which moves VGS of every device of that kind, and a scale on the gates'
+share of the node capacitance. Hooke-Jeeves fits them corner by corner within
+the box of -0.1 to 0.1 V for the shifts and 0.5 to 2 for the scale, from 0, 0
+and 1 with a first step of 0.02 and at most 400 evaluations. Its cost is the
+sum over the settled points of the squared errors of vout, each stage's gain
+and PCE, each over its bound (50 mV, 30 mV and 5 points). A point whose solve
+does not converge counts as ten bounds off in each figure, so that the cost
+stays finite. A factor that ends on its bound is printed, because then the
+equations and not the factor carry the error. In the plan's prototype a current
+scale traded against the threshold shifts and pulled one ss_cold point from 39
+to 61 mV, so the model has none. The discharge takes the shifts
+fitted at tt and at ff_hot, the latter at 27 C, and the gate scale does not
+enter it.
+
+In the sizing loop the fit takes the simulated points within delta of the
+incumbent, at least 10 of them. The design review asked us to keep that count,
+which five factors needed, although the model now has three, so that the
+trust region behaves as before. Each round starts Hooke-Jeeves from the last
+round's factors. tests/test_cyclecheck.py shows that the fit recovers planted
+factors of 0.03 V, -0.02 V and 1.2 from eight candidates that the model itself
+solved, within 2 mV and 2 %, and that a planted shift of 0.15 V, past the box,
+ends on its bound and is reported.
+
+Against ngspice
+~~~~~~~~~~~~~~~
+
+``alevolt check-model`` (``make check-model``) fits the factors on the settled
+fit points and compares the model with the settled check points at each
+corner, first with no factor and then with the fitted ones. It compares vout,
+each stage's gain and PCE of the dc runs, t90 at ss_cold from the model's own
+load line, and the discharge at tt and ff_hot against the leak bench. It
+refuses point files sampled with other decks, template or estimate, and it
+simulates two check points again at tt, which must read as in their CSV. A
+bound exceeded makes it exit with 1, and CI lists that as a miss under
+alevolt:model_error while signoff/pending holds the row.
+
+The fitted factors:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - divider
-     - switch
-     - pump
-     - reverse
-     - parasitic
-     - discharge
+     - NMOS shift
+     - PMOS shift
+     - gate scale
+     - on a bound
    * - tt
-     - 0.613
-     - 8.45
-     - 42.4
-     - 0.0067
-     - 0.767
-     - 0.458
+     - -0.0050 V
+     - 0.0025 V
+     - 0.921
+     - none
    * - ss_cold
-     - 0.615
-     - 9.81
-     - 121.0
-     - 0.0067
-     - 0.447
-     - 1
+     - 0.0003 V
+     - 0.0042 V
+     - 0.809
+     - none
    * - ff_hot
-     - 0.578
-     - 8.63
-     - 44.2
-     - 0.0067
-     - 1.371
-     - 0.0393
+     - -0.0077 V
+     - -0.0156 V
+     - 1.031
+     - none
 
-The largest error of each figure over the check points:
+The largest and the median error over 13 check points at tt and ss_cold and
+15 at ff_hot, with the point of each fitted largest:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - bound
-     - tt
-     - ss_cold
-     - ff_hot
-     - check points past the bound
-   * - vout
+     - tt, unfitted and fitted
+     - ss_cold, unfitted and fitted
+     - ff_hot, unfitted and fitted
+   * - vout, largest
      - 50 mV
-     - 170 mV (2_8)
-     - 278 mV (2_4)
-     - 158 mV (2_11)
-     - 18 of 41 runs
-   * - each stage's gain
+     - 47 and 47 mV (2_3)
+     - 117 and 51 mV (2_1)
+     - 92 and 53 mV (2_14)
+   * - vout, median
+     -
+     - 9 and 15 mV
+     - 7 and 6 mV
+     - 6 and 11 mV
+   * - each stage's gain, largest
      - 30 mV
-     - 74 mV (2_4)
-     - 479 mV (2_9)
-     - 62 mV (2_11)
-     - 46 of 123
-   * - PCE
+     - 25 and 30 mV (2_3)
+     - 479 and 479 mV (2_9)
+     - 36 and 23 mV (2_14)
+   * - each stage's gain, median
+     -
+     - 5 and 6 mV
+     - 12 and 10 mV
+     - 3 and 5 mV
+   * - PCE, largest
      - 5 points
-     - 10.4 (2_7)
-     - 18.1 (2_4)
-     - 24.1 (2_7)
-     - 14 of 41
-   * - t90
+     - 2.9 and 4.0 (2_2)
+     - 7.4 and 3.0 (2_15)
+     - 6.7 and 3.9 (2_1)
+   * - PCE, median
+     -
+     - 1.4 and 0.9
+     - 0.6 and 0.7
+     - 0.8 and 2.1
+   * - t90, largest of the 11 points whose model output has not collapsed
      - 20 %
      -
-     - 55 % (2_7)
+     - 8.8 and 13.6 % (2_1)
      -
-     - 2 of 12
-   * - discharge
-     - a factor of 2
-     - 1.99 (2_8)
+   * - t90, median of all 12
      -
-     - 1.58 (2_5)
-     - none of 32
+     -
+     - 2.7 and 5.8 %
+     -
+   * - discharge, largest ratio
+     - 2
+     - 2.14 and 1.91 (2_5)
+     -
+     - 2.35 and 1.74 (2_4)
+   * - discharge, median ratio
+     -
+     - 1.27 and 1.19
+     -
+     - 1.07 and 1.30
 
-Every figure but the discharge misses its bound at some point, and each miss
-stays in as a listed miss under alevolt:model_error in signoff/pending. The
-whole table of each point is what ``make check-model`` prints. The largest gain
-error is check point 2_9 at ss_cold, whose collapsed output the model reads
-near zero at every stage, where ngspice has stage 3 reversed. The fit pushes
-the pump factor to 42 at tt and 121 at ss_cold and the reverse factor to the
-low end of its range at every corner, so the equations lack a mechanism rather
-than a scale. A stage's output resistance is tens of times the charge pump's
-1/(2 f C), and the first look above shows the same: a stage loses about 0.1 V
-more than its output current times its resistances, and stage 3 at ss_cold and
-small coupling MIMs fall off in a way the equations do not follow. Making the
-equations fit is the work that remains before the loop can use the model. CI
-runs check-model on these CSVs, and since alevolt:model_error stands in
-signoff/pending, an exceeded bound prints a listed miss and CI goes on.
+The fitted factors are small, shifts of -0.016 to 0.004 V and gate scales of
+0.81 to 1.03, and none ends on its bound. With them the model misses vout by
+51 mV at ss_cold (check point 2_1) and 53 mV at ff_hot (2_14), and one gain at
+ss_cold by 0.48 V at check point 2_9, whose output has collapsed to 0.7 mV
+with stage 3 reversed. At check point 2_14 at ss_cold, whose output ngspice
+puts at 2.6 mV, the model's output collapses to 0.1 mV, its held outputs fall
+together and its load line gives no t90, which counts as a miss. Every other
+figure meets its bound, the discharge only once fitted. The resistive model
+missed by up to 0.28 V in vout, 0.48 V in a gain and 24 points of PCE on the
+same points. The misses stand under alevolt:model_error in signoff/pending.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 4,5 .venv/bin/python -m alevolt check-model
+--resimulate 2`` at commit 9afbbaf on 2026-12-26, 56 s on two cores. It
+simulated check points 2_0 and 2_1 again at tt, and both read as in the CSV.
+Its whole output is doc/logs/model/check_model.txt.
+
+The discharge against the leak bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m alevolt.discharge`` compares the model's discharge, unfitted, with
+the leak bench on every fit and check point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - points
+     - largest ratio
+     - median ratio
+   * - tt
+     - 48 fit and 16 check
+     - 2.68 (1_16)
+     - 1.15
+   * - ff_hot
+     - 48 fit and 16 check
+     - 2.35 (2_4)
+     - 1.06
+
+With the channel current alone the model read low at every point, by up to
+2.99 at tt and 2.39 at ff_hot. ngspice operating points of the latched state
+showed why. The two on devices of stage 3 have 0.8 to 0.95 V on their gates,
+and their gate tunnelling current, which flows from out to o2 around the off
+devices, was 35 to 70 % of idis, 9.4 of 22.8 nA at check point 2_0 at tt. With
+the kit's gate current switched off in a copied model card, ngspice and the
+model agreed within 2 to 6 % wherever ngspice settled in the same state. So
+the lookup now holds each device's gate current into its source and into its
+drain beside its channel current, and the discharge balances it at every node.
+
+What remains is a difference of state. The leak bench reports the largest
+current of its 16 resting operating points, and at every point that still
+misses, that state has stage 2 balanced (at 1_16 stage 3 as well), which the
+model's latch sees as a saddle with a loop gain of 1.3 to 5. It drifts only a
+few millivolts in the bench's 20 us resting test, so the bench accepts it. At
+check point 2_5 at tt the latched state draws 1.359 nA in ngspice, which the
+bench prints as idis_least, and the model gives 1.361 nA. Against idis_least
+the model's largest ratio is 1.76 at tt and 2.04 at ff_hot, with medians of
+1.04 and 1.03. At 1_33 and 1_5 all 16 of the bench's starts end with stage 2
+balanced. The bench's reading of such a slowly drifting state as the
+discharge errs on the safe side of the limit, and we leave it as it is.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 0,1 .venv/bin/python -m alevolt.discharge
+--lookup build/lookup`` with the code of commit bee2240 and the lookup made at
+commit 8ce9dde, on 2026-12-26, whose output is doc/logs/model/discharge.txt.
+The ngspice operating points that split the gate current and the states ran
+in a scratch folder outside the repository and are not kept.
 
 Node capacitance at short channels
 ----------------------------------
@@ -594,7 +653,7 @@ dc bench's circuit at tt with its own control section, and keeps the last of
 that has not settled. The amplitude Â of each switching node is the
 magnitude of its fundamental, and it implies the node capacitance
 Cn = Cc (A / Â - 1), with A the drive's fundamental and Cc the coupling MIM
-from the model's ``mim_capacitance``. The same run saves the current through
+from ``cycle_inputs.mim_capacitance``. The same run saves the current through
 each gate, drain and via stack resistor, each device's channel current, and
 PSP's gate-drain overlap capacitance and drain junction capacitance along the
 cycle. So we get each simulated part of the node's charge on the same
@@ -900,7 +959,7 @@ leading axis of 1, and ``stack`` puts many candidates along that axis.
      - what it holds
    * - coupling
      - (n, 3), F
-     - each stage's coupling MIM from ``model.mim_capacitance`` at the
+     - each stage's coupling MIM from ``mim_capacitance`` at the
        corner's capacitor section
    * - node_gates
      - (n, 3), F
@@ -1039,104 +1098,37 @@ runs no ngspice. One call of ``inputs`` at the starting size with its
 estimate given took 14 ms a corner in a single timing, beside about 45 ms for the template
 and its estimate.
 
-The cycle-averaged model
-------------------------
+The node window from the solution
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``alevolt/cycle_model.py`` is the model that the plan describes. In each stage
-the switching nodes a and b are Va + Â sin θ and Va - Â sin θ at 32 phases,
-where Â is the drive amplitude divided by the coupling MIM against the node
-capacitance of the inputs above. Each switch's channel current comes from the
-lookup at its own terminal voltages, forward and reverse, times its fingers.
-Two cycle means give each stage's equations. The NMOS charge that leaves a
-equals the PMOS charge that enters it, since no DC flows through a coupling
-MIM, and the two sides together carry the load current out / R, which flows
-through the three stages in series. Newton's method solves Va and the output of
-each stage, six unknowns, for many candidates in one array call, with the
-Jacobian by differences. A candidate gets a status, converged, not converged
-or outside the lookup, and one that fails never stops the others. PCE is the
-load power over the load power, the switches' mean dissipation and the loss in
-the coupling stacks' resistance. The same solve with out held gives a point
-of the load line, and with 0.15 V of drive the half drive. The model has three
-factors a corner, a threshold shift of each kind in volts and a scale on the
-gates' share of the node capacitance, which the check below fits by
-Hooke-Jeeves in the box of -0.1 to 0.1 V and 0.5 to 2.
+The design review asked us to take the gates' charge over the window that the
+model's solution gives, rather than the unloaded window, and to update the
+amplitude inside the Newton loop. Before paying for that, we measured whether
+it helps. ``scripts/node_window.py`` solves with the unloaded inputs, rebuilds
+each candidate's inputs over its solved gains and solves again, up to three
+passes or until the gains move less than 1 mV, and fits the factors with the
+window of the factors being tried.
 
-Against ngspice
-~~~~~~~~~~~~~~~
+It makes the model worse. Fitted, the largest vout error grows from 47, 51 and
+53 mV to 105, 111 and 84 mV at tt, ss_cold and ff_hot, and PCE from 4.0, 3.0
+and 3.9 to 9.0, 6.9 and 7.4 points. The figures that get worse are the
+heavily loaded points with long channels, 0.60 to 0.98 um. Their solved gains
+lie far below the unloaded window, so their gates sit lower and their share of
+the node drops. At check point 2_1 at tt the node falls from 761 to 588 fF and
+vout rises from 0.489 to 0.638 V against ngspice's 0.487 V. The unloaded
+window reads the gates high there by about the drains' channel charge that no
+part of the inputs carries (see "Inputs of the cycle-averaged model"), and the
+solved window takes that cover away. One gate scale a corner cannot absorb an
+error that grows with the length, so we keep the unloaded window until the
+drains' channel charge is in the inputs. A pass costs 11 to 12 ms of inputs a
+corner, and a candidate needed about two.
 
-``python -m alevolt.cyclecheck`` (``make check-cycle-model``) compares the
-model's vout, the gain of each stage and PCE with the dc runs of the settled
-check points at each corner, first with no factor and then with the factors
-fitted on the settled fit points. A point that does not converge counts as ten
-bounds off in the fit. The figures are the largest and the median error over
-13 check points at tt and ss_cold and 15 at ff_hot.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - bound
-     - tt, unfitted and fitted
-     - ss_cold, unfitted and fitted
-     - ff_hot, unfitted and fitted
-   * - vout, largest
-     - 50 mV
-     - 47 and 47 mV
-     - 117 and 51 mV
-     - 92 and 53 mV
-   * - vout, median
-     -
-     - 9 and 15 mV
-     - 7 and 6 mV
-     - 6 and 11 mV
-   * - each stage's gain, largest
-     - 30 mV
-     - 25 and 30 mV
-     - 479 and 479 mV
-     - 36 and 23 mV
-   * - each stage's gain, median
-     -
-     - 5 and 6 mV
-     - 12 and 10 mV
-     - 3 and 5 mV
-   * - PCE, largest
-     - 5 points
-     - 2.9 and 4.0
-     - 7.4 and 3.0
-     - 6.7 and 3.9
-   * - PCE, median
-     -
-     - 1.4 and 0.9
-     - 0.6 and 0.7
-     - 0.8 and 2.1
-   * - t90, largest of the 11 points whose model output has not collapsed
-     - 20 %
-     -
-     - 8.8 and 13.6 %
-     -
-
-The fitted factors are small, shifts of -0.016 to 0.004 V and gate scales of
-0.81 to 1.03, and none ends on its bound. With them the model misses vout by
-51 mV at ss_cold (check point 2_1) and 53 mV at ff_hot (2_14), and one gain at
-ss_cold by 0.48 V at check point 2_9, whose output has collapsed to 0.7 mV
-with stage 3 reversed. At check point 2_14 at ss_cold, whose output ngspice
-puts at 2.6 mV, the model's output collapses to 0.1 mV, its held outputs fall
-together and its load line gives no t90, which counts as a miss. The model's
-t90 comes from its own load line at the sampler's held shares of its own vout,
-through the same quasi-static integration as the sampled t90. Every other
-figure meets its bound. The resistive model
-of the sections above missed by up to 0.28 V in vout, 0.48 V in a gain and 24
-points of PCE on the same points. The misses stand under alevolt:model_error in
-signoff/pending. The full output is doc/logs/model/cyclecheck.txt.
-
-Run: ``PDK=ihp-sg13g2 taskset -c 5 .venv/bin/python -m alevolt.cyclecheck`` at
-commit c2ef0ca on 2026-12-26, 38 s on one core, and again at commit 3301193,
-41 s, whose output doc/logs/model/cyclecheck.txt holds. The t90 figures of the
-table come from the same functions at the same commit, with the collapsed point
-left out.
+Run: ``PDK=ihp-sg13g2 taskset -c 4,5 .venv/bin/python scripts/node_window.py
+--lookup build/lookup`` with the code of commit d7508a5 on 2026-12-26, 7 min
+35 s on two cores, whose output is doc/logs/model/node_window.txt.
 
 The second simulation
-~~~~~~~~~~~~~~~~~~~~~
+---------------------
 
 At the starting size at tt, ``python -m alevolt.devicecheck`` also compares the
 model's solution of stage 1 with the waveform of the dc run that the lookup's
@@ -1145,25 +1137,47 @@ within 0.2 to 1.2 % of the device's whole charge against the bound of 5 %, and
 its Va1 of 231.75 mV within 0.01 mV of the mean of a1 and b1 over the cycle,
 against 10 mV (doc/logs/lookup/devicecheck.txt, at commit 9c1865e).
 
-Speed and what is left
-~~~~~~~~~~~~~~~~~~~~~~
+Speed
+-----
 
-``scripts/bench_cycle_model.py``, which ``make bench`` runs, solved 14 fit
-points at the three corners in 40.5 ms, 2.90 ms a candidate, against the plan's
-target of well under 1 ms (``PDK=ihp-sg13g2 taskset -c 5 .venv/bin/python
-scripts/bench_cycle_model.py`` at commit c2ef0ca on 2026-12-26). One corner
-alone took 1.06 ms a candidate. Commit 019bbbc moves a stage's input and output
-in one Newton trial, since the NMOS sees only the one and the PMOS only the
-other, and gathers the lookup's corners once a call, with every figure the same
-to the bit. Three runs of the same command there gave 2.69 to 3.10 ms a
-candidate while CI runs used other cores. About two thirds of a solve goes to
-the lookup's calls, and a call for one candidate still takes about 0.17 ms of
-numpy's own cost, so the target needs fewer calls rather than cheaper ones. The template and its estimate take about 45 ms
-a point beside it, so the loop would not speed up in step with the model. The
-time stands under alevolt:model_speed.
+``make bench`` runs ``scripts/bench_cycle_model.py``, which solves 14 fit
+points at the three corners, once a corner at a time and once with all three
+corners in one call, and ``scripts/bench_template.py``, which times one
+evaluation of the loop's model with its template, estimate and inputs.
 
-The sizing loop, ``check-model`` and the t90 and discharge figures still use
-the resistive model. The new model's t90 is compared above, and its discharge
-is not built.
-The discharge needs a DC solve at zero drive with out at vdd and the stages
-latched, as the review found. These stand under alevolt:cycle_model.
+.. list-table::
+   :header-rows: 1
+
+   * - what is timed
+     - time
+     - the plan's target
+   * - the model, 14 candidates, a corner at a time
+     - 1.63 to 1.79 ms a candidate
+     - well under 1 ms
+   * - the model, 14 candidates, three corners in one call
+     - 1.17 to 1.30 ms a candidate
+     - well under 1 ms
+   * - one loop evaluation with the template, its estimate, the inputs at
+       three corners and the model with t90
+     - 78.5 ms, of which the model's solves take 13.5 ms
+     - 10 ms
+
+The model took 2.83 to 3.09 ms a candidate at commit f8bd468. Commit 5266a7a
+solves all corners in one Newton loop with one lookup call an iteration, lets
+the two moved trials share the base point's grid cells, interpolates one axis
+at a time with the length first and finds a cell of an even axis by
+arithmetic. Every figure of the model stayed within 3e-12 V of what it was on
+all fit and check points. About two thirds of the time is now work per
+lookup point, close to what numpy can do, and a third the fixed cost of up to
+12 iterations. A larger Newton step saved a fifth but moved the solutions of
+the collapsed points by up to 25 mV, and an analytic Jacobian was no faster, so
+we took neither. The time stands under alevolt:model_speed.
+
+In the loop the template and its estimate take about 45 ms a point and the
+inputs about 11 ms a corner, so the loop would not speed up in step with the
+model. That stands under alevolt:template_time.
+
+Run: ``PDK=ihp-sg13g2 taskset -c 3 .venv/bin/python
+scripts/bench_cycle_model.py``, three rounds at each commit on an otherwise
+idle machine, and ``PDK=ihp-sg13g2 taskset -c 6,7 .venv/bin/python
+scripts/bench_template.py --runs 5`` at commit 9afbbaf, on 2026-12-26.

@@ -75,21 +75,25 @@ wiring capacitance it carries each gate's resistance and the via stack between e
 switching node. `make check-parasitics` runs `alevolt check-parasitics --effect`, which extracts the built
 cell with `signoff extract` and compares the estimate's capacitance with Magic's net by net. It then
 extracts the cell again with wire resistance, into `build/extracted/rectifier3_rc.spice`, and compares the
-dc bench at tt on the estimate with the same bench on that netlist. `make
-bench` prints the time of one evaluation of the template, its estimate and the model beside its budget, and
-the time of the cycle-averaged model on a batch of 14 candidates at three corners beside the plan's target. It
-never fails on time.
+dc bench at tt on the estimate with the same bench on that netlist. `make bench` prints the time of one
+evaluation of the template, its estimate, the model's inputs and the model beside its budget, and the time
+of the cycle-averaged model on a batch of 14 candidates at three corners, a corner at a time and in one
+call, beside the plan's target. It never fails on time.
 
 `make characterise` runs the kit's lv transistors through `benches/characterise/` at every corner and
 writes the device table `data/device_table.csv` and the gates' large-signal capacitance
 `data/gate_charge.csv`, which are committed. `make lookup` sweeps one finger of each kind over its gate,
-drain and bulk voltages into `build/lookup/`, 59 MB made in 95 s on 2 cores (doc/model.rst) and never
-committed, and `make check-devices` compares that lookup and the gate capacitance with ngspice. The
-hand-equation model of `alevolt/model.py` reads the device table and predicts the gain of each stage, vout, PCE, the load line and the discharge
-from a design point and its estimate (doc/model.rst). `.venv/bin/alevolt sample` simulates a fixed-seed
-Latin hypercube of the parameter box on the estimate netlist and writes the figures to a CSV, and `make
-check-model` fits the model's factors per corner on the committed fit points in `tests/cases/` and compares
-it with ngspice on the check points, which the fit never saw.
+drain and bulk voltages into `build/lookup/`, 170 MB made in 118 s on 2 cores (doc/model.rst) and never
+committed. `make test` makes it first, since the model's tests read it, and `make check-devices` compares
+it and the gate capacitance with ngspice.
+
+The cycle-averaged model of `alevolt/cycle_model.py` solves each stage's switches along one drive cycle
+with their currents from the lookup, and gives the gain of each stage, vout, PCE and the load line of a
+design point and its estimate, for many candidates in one call. `alevolt/discharge.py` solves the latched
+stages with the drive off for the discharge (doc/model.rst). `.venv/bin/alevolt sample` simulates a
+fixed-seed Latin hypercube of the parameter box on the estimate netlist and writes the figures to a CSV, and
+`make check-model` fits the model's three factors per corner on the committed fit points in `tests/cases/`
+and compares it, unfitted and fitted, with ngspice on the check points, which the fit never saw.
 
 ### Sizing
 
