@@ -5,8 +5,10 @@ Sizing
 "A Layout-aware Synthesis Methodology for RF Circuits". Every candidate is
 drawn by the template and simulated on the netlist with the in-loop estimate,
 so its wiring capacitance, gate resistance and via stacks are those of its own
-layout. The hand-equation model of doc/model.rst, fitted near the best
-simulated point, decides which candidates are worth a simulation.
+layout. The cycle-averaged model of doc/model.rst, fitted near the best
+simulated point, decides which candidates are worth a simulation. The runs
+that this page reports were made with the first, resistive model, which the
+cycle-averaged one has since replaced.
 
 The loop
 --------
@@ -21,15 +23,17 @@ simulates or predicts lies on the parameters' grid.
    of that level, which gives the load line and the rise time t90 at ss_cold
    by a quasi-static integration. A dc run that has not settled in 990 cycles
    gets one more try at 2970.
-2. Each round fits the model's factors per corner on the simulated points
-   within delta of the best one (at least twice as many points as factors)
-   and runs ``scipy.optimize.differential_evolution`` on the model, inside the
+2. Each round fits the model's three factors per corner on the simulated
+   points within delta of the best one (at least 10 of them), starting from
+   the last round's factors, and runs ``scipy.optimize.differential_evolution`` on the model, inside the
    ball of radius delta around the best simulated point, with a population of
    14, 10 generations, a fixed seed and no polish. The 4 best new members of
    its last population are simulated. When the model predicted them and the
    incumbent within the bounds of ``check-model`` (vout within 50 mV, PCE
    within 5 points, t90 within 20 %), delta doubles, up to 1. Otherwise it
-   halves, down to one grid step of every parameter. After 3 misses in a row,
+   halves, down to one grid step of every parameter. A figure that the model
+   could not give, because its solve did not converge, counts as a miss, and
+   such a candidate ranks as a failed run. After 3 misses in a row,
    or when the fit fails, one generation of differential evolution runs on
    simulated costs instead, over the 8 simulated points nearest the incumbent.
 3. The last 12 simulated points of the budget go to a Hooke-Jeeves finish
@@ -96,8 +100,9 @@ The log and its resume
 The loop writes every evaluation to its log as it makes it, one CSV row a line.
 The header names the command, the commit, the method, the seed, the budget and
 the SHA-256 of every file that can change a row: the four decks, the template,
-the estimate, the model, its fit, the load line, the device table, the
-sampler and the four modules of the loop in alevolt/sizing/. The last column of each row is a check over its other fields.
+the estimate, the model with its inputs and its check's fit, the lookup's
+generator, the gate charge table, the load line, the sampler and the four
+modules of the loop in alevolt/sizing/. The last column of each row is a check over its other fields.
 
 A resumed run must find the same method, seed, budget, commit and hashes, and
 otherwise it stops and names each entry that differs, with the log's value and
