@@ -60,6 +60,8 @@ LAYERS = {
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
     "Vmim": (129, 0),
+    "TopMetal2": (134, 0),
+    "IND": (27, 0),
     "prBoundary": (189, 0),
 }
 

@@ -12,13 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from alevolt.pdk import LAYERS  # noqa: E402
 
-# alevolt.pdk names neither layer. "SG13G2 Layout Rules" Rev. 0.4, section 2 (Layer Table), gives
-# TopMetal2 drawing as 134/0 and IND drawing as 27/0, and so does the kit's layers_def.drc.
-TOPMETAL2 = (134, 0)
-IND = (27, 0)
+TOPMETAL2 = LAYERS["TopMetal2"]
+IND = LAYERS["IND"]
 
-CHECKED = {name: LAYERS[name] for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")}
-CHECKED["TopMetal2"] = TOPMETAL2
+CHECKED = {name: LAYERS[name] for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2")}
 
 # We measure on a grid of half the database unit, so that half of every width threshold is a whole
 # number and the opening below keeps exactly the lines wider than the threshold.
