@@ -7,7 +7,7 @@ HOST_PYTHON ?= python3.11
 
 VIEWS := $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-devices lookup bench characterise update-views clean
+.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-devices rules lookup bench characterise update-views clean
 
 all: views
 
@@ -39,6 +39,14 @@ DRAWN = $(PYTHON) -m alevolt.provenance $(BUILD)
 klayout-lvs: $(VENV)/installed
 	point=$$($(DRAWN)) && $(PYTHON) scripts/klayout_lvs.py --layout $(BUILD)/gds/$(CELL).gds \
 		--netlist $(BUILD)/spice/$(CELL).spice --cell $(CELL) --run-dir $(BUILD)/klayout_lvs --point "$$point"
+
+# our own scripts of the kit's rules LU.b and wide-line spacing on the built cell; both run, and the worse
+# exit code stands
+rules: $(VENV)/installed
+	status=0; $(PYTHON) rules/latchup.py $(BUILD)/gds/$(CELL).gds || status=$$?; \
+	$(PYTHON) rules/wide_spacing.py $(BUILD)/gds/$(CELL).gds --require Metal1 Metal2 Metal3 Metal4 Metal5 \
+		|| { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	exit $$status
 
 # in-loop estimate against Magic, net by net and in the dc bench at tt
 check-parasitics: $(VENV)/installed

@@ -62,6 +62,9 @@ LAYERS = {
     "Vmim": (129, 0),
     "TopMetal2": (134, 0),
     "IND": (27, 0),
+    "nSD.block": (7, 21),
+    "PWell.block": (46, 21),
+    "DigiSub": (60, 0),
     "prBoundary": (189, 0),
 }
 

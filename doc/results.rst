@@ -1414,3 +1414,78 @@ The three smoothing MIMs sit in one row above stage 3, so a large
 smoothing_side widens the cell quickly. The sizing loop will see that in the
 area term. The drawn rules were run at these 16 points only, not over the
 whole range.
+
+Our own rule scripts
+--------------------
+
+Besides signoff's DRC, we measure two of the kit's rules with scripts of our
+own in rules/, which ``make rules`` runs on the built cell and CI runs after
+the KLayout LVS. Both take their layer numbers from alevolt/pdk.py and cite
+"SG13G2 Layout Rules" for their values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - script
+     - rule
+     - what it measures
+   * - rules/latchup.py
+     - LU.b, section 7.2
+     - every point of each N+ active area in the p-well lies within 20 um of
+       a p+ tie in the p-well
+   * - rules/wide_spacing.py
+     - M1.e and M1.f (5.16), Mn.e and Mn.f (5.17), TM2.bR (5.25)
+     - the space beside a line wider than 0.3 um on Metal1 or 0.39 um on
+       Metal2 to Metal5 over a parallel run above 1 um, at least 0.22 and
+       0.24 um, 0.6 um where the width and the run pass 10 um, and 5 um on
+       TopMetal2 beside a line wider than 5 um over a run above 50 um
+
+Each prints every violation with its place in the cell's own um and then the
+worst, and exits 1 on a violation and 2 in one line when it cannot read the
+layout or finds a layer missing that the cell must have.
+
+The two scripts are stricter than the kit's deck in two places. The deck
+flags an N+ area only when it touches none of the 20 um regions grown around
+the ties, so a strip of 41 um between two ties, or one whose far end lies
+20.01 um from its tie, passes there. Our script finds the farthest point of
+each part of every N+ area, exactly to the database unit for axis-aligned
+shapes, and fails both. The deck's way of pairing a metal with its wide part
+also passes two wide lines that face each other, such as two Metal2 lines of
+0.4 um at 0.22 um, which our script fails. We ran the kit's deck on the two
+strips, and a copy of its statements for these rules on the facing lines, in
+KLayout's batch mode.
+
+On the sized cell and on the 16 range ends of tests/cases/extremes/ both
+scripts are clean. rectifier3 has no shapes on TopMetal2, so TM2.bR has
+nothing to check there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - LU.b, farthest N+ point from its nearest tie
+     - wide-line spacing
+   * - rectifier3
+     - 3.490 um at (73.690, 21.120)
+     - clean
+   * - all_high
+     - 7.100 um
+     - clean
+   * - finger_width_high
+     - 7.100 um
+     - clean
+   * - all_low and finger_width_low
+     - 2.700 um
+     - clean
+   * - the other 12 range ends
+     - 3.100 um
+     - clean
+
+``tests/test_rules_on_cells.py`` draws the 17 layouts
+and runs both scripts on each in ``make test``, in about 13 s.
+
+Run: ``.venv/bin/python rules/latchup.py`` and ``rules/wide_spacing.py
+--require Metal1 Metal2 Metal3 Metal4 Metal5`` on build/gds/rectifier3.gds and
+on each range end drawn with ``alevolt draw`` into a folder of
+``mktemp -d``, at commits 004c42b and 5fc77bc on 2026-12-26, 18.5 s and
+19.1 s with the drawing on two cores.

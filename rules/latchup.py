@@ -24,10 +24,9 @@ from alevolt.pdk import LAYERS  # noqa: E402
 
 LIMIT_UM = 20.0
 
-# The kit's deck reads these layers as well. The template never draws them, so pdk.LAYERS leaves them out.
-NSD_BLOCK = (7, 21)
-PWELL_BLOCK = (46, 21)
-DIGISUB = (60, 0)
+NSD_BLOCK = LAYERS["nSD.block"]
+PWELL_BLOCK = LAYERS["PWell.block"]
+DIGISUB = LAYERS["DigiSub"]
 
 CIRCLE_POINTS = 512
 # in database units, far below one so that a printed distance is exact to the unit
