@@ -7,7 +7,7 @@ HOST_PYTHON ?= python3.11
 
 VIEWS := $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-devices rules lookup bench characterise update-views clean
+.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-devices rules check-symbol lookup bench characterise update-views clean
 
 all: views
 
@@ -47,6 +47,10 @@ rules: $(VENV)/installed
 	$(PYTHON) rules/wide_spacing.py $(BUILD)/gds/$(CELL).gds --require Metal1 Metal2 Metal3 Metal4 Metal5 \
 		|| { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	exit $$status
+
+# the xschem symbol of the cell against its built netlist, with its testbench netlisted in batch and run once at tt
+check-symbol: $(VENV)/installed
+	$(DRAWN) && $(PYTHON) scripts/symbol_check.py --netlist $(BUILD)/spice/$(CELL).spice --run-dir $(BUILD)/symbol_check
 
 # in-loop estimate against Magic, net by net and in the dc bench at tt
 check-parasitics: $(VENV)/installed
