@@ -515,6 +515,13 @@ cycle-averaged model (33 s) and ended green in 43 min 29 s while two other CI
 runs used four more cores. Its spec check took 1354 s and the slow tests with
 the bench checks 817 s.
 
+A fourth run, ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` on a fresh clone of
+commit 64ed62c on 2026-12-26, ran the sizing loop's tests and check-model on
+the cycle-averaged model, with the lookup made by ``make test``, and ended
+green in 44 min 16 s while other jobs used up to six more cores. ``make test``
+took 232 s with the lookup, the spec check 1337 s, ``make check-benches``
+882 s and check-model 54 s.
+
 Earlier, a run at commit f115e3d on 2026-12-25 took 34 min 22 s, while the
 loop predicted 36.1 minutes from the estimate's rise times and 36.0 minutes
 from sign-off's, with 787 s of spec check.
