@@ -16,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicHermiteSpline, PchipInterpolator
 
 from . import processes, spice
 from .errors import ERRORS, SimulationError, StaleBuild, fail
@@ -63,14 +64,30 @@ class VerilogAError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class Curve:
+    """A monotone cubic through knots, with the slopes that scipy's PCHIP gives them, held at its end values
+    outside them."""
+    knots: tuple[float, ...]
+    values: tuple[float, ...]
+    slopes: tuple[float, ...]
+
+    @classmethod
+    def through(cls, knots: list[float], values: list[float]) -> Curve:
+        slopes = PchipInterpolator(knots, values).derivative()(knots)
+        return cls(tuple(knots), tuple(values), tuple(float(slope) for slope in slopes))
+
+    def at(self, x: float | np.ndarray) -> float | np.ndarray:
+        spline = CubicHermiteSpline(self.knots, self.values, self.slopes)
+        return spline(np.clip(x, self.knots[0], self.knots[-1]))
+
+
+@dataclass(frozen=True)
 class Line:
-    """A load line at one amplitude, in held voltage, and the input it draws, in output current."""
+    """A load line at one amplitude, output current in held voltage, and the input it draws in output current."""
     amplitude: float
-    held: tuple[float, ...]
-    iout: tuple[float, ...]
-    input_iout: tuple[float, ...]
-    conductance: tuple[float, ...]
-    capacitance: tuple[float, ...]
+    output: Curve
+    conductance: Curve
+    capacitance: Curve
 
 
 @dataclass(frozen=True)
@@ -198,19 +215,18 @@ def make_line(corner: str, amplitude: float, rows: dict[float, dict[str, float]]
 
     # The input is tabled in the output current, which rises as held falls.
     order = held[::-1]
-    input_iout = tuple(rows[point]["iout"] for point in order)
-    conductance = tuple(rows[point]["pin"] / (2 * amplitude ** 2) for point in order)
-    capacitance = tuple(rows[point]["cin"] for point in order)
+    currents = [rows[point]["iout"] for point in order]
+    conductance = Curve.through(currents, [rows[point]["pin"] / (2 * amplitude ** 2) for point in order])
+    capacitance = Curve.through(currents, [rows[point]["cin"] for point in order])
 
     knots = list(zip(held, iout))
     if unloaded is not None and all(abs(unloaded - point) > 10 ** -GRID_DIGITS for point in held):
         knots = sorted([*knots, (unloaded, 0.0)])
-        currents = [current for _, current in knots]
-        if any(later >= earlier for earlier, later in zip(currents, currents[1:])):
+        if any(later >= earlier for (_, earlier), (_, later) in zip(knots, knots[1:])):
             raise VerilogAError(f"the unloaded output of {unloaded:g} V at {corner} does not lie where its "
                                 f"full-drive load line crosses zero")
-    return Line(amplitude, tuple(point for point, _ in knots), tuple(current for _, current in knots), input_iout,
-                conductance, capacitance)
+    output = Curve.through([point for point, _ in knots], [current for _, current in knots])
+    return Line(amplitude, output, conductance, capacitance)
 
 
 def load(data: Path = DATA) -> Model:
@@ -239,7 +255,8 @@ def load(data: Path = DATA) -> Model:
 
 
 def knot_count(model: Model) -> int:
-    return max(max(len(line.held), len(line.input_iout)) for corner in model.corners for line in corner.lines)
+    return max(len(curve.knots) for corner in model.corners for line in corner.lines
+               for curve in (line.output, line.conductance))
 
 
 def real(number: float) -> str:
@@ -304,28 +321,43 @@ def parameters(model: Model) -> list[str]:
         for number, line in enumerate(corner.lines, 1):
             prefix = f"{name}_{number}"
             lines.append(f"    parameter real {prefix}_amplitude = {real(line.amplitude)};")
-            for field in ("held", "iout", "input_iout", "conductance", "capacitance"):
-                lines += [f"    parameter real {prefix}_{field}_{index} = {real(point)};"
-                          for index, point in enumerate(getattr(line, field), 1)]
+            for curve, along, field in ((line.output, "held", "iout"), (line.conductance, "input_iout", "conductance"),
+                                        (line.capacitance, "input_iout", "capacitance")):
+                named = [(along, curve.knots), (field, curve.values), (f"{field}_slope", curve.slopes)]
+                if curve is line.capacitance:
+                    named = named[1:]
+                lines += [f"    parameter real {prefix}_{quantity}_{index} = {real(point)};"
+                          for quantity, points in named for index, point in enumerate(points, 1)]
     return lines
 
 
-def function(count: int) -> list[str]:
-    xs = [f"x{index}" for index in range(1, count + 1)]
-    ys = [f"y{index}" for index in range(1, count + 1)]
-    body = ["            if (x <= x1)", "                interpolated = y1;"]
+def functions(count: int) -> list[str]:
+    names = [f"{kind}{index}" for kind in "xyd" for index in range(1, count + 1)]
+    body = ["            if (x <= x1)", "                curve = y1;"]
     for index in range(1, count):
         body += [f"            else if (x < x{index + 1})",
-                 f"                interpolated = y{index} + (y{index + 1} - y{index}) * (x - x{index}) "
-                 f"/ (x{index + 1} - x{index});"]
-    body += ["            else", f"                interpolated = y{count};"]
+                 f"                curve = hermite(x, x{index}, x{index + 1}, y{index}, y{index + 1}, d{index}, "
+                 f"d{index + 1});"]
+    body += ["            else", f"                curve = y{count};"]
     return [
         "",
-        "    // Piecewise linear through the knots, held at the end values outside them. A table of fewer knots",
+        "    // the cubic between two knots from their values and slopes",
+        "    analog function real hermite;",
+        "        input x, x1, x2, y1, y2, d1, d2;",
+        "        real x, x1, x2, y1, y2, d1, d2, h, t;",
+        "        begin",
+        "            h = x2 - x1;",
+        "            t = (x - x1) / h;",
+        "            hermite = (1 + 2 * t) * (1 - t) * (1 - t) * y1 + t * (1 - t) * (1 - t) * h * d1",
+        "                + t * t * (3 - 2 * t) * y2 - t * t * (1 - t) * h * d2;",
+        "        end",
+        "    endfunction",
+        "",
+        "    // A monotone cubic through the knots, held at the end values outside them. A table of fewer knots",
         "    // repeats its last one, whose branch is then never taken.",
-        "    analog function real interpolated;",
-        f"        input x, {', '.join(xs)}, {', '.join(ys)};",
-        f"        real x, {', '.join(xs)}, {', '.join(ys)};",
+        "    analog function real curve;",
+        *wrapped(f"        input x, {', '.join(names)};"),
+        *wrapped(f"        real x, {', '.join(names)};"),
         "        begin",
         *body,
         "        end",
@@ -335,9 +367,8 @@ def function(count: int) -> list[str]:
 
 def call(x: str, prefix: str, along: str, field: str, size: int, count: int) -> str:
     indices = [min(index, size) for index in range(1, count + 1)]
-    xs = ", ".join(f"{prefix}_{along}_{index}" for index in indices)
-    ys = ", ".join(f"{prefix}_{field}_{index}" for index in indices)
-    return f"interpolated({x}, {xs}, {ys})"
+    arguments = [f"{prefix}_{name}_{index}" for name in (along, field, f"{field}_slope") for index in indices]
+    return f"curve({x}, {', '.join(arguments)})"
 
 
 def wrapped(line: str, width: int = 112) -> list[str]:
@@ -353,11 +384,11 @@ def corner_block(corner: CornerData, count: int) -> list[str]:
 
     def line_at(number: int, x: str) -> str:
         line = corner.lines[number - 1]
-        return call(x, f"{name}_{number}", "held", "iout", len(line.held), count)
+        return call(x, f"{name}_{number}", "held", "iout", len(line.output.knots), count)
 
     def input_at(number: int, x: str, field: str) -> str:
         line = corner.lines[number - 1]
-        return call(x, f"{name}_{number}", "input_iout", field, len(line.input_iout), count)
+        return call(x, f"{name}_{number}", "input_iout", field, len(line.conductance.knots), count)
 
     lowest = f"{name}_1_amplitude"
     block = [
@@ -417,7 +448,7 @@ def source(model: Model) -> str:
         "    (* desc=\"differential input conductance\", units=\"S\" *) real conductance;",
         "    (* desc=\"differential input capacitance\", units=\"F\" *) real capacitance;",
         "    real drive, scale, held, weight, line_current, output_capacitance;",
-        *function(count),
+        *functions(count),
         "",
         "    analog begin",
         "        drive = V(rfp, rfn);",
@@ -582,11 +613,11 @@ def grid_error(model: Model, folder: Path, osdi: Path) -> tuple[int, float]:
     points, expected = [], []
     for index, corner in enumerate(model.corners):
         for line in corner.lines:
-            largest = max(abs(current) for current in line.iout)
-            for held, current in zip(line.held, line.iout):
+            largest = max(abs(current) for current in line.output.values)
+            for held, current in zip(line.output.knots, line.output.values):
                 points.append((index, line.amplitude, held))
-                expected.append((current, largest, np.interp(current, line.input_iout, line.conductance),
-                                 np.interp(current, line.input_iout, line.capacitance)))
+                expected.append((current, largest, float(line.conductance.at(current)),
+                                 float(line.capacitance.at(current))))
         points.append((index, 0.0, corner.vdd))
         expected.append((-corner.discharge, None, None, None))
     measured = operating_points(points, folder, osdi)
@@ -603,10 +634,10 @@ def grid_error(model: Model, folder: Path, osdi: Path) -> tuple[int, float]:
 
 def line_output(line: Line, load: float) -> float:
     """The output where the load line meets a load resistor."""
-    top = line.held[-1]
+    top = line.output.knots[-1]
 
     def excess(voltage: float) -> float:
-        return float(np.interp(voltage, line.held, line.iout)) - voltage / load
+        return float(line.output.at(voltage)) - voltage / load
 
     if excess(0.0) <= 0 or excess(top) >= 0:
         raise VerilogAError(f"the load line at {line.amplitude:g} V does not meet {load / 1e3:g} kOhm between 0 and "
@@ -622,7 +653,7 @@ def line_rise(line: Line, capacitance: float, load: float, fraction: float) -> f
     """The time to `fraction` of the steady output from 0 V, integrating C dV/dt = I(V) - V/R along the line."""
     level = line_output(line, load)
     voltages = np.linspace(0.0, fraction * level, 20001)
-    rates = (np.interp(voltages, line.held, line.iout) - voltages / load) / capacitance
+    rates = (line.output.at(voltages) - voltages / load) / capacitance
     return float(np.trapezoid(1 / rates, voltages))
 
 
@@ -650,7 +681,7 @@ def check(model: Model, corner_name: str, osdi: Path, work: Path) -> tuple[list[
             raise SimulationError(f"the load run at {corner_name} into {load / 1e3:g} kOhm printed no vout or pin")
         vout = Comparison("vout", printed["vout"], line_output(line, load), VOUT_BOUND)
         current = vout.expected / load
-        conductance = float(np.interp(current, line.input_iout, line.conductance))
+        conductance = float(line.conductance.at(current))
         resistance = Comparison("input", (2 * model.drive) ** 2 / (2 * printed["pin"]), 1 / conductance,
                                 INPUT_BOUND)
         verdict = vout.passed and resistance.passed

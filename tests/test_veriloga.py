@@ -4,7 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.interpolate import PchipInterpolator
 
 from alevolt import veriloga
 
@@ -42,6 +44,12 @@ def rows() -> list[dict[str, float | str]]:
             result.append({"corner": corner, "amplitude": amplitude, "held": held, "iout": current, "pin": pin,
                            "rin": (2 * amplitude) ** 2 / (2 * pin), "cin": input_capacitance(amplitude, held)})
     return result
+
+
+def full_line(corner: str) -> tuple[list[float], list[float]]:
+    """The full-drive line of a corner with its unloaded output as a knot of zero current."""
+    knots = sorted([*zip(HELD, LINES[(corner, 0.3)]), (CELL_ROWS[corner][2], 0.0)])
+    return [held for held, _ in knots], [current for _, current in knots]
 
 
 def write_data(folder: Path, load_lines: list[str] | None = None, cell: list[str] | None = None) -> Path:
@@ -112,6 +120,9 @@ def test_the_generated_parameters_are_the_settled_data(tmp_path: Path):
         assert found[f"{prefix}_iout_{knot(found, prefix, 'held', unloaded)}"] == 0.0
     assert (found["tt_1_amplitude"], found["tt_2_amplitude"], found["ss_cold_1_amplitude"]) == (0.2, 0.3, 0.3)
     assert "tt_3_amplitude" not in found and "ss_cold_2_amplitude" not in found
+    held, currents = full_line("ss_cold")
+    slopes = PchipInterpolator(held, currents).derivative()(held)
+    assert [found[f"ss_cold_1_iout_slope_{index}"] for index in range(1, len(held) + 1)] == list(slopes)
 
     for row in rows():
         prefix = f"{row['corner']}_{FULL_LINE[row['corner']] if row['amplitude'] == 0.3 else 1}"
@@ -198,7 +209,7 @@ def test_an_empty_unloaded_output_leaves_the_line_at_its_last_held_voltage(tmp_p
     cells = [f"{corner},{capacitance!r},{discharge!r},{'' if corner == 'tt' else repr(unloaded)}"
              for corner, (capacitance, discharge, unloaded) in CELL_ROWS.items()]
     model = veriloga.load(write_data(tmp_path / "data", cell=cells))
-    assert model.corners[0].full(0.3).held == HELD
+    assert model.corners[0].full(0.3).output.knots == HELD
     assert "At tt the data give no unloaded output" in veriloga.source(model)
 
 
@@ -249,11 +260,14 @@ def test_the_compiled_model_gives_the_data_at_its_knots_and_between_them(compile
         return next(row for row in settled if (row["corner"], row["amplitude"], row["held"]) ==
                     (corner, amplitude, held))
 
-    low, high = at("tt", 0.3, 0.0), at("tt", 0.3, 0.6)
+    # scipy's monotone cubic through the full-drive line at tt and its unloaded output, and through the input
+    output = PchipInterpolator(*full_line("tt"))
+    full = sorted((at("tt", 0.3, held) for held in HELD), key=lambda row: row["iout"])
+    conductance = PchipInterpolator([row["iout"] for row in full], [row["pin"] / 0.18 for row in full])
     halfway = measured[len(settled)]
-    assert halfway["load"] == pytest.approx((low["iout"] + high["iout"]) / 2, rel=1e-9)
-    conductance = [row["pin"] / (2 * row["amplitude"] ** 2) for row in (low, high)]
-    assert halfway["conductance"] == pytest.approx(sum(conductance) / 2, rel=1e-9)
+    assert halfway["load"] == pytest.approx(float(output(0.3)), rel=1e-9)
+    assert halfway["conductance"] == pytest.approx(float(conductance(output(0.3))), rel=1e-9)
+    assert output(0.3) != pytest.approx((at("tt", 0.3, 0.0)["iout"] + at("tt", 0.3, 0.6)["iout"]) / 2, rel=1e-3)
 
     lower, upper = at("tt", 0.2, 0.6), at("tt", 0.3, 0.6)
     between = measured[len(settled) + 1]
@@ -291,9 +305,20 @@ def test_the_bounds_hold_just_inside_and_fail_just_past_on_both_sides():
     assert not veriloga.Comparison("vout", 1.0 * (1 - 0.0021), 1.0, 0.002).passed
 
 
+def straight(held: tuple[float, float], currents: tuple[float, float]) -> veriloga.Line:
+    unused = veriloga.Curve.through([0.0, 1.0], [1.0, 1.0])
+    return veriloga.Line(0.3, veriloga.Curve.through(list(held), list(currents)), unused, unused)
+
+
 def test_the_load_line_meets_a_resistor_where_the_currents_agree():
-    line = veriloga.Line(0.3, (0.0, 1.0, 2.0), (2e-05, 1e-05, -1e-05), (), (), ())
-    vout = veriloga.line_output(line, 100e3)
-    assert 1e-05 + (vout - 1.0) * -2e-05 == pytest.approx(vout / 100e3, rel=1e-6)
-    assert math.isclose(veriloga.line_rise(veriloga.Line(0.3, (0.0, 2.0), (2e-05, 0.0), (), (), ()), 1e-10, 1e5,
-                                           0.9), 1e-10 * 1e5 * math.log(10) / 2, rel_tol=1e-3)
+    assert veriloga.line_output(straight((0.0, 2.0), (2e-05, -2e-05)), 100e3) == pytest.approx(2 / 3, rel=1e-6)
+    # 2 V open circuit behind 100 kOhm, with 100 kOhm and 100 pF: a time constant of 5 us to 90 % of 1 V
+    rise = veriloga.line_rise(straight((0.0, 2.0), (2e-05, 0.0)), 1e-10, 1e5, 0.9)
+    assert math.isclose(rise, 1e-10 * 1e5 * math.log(10) / 2, rel_tol=1e-3)
+
+
+def test_a_curve_is_monotone_between_its_knots_and_held_outside_them():
+    curve = veriloga.Curve.through([0.0, 0.3, 0.6, 1.5], [8e-05, 6e-05, 5.9e-05, -2e-06])
+    samples = curve.at(np.linspace(-0.5, 2.0, 2001))
+    assert np.all(np.diff(samples) <= 0)
+    assert (samples[0], samples[-1]) == pytest.approx((8e-05, -2e-06), rel=1e-12)
