@@ -46,6 +46,11 @@ SCALES = {"iout": 1e-6, "pin": 1e-6, "rin": 1e3, "cin": 1e-15, "o1": 1.0, "o2": 
 NANOAMPS = 1e-9
 SETTLING = ("vout_settling", "o1_settling", "o2_settling")
 
+# With out held, the deck's PCE counts the power that the held source drives into the load, which passes 100 %
+# once out is held above the cell's own output. The held runs lift the deck's PCE goal, and their nodes alone
+# decide whether they settled, as in alevolt.sample.
+HELD_PCE_GOAL = 1e9
+
 NETLIST_LINE = re.compile(r"^# sha256 of Magic's netlist (\w+)$")
 GROUP_LINE = re.compile(r"^# (\w+) at ([\d.]+) V: .*?, (made by `.*)$")
 CORNER_LINE = re.compile(r"^# (\w+): (.*, made by `.*)$")
@@ -73,7 +78,8 @@ class Run:
         if self.kind == "held":
             # o1 and o2 start at thirds of the held output. From the bench's fixed start they relax over
             # thousands of cycles at low drive, while their moves already meet the deck's settling goals.
-            values.update(hold=f"{self.held:g}", hold_on="1", precharge=f"{self.held:g}")
+            values.update(hold=f"{self.held:g}", hold_on="1", precharge=f"{self.held:g}",
+                          settle_points=f"{HELD_PCE_GOAL:g}")
         if self.kind == "unloaded":
             values["rload"] = f"{UNLOADED_LOAD:g}"
         return values
@@ -141,13 +147,17 @@ def deck_settled(printed: dict[str, float], settle_points: float) -> bool:
             and printed.get("pce_change", math.inf) <= settle_points)
 
 
+def run_settled(run: Run, printed: dict[str, float], settle_points: float) -> bool:
+    return deck_settled(printed, HELD_PCE_GOAL if run.kind == "held" else settle_points)
+
+
 def load_line_point(outcome: Outcome, settle_points: float) -> LoadLinePoint:
     printed, run = outcome.printed, outcome.run
     values = {name: printed[name] * scale if name in printed else None for name, scale in SCALES.items()}
     cycles = int(round(printed["cycles_run"])) if "cycles_run" in printed else None
     complete = not outcome.error and cycles is not None and None not in values.values()
     return LoadLinePoint(run.corner, run.amplitude, run.held, **values, cycles=cycles,
-                         settled=complete and deck_settled(printed, settle_points))
+                         settled=complete and run_settled(run, printed, settle_points))
 
 
 def number(value: float | int | None) -> str:
@@ -272,7 +282,9 @@ def write_load_lines(path: Path, points: list[LoadLinePoint], made: Made, digest
     merged = sorted(kept + points, key=lambda point: (corner_order(point.corner), -point.amplitude, point.held))
 
     text = io.StringIO()
-    text.write(f"{GENERATED}\n# From benches/dc.sp with out held at each voltage, on Magic's netlist of {design}.\n")
+    text.write(f"{GENERATED}\n# From benches/dc.sp with out held at each voltage, on Magic's netlist of {design}. "
+               "A row settled when vout, o1 and o2 met the deck's goals, whose goal on PCE is lifted since the held "
+               "source feeds the load.\n")
     text.write(f"# sha256 of Magic's netlist {digest}\n")
     order = dict.fromkeys((point.corner, point.amplitude) for point in merged)
     for corner, amplitude in order:
@@ -382,7 +394,7 @@ def progress(outcome: Outcome, settle_points: float) -> str:
     else:
         figures = ", ".join(f"{name} {printed[name]:.4g}" for name in ("vout", "iout", "rin", "cin") if name in printed)
         cycles = f"{printed['cycles_run']:.0f} cycles" if "cycles_run" in printed else "no cycles_run"
-        settled = "settled" if deck_settled(printed, settle_points) else "not settled"
+        settled = "settled" if run_settled(run, printed, settle_points) else "not settled"
         state = f"{figures}, {cycles}, {settled}"
     failed = f", failed: {outcome.error}" if outcome.error else ""
     return f"{where}  {state}{failed}  ({outcome.seconds:.0f} s)"

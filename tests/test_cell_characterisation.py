@@ -66,6 +66,13 @@ def test_rows_of_another_corner_and_amplitude_are_kept_and_their_own_replaced(tm
     assert characterisation.write_load_lines(path, [again], MADE, "1" * 64, "designs/rectifier3.toml") == 2
 
 
+def test_a_held_run_settles_on_its_nodes_alone_since_the_held_source_feeds_the_load():
+    printed = {**PRINTED, "pce": 247.6, "pce_change": 1.13}
+    assert characterisation.load_line_point(held_outcome(printed), SETTLE_POINTS).settled
+    assert not characterisation.deck_settled(printed, SETTLE_POINTS)
+    assert Run("held", "tt", 0.3, 1.5).parameters({})["settle_points"] == "1e+09"
+
+
 LINES = ("corner,amplitude,held,iout,pin,rin,cin,o1,o2,cycles,settled\n"
          "tt,0.3,0.9,3.756e-05,6.218e-05,2895,2.925e-13,0.3068,0.6106,990,1\n")
 
