@@ -520,7 +520,9 @@ commit 64ed62c on 2026-12-26, ran the sizing loop's tests and check-model on
 the cycle-averaged model, with the lookup made by ``make test``, and ended
 green in 44 min 16 s while other jobs used up to six more cores. ``make test``
 took 232 s with the lookup, the spec check 1337 s, ``make check-benches``
-882 s and check-model 54 s.
+882 s and check-model 54 s. A fifth run in the same form on cores 2 and 3, on a
+fresh clone of commit 9be830c with our rule scripts, ended green in 44 min 4 s.
+``make rules`` took under a second.
 
 Earlier, a run at commit f115e3d on 2026-12-25 took 34 min 22 s, while the
 loop predicted 36.1 minutes from the estimate's rise times and 36.0 minutes
