@@ -22,10 +22,13 @@ from . import processes, spice
 from .errors import ERRORS, SimulationError, StaleBuild, fail
 from .pdk import kit_environment
 from .provenance import ROOT
+from .veriloga_reference import COLUMNS as LOADS_COLUMNS
+from .veriloga_reference import SOURCE_LOADS, SOURCE_RESISTANCE
 
 DATA = ROOT / "data"
 LOAD_LINES = "rectifier3_load_lines.csv"
 CELL = "rectifier3_cell.csv"
+LOADS_FILE = "rectifier3_loads.csv"
 SOURCE = ROOT / "veriloga" / "rectifier3.va"
 WORK = ROOT / "build" / "veriloga"
 OSDI = WORK / "rectifier3.osdi"
@@ -55,6 +58,14 @@ GRID_BOUND = 1e-4
 VOUT_BOUND = 2e-3
 INPUT_BOUND = 0.01
 T90_BOUND = 0.02
+
+# bounds of the model against the transistor level
+LOAD_BOUND = 0.02
+SOURCE_BOUND = 0.03
+SIGNOFF_BOUND = 0.10
+
+NETLIST_LINE = re.compile(r"^# sha256 of Magic's netlist (\w+)\s*$")
+LOG_FIGURE = re.compile(r"^(\w+) = (\S*)\s*$")
 
 ANSI = re.compile(r"\x1b\[[0-9;]*m")
 
@@ -709,6 +720,250 @@ def check(model: Model, corner_name: str, osdi: Path, work: Path) -> tuple[list[
     return report, passed
 
 
+@dataclass(frozen=True)
+class Reference:
+    """The transistor-level figures of each corner: signoff's report, what its dc run printed, and our runs
+    into other loads and through the source resistance, where None marks a run that did not settle."""
+    dc_output: dict[str, float]
+    rise: dict[str, float]
+    discharge: dict[str, float]
+    resistance: dict[str, float]
+    capacitance: dict[str, float]
+    loads: dict[tuple[str, float, float], float | None]
+
+
+@dataclass(frozen=True)
+class Against:
+    """One figure of the model against the transistor level, in the unit shown."""
+    corner: str
+    figure: str
+    unit: str
+    model: float
+    reference: float | None
+    bound: float
+
+    @property
+    def error(self) -> float:
+        return abs(self.model - self.reference) / abs(self.reference)
+
+    @property
+    def share(self) -> float:
+        return self.error / self.bound
+
+    @property
+    def passed(self) -> bool:
+        return self.reference is not None and self.error <= self.bound
+
+    def line(self) -> str:
+        if self.reference is None:
+            return (f"{self.corner:8} {self.figure:36} {self.model:10.4f} {'unsettled':>10} {self.unit:5} "
+                    f"{'':>8} {100 * self.bound:5.0f} %  no reference")
+        return (f"{self.corner:8} {self.figure:36} {self.model:10.4f} {self.reference:10.4f} {self.unit:5} "
+                f"{100 * self.error:6.2f} % {100 * self.bound:5.0f} %  {'pass' if self.passed else 'MISS'}")
+
+
+def netlist_named(path: Path) -> str:
+    """The sha256 of Magic's netlist that a data file names in its header."""
+    if not path.is_file():
+        raise VerilogAError(f"no data at {shown(path)}")
+    found = [match.group(1) for match in map(NETLIST_LINE.match, path.read_text().splitlines()) if match]
+    if len(found) != 1:
+        raise VerilogAError(f"{shown(path)} names Magic's netlist {len(found)} times, not once")
+    return found[0]
+
+
+def require_netlist(extracted: Path, files: list[Path]) -> str:
+    """The sha256 of the extracted netlist, which every file must name."""
+    if not extracted.is_file():
+        raise VerilogAError(f"no extracted netlist at {shown(extracted)}")
+    digest = hashlib.sha256(extracted.read_bytes()).hexdigest()
+    for path in files:
+        named = netlist_named(path)
+        if named != digest:
+            raise StaleBuild(f"{shown(path)} was made from Magic's netlist {named[:12]}, not {digest[:12]} of "
+                             f"{shown(extracted)}; characterise the cell again")
+    return digest
+
+
+def read_loads(path: Path, names: list[str]) -> dict[tuple[str, float, float], float | None]:
+    """The output of each corner, load and source resistance, None where the run did not settle."""
+    loads: dict[tuple[str, float, float], float | None] = {}
+    for number, row in read_rows(path, LOADS_COLUMNS):
+        if row["corner"] not in names:
+            raise VerilogAError(f"{shown(path)} line {number}: corner '{row['corner']}' is not one of "
+                                f"{', '.join(names)}")
+        if row["settled"] not in ("0", "1"):
+            raise VerilogAError(f"{shown(path)} line {number}: settled reads '{row['settled']}', not 1 or 0")
+        key = (row["corner"], value(path, number, row, "rload", positive=True), value(path, number, row, "rsource"))
+        if key in loads:
+            raise VerilogAError(f"{shown(path)} line {number}: a second row for {key[0]} into {key[1]:g} Ohm "
+                                f"through {key[2]:g} Ohm")
+        loads[key] = value(path, number, row, "vout", positive=True) if row["settled"] == "1" else None
+    return loads
+
+
+def signoff_values(path: Path) -> dict[tuple[str, str], tuple[str, str]]:
+    """The value and unit of each row and place of signoff's values.csv."""
+    if not path.is_file():
+        raise VerilogAError(f"no signoff values at {shown(path)}")
+    reader = csv.DictReader(path.read_text().splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+        raise VerilogAError(f"{shown(path)} does not have the columns row, where, value and unit")
+    return {(entry["row"], entry["where"]): (entry["value"], entry["unit"]) for entry in reader}
+
+
+def signoff_figure(path: Path, values: dict[tuple[str, str], tuple[str, str]], row: str, where: str,
+                   unit: str) -> float:
+    if (row, where) not in values:
+        raise VerilogAError(f"{shown(path)} has no {row} row at '{where}'")
+    text, given = values[(row, where)]
+    if given != unit:
+        raise VerilogAError(f"{shown(path)}: {row} at '{where}' is in '{given}', not {unit}")
+    try:
+        result = float(text)
+    except (TypeError, ValueError):
+        result = math.nan
+    if not math.isfinite(result) or result <= 0:
+        raise VerilogAError(f"{shown(path)}: {row} at '{where}' reads '{text}', not a positive number")
+    return result
+
+
+def logged_figure(path: Path, name: str) -> float:
+    """A figure that a deck printed once into its run.log."""
+    if not path.is_file():
+        raise VerilogAError(f"no run log at {shown(path)}")
+    found = [match.group(2) for match in map(LOG_FIGURE.match, path.read_text().splitlines())
+             if match and match.group(1) == name]
+    if len(found) != 1:
+        raise VerilogAError(f"{shown(path)} prints {name} {len(found)} times, not once")
+    try:
+        result = float(found[0])
+    except ValueError:
+        result = math.nan
+    if not math.isfinite(result) or result <= 0:
+        raise VerilogAError(f"{shown(path)}: {name} reads '{found[0]}', not a positive number")
+    return result
+
+
+def read_reference(signoff: Path, extracted: Path, data: Path, names: list[str]) -> Reference:
+    """Every transistor-level figure of the comparison, with the data bound to the extracted netlist."""
+    digest = require_netlist(extracted, [data / LOADS_FILE, data / LOAD_LINES, data / CELL])
+    netlist = signoff / "netlists" / "rectifier3.spice"
+    if not netlist.is_file():
+        raise VerilogAError(f"no signoff netlist at {shown(netlist)}")
+    if hashlib.sha256(netlist.read_bytes()).hexdigest() != digest:
+        raise StaleBuild(f"signoff's netlist {shown(netlist)} is not {shown(extracted)}; run signoff run and "
+                         f"make check-parasitics on the same views")
+
+    path = signoff / "spec" / "values.csv"
+    values = signoff_values(path)
+    figures: dict[str, dict[str, float]] = {name: {} for name in ("dc_output", "rise", "discharge", "resistance",
+                                                                  "capacitance")}
+    for corner in names:
+        temperature = spice.row_corner("discharge", corner).temp
+        figures["dc_output"][corner] = signoff_figure(path, values, "dc_output", corner, "V")
+        figures["rise"][corner] = signoff_figure(path, values, "rise", corner, "us")
+        figures["discharge"][corner] = signoff_figure(path, values, "discharge", f"{corner} temp={temperature:g}",
+                                                      "nA")
+        log = signoff / "spec" / "dc" / corner / "run.log"
+        figures["resistance"][corner] = logged_figure(log, "rin")
+        figures["capacitance"][corner] = logged_figure(log, "cin")
+
+    loads = read_loads(data / LOADS_FILE, names)
+    needed = [(corner, load, 0.0) for corner in names for load in LOADS if load != RISE_LOAD]
+    needed += [(corner, load, SOURCE_RESISTANCE) for corner in names for load in SOURCE_LOADS]
+    missing = [key for key in needed if key not in loads]
+    if missing:
+        corner, load, source = missing[0]
+        raise VerilogAError(f"{shown(data / LOADS_FILE)} has no row for {corner} into {load:g} Ohm through "
+                            f"{source:g} Ohm, and {len(missing) - 1} more are missing")
+    return Reference(**figures, loads=loads)
+
+
+def reference_runs(model: Model, osdi: Path, work: Path, workers: int) -> dict[tuple[str, str, float], dict]:
+    """The model's runs at every corner: into each load, through the source resistance into each, and the rise."""
+    jobs = {}
+    for index, corner in enumerate(model.corners):
+        for load in LOADS:
+            jobs[(corner.name, "load", load)] = (bench("load", {"corner": str(index), "rload": f"{load:g}"}),
+                                                 work / f"{corner.name}_load_{load / 1e3:g}k")
+        for load in SOURCE_LOADS:
+            jobs[(corner.name, "source", load)] = (
+                bench("source", {"corner": str(index), "rload": f"{load:g}", "rsource": f"{SOURCE_RESISTANCE:g}"}),
+                work / f"{corner.name}_source_{load / 1e3:g}k")
+        jobs[(corner.name, "rise", RISE_LOAD)] = (bench("rise", {"corner": str(index)}), work / f"{corner.name}_rise")
+    with processes.pool(workers) as executor:
+        futures = {key: executor.submit(simulate, deck, folder, osdi) for key, (deck, folder) in jobs.items()}
+        printed = {key: future.result() for key, future in futures.items()}
+    for (corner, kind, load), figures in printed.items():
+        wanted = ("t90",) if kind == "rise" else ("vout", "rin", "cin") if kind == "load" else ("vout",)
+        absent = [name for name in wanted if name not in figures]
+        if absent:
+            raise SimulationError(f"the model's {kind} run at {corner} into {load / 1e3:g} kOhm printed no "
+                                  f"{absent[0]}")
+    return printed
+
+
+def against_reference(model: Model, reference: Reference, printed: dict[tuple[str, str, float], dict],
+                      discharges: list[float]) -> list[Against]:
+    source = f"{SOURCE_RESISTANCE / 1e3:g} kOhm"
+    result = []
+    for corner, discharge in zip(model.corners, discharges):
+        name = corner.name
+        for load in LOADS:
+            expected = reference.dc_output[name] if load == RISE_LOAD else reference.loads[(name, load, 0.0)]
+            result.append(Against(name, f"vout into {load / 1e3:g} kOhm", "V", printed[(name, "load", load)]["vout"],
+                                  expected, LOAD_BOUND))
+        for load in SOURCE_LOADS:
+            result.append(Against(name, f"vout through {source} into {load / 1e3:g} kOhm", "V",
+                                  printed[(name, "source", load)]["vout"],
+                                  reference.loads[(name, load, SOURCE_RESISTANCE)], SOURCE_BOUND))
+        result.append(Against(name, "t90 into 100 pF with 100 kOhm", "us", printed[(name, "rise", RISE_LOAD)]["t90"],
+                              reference.rise[name], SIGNOFF_BOUND))
+        result.append(Against(name, "discharge at vdd, drive off", "nA", discharge * 1e9, reference.discharge[name],
+                              SIGNOFF_BOUND))
+        at_load = printed[(name, "load", RISE_LOAD)]
+        result.append(Against(name, "input resistance into 100 kOhm", "kOhm", at_load["rin"],
+                              reference.resistance[name], SIGNOFF_BOUND))
+        result.append(Against(name, "input capacitance into 100 kOhm", "fF", at_load["cin"],
+                              reference.capacitance[name], SIGNOFF_BOUND))
+    return result
+
+
+def worst(rows: list[Against]) -> Against | None:
+    compared = [row for row in rows if row.reference is not None]
+    return max(compared, key=lambda row: row.share) if compared else None
+
+
+def verdict(rows: list[Against]) -> int:
+    """2 when a comparison cannot be made, 1 when a bound is exceeded, else 0."""
+    if any(row.reference is None for row in rows):
+        return 2
+    return 0 if all(row.passed for row in rows) else 1
+
+
+def table(rows: list[Against]) -> list[str]:
+    lines = [f"{'corner':8} {'figure':36} {'model':>10} {'reference':>10} {'unit':5} {'error':>8} {'bound':>7}  "
+             "verdict", *(row.line() for row in rows)]
+    found = worst(rows)
+    if found is not None:
+        lines.append(f"worst: {found.corner} {found.figure} at {100 * found.share:.0f} % of its bound")
+    return lines
+
+
+def check_reference(model: Model, reference: Reference, osdi: Path, work: Path,
+                    workers: int) -> tuple[list[str], list[Against]]:
+    """The model at every corner against the transistor level, each figure in one line."""
+    start = time.monotonic()
+    printed = reference_runs(model, osdi, work, workers)
+    points = [(index, 0.0, corner.vdd) for index, corner in enumerate(model.corners)]
+    discharges = [-result["held_current"] for result in operating_points(points, work / "discharge", osdi)]
+    rows = against_reference(model, reference, printed, discharges)
+    lines = table(rows)
+    lines.append(f"the model's {len(printed) + 1} runs took {time.monotonic() - start:.0f} s on {workers} workers")
+    return lines, rows
+
+
 def require_current(model: Model, out: Path) -> None:
     if not out.is_file():
         raise StaleBuild(f"no Verilog-A source at {shown(out)}; run python -m alevolt.veriloga")
@@ -729,8 +984,19 @@ def main(argv: list[str] | None = None) -> int:
                              "into three loads and in the rise")
     parser.add_argument("--corner", default="tt", help="the corner of the load and rise runs of --check")
     parser.add_argument("--work", type=Path, default=WORK, help="folder of the runs of --check")
+    parser.add_argument("--signoff", type=Path,
+                        help="with --check and --extracted, signoff's report folder, against whose figures and our "
+                             "transistor-level runs the model is also run at every corner")
+    parser.add_argument("--extracted", type=Path, help="Magic's netlist of the cell, which the data must name")
+    parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time against the transistor level")
     arguments = parser.parse_args(argv)
     try:
+        if (arguments.signoff is None) != (arguments.extracted is None):
+            raise VerilogAError("--signoff and --extracted must be given together")
+        if arguments.signoff is not None and not arguments.check:
+            raise VerilogAError("--signoff and --extracted go with --check")
+        if arguments.workers < 1:
+            raise VerilogAError(f"--workers {arguments.workers} is below 1")
         if arguments.compile:
             seconds = compile_model(arguments.out, arguments.osdi)
             print(f"compiled {shown(arguments.out)} into {shown(arguments.osdi)} in {seconds:.1f} s")
@@ -741,14 +1007,31 @@ def main(argv: list[str] | None = None) -> int:
                                                               for corner in model.corners))
             return 0
         model = load(arguments.data)
+        reference = None
+        if arguments.signoff is not None:
+            reference = read_reference(arguments.signoff, arguments.extracted, arguments.data,
+                                       [corner.name for corner in model.corners])
         require_current(model, arguments.out)
         seconds = compile_model(arguments.out, arguments.osdi)
         print(f"compiled {shown(arguments.out)} into {shown(arguments.osdi)} in {seconds:.1f} s")
         report, passed = check(model, arguments.corner, arguments.osdi, arguments.work)
+        print("\n".join(report), flush=True)
+        status = 0 if passed else 1
+        if reference is not None:
+            print(f"\nthe model against the transistor level, with {SOURCE_RESISTANCE / 1e3:g} kOhm of source "
+                  f"resistance split between the RF sides:")
+            lines, rows = check_reference(model, reference, arguments.osdi, arguments.work / "reference",
+                                          arguments.workers)
+            print("\n".join(lines))
+            unmade = [row for row in rows if row.reference is None]
+            if unmade:
+                raise VerilogAError(f"{len(unmade)} comparisons cannot be made, since their runs in "
+                                    f"{shown(arguments.data / LOADS_FILE)} did not settle, the first "
+                                    f"{unmade[0].corner} {unmade[0].figure}")
+            status = max(status, verdict(rows))
     except (*ERRORS, VerilogAError) as error:
         return fail(error)
-    print("\n".join(report))
-    return 0 if passed else 1
+    return status
 
 
 if __name__ == "__main__":

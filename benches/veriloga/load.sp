@@ -10,6 +10,7 @@ rectifier3 model at full drive into a load resistor
 .param step = 50p
 .param cycles = 2700
 .param window = 60
+.csparam amplitude = {amplitude}
 .csparam frequency = {frequency}
 .csparam rload = {rload}
 .csparam step = {step}
@@ -42,6 +43,16 @@ meas tran pin avg psource from=$&t2 to=$&t3
 let vout = vout_last
 let vout_change = 1000*abs(vout_last - vout_before)
 let pce = 100*pload_last/pin
-print vout vout_change pin pce
+
+* fundamental of the differential drive current, as in benches/dc.sp
+let idrive = (i(vn) - i(vp))/2
+let omega = 2*pi*frequency
+let in_phase = idrive*sin(omega*time)
+let quadrature = idrive*cos(omega*time)
+meas tran conductance_part avg in_phase from=$&t2 to=$&t3
+meas tran susceptance_part avg quadrature from=$&t2 to=$&t3
+let rin = 1e-3*2*amplitude/(2*conductance_part)
+let cin = 1e15*2*susceptance_part/(2*amplitude*omega)
+print vout vout_change pin pce rin cin
 .endc
 .end
