@@ -7,7 +7,7 @@ HOST_PYTHON ?= python3.11
 
 VIEWS := $(BUILD)/gds/$(CELL).gds $(BUILD)/lef/$(CELL).lef $(BUILD)/spice/$(CELL).spice
 
-.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-devices rules check-symbol lookup bench characterise update-views clean
+.PHONY: all views test klayout-lvs check-benches check-parasitics check-model check-devices rules check-symbol veriloga check-veriloga lookup bench characterise update-views clean
 
 all: views
 
@@ -51,6 +51,15 @@ rules: $(VENV)/installed
 # the xschem symbol of the cell against its built netlist, with its testbench netlisted in batch and run once at tt
 check-symbol: $(VENV)/installed
 	$(DRAWN) && $(PYTHON) scripts/symbol_check.py --netlist $(BUILD)/spice/$(CELL).spice --run-dir $(BUILD)/symbol_check
+
+# the Verilog-A model, generated from the committed characterisation of the extracted cell
+veriloga: $(VENV)/installed
+	$(PYTHON) -m alevolt.veriloga
+
+# the Verilog-A model at every corner against signoff's figures and the committed transistor-level runs, after
+# signoff run and check-parasitics
+check-veriloga: $(VENV)/installed
+	$(PYTHON) -m alevolt.veriloga --check --signoff $(BUILD)/signoff/rectifier --extracted $(BUILD)/extracted/$(CELL).spice
 
 # in-loop estimate against Magic, net by net and in the dc bench at tt
 check-parasitics: $(VENV)/installed

@@ -703,7 +703,7 @@ Review of the cycle-averaged model, the claim study, the views and the rule scri
 
 A third review of the plan, after the model was rebuilt on paper as a
 cycle-averaged one, found five cases. The rows of the cases whose parts are
-built stand here, and the others come with their parts.
+built stand here, and the claim study's comes with its runs.
 
 .. list-table::
    :header-rows: 1
@@ -728,3 +728,35 @@ built stand here, and the others come with their parts.
        tests/test_synthesis.py plants a candidate that the model cannot solve
        among three that it can, and checks that the others keep their figures
        and the planted one gets the largest shortfall.
+   * - The Verilog-A check and the datasheet used half-drive figures. The
+       990-cycle half run reads 29.3 % at ff_hot against 39.6 % settled, and
+       settled runs take about 20000 cycles, far too long for CI.
+     - high
+     - CI compares the model with the transistor level at full drive only,
+       and reads t90, the discharge and the input R and C from signoff's
+       report. Half drive and low amplitudes come from settled runs made
+       outside CI.
+     - ``make check-veriloga`` in CI at full drive (doc/views.rst). The
+       settled runs below the full drive are not made, and the row
+       alevolt:views holds them.
+   * - A Verilog-A model whose input R followed the amplitude alone passes
+       every check driven by ideal sources, yet the cell's input power rises
+       with its output current, so behind a matching network the model would
+       read vout and t90 optimistic.
+     - medium
+     - The model's input conductance follows the amplitude and the present
+       output current, from held-output runs whose input power is recorded.
+     - ``make check-veriloga`` runs the model through 550 Ohm of source
+       resistance into 50, 100 and 200 kOhm against the transistor level. It
+       misses at 7 of 9 runs, since the cell then sees about 0.21 V a side,
+       below the only characterised amplitude (doc/views.rst).
+   * - The installed OpenVAF rejects ``$table_model`` and array parameters,
+       so a model that reads its characterisation as a table does not
+       compile.
+     - low
+     - The generator writes each coefficient as a scalar parameter with the
+       interpolation written out, and CI compiles the generated file.
+     - ``make check-veriloga`` compiles veriloga/rectifier3.va with OpenVAF
+       in CI, and tests/test_veriloga.py plants a garbled coefficient in a
+       copy, which fails to compile with a one-line error.
+

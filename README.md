@@ -34,9 +34,9 @@ row of the specification at every corner.
 ## Tools we need
 
 The machine needs Python 3.11, GNU make and patch, KLayout with `$PYTHON_EXE` for the kit's decks, ngspice
-for our own simulations, xschem for the cell's symbol and its testbench, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the machine's tested sign-off
-command (`signoff help`). `signoff run signoff/rectifier.toml` is the project's sign-off. Its last line is
+for our own simulations, xschem for the cell's symbol and its testbench, OpenVAF for its Verilog-A model,
+the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the machine's tested sign-off command (`signoff
+help`). `signoff run signoff/rectifier.toml` is the project's sign-off. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`. A command that finds no kit says so in one line. The Python packages are pinned in `requirements.txt`, and none had to be replaced.
 
@@ -68,7 +68,10 @@ rules LU.b and wide-line spacing, `rules/latchup.py` and `rules/wide_spacing.py`
 prints every violation with its place in the cell's own um and exits 1 on one (doc/results.rst, "Our own
 rule scripts"). `make check-symbol` netlists the testbench of the xschem symbol `symbols/rectifier3.sym`
 in batch, runs it once in ngspice at tt on the built netlist and checks the symbol's pins against the
-netlist's ports (symbols/README.md).
+netlist's ports (symbols/README.md). `make veriloga` writes the Verilog-A model `veriloga/rectifier3.va`
+from the committed characterisation of the extracted cell in `data/`, and `make check-veriloga` compiles it
+with OpenVAF and compares it in ngspice with the transistor level at full drive (doc/views.rst). It needs
+`signoff run` and `make check-parasitics` first, and CI runs it after them.
 
 The targets that check what build/ holds, `make klayout-lvs`, `make rules`, `make check-symbol`, `make
 check-parasitics` and `make check-benches`, draw nothing. They judge the point that build/ was drawn from and name it, so after `make
@@ -263,8 +266,9 @@ since they were written, and a signoff run that judged other views. signoff name
 | `scripts/` | our KLayout LVS step and the studies behind doc/results.rst |
 | `rules/` | our own scripts of the kit's rules LU.b and wide-line spacing |
 | `symbols/` | the xschem symbol of rectifier3 and its testbench |
+| `veriloga/` | the generated Verilog-A model of rectifier3 |
 | `tests/` | tests, fault patches in `tests/faults/` and inputs we wrote in `tests/cases/` |
-| `doc/` | the design review, the bench rules, the model, the sizing run and results |
+| `doc/` | the design review, the bench rules, the model, the views, the sizing run and results |
 
 CI runs `.ci/run`, which builds everything from a fresh environment, runs the tests, the KLayout LVS and
 our rule scripts, runs `signoff run` whole, runs `make check-parasitics` and `make check-benches`, and prints
