@@ -5,7 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from alevolt.cycle_model import Candidates
 
 ROOT = Path(__file__).resolve().parents[1]
 # the hand-picked starting size, whose figures the tests pin, and the cell that make builds
@@ -84,3 +87,18 @@ def deck_block(deck: Path, first: str, last: str) -> str:
     if start < 0 or end < 0:
         pytest.fail(f"{deck} has no block from '{first.strip()}' to '{last.strip()}'")
     return text[start:text.index("\n", end) + 1]
+
+
+COUPLING = 2.4064e-12
+
+
+def candidates(count: int = 1, **changes) -> Candidates:
+    """Candidates of the cycle-averaged model at a small size, each input of every one as given in `changes`."""
+    values = {"coupling": np.full((count, 3), COUPLING), "node_gates": np.full((count, 3), 200e-15),
+              "node_other": np.full((count, 3), 600e-15), "coupling_resistance": np.full((count, 3), 20.0),
+              "nmos_length": np.full(count, 0.3), "nmos_finger_width": np.full(count, 1.0),
+              "nmos_fingers": np.full(count, 10), "pmos_length": np.full(count, 0.3),
+              "pmos_finger_width": np.full(count, 1.0), "pmos_fingers": np.full(count, 20)}
+    values.update({name: np.asarray(value, dtype=float) for name, value in changes.items()})
+    return Candidates(**values)
+

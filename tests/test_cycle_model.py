@@ -5,28 +5,17 @@ import numpy as np
 import pytest
 
 from alevolt import cycle_model, lookup
-from alevolt.cycle_model import CONVERGED, NOT_CONVERGED, OUTSIDE, Candidates, Factors
+from alevolt.cycle_model import CONVERGED, NOT_CONVERGED, OUTSIDE, Factors
 from alevolt.errors import ModelError
 
-from project import ROOT
+from project import COUPLING, ROOT, candidates
 
 FIXTURE = ROOT / "tests" / "cases" / "lookup"
-COUPLING = 2.4064e-12
 
 
 @pytest.fixture(scope="module")
 def devices() -> tuple[lookup.Lookup, lookup.Lookup]:
     return lookup.load("nmos", "tt", FIXTURE), lookup.load("pmos", "tt", FIXTURE)
-
-
-def candidates(count: int = 1, **changes) -> Candidates:
-    values = {"coupling": np.full((count, 3), COUPLING), "node_gates": np.full((count, 3), 200e-15),
-              "node_other": np.full((count, 3), 600e-15), "coupling_resistance": np.full((count, 3), 20.0),
-              "nmos_length": np.full(count, 0.3), "nmos_finger_width": np.full(count, 1.0),
-              "nmos_fingers": np.full(count, 10), "pmos_length": np.full(count, 0.3),
-              "pmos_finger_width": np.full(count, 1.0), "pmos_fingers": np.full(count, 20)}
-    values.update({name: np.asarray(value, dtype=float) for name, value in changes.items()})
-    return Candidates(**values)
 
 
 def switches(devices, factors: Factors = Factors()) -> cycle_model.Switches:

@@ -2,11 +2,11 @@ import numpy as np
 import pytest
 
 from alevolt import discharge, fit, lookup
-from alevolt.cycle_model import CONVERGED, NOT_CONVERGED, OUTSIDE, Candidates, Factors, Table
+from alevolt.cycle_model import CONVERGED, NOT_CONVERGED, OUTSIDE, Factors, Table
 from alevolt.discharge import NOT_LATCHED
 from alevolt.errors import ModelCheckError, ModelError
 
-from project import ROOT
+from project import ROOT, candidates
 
 FIXTURE = ROOT / "tests" / "cases" / "lookup"
 VDD = 1.2
@@ -15,16 +15,6 @@ VDD = 1.2
 @pytest.fixture(scope="module")
 def devices() -> tuple[lookup.Lookup, lookup.Lookup]:
     return lookup.load("nmos", "tt", FIXTURE), lookup.load("pmos", "tt", FIXTURE)
-
-
-def candidates(count: int = 1, **changes) -> Candidates:
-    values = {"coupling": np.full((count, 3), 2.4e-12), "node_gates": np.full((count, 3), 200e-15),
-              "node_other": np.full((count, 3), 600e-15), "coupling_resistance": np.full((count, 3), 20.0),
-              "nmos_length": np.full(count, 0.3), "nmos_finger_width": np.full(count, 1.0),
-              "nmos_fingers": np.full(count, 10), "pmos_length": np.full(count, 0.3),
-              "pmos_finger_width": np.full(count, 1.0), "pmos_fingers": np.full(count, 20)}
-    values.update({name: np.asarray(value, dtype=float) for name, value in changes.items()})
-    return Candidates(**values)
 
 
 MIXED = {"nmos_fingers": [10, 4, 30], "pmos_fingers": [20, 6, 10], "pmos_length": [0.3, 0.45, 0.2]}
