@@ -78,8 +78,8 @@ The characterisation
 ``python -m alevolt.cell_characterisation`` extracts the signed-off cell with
 ``signoff extract`` and runs our dc bench on Magic's netlist with out held at
 0, 0.3, 0.6, 0.9, 1.1, 1.3 and 1.5 V, at each corner and drive amplitude. Each
-run gives the current that the cell delivers into the held out, the input
-power of both sources, and the input R and C from the fundamental.
+run gives the current that the cell delivers into out at that voltage, the
+input power of both sources, and the input R and C from the fundamental.
 data/rectifier3_load_lines.csv holds one row a run, with whether it settled by
 the dc bench's rule. A held run has the held source feeding the deck's load,
 which lifts the deck's PCE past 100 %, so the characterisation judges a held
