@@ -503,3 +503,22 @@ def test_progress_gives_the_shortfall_until_the_first_feasible_point_and_then_th
     assert [found for _, _, found in steps[first:]] == sorted((found for _, _, found in steps[first:]), reverse=True)
     with pytest.raises(SizingError, match="no sizing log"):
         progress(tmp_path / "missing.csv")
+
+
+@pytest.mark.parametrize("dropped, hit", [(None, True), ("predicted", False), ("simulated", False), ("both", True)])
+def test_a_figure_that_only_the_model_or_only_the_run_gives_is_a_miss(dropped, hit):
+    simulated = passing()
+    predicted = {name: value + 0.01 for name, value in simulated.items() if name in loop.PREDICTED}
+    if dropped in ("predicted", "both"):
+        del predicted["dc_ss_cold_vout"]
+    if dropped in ("simulated", "both"):
+        del simulated["dc_ss_cold_vout"]
+    assert Sizing.within(Outcome(predicted), evaluation(simulated)) is hit
+
+
+@pytest.mark.parametrize("error, hit", [(0.0499, True), (0.0501, False)])
+def test_a_prediction_just_inside_and_just_past_the_vout_bound(error, hit):
+    simulated = passing()
+    predicted = {name: simulated[name] for name in loop.PREDICTED}
+    predicted["dc_tt_vout"] += error
+    assert Sizing.within(Outcome(predicted), evaluation(simulated)) is hit
