@@ -270,6 +270,6 @@ since they were written, and a signoff run that judged other views. signoff name
 | `tests/` | tests, fault patches in `tests/faults/` and inputs we wrote in `tests/cases/` |
 | `doc/` | the design review, the bench rules, the model, the views, the sizing run and results |
 
-CI runs `.ci/run`, which builds everything from a fresh environment, runs the tests, the KLayout LVS and
-our rule scripts, runs `signoff run` whole, runs `make check-parasitics` and `make check-benches`, and prints
-`signoff/pending`.
+CI runs `.ci/run`, which builds everything from a fresh environment, runs the tests, the KLayout LVS, our
+rule scripts and the symbol's check, runs `signoff run` whole, runs `make check-parasitics`, `make
+check-benches`, the Verilog-A model's check and check-model, and prints `signoff/pending`.
