@@ -522,7 +522,12 @@ green in 44 min 16 s while other jobs used up to six more cores. ``make test``
 took 232 s with the lookup, the spec check 1337 s, ``make check-benches``
 882 s and check-model 54 s. A fifth run in the same form on cores 2 and 3, on a
 fresh clone of commit 9be830c with our rule scripts, ended green in 44 min 4 s.
-``make rules`` took under a second.
+``make rules`` took under a second. A sixth run in the same form on cores 0
+and 1, on a fresh clone of commit 0ead8a5 with the symbol's and the Verilog-A
+model's checks, ended green in 48 min 5 s while the characterisation's
+ngspice runs used two more cores. ``make test`` took 291 s, the spec check
+1441 s, ``make check-benches`` 947 s, the symbol's check 2 s and the Verilog-A
+model's check 12 s, which exited 1 as the listed miss under alevolt:views.
 
 Earlier, a run at commit f115e3d on 2026-12-25 took 34 min 22 s, while the
 loop predicted 36.1 minutes from the estimate's rise times and 36.0 minutes
