@@ -75,7 +75,8 @@ second run at 2970 cycles, which the dc run at ss_cold now takes.
      -
      - 9.91 to 14.16
      - met
-   * - pce_half (%), stretch
+   * - pce_half (%), stretch, sign-off's 990-cycle half runs, not settled
+       (settled figures in "The stretch row", 38.0 at ff_hot)
      - at least 30
      - 2.06
      - 0.019
@@ -590,7 +591,12 @@ Ports and clamp
 ~~~~~~~~~~~~~~~
 
 ``scripts/input_impedance.py`` and ``scripts/output_clamp.py`` at commit
-4737424 on 2026-12-25, on signoff's extracted netlist:
+4737424 on 2026-12-25, on signoff's extracted netlist, give the figures at full
+drive and the clamp. The input at half drive comes from a settled run of 19800
+cycles from 0.8 V on Magic's netlist of the same cell, ``python -m
+alevolt.cell_characterisation --plain --amplitudes 0.15 --cycles 19800
+--retries 0`` at commit 188cbf1 on 2026-12-26
+(doc/logs/characterisation/input_impedance.txt).
 
 .. list-table::
    :header-rows: 1
@@ -600,7 +606,7 @@ Ports and clamp
    * - input at full drive, parallel R and C
      - 7.01 kOhm, 291 fF
    * - input at half drive, parallel R and C
-     - 82.9 kOhm, 266 fF
+     - 99.3 kOhm, 265 fF
    * - unloaded vout at ff_hot
      - 1.458 V
    * - current into a 1.2 V clamp at ff_hot

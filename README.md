@@ -27,9 +27,10 @@ vss, so 600 mV peak between them. The half drive is 150 mV peak each. The specif
 100 kOhm, and with 100 pF beside it for the rise.
 
 The cell is the point that `alevolt size` found (doc/sizing.rst), 24408 um2 in area. At tt its
-differential input is 7.01 kOhm in parallel with 291 fF at the full drive and 82.9 kOhm in parallel with
-266 fF at half drive, from `scripts/input_impedance.py` at the same commit. doc/results.rst gives every
-row of the specification at every corner.
+differential input is 7.01 kOhm in parallel with 291 fF at the full drive, from `scripts/input_impedance.py`
+at the same commit. At half drive it is 99.3 kOhm in parallel with 265 fF, from a settled run of 19800
+cycles, `python -m alevolt.cell_characterisation --plain --amplitudes 0.15 --cycles 19800 --retries 0` at
+commit 188cbf1 on 2026-12-26. doc/results.rst gives every row of the specification at every corner.
 
 ## Tools we need
 
